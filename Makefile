@@ -1,0 +1,46 @@
+# Ciestor build and checks
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
+PYTHON ?= python3
+JOBS ?= 5
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists function test pytest signoff clean
+
+all: netlists
+
+# Netlist leaf cells
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/cells $(HOME)/.xschem
+	$(XSCHEM) -o build/cells -N $*.spice $<
+	@grep -q "IS MISSING" $@ && { echo "missing symbol in $<"; rm -f $@; exit 1; } || true
+
+# Type out the array
+spice/ciestor_array.sp: scripts/make_array.py
+	$(PYTHON) scripts/make_array.py > $@
+
+netlists: $(NETLISTS) spice/ciestor_array.sp
+
+# Run the function bench at tt
+function: netlists
+	signoff sim signoff/ciestor.toml function --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Run every configuration, whole
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: netlists pytest signoff
+
+clean:
+	rm -rf build
