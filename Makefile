@@ -24,7 +24,10 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 spice/ciestor_array.sp: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py > $@
 
-netlists: $(NETLISTS) spice/ciestor_array.sp
+spice/ciestor_array_wires.sp: scripts/make_array.py
+	$(PYTHON) scripts/make_array.py wires > $@
+
+netlists: $(NETLISTS) spice/ciestor_array.sp spice/ciestor_array_wires.sp
 
 # Run the function bench at tt
 function: netlists

@@ -1,0 +1,38 @@
+Ciestor access at row 15, columns 15 and 8
+
+.include ../spice/ciestor.sp
+.include macro_harness.sp
+.include access_stimulus.sp
+.include access_state.sp
+
+* Supplies, up from the start so that the preset cells keep their state
+vmacro macro_source 0 {vdd}
+rmacro macro_source vdd 0.5
+vbench bench_source 0 {vdd}
+rbench bench_source vbench 0.5
+.csparam supply={vdd}
+
+* Spare sense stage for its trip point
+vtrip trip_rbl 0 {vdd}
+xtrip trip_rbl trip_so trip_dout vdd 0 sense
+
+.save v(clk) v(dout15) v(dout14) v(dout9) v(dout8) v(dout7)
++ v(xdut.wl15) v(xdut.rbl15) v(xdut.rbl8)
++ v(xdut.xarray.xr15c15.q) v(xdut.xarray.xr15c15.qb) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb)
++ v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c9.qb) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c8.qb)
++ v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(trip_so)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata access.txt clk dout15 dout8 xdut.wl15 xdut.rbl15 xdut.rbl8
++ xdut.xarray.xr15c15.q xdut.xarray.xr15c15.qb xdut.xarray.xr15c14.q xdut.xarray.xr15c14.qb
++ xdut.xarray.xr15c9.q xdut.xarray.xr15c9.qb xdut.xarray.xr15c8.q xdut.xarray.xr15c8.qb
++ xdut.xarray.xr15c7.q xdut.xarray.xr15c7.qb
+
+* Sweep the spare sense stage up to VDD
+dc vtrip 0 $&supply 0.005
+wrdata trip.txt trip_so
+.endc
+.end

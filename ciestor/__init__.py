@@ -1,0 +1,1 @@
+"""Ciestor measurement code."""

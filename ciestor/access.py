@@ -1,0 +1,103 @@
+"""Read and write times and the read of 1 at the far row."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import edges, march, waves
+
+CELL = "xdut.xarray.xr15c{column}."
+FAR, INNER = 15, 8
+NEIGHBOURS = {FAR: [14], INNER: [7, 9]}
+
+
+def cell_state(columns, column, when, vdd):
+    """The bit a cell holds, or None where |Q - QB| is within 0.9 VDD."""
+    time = waves.column(columns, "time")
+    q = edges.level_at(time, waves.column(columns, f"v({CELL.format(column=column)}q)"), when)
+    qb = edges.level_at(time, waves.column(columns, f"v({CELL.format(column=column)}qb)"), when)
+    return None if abs(q - qb) < 0.9 * vdd else int(q > qb)
+
+
+def check_states(columns, index, wanted, vdd):
+    """Problems with the cells of row 15 before cycle `index`, as text."""
+    when = march.change_ns(index) * 1e-9
+    problems = []
+    for column, bit in wanted.items():
+        found = cell_state(columns, column, when, vdd)
+        if found != bit:
+            problems.append(f"cell 15,{column} holds {'an unsettled value' if found is None else found}, not {bit}, before cycle {index}")
+    return problems
+
+
+def bits(word, columns):
+    return {column: word >> column & 1 for column in columns}
+
+
+def sense_trip(trip, vdd):
+    """The RBL level at which the spare sense stage's SO passes VDD/2, swept upward."""
+    return edges.crossing(waves.column(trip, "v-sweep"), waves.column(trip, "trip_so"), vdd / 2, -1)
+
+
+def measure(columns, trip, vdd):
+    """The figures of the access bench, and a list of problems with its start states."""
+    time = waves.column(columns, "time")
+    clock = waves.column(columns, "clk")
+    cycles = march.access()
+    watched = [FAR, INNER, *NEIGHBOURS[FAR], *NEIGHBOURS[INNER]]
+
+    # Check each state that a figure rests on
+    problems = check_states(columns, 1, bits(cycles[0].word, watched), vdd)
+    problems += check_states(columns, 2, bits(cycles[1].word, watched), vdd)
+    problems += check_states(columns, 4, bits(cycles[3].word, watched), vdd)
+    if problems:
+        return {}, problems
+
+    figures = {}
+    far = CELL.format(column=FAR)
+
+    # Time the write of 0, WL at 50% to the Q and QB crossing
+    start, stop = march.rising_ns(1) * 1e-9, march.capture_ns(1) * 1e-9
+    rise = edges.crossing(time, waves.column(columns, "v(xdut.wl15)"), vdd / 2, 1, start, stop)
+    flip = edges.meeting(time, waves.column(columns, f"v({far}q)"), waves.column(columns, f"v({far}qb)"), rise, stop)
+    figures["write_ns"] = (flip - rise) * 1e9
+
+    # Time the read of 0, clock at 50% to DOUT at 50%
+    start, stop = march.rising_ns(2) * 1e-9, march.capture_ns(2) * 1e-9
+    edge = edges.crossing(time, clock, vdd / 2, 1, start - 1e-9, stop)
+    fall = edges.crossing(time, waves.column(columns, f"dout{FAR}"), vdd / 2, -1, edge, stop)
+    figures["read_ns"] = (fall - edge) * 1e9
+
+    # Read of 1: lowest RBL and DOUT in the high phase, far and inner column
+    start, stop = march.rising_ns(4) * 1e-9, march.capture_ns(4) * 1e-9
+    trip_level = sense_trip(trip, vdd)
+    figures["sense_trip_v"] = trip_level
+    for label, column in (("", FAR), ("_inner", INNER)):
+        rbl = edges.lowest(time, waves.column(columns, f"v(xdut.rbl{column})"), start, stop)
+        dout = edges.lowest(time, waves.column(columns, f"dout{column}"), start, stop)
+        figures[f"rbl1{label}_min_v"] = rbl
+        figures[f"dout1{label}_min_v"] = dout
+    figures["rbl1_margin_v"] = min(figures["rbl1_min_v"], figures["rbl1_inner_min_v"]) - trip_level
+    figures["dout1_min_share"] = min(figures["dout1_min_v"], figures["dout1_inner_min_v"]) / vdd
+    return figures, []
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures, problems = measure(waves.read(folder / "access.txt"), waves.read(folder / "trip.txt"), vdd)
+    except (KeyError, ValueError) as error:
+        print(f"ERROR: access measurement failed: {error}")
+        return 1
+    for problem in problems:
+        print(f"ERROR: {problem}")
+    if problems:
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+"""Waveform files written by ngspice."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    pass
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"no waveform file {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveError(f"{path} holds fewer than two points")
+    names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names):
+        raise WaveError(f"{path} names a column twice: {' '.join(names)}")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise WaveError(f"{path} line {number} has {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise WaveError(f"{path} line {number} is not numbers: {' '.join(words)[:80]}") from None
+        if not all(map(math.isfinite, values)):
+            raise WaveError(f"{path} line {number} holds a value that is not finite")
+        rows.append(values)
+    data = np.array(rows)
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    time = columns.get(names[0])
+    if np.any(np.diff(time) < 0):
+        raise WaveError(f"{path}: the first column, {names[0]}, is not a rising time")
+    return columns
+
+
+def column(columns, name):
+    try:
+        return columns[name.lower()]
+    except KeyError:
+        raise WaveError(f"no column {name} among {' '.join(sorted(columns))}") from None

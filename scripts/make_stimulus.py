@@ -1,0 +1,25 @@
+"""Write the PWL stimulus of each macro bench."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ciestor import march  # noqa: E402
+
+# Write one file a bench
+for name in march.PROGRAMS:
+    path = Path("benches") / f"{name}_stimulus.sp"
+    path.write_text(march.stimulus(name))
+    print(f"wrote {path}")
+
+# Write the preset cell states
+for name in march.PRESETS:
+    path = Path("benches") / f"{name}_state.sp"
+    path.write_text(march.preset(name))
+    print(f"wrote {path}")
+
+# Write the saved nodes of the standby bench
+path = Path("benches") / "standby_saves.sp"
+path.write_text(march.saves("standby"))
+print(f"wrote {path}")

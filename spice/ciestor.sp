@@ -1,0 +1,135 @@
+* Ciestor 16x16 SRAM macro
+
+.include ciestor_array.sp
+.include ciestor_array_wires.sp
+.include ciestor_decoder.sp
+.include ciestor_column.sp
+
+.subckt ciestor CLK WE RE A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ VDD VSS
+
+* Clocks, in the corner between decoder and columns
+xclock CLK WE RE PCHBF PCHB WCLK RCLK VDD VSS clock_gen
+
+* PCHB across the columns, 5 um of metal2 a column, and back from column 15
+rpchb0 PCHB PCHB0 5
+cpchb0 PCHB0 VSS 1f
+rpchb1 PCHB0 PCHB1 5
+cpchb1 PCHB1 VSS 1f
+rpchb2 PCHB1 PCHB2 5
+cpchb2 PCHB2 VSS 1f
+rpchb3 PCHB2 PCHB3 5
+cpchb3 PCHB3 VSS 1f
+rpchb4 PCHB3 PCHB4 5
+cpchb4 PCHB4 VSS 1f
+rpchb5 PCHB4 PCHB5 5
+cpchb5 PCHB5 VSS 1f
+rpchb6 PCHB5 PCHB6 5
+cpchb6 PCHB6 VSS 1f
+rpchb7 PCHB6 PCHB7 5
+cpchb7 PCHB7 VSS 1f
+rpchb8 PCHB7 PCHB8 5
+cpchb8 PCHB8 VSS 1f
+rpchb9 PCHB8 PCHB9 5
+cpchb9 PCHB9 VSS 1f
+rpchb10 PCHB9 PCHB10 5
+cpchb10 PCHB10 VSS 1f
+rpchb11 PCHB10 PCHB11 5
+cpchb11 PCHB11 VSS 1f
+rpchb12 PCHB11 PCHB12 5
+cpchb12 PCHB12 VSS 1f
+rpchb13 PCHB12 PCHB13 5
+cpchb13 PCHB13 VSS 1f
+rpchb14 PCHB13 PCHB14 5
+cpchb14 PCHB14 VSS 1f
+rpchb15 PCHB14 PCHB15 5
+cpchb15 PCHB15 VSS 1f
+* return from column 15, 80 um of metal1
+rpchbf PCHB15 PCHBF 60
+cpchbf PCHBF VSS 9f
+
+* WCLK up the decoder, 64 um of metal1
+rwclkrows WCLK WCLKROWS 50
+cwclkrows WCLKROWS VSS 7f
+
+* WCLK across the write drivers
+rwclk0 WCLK WCLK0 5
+cwclk0 WCLK0 VSS 1f
+rwclk1 WCLK0 WCLK1 5
+cwclk1 WCLK1 VSS 1f
+rwclk2 WCLK1 WCLK2 5
+cwclk2 WCLK2 VSS 1f
+rwclk3 WCLK2 WCLK3 5
+cwclk3 WCLK3 VSS 1f
+rwclk4 WCLK3 WCLK4 5
+cwclk4 WCLK4 VSS 1f
+rwclk5 WCLK4 WCLK5 5
+cwclk5 WCLK5 VSS 1f
+rwclk6 WCLK5 WCLK6 5
+cwclk6 WCLK6 VSS 1f
+rwclk7 WCLK6 WCLK7 5
+cwclk7 WCLK7 VSS 1f
+rwclk8 WCLK7 WCLK8 5
+cwclk8 WCLK8 VSS 1f
+rwclk9 WCLK8 WCLK9 5
+cwclk9 WCLK9 VSS 1f
+rwclk10 WCLK9 WCLK10 5
+cwclk10 WCLK10 VSS 1f
+rwclk11 WCLK10 WCLK11 5
+cwclk11 WCLK11 VSS 1f
+rwclk12 WCLK11 WCLK12 5
+cwclk12 WCLK12 VSS 1f
+rwclk13 WCLK12 WCLK13 5
+cwclk13 WCLK13 VSS 1f
+rwclk14 WCLK13 WCLK14 5
+cwclk14 WCLK14 VSS 1f
+rwclk15 WCLK14 WCLK15 5
+cwclk15 WCLK15 VSS 1f
+
+* RCLK up the decoder, 64 um of metal1
+rrclkrows RCLK RCLKROWS 50
+crclkrows RCLKROWS VSS 7f
+
+* Row decoder, west of the array
+xdecoder A0 A1 A2 A3 WCLKROWS RCLKROWS
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ VDD VSS ciestor_decoder
+
+* Column periphery, south of the array
+xcolumn0 PCHB0 WCLK0 DIN0 BL0 BLB0 RBL0 DOUT0 VDD VSS ciestor_column
+xcolumn1 PCHB1 WCLK1 DIN1 BL1 BLB1 RBL1 DOUT1 VDD VSS ciestor_column
+xcolumn2 PCHB2 WCLK2 DIN2 BL2 BLB2 RBL2 DOUT2 VDD VSS ciestor_column
+xcolumn3 PCHB3 WCLK3 DIN3 BL3 BLB3 RBL3 DOUT3 VDD VSS ciestor_column
+xcolumn4 PCHB4 WCLK4 DIN4 BL4 BLB4 RBL4 DOUT4 VDD VSS ciestor_column
+xcolumn5 PCHB5 WCLK5 DIN5 BL5 BLB5 RBL5 DOUT5 VDD VSS ciestor_column
+xcolumn6 PCHB6 WCLK6 DIN6 BL6 BLB6 RBL6 DOUT6 VDD VSS ciestor_column
+xcolumn7 PCHB7 WCLK7 DIN7 BL7 BLB7 RBL7 DOUT7 VDD VSS ciestor_column
+xcolumn8 PCHB8 WCLK8 DIN8 BL8 BLB8 RBL8 DOUT8 VDD VSS ciestor_column
+xcolumn9 PCHB9 WCLK9 DIN9 BL9 BLB9 RBL9 DOUT9 VDD VSS ciestor_column
+xcolumn10 PCHB10 WCLK10 DIN10 BL10 BLB10 RBL10 DOUT10 VDD VSS ciestor_column
+xcolumn11 PCHB11 WCLK11 DIN11 BL11 BLB11 RBL11 DOUT11 VDD VSS ciestor_column
+xcolumn12 PCHB12 WCLK12 DIN12 BL12 BLB12 RBL12 DOUT12 VDD VSS ciestor_column
+xcolumn13 PCHB13 WCLK13 DIN13 BL13 BLB13 RBL13 DOUT13 VDD VSS ciestor_column
+xcolumn14 PCHB14 WCLK14 DIN14 BL14 BLB14 RBL14 DOUT14 VDD VSS ciestor_column
+xcolumn15 PCHB15 WCLK15 DIN15 BL15 BLB15 RBL15 DOUT15 VDD VSS ciestor_column
+
+* Bitcell array and its wires
+xarray
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ VDD VSS ciestor_array
+xwires
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ VDD VSS ciestor_array_wires
+
+.ends ciestor

@@ -1,0 +1,188 @@
+"""Readback, supply current and access figures on synthetic waveforms"""
+
+import numpy as np
+import pytest
+
+from ciestor import access, march, readback, supply, waves
+
+VDD = 1.8
+
+
+def flop_columns(cycles, words):
+    """Flip-flop outputs that show each read cycle's word from its capture to the next one."""
+    time = np.arange(0, march.stop_ns(cycles) + 1, 0.1) * 1e-9
+    columns = {"time": time}
+    for bit in range(march.COLUMNS):
+        level = np.full(time.size, VDD)
+        for index, word in words.items():
+            inside = (time >= march.capture_ns(index) * 1e-9) & (time < (march.capture_ns(index) + march.PERIOD_NS) * 1e-9)
+            level[inside] = VDD * (word >> bit & 1)
+        columns[f"q{bit}"] = level
+    return columns
+
+
+# March order and unique words
+def test_march_order_and_counts():
+    cycles = march.march()
+    assert len(cycles) == 64 and sum(cycle.kind == "read" for cycle in cycles) == 32
+    assert [cycle.address for cycle in cycles[48:]] == list(range(15, -1, -1))
+    assert cycles[17] == march.Cycle("write", 0, march.checkerboard(0) ^ march.FULL)
+    assert march.checkerboard(0) == 0xAAAA and march.checkerboard(1) == 0x5555
+
+
+def test_unique_words_differ_by_row_and_by_column():
+    words = march.UNIQUE_WORDS
+    columns = {tuple(word >> column & 1 for word in words) for column in range(march.COLUMNS)}
+    assert len(set(words)) == 16 and len(columns) == 16
+
+
+def test_inputs_change_mid_low_phase():
+    assert march.change_ns(3) == pytest.approx(march.rising_ns(3) - 5.0)
+    assert march.capture_ns(3) == pytest.approx(march.rising_ns(3) + 10.0)
+
+
+# Readback
+def test_clean_readback_counts_every_bit():
+    cycles = march.march()
+    reads = {index: cycle.word for index, cycle in enumerate(cycles) if cycle.kind == "read"}
+    found = readback.read_words(flop_columns(cycles, reads), cycles, VDD)
+    assert readback.count(found) == (0, 512)
+
+
+def test_readback_counts_wrong_bits():
+    cycles = march.unique()
+    reads = {index: cycle.word for index, cycle in enumerate(cycles) if cycle.kind == "read"}
+    reads[16] ^= 0b1011                   # three bits of the first read
+    reads[31] = reads[30]                 # last read returns its neighbour's word
+    errors, bits = readback.count(readback.read_words(flop_columns(cycles, reads), cycles, VDD))
+    assert bits == 256
+    assert errors == 3 + bin(march.UNIQUE_WORDS[14] ^ march.UNIQUE_WORDS[15]).count("1")
+
+
+def test_undecided_level_is_an_error():
+    cycles = march.unique()
+    reads = {index: cycle.word for index, cycle in enumerate(cycles) if cycle.kind == "read"}
+    columns = flop_columns(cycles, reads)
+    columns["q0"] = np.full(columns["time"].size, VDD / 2)
+    errors, _ = readback.count(readback.read_words(columns, cycles, VDD))
+    assert errors == 16
+
+
+def test_readback_without_a_flop_column_fails():
+    cycles = march.unique()
+    columns = flop_columns(cycles, {})
+    del columns["q7"]
+    with pytest.raises(waves.WaveError):
+        readback.read_words(columns, cycles, VDD)
+
+
+def test_readback_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert readback.main(["function"]) == 1
+    assert capsys.readouterr().out.startswith("ERROR:")
+
+
+# Mean supply current
+def test_mean_current_of_a_square_wave():
+    time = np.linspace(0, 20e-9, 2001)
+    current = -np.where(time % 10e-9 < 2.5e-9, 400e-6, 0.0)    # 400 uA a quarter of the time
+    assert supply.mean_current(time, current, 0, 20e-9) == pytest.approx(100e-6, rel=2e-3)
+
+
+def test_mean_current_keeps_its_sign():
+    time = np.linspace(0, 1e-6, 11)
+    assert supply.mean_current(time, np.full(11, -2e-6), 0, 1e-6) == pytest.approx(2e-6)
+    assert supply.mean_current(time, np.full(11, 2e-6), 0, 1e-6) == pytest.approx(-2e-6)
+
+
+def test_mean_current_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(waves.WaveError):
+        supply.mean_current(time, np.zeros(11), 0.5e-6, 2e-6)
+
+
+def test_standby_finds_a_cell_out_of_state():
+    time = np.array([0.0, 50e-9, 100e-9])
+    columns = {"time": time, "i(vsupply)": np.full(3, -1e-6)}
+    for row in range(16):
+        for column in range(16):
+            bit = (row + column) & 1
+            columns[f"v(xarray.xr{row}c{column}.q)"] = np.full(3, VDD * bit)
+            columns[f"v(xarray.xr{row}c{column}.qb)"] = np.full(3, VDD * (1 - bit))
+    assert supply.wrong_cells(columns, "standby", VDD, 75e-9) == []
+    columns["v(xarray.xr3c4.q)"] = np.full(3, VDD * 0.5)
+    assert supply.wrong_cells(columns, "standby", VDD, 75e-9) == ["3,4"]
+
+
+# Access figures
+def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4):
+    """Row 15 waveforms with known write and read times and read-1 dips, in ns and V."""
+    cycles = march.access()
+    time = np.arange(0, march.stop_ns(cycles) + 1, 0.05) * 1e-9
+    ns = time * 1e9
+    clock = np.zeros(time.size)
+    for index in range(len(cycles)):
+        clock += VDD * np.clip((ns - march.rising_ns(index)) / 0.1, 0, 1) * (ns < march.capture_ns(index))
+    columns = {"time": time, "clk": clock}
+    write_rise = march.rising_ns(1) + 0.5
+    columns["v(xdut.wl15)"] = VDD * np.clip((ns - write_rise) / 0.2 + 0.5, 0, 1) * (ns < march.capture_ns(1))
+
+    # Cell states follow the written words; the far cell flips write_delay after WL at 50%
+    changes = [(march.rising_ns(index) + 1, cycle.word) for index, cycle in enumerate(cycles) if cycle.kind == "write"]
+    changes[1] = (write_rise + write_delay, changes[1][1])
+    for column in (15, 14, 9, 8, 7):
+        q = np.zeros(time.size)
+        for when, word in changes:
+            q = np.where(ns >= when, VDD * (word >> column & 1), q)
+        columns[f"v(xdut.xarray.xr15c{column}.q)"] = q
+        columns[f"v(xdut.xarray.xr15c{column}.qb)"] = VDD - q
+    columns["v(xdut.xarray.xr15c15.q)"] = np.where(np.abs(ns - write_rise - write_delay) < 0.05, VDD / 2, columns["v(xdut.xarray.xr15c15.q)"])
+    columns["v(xdut.xarray.xr15c15.qb)"] = VDD - columns["v(xdut.xarray.xr15c15.q)"]
+
+    # DOUT of the far column falls read_delay after the read-0 edge
+    edge = march.rising_ns(2) + 0.05
+    dout = np.full(time.size, VDD)
+    dout[(ns >= edge + read_delay) & (ns < march.capture_ns(2) + 1)] = 0
+    columns["dout15"] = dout
+    columns["dout8"] = np.full(time.size, VDD)
+
+    # Read-1 dips of RBL in the high phase of cycle 4
+    middle = march.rising_ns(4) + 3
+    for column, dip in ((15, far_dip), (8, inner_dip)):
+        columns[f"v(xdut.rbl{column})"] = VDD - (VDD - dip) * np.exp(-((ns - middle) / 0.5) ** 2)
+    return columns
+
+
+TRIP = {"v-sweep": np.linspace(0, VDD, 181), "trip_so": VDD * (np.linspace(0, VDD, 181) < 1.1)}
+
+
+def test_access_times_known_answers():
+    figures, problems = access.measure(access_columns(write_delay=0.8, read_delay=2.0), TRIP, VDD)
+    assert problems == []
+    assert figures["write_ns"] == pytest.approx(0.8, abs=0.06)
+    assert figures["read_ns"] == pytest.approx(2.0, abs=0.06)
+    assert figures["sense_trip_v"] == pytest.approx(1.1, abs=0.011)
+
+
+def test_read1_margin_takes_the_worse_column_either_way():
+    first, _ = access.measure(access_columns(far_dip=1.5, inner_dip=1.3), TRIP, VDD)
+    second, _ = access.measure(access_columns(far_dip=1.3, inner_dip=1.5), TRIP, VDD)
+    assert first["rbl1_margin_v"] == pytest.approx(0.2, abs=0.02)
+    assert second["rbl1_margin_v"] == pytest.approx(0.2, abs=0.02)
+    assert first["rbl1_min_v"] == pytest.approx(1.5, abs=0.01) and second["rbl1_min_v"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_wrong_start_state_is_reported():
+    columns = access_columns()
+    columns["v(xdut.xarray.xr15c15.q)"] = np.zeros(columns["time"].size)
+    columns["v(xdut.xarray.xr15c15.qb)"] = np.full(columns["time"].size, VDD)
+    figures, problems = access.measure(columns, TRIP, VDD)
+    assert figures == {} and any("cell 15,15" in problem for problem in problems)
+
+
+def test_read_without_a_dout_edge_fails():
+    columns = access_columns()
+    columns["dout15"] = np.full(columns["time"].size, VDD)
+    with pytest.raises(ValueError):
+        access.measure(columns, TRIP, VDD)
