@@ -14,8 +14,8 @@ NEIGHBOURS = {FAR: [14], INNER: [7, 9]}
 def cell_state(columns, column, when, vdd):
     """The bit a cell holds, or None where |Q - QB| is within 0.9 VDD."""
     time = waves.column(columns, "time")
-    q = edges.level_at(time, waves.column(columns, f"v({CELL.format(column=column)}q)"), when)
-    qb = edges.level_at(time, waves.column(columns, f"v({CELL.format(column=column)}qb)"), when)
+    q = edges.level_at(time, waves.column(columns, f"{CELL.format(column=column)}q"), when)
+    qb = edges.level_at(time, waves.column(columns, f"{CELL.format(column=column)}qb"), when)
     return None if abs(q - qb) < 0.9 * vdd else int(q > qb)
 
 
@@ -58,8 +58,8 @@ def measure(columns, trip, vdd):
 
     # Time the write of 0, WL at 50% to the Q and QB crossing
     start, stop = march.rising_ns(1) * 1e-9, march.capture_ns(1) * 1e-9
-    rise = edges.crossing(time, waves.column(columns, "v(xdut.wl15)"), vdd / 2, 1, start, stop)
-    flip = edges.meeting(time, waves.column(columns, f"v({far}q)"), waves.column(columns, f"v({far}qb)"), rise, stop)
+    rise = edges.crossing(time, waves.column(columns, "xdut.wl15"), vdd / 2, 1, start, stop)
+    flip = edges.meeting(time, waves.column(columns, f"{far}q"), waves.column(columns, f"{far}qb"), rise, stop)
     figures["write_ns"] = (flip - rise) * 1e9
 
     # Time the read of 0, clock at 50% to DOUT at 50%
@@ -73,7 +73,7 @@ def measure(columns, trip, vdd):
     trip_level = sense_trip(trip, vdd)
     figures["sense_trip_v"] = trip_level
     for label, column in (("", FAR), ("_inner", INNER)):
-        rbl = edges.lowest(time, waves.column(columns, f"v(xdut.rbl{column})"), start, stop)
+        rbl = edges.lowest(time, waves.column(columns, f"xdut.rbl{column}"), start, stop)
         dout = edges.lowest(time, waves.column(columns, f"dout{column}"), start, stop)
         figures[f"rbl1{label}_min_v"] = rbl
         figures[f"dout1{label}_min_v"] = dout

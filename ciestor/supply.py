@@ -38,8 +38,8 @@ def wrong_cells(columns, name, vdd, when):
     for row in range(march.ROWS):
         for column in range(march.COLUMNS):
             cell = f"{prefix}.xr{row}c{column}"
-            q = np.interp(when, time, waves.column(columns, f"{cell}.q") if f"{cell}.q" in columns else waves.column(columns, f"v({cell}.q)"))
-            qb = np.interp(when, time, waves.column(columns, f"{cell}.qb") if f"{cell}.qb" in columns else waves.column(columns, f"v({cell}.qb)"))
+            q = np.interp(when, time, waves.column(columns, f"{cell}.q"))
+            qb = np.interp(when, time, waves.column(columns, f"{cell}.qb"))
             if (q - qb) * (1 if bit(row, column) else -1) < 0.9 * vdd:
                 wrong.append(f"{row},{column}")
     return wrong

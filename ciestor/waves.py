@@ -18,7 +18,7 @@ def read(path):
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) < 3:
         raise WaveError(f"{path} holds fewer than two points")
-    names = [name.lower() for name in lines[0]]
+    names = [bare(name) for name in lines[0]]
     if len(set(names)) != len(names):
         raise WaveError(f"{path} names a column twice: {' '.join(names)}")
     rows = []
@@ -40,8 +40,16 @@ def read(path):
     return columns
 
 
+def bare(name):
+    """A vector's name in lower case, node voltages without their v( ) wrapper."""
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
 def column(columns, name):
     try:
-        return columns[name.lower()]
+        return columns[bare(name)]
     except KeyError:
         raise WaveError(f"no column {name} among {' '.join(sorted(columns))}") from None

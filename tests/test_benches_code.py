@@ -108,10 +108,10 @@ def test_standby_finds_a_cell_out_of_state():
     for row in range(16):
         for column in range(16):
             bit = (row + column) & 1
-            columns[f"v(xarray.xr{row}c{column}.q)"] = np.full(3, VDD * bit)
-            columns[f"v(xarray.xr{row}c{column}.qb)"] = np.full(3, VDD * (1 - bit))
+            columns[f"xarray.xr{row}c{column}.q"] = np.full(3, VDD * bit)
+            columns[f"xarray.xr{row}c{column}.qb"] = np.full(3, VDD * (1 - bit))
     assert supply.wrong_cells(columns, "standby", VDD, 75e-9) == []
-    columns["v(xarray.xr3c4.q)"] = np.full(3, VDD * 0.5)
+    columns["xarray.xr3c4.q"] = np.full(3, VDD * 0.5)
     assert supply.wrong_cells(columns, "standby", VDD, 75e-9) == ["3,4"]
 
 
@@ -126,7 +126,7 @@ def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4):
         clock += VDD * np.clip((ns - march.rising_ns(index)) / 0.1, 0, 1) * (ns < march.capture_ns(index))
     columns = {"time": time, "clk": clock}
     write_rise = march.rising_ns(1) + 0.5
-    columns["v(xdut.wl15)"] = VDD * np.clip((ns - write_rise) / 0.2 + 0.5, 0, 1) * (ns < march.capture_ns(1))
+    columns["xdut.wl15"] = VDD * np.clip((ns - write_rise) / 0.2 + 0.5, 0, 1) * (ns < march.capture_ns(1))
 
     # Cell states follow the written words; the far cell flips write_delay after WL at 50%
     changes = [(march.rising_ns(index) + 1, cycle.word) for index, cycle in enumerate(cycles) if cycle.kind == "write"]
@@ -135,10 +135,10 @@ def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4):
         q = np.zeros(time.size)
         for when, word in changes:
             q = np.where(ns >= when, VDD * (word >> column & 1), q)
-        columns[f"v(xdut.xarray.xr15c{column}.q)"] = q
-        columns[f"v(xdut.xarray.xr15c{column}.qb)"] = VDD - q
-    columns["v(xdut.xarray.xr15c15.q)"] = np.where(np.abs(ns - write_rise - write_delay) < 0.05, VDD / 2, columns["v(xdut.xarray.xr15c15.q)"])
-    columns["v(xdut.xarray.xr15c15.qb)"] = VDD - columns["v(xdut.xarray.xr15c15.q)"]
+        columns[f"xdut.xarray.xr15c{column}.q"] = q
+        columns[f"xdut.xarray.xr15c{column}.qb"] = VDD - q
+    columns["xdut.xarray.xr15c15.q"] = np.where(np.abs(ns - write_rise - write_delay) < 0.05, VDD / 2, columns["xdut.xarray.xr15c15.q"])
+    columns["xdut.xarray.xr15c15.qb"] = VDD - columns["xdut.xarray.xr15c15.q"]
 
     # DOUT of the far column falls read_delay after the read-0 edge
     edge = march.rising_ns(2) + 0.05
@@ -150,7 +150,7 @@ def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4):
     # Read-1 dips of RBL in the high phase of cycle 4
     middle = march.rising_ns(4) + 3
     for column, dip in ((15, far_dip), (8, inner_dip)):
-        columns[f"v(xdut.rbl{column})"] = VDD - (VDD - dip) * np.exp(-((ns - middle) / 0.5) ** 2)
+        columns[f"xdut.rbl{column}"] = VDD - (VDD - dip) * np.exp(-((ns - middle) / 0.5) ** 2)
     return columns
 
 
@@ -175,8 +175,8 @@ def test_read1_margin_takes_the_worse_column_either_way():
 
 def test_wrong_start_state_is_reported():
     columns = access_columns()
-    columns["v(xdut.xarray.xr15c15.q)"] = np.zeros(columns["time"].size)
-    columns["v(xdut.xarray.xr15c15.qb)"] = np.full(columns["time"].size, VDD)
+    columns["xdut.xarray.xr15c15.q"] = np.zeros(columns["time"].size)
+    columns["xdut.xarray.xr15c15.qb"] = np.full(columns["time"].size, VDD)
     figures, problems = access.measure(columns, TRIP, VDD)
     assert figures == {} and any("cell 15,15" in problem for problem in problems)
 
