@@ -12,15 +12,19 @@ vbench bench_source 0 {vdd}
 rbench bench_source vbench 0.5
 .csparam supply={vdd}
 
-* Spare sense stage for its trip point
-vtrip trip_rbl 0 {vdd}
+* Spare sense stage for its trip point: its input ramps slowly from 0 to VDD over the run
+* (12 mV/ns at 1.8 V, so the stage's 0.1 ns delay moves the trip by about 1 mV)
+vtrip trip_rbl 0 pwl(0 0 150n {vdd})
 xtrip trip_rbl trip_so trip_dout vdd 0 sense
 
 .save v(clk) v(dout15) v(dout14) v(dout9) v(dout8) v(dout7)
 + v(xdut.wl15) v(xdut.rbl15) v(xdut.rbl8)
 + v(xdut.xarray.xr15c15.q) v(xdut.xarray.xr15c15.qb) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb)
 + v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c9.qb) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c8.qb)
-+ v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(trip_so)
++ v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(trip_rbl) v(trip_so)
+
+* KLU solves the macro matrix about three times faster than the default sparse solver
+.option klu
 
 .control
 run
@@ -29,10 +33,6 @@ set wr_vecnames
 wrdata access.txt clk dout15 dout8 xdut.wl15 xdut.rbl15 xdut.rbl8
 + xdut.xarray.xr15c15.q xdut.xarray.xr15c15.qb xdut.xarray.xr15c14.q xdut.xarray.xr15c14.qb
 + xdut.xarray.xr15c9.q xdut.xarray.xr15c9.qb xdut.xarray.xr15c8.q xdut.xarray.xr15c8.qb
-+ xdut.xarray.xr15c7.q xdut.xarray.xr15c7.qb
-
-* Sweep the spare sense stage up to VDD
-dc vtrip 0 $&supply 0.005
-wrdata trip.txt trip_so
++ xdut.xarray.xr15c7.q xdut.xarray.xr15c7.qb trip_rbl trip_so
 .endc
 .end

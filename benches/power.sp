@@ -13,6 +13,9 @@ rbench bench_source vbench 0.5
 
 .save vmacro#branch v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
+* KLU solves the macro matrix about three times faster than the default sparse solver
+.option klu
+
 .control
 run
 set wr_singlescale

@@ -4,11 +4,14 @@ import os
 import sys
 from pathlib import Path
 
-from . import edges, march, waves
+from . import edges, march, netlist, waves
 
 CELL = "xdut.xarray.xr15c{column}."
 FAR, INNER = 15, 8
 NEIGHBOURS = {FAR: [14], INNER: [7, 9]}
+
+# Rows judged on the extracted array only
+EXTRACTED_ONLY = ("read_ns", "write_ns")
 
 
 def cell_state(columns, column, when, vdd):
@@ -35,8 +38,8 @@ def bits(word, columns):
 
 
 def sense_trip(trip, vdd):
-    """The RBL level at which the spare sense stage's SO passes VDD/2, swept upward."""
-    return edges.crossing(waves.column(trip, "v-sweep"), waves.column(trip, "trip_so"), vdd / 2, -1)
+    """The RBL level at which the spare sense stage's SO falls through VDD/2, its input ramped upward."""
+    return edges.crossing(waves.column(trip, "trip_rbl"), waves.column(trip, "trip_so"), vdd / 2, -1)
 
 
 def measure(columns, trip, vdd):
@@ -86,7 +89,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures, problems = measure(waves.read(folder / "access.txt"), waves.read(folder / "trip.txt"), vdd)
+        columns = waves.read(folder / "access.txt")
+        figures, problems = measure(columns, columns, vdd)
+        source = netlist.array_source(folder / "run.sp")
     except (KeyError, ValueError) as error:
         print(f"ERROR: access measurement failed: {error}")
         return 1
@@ -94,7 +99,8 @@ def main():
         print(f"ERROR: {problem}")
     if problems:
         return 1
-    for name, value in figures.items():
+    print(f"array: {source}")
+    for name, value in netlist.extracted_names(figures, EXTRACTED_ONLY, source).items():
         print(f"{name} = {value:.4f}")
     return 0
 

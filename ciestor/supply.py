@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import march, readback, waves
+from . import march, netlist, readback, waves
 
 STANDBY_WINDOW_NS = (50.0, 100.0)
 POWER_FIRST_CYCLE = 2
@@ -71,7 +71,9 @@ def main(arguments):
         return 2
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures, problems = benches[arguments[0]](Path(os.environ.get("SIGNOFF_DIR", ".")), vdd)
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        figures, problems = benches[arguments[0]](folder, vdd)
+        source = netlist.array_source(folder / "run.sp")
     except (KeyError, ValueError) as error:
         print(f"ERROR: {arguments[0]} measurement failed: {error}")
         return 1
@@ -79,6 +81,9 @@ def main(arguments):
         print(f"ERROR: {problem}")
     if problems:
         return 1
+    if arguments[0] == "standby":
+        print(f"array: {source}")
+        figures = netlist.extracted_names(figures, ("array_ua",), source)
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -154,7 +154,7 @@ def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4):
     return columns
 
 
-TRIP = {"v-sweep": np.linspace(0, VDD, 181), "trip_so": VDD * (np.linspace(0, VDD, 181) < 1.1)}
+TRIP = {"trip_rbl": np.linspace(0, VDD, 181), "trip_so": VDD * (np.linspace(0, VDD, 181) < 1.1)}
 
 
 def test_access_times_known_answers():
