@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan of Ciestor was read by reviewers who had no part in it, each working concrete cases
+through it by hand. Every fault they could show is listed below with its failing case, its
+severity, the fix that was made and the test or run that now covers it. Where a part is not built
+yet, the row of signoff/pending that stands for it is named instead. No limit of the
+specification was eased.
+
+The first ten cases (DR-1 to DR-10) come from the review of the plan before any design work. The
+last three (DR-11 to DR-13) come from a second reading of the plan and the specification. They
+were then checked by simulation where a part exists.
+
+Cases and their cover
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 12 35 24 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - blocks the specification
+     - The kit's sf corner has the fast NMOS and the slow PMOS, and fs the reverse. A write sized
+       at sf and cold would be the easiest case, and a cell sized for 500 mV there can miss 300 mV
+       at fs and 0 °C.
+     - sf is held at 1.62 V and 70 °C and fs at 1.62 V and 0 °C. The write, the write time and
+       the read stack are sized at fs and cold, the keeper, hold and leakage at sf and hot.
+     - Rows write_margin, hold_snm, function and the access figures at all five corners.
+   * - DR-2
+     - risks a row
+     - A checkerboard word depends only on the parity of its row, so two aliased rows of equal
+       parity, or DIN and DOUT bits swapped two columns apart, read back with no error.
+     - The function bench runs the 64-cycle march (ascending write, ascending read and write of
+       the inverse, descending read). The unique bench writes 16 words that differ by row and by
+       column.
+     - Row unique (own, tt). The planted fault decoder_a3_as_a2 feeds A2 to both inputs of the
+       upper predecoder and must fail that row.
+   * - DR-3
+     - risks a row
+     - A read of 1 has no DOUT edge to time, and its floating RBL droops by charge sharing,
+       leakage and coupling from a neighbouring RBL that falls.
+     - read_ns is taken from the read of 0 only. The access bench reads a 1 at row 15 with the
+       neighbouring columns reading 0 and prints the lowest RBL and DOUT.
+     - Own rows read1_margin and read1_dout at every corner. On the extracted array it waits for
+       the array layout (pending row array-layout).
+   * - DR-4
+     - minor
+     - Inputs that change at the falling clock edge reach the write drivers and predecoders before
+       the word line falls, so a row can be written with the wrong word for a few hundred ps.
+     - Inputs change only in the middle of the low phase, and the pins' hold and setup times are
+       stated.
+     - Every macro testbench changes its inputs 5 ns after the falling edge. The timing testbench
+       for tSU and tH is pending (row timing-bench).
+   * - DR-5
+     - minor
+     - Write drivers turning on while the precharge is still partly on crowbar every column, and
+       the written cell sees a pseudo-read as WL rises.
+     - WCLK and RCLK are gated by PCHBF, the precharge gate after it has crossed column 15. PCHB
+       falls only after a replica of the row driver path has fallen.
+     - Decoder testbench figures margin_rise_ns and margin_fall_ns at all five corners, the access
+       write at fs, and row supply.
+   * - DR-6
+     - risks a row and CI
+     - The whole macro is simulated many times, and at a 50 ps step the function testbench alone
+       nears the 30-minute limit of one run.
+     - Testbenches step at 100 ps, save only the nodes that a figure needs and solve with KLU.
+       The access testbench runs six cycles and takes the sense trip from a slow ramp in its own
+       transient. Faults are aimed at a row that runs once.
+     - CPU time and peak memory of each testbench, and the time of the whole CI run, in the
+       README.
+   * - DR-7
+     - risks a row
+     - Lengthening the access device first to cut leakage halves its drive and costs 0.15 to
+       0.25 V of write margin at fs, while the off pull-up carries most of the cell leakage.
+     - Pull-ups are pfet_01v8_hvt and are lengthened first. Access and read devices keep short
+       channels.
+     - Rows write_margin and standby.
+   * - DR-8
+     - risks a row
+     - A testbench that does not set its starting state can measure from a metastable cell, from
+       a cell already in the target state, or from the wrong cycle.
+     - Every testbench sets the opposite state and checks that the difference of Q and QB
+       exceeds 0.9 VDD with the right sign before it measures. The write margin prints 0 mV where
+       the cell does not flip by WL = VDD.
+     - wmargin, access, standby and power testbenches print an error and void the run on a wrong
+       state. pytest cases on the extractors cover a cell that never flips and a wrong start.
+   * - DR-9
+     - minor
+     - A capacitance-only extraction misses the resistance of a word line drawn in poly, so the
+       extracted read access would read about 12 % fast.
+     - WL, RWL and the supplies are drawn in metal, with poly only inside a cell.
+     - The array layout is pending (row array-layout). The rule is part of that row.
+   * - DR-10
+     - blocks closing the corners
+     - The plan had no crossing runs, which the specification requires before the corners count
+       as closed.
+     - Each block's shortest testbench is to run at ss 1.62 V 70 °C, ff 1.62 V 70 °C, sf
+       1.98 V 70 °C, fs 1.98 V 0 °C and with the passives against the transistors.
+     - Pending (row crossings).
+   * - DR-11
+     - risks a row
+     - In a write, if the replica were driven from CLK alone while WCLK had no CLK term, the
+       precharge would turn on while WL and the write drivers were still on, and a weak cell
+       could flip back after a good write.
+     - clock_gen takes CLK directly into the WCLK, RCLK and replica gates, so every word line
+       clock falls with CLK, and PCHB stays high until the replica row has fallen.
+     - Decoder testbench margin_fall_ns, positive at all five corners (0.125 ns at ff to
+       0.325 ns at ss, schematic).
+   * - DR-12
+     - risks a row
+     - Read access, write time, standby and model agreement are specified on the extracted
+       array, but a configuration of kind models simulates the schematic array, so these rows
+       could pass while the drawn array is slower or fails LVS.
+     - The access and standby measurements print read_ns, write_ns and array_ua only where the
+       testbench deck holds the array as Magic extracted it. On the schematic array they print
+       read_ns_schematic, write_ns_schematic and array_ua_schematic, which no row judges.
+     - Rows read_access, write_time, standby and model_read fail as not measured and stay
+       pending until the extracted array is in the testbenches (rows array-layout and model).
+   * - DR-13
+     - risks a row
+     - A 1 read at an interior column with both neighbours reading 0 gets coupling from two
+       falling RBLs. If its RBL dips below the sense trip, the half keeper turns off and DOUT is
+       captured as 0, and no row limited the read of 1.
+     - The access testbench also reads a 1 at column 8 while columns 7 and 9 read 0, beside the
+       read at column 15 with column 14 reading 0.
+     - Own rows read1_margin (lowest RBL at least 0.15 V above the sense trip) and read1_dout
+       (lowest DOUT at least 0.85 VDD) at every corner. On the extracted array they wait for
+       the array layout.
