@@ -8,7 +8,8 @@ import numpy as np
 
 from . import march, netlist, readback, waves
 
-STANDBY_WINDOW_NS = (50.0, 100.0)
+# Window ends 5 ns before the run, so that rounding of the stop time never leaves it outside
+STANDBY_WINDOW_NS = (50.0, 95.0)
 POWER_FIRST_CYCLE = 2
 
 

@@ -17,7 +17,13 @@ def test_reads_columns_by_name():
     assert columns["out"][2] == 0.0 and columns["in"][2] == 1.8
 
 
-@pytest.mark.parametrize("name", ["garbled_number.txt", "short_line.txt", "absent.txt"])
+def test_scale_written_twice_is_read_once():
+    columns = waves.read(CASES / "scale_twice.txt")
+    assert list(columns) == ["time", "a"]
+    assert columns["a"][1] == 1.5
+
+
+@pytest.mark.parametrize("name", ["garbled_number.txt", "short_line.txt", "absent.txt", "scale_twice_differs.txt"])
 def test_bad_files_fail(name):
     with pytest.raises(waves.WaveError):
         waves.read(CASES / name)
