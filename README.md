@@ -36,10 +36,12 @@ benches/, and the measurement code is Python in ciestor/.
 ```
 
 While CLK is low, BL, BLB and RBL are precharged to VDD. While CLK is high the precharge is off
-and the selected row's WL (write) or RWL (read) is high. clock_gen gates WCLK and RCLK with the
-precharge gate after it has crossed column 15, so no driver or word line turns on while the
-precharge is still on. PCHB falls only after a replica of the row driver path has fallen, so
-the precharge waits for every word line. DOUT is high while CLK is low and follows the stored bit
+and the selected row's WL (write) or RWL (read) is high. clock_gen makes WCLK = CLK and PCHBF and WE
+and RCLK = CLK and PCHBF and RE, where PCHBF is the precharge gate after it has crossed column
+15, so no driver or word line turns on while the precharge is still on. Because CLK enters both
+gates directly, WCLK and RCLK start to fall as soon as CLK falls, and PCHB falls only after a
+replica of the row driver path, also driven from CLK, has fallen, so the precharge waits for
+every word line and write driver to turn off. DOUT is high while CLK is low and follows the stored bit
 from tACC after the rising edge. You capture it on the falling edge of CLK.
 
 ## Results
