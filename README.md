@@ -51,7 +51,25 @@ Figures are from the schematic netlists with estimated wire loads, simulated by
 comes from an extracted layout or from the model yet. The worst corner is given where a row runs
 at every corner.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst corner | Run | Source |
+|---|---|---|---|---|---|
+| function_tt: both patterns, 256 bits each, read back at 50 MHz | 0 errors | 0 errors, 512 bits | tt | `signoff run` in CI | schematic |
+| function: the same at every corner | 0 errors | 0 errors at all five corners | all equal | `signoff run` in CI | schematic |
+| read_access: CLK rise to DOUT at 50 % | at most 6.0 ns (stretch 3.5) | not measured: the extracted array is not drawn; read_ns_schematic 1.396 ns | ss | `signoff run` in CI | schematic, open |
+| write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | not measured: the extracted array is not drawn; write_ns_schematic 0.138 ns | ss | `signoff run` in CI | schematic, open |
+| hold_snm: hold SNM, worst of 30 mismatch samples | at least 150 mV | 623.1 mV | tt (the row runs at tt) | `signoff run` in CI | schematic |
+| hold_snm_corners: the same at each of the five corners | at least 150 mV | 469.4 mV | sf, sample 2 | `signoff run` in CI | schematic |
+| write_margin: VDD minus the WL flip voltage, worst of 30 samples | at least 300 mV | 772.9 mV | tt (the row runs at tt) | `signoff run` in CI | schematic |
+| write_margin_corners: the same at each of the five corners | at least 300 mV | 495.9 mV | fs, sample 15 | `signoff run` in CI | schematic |
+| standby: array current, word lines low, bitlines precharged | at most 2.0 uA (stretch 1.0) | not measured: the extracted array is not drawn; array_ua_schematic 0.0056 uA | ff (the row's corner) | `signoff run` in CI | schematic, open |
+| supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 67.2 uA | tt (the row's corner) | `signoff run` in CI | schematic |
+| model_read: model read access against the extracted macro | at most 15 % | not measured: the model is not built | | | open |
+| unique: sixteen address-unique words written and read back | 0 errors | 0 errors, 256 bits | tt | `signoff run` in CI | schematic |
+| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.647 V | fs | `signoff run` in CI | schematic |
+| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | `signoff run` in CI | schematic |
+
+The planted decoder fault (in a patched copy, the upper predecoder takes A2 on both inputs) is caught by
+the unique row in the same run.
 
 Read access, write time and standby are specified on the extracted array. Until the array is
 drawn, the access and standby testbenches print their figures as read_ns_schematic,
@@ -92,7 +110,7 @@ calls `make test` in a fresh clone.
 Each testbench was run alone at tt with `signoff sim signoff/ciestor.toml BENCH --corner tt`
 under GNU time, one ngspice thread a run. CPU time is the user time of the whole command, and
 peak memory is the largest resident set of its processes. The mismatch testbenches run 30
-samples.
+samples at one corner here; in CI they run 30 samples at each of the five corners.
 
 | Testbench | Device under test | CPU time (s) | Wall time (s) | Peak memory (GB) |
 |---|---|---|---|---|
@@ -110,7 +128,10 @@ About 15 s of each macro run is spent expanding the netlist and 30 s on the oper
 The macro testbenches solve with KLU, which is about three times faster than the default sparse
 solver on this netlist. Five macro runs side by side take about 15 GB of memory.
 
-CI_TIME
+The whole CI run, from the package installation to the printed pending list, took 32 minutes
+on this machine's 8 cores with `signoff run -j 5`, against the aim of 30 minutes. The spec
+check took 1488 s of it and the planted fault 425 s; the longest single runs are the function
+testbench at the five corners.
 
 ## Open items
 
