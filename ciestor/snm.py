@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from . import waves
+
 DATA_FILE = "snm.dat"
 SWEEP_COLUMN = "v(sweep)"
 Q_COLUMN = "v(q)"
@@ -22,36 +24,16 @@ class CurveError(ValueError):
 
 def read_curves(path):
     """Return the sweep, Q and QB columns of a wrdata file as arrays."""
-    if not os.path.isfile(path):
-        raise CurveError(f"no transfer curve file {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < MIN_POINTS + 1:
-        raise CurveError(f"{path} holds {max(len(lines) - 1, 0)} points, fewer than {MIN_POINTS}")
-
-    names = [name.lower() for name in lines[0]]
-    columns = {}
-    for name in (SWEEP_COLUMN, Q_COLUMN, QB_COLUMN):
-        if name not in names:
-            raise CurveError(f"{path} has no column {name}")
-        columns[name] = names.index(name)
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise CurveError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise CurveError(f"{path} line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CurveError(f"{path} holds a value that is not finite")
-
-    sweep = data[:, columns[SWEEP_COLUMN]]
+    try:
+        columns = waves.read(path)
+        sweep, q_out, qb_out = (waves.column(columns, name) for name in (SWEEP_COLUMN, Q_COLUMN, QB_COLUMN))
+    except waves.WaveError as error:
+        raise CurveError(str(error)) from None
+    if len(sweep) < MIN_POINTS:
+        raise CurveError(f"{path} holds {len(sweep)} points, fewer than {MIN_POINTS}")
     if np.any(np.diff(sweep) <= 0):
         raise CurveError(f"{path} sweep does not rise steadily")
-    return sweep, data[:, columns[Q_COLUMN]], data[:, columns[QB_COLUMN]]
+    return sweep, q_out, qb_out
 
 
 def _sum_along_diagonal(difference, total, grid, label):

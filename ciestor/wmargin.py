@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from . import waves
+
 DATA_FILE = "wmargin.dat"
 TIME_COLUMN = "time"
 WL_COLUMN = "v(wl)"
@@ -27,39 +29,23 @@ class WaveformError(ValueError):
 
 
 def read_waveforms(path):
-    """Return the columns of a wrdata file as a dict of arrays, by lower-case name."""
-    if not os.path.isfile(path):
-        raise WaveformError(f"no waveform file {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < MIN_POINTS + 1:
-        raise WaveformError(f"{path} holds {max(len(lines) - 1, 0)} points, fewer than {MIN_POINTS}")
-
-    names = [name.lower() for name in lines[0]]
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise WaveformError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WaveformError(f"{path} line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path} holds a value that is not finite")
-
-    waves = {name: data[:, index] for index, name in enumerate(names)}
-    if TIME_COLUMN not in waves:
+    """Return the columns of a wrdata file as a dict of arrays, by bare lower-case name."""
+    try:
+        columns = waves.read(path)
+    except waves.WaveError as error:
+        raise WaveformError(str(error)) from None
+    if TIME_COLUMN not in columns:
         raise WaveformError(f"{path} has no column {TIME_COLUMN}")
-    if np.any(np.diff(waves[TIME_COLUMN]) < 0):
-        raise WaveformError(f"{path} time runs backwards")
-    return waves
+    if len(columns[TIME_COLUMN]) < MIN_POINTS:
+        raise WaveformError(f"{path} holds {len(columns[TIME_COLUMN])} points, fewer than {MIN_POINTS}")
+    return columns
 
 
-def column(waves, name):
-    if name not in waves:
-        raise WaveformError(f"waveforms have no column {name}")
-    return waves[name]
+def column(columns, name):
+    try:
+        return waves.column(columns, name)
+    except waves.WaveError as error:
+        raise WaveformError(str(error)) from None
 
 
 def flip_voltage(wl, q, qb, vdd, start_high, label="cell"):
@@ -90,17 +76,17 @@ def flip_voltage(wl, q, qb, vdd, start_high, label="cell"):
     return wl[before] + share * (wl[after] - wl[before])
 
 
-def margins(waves):
+def margins(columns):
     """Return each write direction's margin in volts, by label."""
-    wl = column(waves, WL_COLUMN)
-    vdd = float(np.median(column(waves, VDD_COLUMN)))
+    wl = column(columns, WL_COLUMN)
+    vdd = float(np.median(column(columns, VDD_COLUMN)))
     if vdd <= 0:
         raise WaveformError(f"supply reads {vdd:.3f} V")
 
     result = {}
     for label, instance, start_high in CELLS:
-        q = column(waves, f"v({instance}.q)")
-        qb = column(waves, f"v({instance}.qb)")
+        q = column(columns, f"v({instance}.q)")
+        qb = column(columns, f"v({instance}.qb)")
         flip = flip_voltage(wl, q, qb, vdd, start_high, label)
         if flip is None:
             print(f"wmargin: {label} did not flip by WL at VDD")

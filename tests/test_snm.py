@@ -1,16 +1,13 @@
 """Hold SNM extractor"""
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from post import run_post
 from ciestor import snm
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
 SWEEP = np.linspace(0.0, VDD, 901)
@@ -32,11 +29,7 @@ def write_curves(folder, q_out, qb_out):
 
 
 def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "ciestor.snm"], cwd=ROOT, env=environment,
-        capture_output=True, text=True,
-    )
+    return run_post("ciestor.snm", folder)
 
 
 # Step inverters: the Q-high lobe is [m_qb, VDD] x [0, m_q], the Q-low lobe [0, m_qb] x [m_q, VDD]

@@ -1,16 +1,13 @@
 """Write margin extractor"""
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from post import run_post
 from ciestor import wmargin
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
 TIME = np.arange(0.0, 220e-9, 100e-12)
@@ -38,11 +35,7 @@ def write_waves(folder, flip_0, flip_1, start_0=None, start_1=None):
 
 
 def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "ciestor.wmargin"], cwd=ROOT, env=environment,
-        capture_output=True, text=True,
-    )
+    return run_post("ciestor.wmargin", folder)
 
 
 def figure(result):
