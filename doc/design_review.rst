@@ -30,7 +30,8 @@ Cases and their cover
        at fs and 0 °C.
      - sf is held at 1.62 V and 70 °C and fs at 1.62 V and 0 °C. The write, the write time and
        the read stack are sized at fs and cold, the keeper, hold and leakage at sf and hot.
-     - Rows write_margin, hold_snm, function and the access figures at all five corners.
+     - Rows write_margin_corners and hold_snm_corners (30 mismatch samples at each of the five
+       corners), function and the access figures at all five corners.
    * - DR-2
      - risks a row
      - A checkerboard word depends only on the parity of its row, so two aliased rows of equal
@@ -79,7 +80,7 @@ Cases and their cover
        0.25 V of write margin at fs, while the off pull-up carries most of the cell leakage.
      - Pull-ups are pfet_01v8_hvt and are lengthened first. Access and read devices keep short
        channels.
-     - Rows write_margin and standby.
+     - Rows write_margin_corners and standby.
    * - DR-8
      - risks a row
      - A testbench that does not set its starting state can measure from a metastable cell, from
