@@ -128,9 +128,9 @@ About 15 s of each macro run is spent expanding the netlist and 30 s on the oper
 The macro testbenches solve with KLU, which is about three times faster than the default sparse
 solver on this netlist. Five macro runs side by side take about 15 GB of memory.
 
-The whole CI run, from the package installation to the printed pending list, took 32 minutes
+The whole CI run, from the package installation to the printed pending list, took 33 minutes
 on this machine's 8 cores with `signoff run -j 5`, against the aim of 30 minutes. The spec
-check took 1488 s of it and the planted fault 425 s; the longest single runs are the function
+check took 1562 s of it and the planted fault 435 s; the longest single runs are the function
 testbench at the five corners.
 
 ## Open items
