@@ -129,7 +129,7 @@ The macro testbenches solve with KLU, which is about three times faster than the
 solver on this netlist. Five macro runs side by side take about 15 GB of memory.
 
 The whole CI run, from the package installation to the printed pending list, took 33 minutes
-on this machine's 8 cores with `signoff run -j 5`, against the aim of 30 minutes. The spec
+on this machine's 8 cores with `signoff run -j 5`, 3 minutes over the aim of 30 minutes. The spec
 check took 1562 s of it and the planted fault 435 s; the longest single runs are the function
 testbench at the five corners.
 
