@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists function test pytest signoff clean
+.PHONY: all netlists generated function test pytest signoff clean
 
 all: netlists
 
@@ -20,14 +20,17 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	$(XSCHEM) -o build/cells -N $*.spice $<
 	@grep -q "IS MISSING" $@ && { echo "missing symbol in $<"; rm -f $@; exit 1; } || true
 
-# Type out the array
-spice/ciestor_array.sp: scripts/make_array.py
-	$(PYTHON) scripts/make_array.py > $@
+# Write the generated sources: the array and its wires, and the stimulus, cell states and saved
+# nodes of the macro benches. They are written every time, so that CI can compare them with the
+# committed copies whatever the files' times are.
+generated:
+	$(PYTHON) scripts/make_array.py > spice/ciestor_array.sp.tmp
+	mv spice/ciestor_array.sp.tmp spice/ciestor_array.sp
+	$(PYTHON) scripts/make_array.py wires > spice/ciestor_array_wires.sp.tmp
+	mv spice/ciestor_array_wires.sp.tmp spice/ciestor_array_wires.sp
+	$(PYTHON) scripts/make_stimulus.py
 
-spice/ciestor_array_wires.sp: scripts/make_array.py
-	$(PYTHON) scripts/make_array.py wires > $@
-
-netlists: $(NETLISTS) spice/ciestor_array.sp spice/ciestor_array_wires.sp
+netlists: $(NETLISTS) generated
 
 # Run the function bench at tt
 function: netlists

@@ -30,7 +30,7 @@ xtrip trip_rbl trip_so trip_dout vdd 0 sense
 run
 set wr_singlescale
 set wr_vecnames
-wrdata access.txt clk dout15 dout8 xdut.wl15 xdut.rbl15 xdut.rbl8
+wrdata access.txt clk dout15 dout14 dout9 dout8 dout7 xdut.wl15 xdut.rbl15 xdut.rbl8
 + xdut.xarray.xr15c15.q xdut.xarray.xr15c15.qb xdut.xarray.xr15c14.q xdut.xarray.xr15c14.qb
 + xdut.xarray.xr15c9.q xdut.xarray.xr15c9.qb xdut.xarray.xr15c8.q xdut.xarray.xr15c8.qb
 + xdut.xarray.xr15c7.q xdut.xarray.xr15c7.qb trip_rbl trip_so

@@ -4,22 +4,17 @@ import os
 import sys
 from pathlib import Path
 
-from . import edges, march, netlist, waves
+from . import edges, march, netlist, readback, waves
 
-CELL = "xdut.xarray.xr15c{column}."
+CELL = "xdut.xarray.xr15c{column}"
 FAR, INNER = 15, 8
 NEIGHBOURS = {FAR: [14], INNER: [7, 9]}
 
+# A neighbour counts as having read 0 below this share of VDD at the capture
+NEIGHBOUR_LOW = 0.1
+
 # Rows judged on the extracted array only
 EXTRACTED_ONLY = ("read_ns", "write_ns")
-
-
-def cell_state(columns, column, when, vdd):
-    """The bit a cell holds, or None where |Q - QB| is within 0.9 VDD."""
-    time = waves.column(columns, "time")
-    q = edges.level_at(time, waves.column(columns, f"{CELL.format(column=column)}q"), when)
-    qb = edges.level_at(time, waves.column(columns, f"{CELL.format(column=column)}qb"), when)
-    return None if abs(q - qb) < 0.9 * vdd else int(q > qb)
 
 
 def check_states(columns, index, wanted, vdd):
@@ -27,7 +22,7 @@ def check_states(columns, index, wanted, vdd):
     when = march.change_ns(index) * 1e-9
     problems = []
     for column, bit in wanted.items():
-        found = cell_state(columns, column, when, vdd)
+        found = readback.cell_bit(columns, CELL.format(column=column), when, vdd)
         if found != bit:
             problems.append(f"cell 15,{column} holds {'an unsettled value' if found is None else found}, not {bit}, before cycle {index}")
     return problems
@@ -62,17 +57,22 @@ def measure(columns, trip, vdd):
     # Time the write of 0, WL at 50% to the Q and QB crossing
     start, stop = march.rising_ns(1) * 1e-9, march.capture_ns(1) * 1e-9
     rise = edges.crossing(time, waves.column(columns, "xdut.wl15"), vdd / 2, 1, start, stop)
-    flip = edges.meeting(time, waves.column(columns, f"{far}q"), waves.column(columns, f"{far}qb"), rise, stop)
+    flip = edges.meeting(time, waves.column(columns, f"{far}.q"), waves.column(columns, f"{far}.qb"), rise, stop)
     figures["write_ns"] = (flip - rise) * 1e9
 
     # Time the read of 0, clock at 50% to DOUT at 50%
     start, stop = march.rising_ns(2) * 1e-9, march.capture_ns(2) * 1e-9
-    edge = edges.crossing(time, clock, vdd / 2, 1, start - 1e-9, stop)
-    fall = edges.crossing(time, waves.column(columns, f"dout{FAR}"), vdd / 2, -1, edge, stop)
-    figures["read_ns"] = (fall - edge) * 1e9
+    dout = waves.column(columns, f"dout{FAR}")
+    figures["read_ns"] = edges.delay(time, clock, dout, vdd / 2, vdd / 2, 1, -1, start - 1e-9, stop) * 1e9
 
-    # Read of 1: lowest RBL and DOUT in the high phase, far and inner column
+    # Read of 1: its neighbours must have read 0, or the case is not the one that the row is for
     start, stop = march.rising_ns(4) * 1e-9, march.capture_ns(4) * 1e-9
+    for column in NEIGHBOURS[FAR] + NEIGHBOURS[INNER]:
+        level = edges.level_at(time, waves.column(columns, f"dout{column}"), stop)
+        if level > NEIGHBOUR_LOW * vdd:
+            return {}, [f"DOUT{column} is at {level:.3f} V at the capture of the read of 1, not 0"]
+
+    # Lowest RBL and DOUT in the high phase, far and inner column
     trip_level = sense_trip(trip, vdd)
     figures["sense_trip_v"] = trip_level
     for label, column in (("", FAR), ("_inner", INNER)):

@@ -25,6 +25,14 @@ def read_words(columns, cycles, vdd, prefix="q"):
     return found
 
 
+def cell_bit(columns, cell, when, vdd):
+    """The bit that a cell holds at one time, or None where |Q - QB| is within 0.9 VDD."""
+    time = waves.column(columns, "time")
+    q = edges.level_at(time, waves.column(columns, f"{cell}.q"), when)
+    qb = edges.level_at(time, waves.column(columns, f"{cell}.qb"), when)
+    return None if abs(q - qb) < 0.9 * vdd else int(q > qb)
+
+
 def count(found):
     errors = sum(bit != (word >> column & 1) for _, word, bits in found for column, bit in enumerate(bits))
     return errors, sum(len(bits) for _, _, bits in found)
@@ -39,10 +47,11 @@ def main(arguments):
         print(f"ERROR: give one bench of {' '.join(march.PROGRAMS)}")
         return 2
     name = arguments[0]
+    cycles = march.PROGRAMS[name]()
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         columns = waves.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / "flops.txt")
-        found = read_words(columns, march.PROGRAMS[name](), vdd)
+        found = read_words(columns, cycles, vdd)
     except (KeyError, ValueError) as error:
         print(f"ERROR: readback of {name} failed: {error}")
         return 1
@@ -50,7 +59,7 @@ def main(arguments):
     # Report each read, then the totals
     for index, word, bits in found:
         mark = "ok" if count([(index, word, bits)])[0] == 0 else "WRONG"
-        print(f"cycle {index:2d} read {march.PROGRAMS[name]()[index].address:2d}: {word_text(bits)} expected {word:016b} {mark}")
+        print(f"cycle {index:2d} read {cycles[index].address:2d}: {word_text(bits)} expected {word:016b} {mark}")
     errors, bits = count(found)
     print(f"errors = {errors}")
     print(f"bits = {bits}")

@@ -33,17 +33,9 @@ def supply_column(columns, source):
 
 def wrong_cells(columns, name, vdd, when):
     """Cells whose state differs from the bench's preset, at one time."""
-    time = waves.column(columns, "time")
     prefix, bit = march.PRESETS[name]
-    wrong = []
-    for row in range(march.ROWS):
-        for column in range(march.COLUMNS):
-            cell = f"{prefix}.xr{row}c{column}"
-            q = np.interp(when, time, waves.column(columns, f"{cell}.q"))
-            qb = np.interp(when, time, waves.column(columns, f"{cell}.qb"))
-            if (q - qb) * (1 if bit(row, column) else -1) < 0.9 * vdd:
-                wrong.append(f"{row},{column}")
-    return wrong
+    return [f"{row},{column}" for row in range(march.ROWS) for column in range(march.COLUMNS)
+            if readback.cell_bit(columns, f"{prefix}.xr{row}c{column}", when, vdd) != bit(row, column)]
 
 
 def standby(folder, vdd):

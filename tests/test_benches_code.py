@@ -147,6 +147,11 @@ def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4):
     columns["dout15"] = dout
     columns["dout8"] = np.full(time.size, VDD)
 
+    # The neighbours read 0 in the read of 1, from 1 ns after its edge to the falling edge
+    low = (ns >= march.rising_ns(4) + 1) & (ns < march.capture_ns(4) + 1)
+    for column in (14, 9, 7):
+        columns[f"dout{column}"] = np.where(low, 0.0, VDD)
+
     # Read-1 dips of RBL in the high phase of cycle 4
     middle = march.rising_ns(4) + 3
     for column, dip in ((15, far_dip), (8, inner_dip)):
@@ -179,6 +184,26 @@ def test_wrong_start_state_is_reported():
     columns["xdut.xarray.xr15c15.qb"] = np.full(columns["time"].size, VDD)
     figures, problems = access.measure(columns, TRIP, VDD)
     assert figures == {} and any("cell 15,15" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("column", [14, 9, 7])
+def test_neighbour_that_reads_1_is_reported(column):
+    columns = access_columns()
+    columns[f"dout{column}"] = np.full(columns["time"].size, VDD)
+    figures, problems = access.measure(columns, TRIP, VDD)
+    assert figures == {} and any(f"DOUT{column}" in problem for problem in problems)
+
+
+def test_dout_share_takes_the_worse_column_either_way():
+    for far, inner in ((1.7, 1.6), (1.6, 1.7)):
+        columns = access_columns()
+        middle = (march.rising_ns(4) + 3) * 1e-9
+        dip = np.exp(-((columns["time"] - middle) / 0.5e-9) ** 2)
+        columns["dout15"] = np.where(columns["time"] > march.rising_ns(3) * 1e-9, VDD - (VDD - far) * dip, columns["dout15"])
+        columns["dout8"] = VDD - (VDD - inner) * dip
+        figures, problems = access.measure(columns, TRIP, VDD)
+        assert problems == []
+        assert figures["dout1_min_share"] == pytest.approx(1.6 / VDD, abs=0.005)
 
 
 def test_read_without_a_dout_edge_fails():
