@@ -10,6 +10,9 @@ CELL = "xdut.xarray.xr15c{column}"
 FAR, INNER = 15, 8
 NEIGHBOURS = {FAR: [14], INNER: [7, 9]}
 
+# A line counts as off below 10% of VDD, and the precharge as on once PCHB is below 90%
+OFF_LOW, OFF_HIGH = 0.1, 0.9
+
 # A neighbour counts as having read 0 below this share of VDD at the capture
 NEIGHBOUR_LOW = 0.1
 
@@ -59,6 +62,15 @@ def measure(columns, trip, vdd):
     rise = edges.crossing(time, waves.column(columns, "xdut.wl15"), vdd / 2, 1, start, stop)
     flip = edges.meeting(time, waves.column(columns, f"{far}.q"), waves.column(columns, f"{far}.qb"), rise, stop)
     figures["write_ns"] = (flip - rise) * 1e9
+
+    # At the end of that write, the precharge of column 15 may turn on only after WL15 and the
+    # column's write driver clock are off: PCHB at 90% of VDD falling, after both at 10%
+    stop = march.rising_ns(2) * 1e-9
+    start = march.capture_ns(1) * 1e-9 - 1e-9
+    precharge_on = edges.crossing(time, waves.column(columns, "xdut.pchb15"), OFF_HIGH * vdd, -1, start, stop)
+    lines_off = [edges.crossing(time, waves.column(columns, line), OFF_LOW * vdd, -1, start, stop)
+                 for line in ("xdut.wl15", "xdut.wclk15")]
+    figures["precharge_gap_ns"] = (precharge_on - max(lines_off)) * 1e9
 
     # Time the read of 0, clock at 50% to DOUT at 50%
     start, stop = march.rising_ns(2) * 1e-9, march.capture_ns(2) * 1e-9

@@ -111,7 +111,10 @@ Cases and their cover
      - clock_gen takes CLK directly into the WCLK, RCLK and replica gates, so every word line
        clock falls with CLK, and PCHB stays high until the replica row has fallen.
      - Decoder testbench margin_fall_ns, positive at all five corners (0.125 ns at ff to
-       0.325 ns at ss, schematic).
+       0.325 ns at ss, schematic). In the macro, own row precharge_after_write times the end of
+       the write at row 15, column 15: PCHB at 90 % falling comes 0.130 ns (ff) to 0.347 ns (ss)
+       after the later of WL15 and WCLK at 10 % (access testbench by signoff sim at each corner,
+       schematic).
    * - DR-12
      - risks a row
      - Read access, write time, standby and model agreement are specified on the extracted

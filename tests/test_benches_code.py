@@ -116,8 +116,14 @@ def test_standby_finds_a_cell_out_of_state():
 
 
 # Access figures
-def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4):
-    """Row 15 waveforms with known write and read times and read-1 dips, in ns and V."""
+def falling(ns, when, width=0.1):
+    """1 before `when`, 0 from `when` + width, a linear fall between (ns)."""
+    return np.clip((when + width - ns) / width, 0, 1)
+
+
+def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4, wl_off=0.6, wclk_off=0.3, pchb_on=0.9):
+    """Row 15 waveforms with known write and read times, read-1 dips, and the ends of the write
+    of 0 after its falling clock edge, in ns and V."""
     cycles = march.access()
     time = np.arange(0, march.stop_ns(cycles) + 1, 0.05) * 1e-9
     ns = time * 1e9
@@ -126,7 +132,10 @@ def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4):
         clock += VDD * np.clip((ns - march.rising_ns(index)) / 0.1, 0, 1) * (ns < march.capture_ns(index))
     columns = {"time": time, "clk": clock}
     write_rise = march.rising_ns(1) + 0.5
-    columns["xdut.wl15"] = VDD * np.clip((ns - write_rise) / 0.2 + 0.5, 0, 1) * (ns < march.capture_ns(1))
+    end = march.capture_ns(1)
+    columns["xdut.wl15"] = VDD * np.clip((ns - write_rise) / 0.2 + 0.5, 0, 1) * (ns < end + 1) * falling(ns, end + wl_off)
+    columns["xdut.wclk15"] = VDD * (ns > march.rising_ns(1) + 0.3) * falling(ns, end + wclk_off)
+    columns["xdut.pchb15"] = VDD * (ns > march.rising_ns(1)) * falling(ns, end + pchb_on)
 
     # Cell states follow the written words; the far cell flips write_delay after WL at 50%
     changes = [(march.rising_ns(index) + 1, cycle.word) for index, cycle in enumerate(cycles) if cycle.kind == "write"]
@@ -168,6 +177,20 @@ def test_access_times_known_answers():
     assert figures["write_ns"] == pytest.approx(0.8, abs=0.06)
     assert figures["read_ns"] == pytest.approx(2.0, abs=0.06)
     assert figures["sense_trip_v"] == pytest.approx(1.1, abs=0.011)
+
+
+# Lines off at 10% (0.9 of the 0.1 ns fall) and precharge on at 90% (0.1 of it): the later line
+# sets the gap, whichever of WL and WCLK it is
+@pytest.mark.parametrize("wl_off, wclk_off", [(0.6, 0.3), (0.3, 0.6)])
+def test_precharge_gap_takes_the_later_line(wl_off, wclk_off):
+    figures, problems = access.measure(access_columns(wl_off=wl_off, wclk_off=wclk_off, pchb_on=0.9), TRIP, VDD)
+    assert problems == []
+    assert figures["precharge_gap_ns"] == pytest.approx(0.9 + 0.01 - 0.6 - 0.09, abs=0.01)
+
+
+def test_precharge_before_the_lines_are_off_is_negative():
+    figures, _ = access.measure(access_columns(wl_off=0.8, wclk_off=0.3, pchb_on=0.5), TRIP, VDD)
+    assert figures["precharge_gap_ns"] == pytest.approx(0.5 + 0.01 - 0.8 - 0.09, abs=0.01)
 
 
 def test_read1_margin_takes_the_worse_column_either_way():

@@ -67,6 +67,7 @@ at every corner.
 | unique: sixteen address-unique words written and read back | 0 errors | 0 errors, 256 bits | tt | `signoff run` in CI | schematic |
 | read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.647 V | fs | `signoff run` in CI | schematic |
 | read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | `signoff run` in CI | schematic |
+| precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.130 ns | ff | `signoff run` in CI | schematic |
 
 The planted decoder fault (in a patched copy, the upper predecoder takes A2 on both inputs) is caught by
 the unique row in the same run.
