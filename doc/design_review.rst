@@ -113,7 +113,7 @@ Cases and their cover
      - Decoder testbench margin_fall_ns, positive at all five corners (0.125 ns at ff to
        0.325 ns at ss, schematic). In the macro, own row precharge_after_write times the end of
        the write at row 15, column 15: PCHB at 90 % falling comes 0.130 ns (ff) to 0.347 ns (ss)
-       after the later of WL15 and WCLK at 10 % (access testbench by signoff sim at each corner,
+       after the later of WL15 and WCLK at 10 % (access testbench in `signoff run` in CI,
        schematic).
    * - DR-12
      - risks a row

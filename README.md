@@ -129,9 +129,9 @@ About 15 s of each macro run is spent expanding the netlist and 30 s on the oper
 The macro testbenches solve with KLU, which is about three times faster than the default sparse
 solver on this netlist. Five macro runs side by side take about 15 GB of memory.
 
-The whole CI run, from the package installation to the printed pending list, took 33 minutes
-on this machine's 8 cores with `signoff run -j 5`, 3 minutes over the aim of 30 minutes. The spec
-check took 1562 s of it and the planted fault 435 s; the longest single runs are the function
+The whole CI run, from the package installation to the printed pending list, took 31 minutes
+on this machine's 8 cores with `signoff run -j 5`, 1 minute over the aim of 30 minutes. The spec
+check took 1460 s of it and the planted fault 417 s; the longest single runs are the function
 testbench at the five corners.
 
 ## Open items
