@@ -28,6 +28,8 @@ generated:
 	mv spice/ciestor_array.sp.tmp spice/ciestor_array.sp
 	$(PYTHON) scripts/make_array.py wires > spice/ciestor_array_wires.sp.tmp
 	mv spice/ciestor_array_wires.sp.tmp spice/ciestor_array_wires.sp
+	$(PYTHON) scripts/make_array.py schematic > spice/ciestor_array_schematic.sp.tmp
+	mv spice/ciestor_array_schematic.sp.tmp spice/ciestor_array_schematic.sp
 	$(PYTHON) scripts/make_stimulus.py
 
 netlists: $(NETLISTS) generated

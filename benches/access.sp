@@ -2,6 +2,12 @@ Ciestor access at row 15, columns 15 and 8
 
 .include ../spice/ciestor.sp
 .include macro_harness.sp
+
+* Macro under test, on the array that the sign-off supplies
+xdut clk we re a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd 0 ciestor
 .include access_stimulus.sp
 .include access_state.sp
 
@@ -18,7 +24,7 @@ vtrip trip_rbl 0 pwl(0 0 150n {vdd})
 xtrip trip_rbl trip_so trip_dout vdd 0 sense
 
 .save v(clk) v(dout15) v(dout14) v(dout9) v(dout8) v(dout7)
-+ v(xdut.wl15) v(xdut.wclk15) v(xdut.pchb15) v(xdut.rbl15) v(xdut.rbl8)
++ v(xdut.wl15) v(xdut.xperiphery.wclk15) v(xdut.xperiphery.pchb15) v(xdut.rbl15) v(xdut.rbl8)
 + v(xdut.xarray.xr15c15.q) v(xdut.xarray.xr15c15.qb) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb)
 + v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c9.qb) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c8.qb)
 + v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(trip_rbl) v(trip_so)
@@ -30,7 +36,7 @@ xtrip trip_rbl trip_so trip_dout vdd 0 sense
 run
 set wr_singlescale
 set wr_vecnames
-wrdata access.txt clk dout15 dout14 dout9 dout8 dout7 xdut.wl15 xdut.wclk15 xdut.pchb15 xdut.rbl15 xdut.rbl8
+wrdata access.txt clk dout15 dout14 dout9 dout8 dout7 xdut.wl15 xdut.xperiphery.wclk15 xdut.xperiphery.pchb15 xdut.rbl15 xdut.rbl8
 + xdut.xarray.xr15c15.q xdut.xarray.xr15c15.qb xdut.xarray.xr15c14.q xdut.xarray.xr15c14.qb
 + xdut.xarray.xr15c9.q xdut.xarray.xr15c9.qb xdut.xarray.xr15c8.q xdut.xarray.xr15c8.qb
 + xdut.xarray.xr15c7.q xdut.xarray.xr15c7.qb trip_rbl trip_so

@@ -25,12 +25,6 @@ xbdin13 sdin13 0 0 vbench vbench din13 sky130_fd_sc_hd__buf_2
 xbdin14 sdin14 0 0 vbench vbench din14 sky130_fd_sc_hd__buf_2
 xbdin15 sdin15 0 0 vbench vbench din15 sky130_fd_sc_hd__buf_2
 
-* Macro under test
-xdut clk we re a0 a1 a2 a3
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdd 0 ciestor
-
 * DOUT flip-flops on the inverted clock, which capture at the falling edge
 xclkb clk 0 0 vbench vbench clkb sky130_fd_sc_hd__clkinv_4
 xff0 clkb dout0 0 0 vbench vbench q0 sky130_fd_sc_hd__dfxtp_1

@@ -1,7 +1,5 @@
 Ciestor array standby, word lines low and bitlines precharged
 
-.include ../spice/ciestor_array.sp
-.include ../spice/ciestor_array_wires.sp
 .include standby_state.sp
 .include standby_saves.sp
 
@@ -12,7 +10,7 @@ vword word 0 0
 vpchb pchb 0 0
 vsense so 0 0
 
-* Array and its wires
+* Array, as the sign-off supplies it
 xarray
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
@@ -20,13 +18,6 @@ xarray
 + word word word word word word word word word word word word word word word word
 + word word word word word word word word word word word word word word word word
 + vdd 0 ciestor_array
-xwires
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ word word word word word word word word word word word word word word word word
-+ word word word word word word word word word word word word word word word word
-+ vdd 0 ciestor_array_wires
 
 * Precharge devices of every column, on as in the low phase, keepers on
 xpre0 pchb bl0 blb0 vdd bl_precharge
@@ -63,6 +54,9 @@ xkeep14 pchb so rbl14 vdd rbl_keeper
 xkeep15 pchb so rbl15 vdd rbl_keeper
 
 .tran 100p 100n
+
+* Lower gmin, because the default 1e-12 S puts about 2 pA across every junction, as much as a cell leaks
+.option gmin=1e-16
 
 * KLU solves the macro matrix about three times faster than the default sparse solver
 .option klu

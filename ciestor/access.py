@@ -67,9 +67,9 @@ def measure(columns, trip, vdd):
     # column's write driver clock are off: PCHB at 90% of VDD falling, after both at 10%
     stop = march.rising_ns(2) * 1e-9
     start = march.capture_ns(1) * 1e-9 - 1e-9
-    precharge_on = edges.crossing(time, waves.column(columns, "xdut.pchb15"), OFF_HIGH * vdd, -1, start, stop)
+    precharge_on = edges.crossing(time, waves.column(columns, "xdut.xperiphery.pchb15"), OFF_HIGH * vdd, -1, start, stop)
     lines_off = [edges.crossing(time, waves.column(columns, line), OFF_LOW * vdd, -1, start, stop)
-                 for line in ("xdut.wl15", "xdut.wclk15")]
+                 for line in ("xdut.wl15", "xdut.xperiphery.wclk15")]
     figures["precharge_gap_ns"] = (precharge_on - max(lines_off)) * 1e9
 
     # Time the read of 0, clock at 50% to DOUT at 50%
@@ -103,7 +103,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         columns = waves.read(folder / "access.txt")
         figures, problems = measure(columns, columns, vdd)
-        source = netlist.array_source(folder / "run.sp")
+        source = netlist.array_source(folder / netlist.CELLS_FILE)
     except (KeyError, ValueError) as error:
         print(f"ERROR: access measurement failed: {error}")
         return 1

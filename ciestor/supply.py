@@ -66,7 +66,7 @@ def main(arguments):
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         figures, problems = benches[arguments[0]](folder, vdd)
-        source = netlist.array_source(folder / "run.sp")
+        source = netlist.array_source(folder / netlist.CELLS_FILE)
     except (KeyError, ValueError) as error:
         print(f"ERROR: {arguments[0]} measurement failed: {error}")
         return 1

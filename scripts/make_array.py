@@ -55,16 +55,24 @@ def wires():
                  ["* Estimated wire capacitance of the array, dropped once the extracted array is used."], body)
 
 
-def main():
-    if sys.argv[1:] == ["wires"]:
-        return wires()
+def array(name, command, notes):
     body = []
     for row in range(ROWS):
         body.append(f"* row {row}")
         for column in range(COLUMNS):
             body.append(f"xr{row}c{column} BL{column} BLB{column} RBL{column} WL{row} RWL{row} VDD VSS bitcell")
-    write_subckt("ciestor_array", "scripts/make_array.py",
-                 ["* Row 0 sits next to the column periphery and column 0 next to the decoder."], body)
+    write_subckt(name, command, ["* Row 0 sits next to the column periphery and column 0 next to the decoder.", *notes], body)
+
+
+def main():
+    if sys.argv[1:] == ["wires"]:
+        return wires()
+    if sys.argv[1:] == ["schematic"]:
+        return array("ciestor_array_schematic", "scripts/make_array.py schematic",
+                     ["* Schematic copy under a name of its own, which the sign-off never replaces by the layout."])
+    if sys.argv[1:]:
+        sys.exit(f"unknown argument {' '.join(sys.argv[1:])}: give none, wires or schematic")
+    return array("ciestor_array", "scripts/make_array.py", [])
 
 
 if __name__ == "__main__":

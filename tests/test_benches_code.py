@@ -134,8 +134,8 @@ def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4, 
     write_rise = march.rising_ns(1) + 0.5
     end = march.capture_ns(1)
     columns["xdut.wl15"] = VDD * np.clip((ns - write_rise) / 0.2 + 0.5, 0, 1) * (ns < end + 1) * falling(ns, end + wl_off)
-    columns["xdut.wclk15"] = VDD * (ns > march.rising_ns(1) + 0.3) * falling(ns, end + wclk_off)
-    columns["xdut.pchb15"] = VDD * (ns > march.rising_ns(1)) * falling(ns, end + pchb_on)
+    columns["xdut.xperiphery.wclk15"] = VDD * (ns > march.rising_ns(1) + 0.3) * falling(ns, end + wclk_off)
+    columns["xdut.xperiphery.pchb15"] = VDD * (ns > march.rising_ns(1)) * falling(ns, end + pchb_on)
 
     # Cell states follow the written words; the far cell flips write_delay after WL at 50%
     changes = [(march.rising_ns(index) + 1, cycle.word) for index, cycle in enumerate(cycles) if cycle.kind == "write"]

@@ -9,17 +9,26 @@ from ciestor import netlist
 CASES = Path(__file__).parent / "cases"
 
 
-def test_schematic_deck_is_told_apart():
-    assert netlist.array_source(CASES / "deck_schematic.sp") == "schematic"
+def test_schematic_array_is_told_apart():
+    assert netlist.array_source(CASES / "cells_schematic.spice") == "schematic"
 
 
-def test_extracted_deck_is_told_apart():
-    assert netlist.array_source(CASES / "deck_extracted.sp") == "extracted"
+def test_extracted_array_is_told_apart():
+    assert netlist.array_source(CASES / "cells_extracted.spice") == "extracted"
 
 
-def test_missing_deck_fails():
+def test_mark_above_another_subcircuit_does_not_count():
+    assert netlist.array_source(CASES / "cells_mark_elsewhere.spice") == "schematic"
+
+
+def test_netlist_without_the_array_fails():
     with pytest.raises(ValueError):
-        netlist.array_source(CASES / "no_such_deck.sp")
+        netlist.array_source(CASES / "cells_no_array.spice")
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(ValueError):
+        netlist.array_source(CASES / "no_such_cells.spice")
 
 
 def test_schematic_figures_of_extracted_rows_are_renamed():
