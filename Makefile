@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists generated function test pytest signoff clean
+.PHONY: all netlists generated function test pytest signoff clean layout layout-png
 
 all: netlists
 
@@ -50,3 +50,14 @@ test: netlists pytest signoff
 
 clean:
 	rm -rf build
+
+# Draw the bitcell array in Magic
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ciestor_array.tcl < /dev/null > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
+	@grep -E '^(drew|placed|wrote)' build/layout.log
+	@test -f build/layout/ciestor_array.gds || { echo "layout script stopped early, see build/layout.log"; exit 1; }
+
+# Render the cell and one corner of the array into doc/
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
