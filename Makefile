@@ -42,13 +42,13 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration, whole
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 clean:
 	rm -rf build

@@ -56,8 +56,23 @@ def bare(name):
     return name
 
 
+def flat_names(name):
+    """The names a hierarchical node can take once a cell on its path is flattened.
+
+    The sign-off simulates an extracted cell as one flat subcircuit, where the node
+    xarray.xr15c15.q of the schematic is xarray.xr15c15_q. Names are tried from the node upward.
+    """
+    parts = bare(name).split(".")
+    return [".".join(parts[:cut] + ["_".join(parts[cut:])]) for cut in range(len(parts) - 1, -1, -1)]
+
+
 def column(columns, name):
-    try:
+    """One column by its schematic name, or by the one name it takes in a flattened cell."""
+    if bare(name) in columns:
         return columns[bare(name)]
-    except KeyError:
-        raise WaveError(f"no column {name} among {' '.join(sorted(columns))}") from None
+    found = [other for other in flat_names(name)[1:] if other in columns]
+    if len(found) > 1:
+        raise WaveError(f"the node {name} is in more than one column: {' '.join(found)}")
+    if not found:
+        raise WaveError(f"no column {name} among {' '.join(sorted(columns)[:40])}")
+    return columns[found[0]]

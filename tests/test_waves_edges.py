@@ -84,3 +84,26 @@ def test_lowest_in_window():
 def test_lowest_outside_the_run_fails():
     with pytest.raises(edges.EdgeError):
         edges.lowest(TIME, RAMP, 8e-9, 12e-9)
+
+
+# Nodes inside an extracted cell
+def test_flat_names_from_the_node_upward():
+    assert waves.flat_names("v(xdut.xarray.xr15c15.q)") == [
+        "xdut.xarray.xr15c15.q", "xdut.xarray.xr15c15_q", "xdut.xarray_xr15c15_q", "xdut_xarray_xr15c15_q"]
+
+
+def test_column_finds_the_flattened_node():
+    columns = {"time": [0, 1], "xarray.xr0c0_q": [0.0, 1.8], "xarray.xr0c1.q": [1.8, 0.0]}
+    assert list(waves.column(columns, "xarray.xr0c0.q")) == [0.0, 1.8]
+    assert list(waves.column(columns, "xarray.xr0c1.q")) == [1.8, 0.0]
+
+
+def test_column_with_two_flattened_matches_fails():
+    columns = {"xarray.xr0c0_q": [0.0], "xarray_xr0c0_q": [1.0]}
+    with pytest.raises(waves.WaveError):
+        waves.column(columns, "xarray.xr0c0.q")
+
+
+def test_column_that_is_not_there_fails():
+    with pytest.raises(waves.WaveError):
+        waves.column({"time": [0, 1]}, "xarray.xr0c0.q")
