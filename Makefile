@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists generated function test pytest signoff clean
+.PHONY: all netlists generated function crossings test pytest signoff clean
 
 all: netlists
 
@@ -35,6 +35,10 @@ netlists: $(NETLISTS) generated
 # Run the function bench at tt
 function: netlists
 	signoff sim signoff/ciestor.toml function --corner tt
+
+# Run each block's shortest bench at the crossings, outside CI, and write doc/crossings.md
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
