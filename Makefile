@@ -39,7 +39,7 @@ function: netlists
 	signoff sim signoff/ciestor.toml function --corner tt
 
 # Run each block's shortest bench at the crossings, outside CI, and write doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) scripts/crossings.py
 
 pytest:

@@ -23,11 +23,12 @@ rbench bench_source vbench 0.5
 vtrip trip_rbl 0 pwl(0 0 150n {vdd})
 xtrip trip_rbl trip_so trip_dout vdd 0 sense
 
+* Name the cells as in the extracted array, which is flat below xarray
 .save v(clk) v(dout15) v(dout14) v(dout9) v(dout8) v(dout7)
 + v(xdut.wl15) v(xdut.xperiphery.wclk15) v(xdut.xperiphery.pchb15) v(xdut.rbl15) v(xdut.rbl8)
-+ v(xdut.xarray.xr15c15.q) v(xdut.xarray.xr15c15.qb) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb)
-+ v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c9.qb) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c8.qb)
-+ v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(trip_rbl) v(trip_so)
++ v(xdut.xarray.xr15c15_q) v(xdut.xarray.xr15c15_qb) v(xdut.xarray.xr15c14_q) v(xdut.xarray.xr15c14_qb)
++ v(xdut.xarray.xr15c9_q) v(xdut.xarray.xr15c9_qb) v(xdut.xarray.xr15c8_q) v(xdut.xarray.xr15c8_qb)
++ v(xdut.xarray.xr15c7_q) v(xdut.xarray.xr15c7_qb) v(trip_rbl) v(trip_so)
 
 * KLU solves the macro matrix about three times faster than the default sparse solver
 .option klu
@@ -37,8 +38,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt clk dout15 dout14 dout9 dout8 dout7 xdut.wl15 xdut.xperiphery.wclk15 xdut.xperiphery.pchb15 xdut.rbl15 xdut.rbl8
-+ xdut.xarray.xr15c15.q xdut.xarray.xr15c15.qb xdut.xarray.xr15c14.q xdut.xarray.xr15c14.qb
-+ xdut.xarray.xr15c9.q xdut.xarray.xr15c9.qb xdut.xarray.xr15c8.q xdut.xarray.xr15c8.qb
-+ xdut.xarray.xr15c7.q xdut.xarray.xr15c7.qb trip_rbl trip_so
++ xdut.xarray.xr15c15_q xdut.xarray.xr15c15_qb xdut.xarray.xr15c14_q xdut.xarray.xr15c14_qb
++ xdut.xarray.xr15c9_q xdut.xarray.xr15c9_qb xdut.xarray.xr15c8_q xdut.xarray.xr15c8_qb
++ xdut.xarray.xr15c7_q xdut.xarray.xr15c7_qb trip_rbl trip_so
 .endc
 .end

@@ -80,15 +80,25 @@ def preset(name):
     for row in range(ROWS):
         for column in range(COLUMNS):
             high, low = ("q", "qb") if bit(row, column) else ("qb", "q")
-            cell = f"{prefix}.xr{row}c{column}"
-            lines.append(f".ic v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+            lines.append(f".ic v({storage_node(name, row, column, high)})={{vdd}} v({storage_node(name, row, column, low)})=0")
     return "\n".join(lines) + "\n"
+
+
+# The macro benches run the extracted array, which is one flat subcircuit inside the macro.
+# The sign-off renames probes only below a listed cell placed in the deck itself, so these
+# benches name the flat nodes (xdut.xarray.xr0c0_q) themselves.
+FLAT_BELOW_ARRAY = ("access", "power")
+
+
+def storage_node(name, row, column, node):
+    """A cell's Q or QB as the bench's deck names it."""
+    joiner = "_" if name in FLAT_BELOW_ARRAY else "."
+    return f"{PRESETS[name][0]}.xr{row}c{column}{joiner}{node}"
 
 
 def preset_nodes(name):
     """The storage nodes that preset() sets, for .save and wrdata."""
-    prefix = PRESETS[name][0]
-    return [f"{prefix}.xr{row}c{column}.{node}" for row in range(ROWS) for column in range(COLUMNS) for node in ("q", "qb")]
+    return [storage_node(name, row, column, node) for row in range(ROWS) for column in range(COLUMNS) for node in ("q", "qb")]
 
 
 def saves(name):

@@ -7,7 +7,9 @@
 * The sign-off supplies ciestor_array, extracted from its layout. ciestor_schematic.sp places the
 * schematic copy with its estimated wires instead.
 
-.subckt ciestor_periphery CLK WE RE A0 A1 A2 A3
+* Keep the supplies first. ngspice loses a port past the hundredth that is named like a
+* .param, and the sign-off sets vdd.
+.subckt ciestor_periphery VDD VSS CLK WE RE A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -15,88 +17,88 @@
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD VSS
 
 * Clocks, in the corner between decoder and columns
 xclock CLK WE RE PCHBF PCHB WCLK RCLK VDD VSS clock_gen
 
 * PCHB across the columns, 5 um of metal2 a column, and back from column 15
-rpchb0 PCHB PCHB0 5
+* Wire resistors are the kit's metal resistors, so that they follow its res corner
+rpchb0 PCHB PCHB0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb0 PCHB0 VSS 1f
-rpchb1 PCHB0 PCHB1 5
+rpchb1 PCHB0 PCHB1 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb1 PCHB1 VSS 1f
-rpchb2 PCHB1 PCHB2 5
+rpchb2 PCHB1 PCHB2 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb2 PCHB2 VSS 1f
-rpchb3 PCHB2 PCHB3 5
+rpchb3 PCHB2 PCHB3 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb3 PCHB3 VSS 1f
-rpchb4 PCHB3 PCHB4 5
+rpchb4 PCHB3 PCHB4 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb4 PCHB4 VSS 1f
-rpchb5 PCHB4 PCHB5 5
+rpchb5 PCHB4 PCHB5 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb5 PCHB5 VSS 1f
-rpchb6 PCHB5 PCHB6 5
+rpchb6 PCHB5 PCHB6 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb6 PCHB6 VSS 1f
-rpchb7 PCHB6 PCHB7 5
+rpchb7 PCHB6 PCHB7 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb7 PCHB7 VSS 1f
-rpchb8 PCHB7 PCHB8 5
+rpchb8 PCHB7 PCHB8 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb8 PCHB8 VSS 1f
-rpchb9 PCHB8 PCHB9 5
+rpchb9 PCHB8 PCHB9 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb9 PCHB9 VSS 1f
-rpchb10 PCHB9 PCHB10 5
+rpchb10 PCHB9 PCHB10 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb10 PCHB10 VSS 1f
-rpchb11 PCHB10 PCHB11 5
+rpchb11 PCHB10 PCHB11 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb11 PCHB11 VSS 1f
-rpchb12 PCHB11 PCHB12 5
+rpchb12 PCHB11 PCHB12 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb12 PCHB12 VSS 1f
-rpchb13 PCHB12 PCHB13 5
+rpchb13 PCHB12 PCHB13 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb13 PCHB13 VSS 1f
-rpchb14 PCHB13 PCHB14 5
+rpchb14 PCHB13 PCHB14 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb14 PCHB14 VSS 1f
-rpchb15 PCHB14 PCHB15 5
+rpchb15 PCHB14 PCHB15 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb15 PCHB15 VSS 1f
 * return from column 15, 80 um of metal1
-rpchbf PCHB15 PCHBF 60
+rpchbf PCHB15 PCHBF sky130_fd_pr__res_generic_m1 w=0.14u l=80u
 cpchbf PCHBF VSS 9f
 
 * WCLK up the decoder, 64 um of metal1
-rwclkrows WCLK WCLKROWS 50
+rwclkrows WCLK WCLKROWS sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 cwclkrows WCLKROWS VSS 7f
 
 * WCLK across the write drivers
-rwclk0 WCLK WCLK0 5
+rwclk0 WCLK WCLK0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk0 WCLK0 VSS 1f
-rwclk1 WCLK0 WCLK1 5
+rwclk1 WCLK0 WCLK1 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk1 WCLK1 VSS 1f
-rwclk2 WCLK1 WCLK2 5
+rwclk2 WCLK1 WCLK2 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk2 WCLK2 VSS 1f
-rwclk3 WCLK2 WCLK3 5
+rwclk3 WCLK2 WCLK3 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk3 WCLK3 VSS 1f
-rwclk4 WCLK3 WCLK4 5
+rwclk4 WCLK3 WCLK4 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk4 WCLK4 VSS 1f
-rwclk5 WCLK4 WCLK5 5
+rwclk5 WCLK4 WCLK5 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk5 WCLK5 VSS 1f
-rwclk6 WCLK5 WCLK6 5
+rwclk6 WCLK5 WCLK6 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk6 WCLK6 VSS 1f
-rwclk7 WCLK6 WCLK7 5
+rwclk7 WCLK6 WCLK7 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk7 WCLK7 VSS 1f
-rwclk8 WCLK7 WCLK8 5
+rwclk8 WCLK7 WCLK8 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk8 WCLK8 VSS 1f
-rwclk9 WCLK8 WCLK9 5
+rwclk9 WCLK8 WCLK9 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk9 WCLK9 VSS 1f
-rwclk10 WCLK9 WCLK10 5
+rwclk10 WCLK9 WCLK10 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk10 WCLK10 VSS 1f
-rwclk11 WCLK10 WCLK11 5
+rwclk11 WCLK10 WCLK11 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk11 WCLK11 VSS 1f
-rwclk12 WCLK11 WCLK12 5
+rwclk12 WCLK11 WCLK12 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk12 WCLK12 VSS 1f
-rwclk13 WCLK12 WCLK13 5
+rwclk13 WCLK12 WCLK13 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk13 WCLK13 VSS 1f
-rwclk14 WCLK13 WCLK14 5
+rwclk14 WCLK13 WCLK14 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk14 WCLK14 VSS 1f
-rwclk15 WCLK14 WCLK15 5
+rwclk15 WCLK14 WCLK15 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk15 WCLK15 VSS 1f
 
 * RCLK up the decoder, 64 um of metal1
-rrclkrows RCLK RCLKROWS 50
+rrclkrows RCLK RCLKROWS sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 crclkrows RCLKROWS VSS 7f
 
 * Row decoder, west of the array
@@ -129,15 +131,14 @@ xcolumn15 PCHB15 WCLK15 DIN15 BL15 BLB15 RBL15 DOUT15 VDD VSS ciestor_column
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + VDD VSS
-xperiphery CLK WE RE A0 A1 A2 A3
+xperiphery VDD VSS CLK WE RE A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD VSS ciestor_periphery
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 ciestor_periphery
 xarray
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
