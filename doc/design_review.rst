@@ -7,9 +7,10 @@ severity, the fix that was made and the test or run that now covers it. Where a 
 yet, the row of signoff/pending that stands for it is named instead. No limit of the
 specification was eased.
 
-The first ten cases (DR-1 to DR-10) come from the review of the plan before any design work. The
-last three (DR-11 to DR-13) come from a second reading of the plan and the specification. They
-were then checked by simulation where a part exists.
+The first ten cases (DR-1 to DR-10) come from the review of the plan before any design work.
+DR-11 to DR-13 come from a second reading of the plan and the specification. They were then
+checked by simulation where a part exists. DR-14 to DR-22 come from the review of the plan for the
+drawn array, the model and the datasheet, and from reading the release 0.1 netlists and runs.
 
 Cases and their cover
 ---------------------
@@ -30,8 +31,8 @@ Cases and their cover
        at fs and 0 °C.
      - sf is held at 1.62 V and 70 °C and fs at 1.62 V and 0 °C. The write, the write time and
        the read stack are sized at fs and cold, the keeper, hold and leakage at sf and hot.
-     - Rows write_margin_corners and hold_snm_corners (30 mismatch samples at each of the five
-       corners), function and the access figures at all five corners.
+     - Rows write_margin and hold_snm (30 mismatch samples at each of the five corners), function
+       and the access figures at all five corners.
    * - DR-2
      - risks a row
      - A checkerboard word depends only on the parity of its row, so two aliased rows of equal
@@ -80,7 +81,7 @@ Cases and their cover
        0.25 V of write margin at fs, while the off pull-up carries most of the cell leakage.
      - Pull-ups are pfet_01v8_hvt and are lengthened first. Access and read devices keep short
        channels.
-     - Rows write_margin_corners and standby.
+     - Rows write_margin and standby.
    * - DR-8
      - risks a row
      - A testbench that does not set its starting state can measure from a metastable cell, from
@@ -95,14 +96,17 @@ Cases and their cover
      - A capacitance-only extraction misses the resistance of a word line drawn in poly, so the
        extracted read access would read about 12 % fast.
      - WL, RWL and the supplies are drawn in metal, with poly only inside a cell.
-     - The array layout is pending (row array-layout). The rule is part of that row.
+     - The array layout (WL and RWL in metal 1, poly gates inside each cell only), its LVS in
+       signoff/ciestor_array.toml, and the extracted read_access row.
    * - DR-10
      - blocks closing the corners
      - The plan had no crossing runs, which the specification requires before the corners count
        as closed.
-     - Each block's shortest testbench is to run at ss 1.62 V 70 °C, ff 1.62 V 70 °C, sf
-       1.98 V 70 °C, fs 1.98 V 0 °C and with the passives against the transistors.
-     - Pending (row crossings).
+     - Each block's shortest testbench runs at ss 1.62 V 70 °C, ff 1.62 V 70 °C, sf
+       1.98 V 70 °C, fs 1.98 V 0 °C and with the passives against the transistors. The
+       periphery's wire resistors are the kit's metal resistors, so that the passive crossings
+       move them.
+     - `make crossings` and its record, doc/crossings.md (outside CI).
    * - DR-11
      - risks a row
      - In a write, if the replica were driven from CLK alone while WCLK had no CLK term, the
@@ -121,10 +125,12 @@ Cases and their cover
        array, but a configuration of kind models simulates the schematic array, so these rows
        could pass while the drawn array is slower or fails LVS.
      - The access and standby measurements print read_ns, write_ns and array_ua only where the
-       testbench deck holds the array as Magic extracted it. On the schematic array they print
-       read_ns_schematic, write_ns_schematic and array_ua_schematic, which no row judges.
-     - Rows read_access, write_time, standby and model_read fail as not measured and stay
-       pending until the extracted array is in the testbenches (rows array-layout and model).
+       first definition of ciestor_array in the run's cell netlist is Magic's extraction. On the
+       schematic array they print read_ns_schematic, write_ns_schematic and array_ua_schematic,
+       which no row judges. A cell netlist with no ciestor_array fails the run.
+     - Rows read_access, write_time and standby, measured on the extracted array. pytest cases
+       on the detection (extracted, schematic, a mark above another subcircuit, no array, no
+       netlist). model_read waits for the model (row model).
    * - DR-13
      - risks a row
      - A 1 read at an interior column with both neighbours reading 0 gets coupling from two
@@ -133,5 +139,69 @@ Cases and their cover
      - The access testbench also reads a 1 at column 8 while columns 7 and 9 read 0, beside the
        read at column 15 with column 14 reading 0.
      - Own rows read1_margin (lowest RBL at least 0.15 V above the sense trip) and read1_dout
-       (lowest DOUT at least 0.85 VDD) at every corner. On the extracted array they wait for
-       the array layout.
+       (lowest DOUT at least 0.85 VDD) at every corner, on the extracted array.
+   * - DR-14
+     - blocks the specification
+     - A read-path slip in a leaf cell reaches the model's block runs and the macro alike, so
+       model_read barely moves and every row still passes.
+     - The model testbench is to print datasheet_error_pct against the committed model
+       parameters of the corner, held by an own row at fs, and the planted read-path fault is
+       to be aimed at it.
+     - Pending (rows model and fault-model, release 0.3).
+   * - DR-15
+     - risks a row
+     - A deck that includes the array while the sign-off also supplies it defines ciestor_array
+       twice, and a command testbench gets no name mapping onto the flat extraction.
+     - ciestor_array is listed in signoff/ciestor.toml and no deck includes a listed level.
+     - pytest test_decks: every deck of each configuration, with its includes and the listed
+       cells, defines each subcircuit once. The model's decks are pending (row model).
+   * - DR-16
+     - risks a row
+     - With the array's layout key set, every testbench would simulate the extracted array, and
+       no run would check the schematic macro that the function rows name.
+     - The function and unique testbenches place ciestor_schematic, the same periphery around
+       ciestor_array_schematic (written by scripts/make_array.py) and its estimated wires. The
+       access, standby and power testbenches place ciestor, which takes the listed array.
+     - Rows function_tt, function and unique on the schematic copy. Rows read_access,
+       write_time, read1_margin, read1_dout and precharge_after_write on the extracted array.
+   * - DR-17
+     - risks CI
+     - The release 0.1 CI run took 31 to 38 minutes against the aim of 30, and release 0.2 adds
+       DRC, LVS, extraction, a layout fault and the extracted array.
+     - The macro testbenches take a maximum time step near the edges' scale in place of the
+       100 ps cap, each timed figure compared before and after, and sign-off runs as many jobs
+       as memory allows.
+     - CI time and its parts in the README; figures before and after in the notes.
+   * - DR-18
+     - minor
+     - DIN gates the write stacks directly, so a DIN change just after the falling edge still
+       pulls a bitline while WCLK and WL are high. Setup and hold taken on the address alone
+       would miss it.
+     - The timing testbench is to move A, WE, RE and DIN against both edges.
+     - Pending (row timing-bench, release 0.3).
+   * - DR-19
+     - risks a row
+     - At ngspice's default gmin about half of the 5.6 nA standby figure at ff was gmin.
+     - The standby testbench sets gmin to 1e-16 and checks every cell's state at both ends of its
+       window. Runs at 1e-16 and 1e-17 give the same figure within 0.02 %.
+     - Row standby (signoff/ciestor.toml and signoff/ciestor_array.toml), and the note on
+       standby and gmin.
+   * - DR-20
+     - risks the product
+     - A whole-macro idle run draws about 61 nA at tt 37 °C and 4.3 µA at ff, set by the
+       periphery's off drivers, against a few nA for the array.
+     - The datasheet is to split the leakage by block at tt 37 °C and ff 70 °C beside a
+       whole-macro idle run.
+     - Pending (row datasheet, release 0.3).
+   * - DR-21
+     - risks LVS
+     - Rows mirrored in pairs leave separate VDD and VSS rails, so the extracted array would
+       have several supply nets against one in the schematic.
+     - Every VDD and VSS rail is strapped in metal 2 at the west and east edges of the array.
+     - LVS of ciestor_array in signoff/ciestor_array.toml.
+   * - DR-22
+     - risks a row
+     - The locked hold_snm and write_margin rows had no corners, so they ran at tt only.
+     - The lock now lists all five corners on both rows, and the project's duplicate rows are
+       gone.
+     - Rows hold_snm and write_margin.

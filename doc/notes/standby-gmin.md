@@ -2,7 +2,7 @@
 
 The array standby figure of release 0.1 (5.6 nA at ff, 1.98 V and 70 C) was taken at ngspice's default gmin of 1e-12 S, which puts about 2 pA across every junction. About half of that figure was gmin, not the devices.
 
-The standby testbench now sets `.option gmin=1e-16`. Each run checks that every cell holds its checkerboard state at both ends of the averaging window, 50 ns and 95 ns. The same testbench was run on the extracted array at ff with three gmin values, through `signoff sim CONFIG standby --corner ff` on copies of signoff/ciestor_array.toml that differ only in the deck's gmin line:
+The standby testbench now sets `.option gmin=1e-16`. Each run checks that every cell holds its checkerboard state at both ends of the averaging window, 50 ns and 95 ns. The same testbench was run on the extracted array at ff with three gmin values, through `signoff sim CONFIG standby --corner ff` on copies of the testbench that differ only in their gmin line:
 
 | gmin (S) | array_ua (extracted array, ff) |
 |---|---|
