@@ -92,10 +92,10 @@ CROSSINGS = (
 
 # Each block's shortest bench, macro runs first so that the longest runs overlap
 BENCHES = (
-    Bench("access", ("read_ns_schematic", "write_ns_schematic", "precharge_gap_ns", "sense_trip_v",
+    Bench("access", ("read_ns", "write_ns", "precharge_gap_ns", "sense_trip_v",
                      "rbl1_min_v", "rbl1_inner_min_v", "rbl1_margin_v", "dout1_min_v",
                      "dout1_inner_min_v", "dout1_min_share"), macro=True),
-    Bench("standby", ("array_ua_schematic",)),
+    Bench("standby", ("array_ua",)),
     Bench("decoder", ("clk_wl_ns", "clk_rwl_ns", "margin_rise_ns", "margin_fall_ns", "wrong_rows")),
     Bench("column", ("read0_ns", "rbl_to_dout_ns", "write0_ns", "write1_ns", "write_ns", "rbl1_min_v",
                      "dout1_min_v", "precharge_ns", "errors")),
@@ -370,14 +370,11 @@ def report(results, rows):
            "",
            "Before the corners count as closed, each block's shortest testbench is run once, outside CI, at the crossings "
            "that the specification's ranges allow: device corners at the other end of the supply or temperature range "
-           "from their own, and the passives against the transistors. Every figure here comes from the schematic netlists with "
-           "estimated wire loads, simulated by the `signoff sim` command listed for its crossing and testbench. No "
-           "figure comes from an extracted layout or from the model.",
+           "from their own, and the passives against the transistors. Each figure was simulated by the `signoff sim` "
+           "command listed for its crossing and testbench. The access and standby testbenches simulate the array as "
+           "Magic extracted it from its layout, with the schematic periphery. The decoder, column, SNM and write margin "
+           "testbenches simulate the schematic netlists with estimated wire loads. No figure comes from the model.",
            "",
-           "The access and standby testbenches simulate the schematic array, because the drawn array is not placed in "
-           "them yet, so they print read_ns_schematic, write_ns_schematic and array_ua_schematic. signoff judges no "
-           "such figure, and reports the rows that are specified on the extracted array as not measured, so these runs "
-           "exit with 1. scripts/crossings.py holds each schematic figure to the limit of the row that it stands in for. "
            "Where signoff judges a row at the crossing, its status is given with \"(signoff)\". The decoder and column "
            "testbenches have no rows, so they are held to the margins that their designs need. The SNM and write "
            "margin figures are the worst of 30 fixed-seed mismatch samples.",
@@ -385,9 +382,9 @@ def report(results, rows):
            "The first four crossings set the supply or temperature with `--at` on the corners of signoff/ciestor.toml, "
            "so they keep those corners' res and cap. `--at` cannot set the kit's res and cap, so the crossings of the "
            "passives against the transistors are two corners of scripts/crossings.toml, which includes "
-           "signoff/ciestor.toml and adds nothing else. Note that the testbenches hold no kit resistor or capacitor. "
-           "Their wire loads are plain R and C estimates, which the kit's res and cap settings do not move, so these two "
-           "crossings repeat the ff and ss device corners (see Passive crossings on the schematic).",
+           "signoff/ciestor.toml and adds nothing else. The macro's periphery wires are the kit's metal resistors, "
+           "which follow its res setting. The wire capacitances, the estimated loads of the decoder and column "
+           "testbenches and the extracted array's capacitances are plain capacitors, which no kit setting moves.",
            ""]
 
     crossing_figures = {}

@@ -59,12 +59,12 @@ def test_summary_with_a_nameless_figure_fails():
 
 # signoff's table of rows
 def test_table_of_rows(rows):
-    table = crossings.read_table(case("crossings_access_table.md"))
+    table = crossings.read_table(case("crossings_access_extracted_table.md"))
     margin = rows["access.rbl1_margin_v"][0].row
     read = rows["access.read_ns"][0].row
     assert table[margin]["Status"] == "met on the schematic"
-    assert table[margin]["Worst"] == "0.6685"
-    assert table[read]["Status"] == "not measured"
+    assert table[margin]["Worst"] == "0.6859"
+    assert table[read]["Worst"] == "1.512"
 
 
 def test_table_where_of_the_worst_sample(rows):
@@ -210,7 +210,7 @@ def test_report_lists_a_miss(tmp_path, monkeypatch, rows):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
     folder = tmp_path / crossings.OUT / SS_HOT.key
     write_run(folder, "column", case("crossings_column_error.log"), case("crossings_column_table.md"))
-    write_run(folder, "access", case("crossings_access.log"), case("crossings_access_table.md"), code=1)
+    write_run(folder, "access", case("crossings_access_extracted.log"), case("crossings_access_extracted_table.md"), code=0)
     results = [crossings.Result(SS_HOT, BENCHES[name], crossings.command(SS_HOT, BENCHES[name])) for name in ("access", "column", "snm")]
     for result in results:
         crossings.collect(result)
