@@ -234,3 +234,25 @@ def test_read_without_a_dout_edge_fails():
     columns["dout15"] = np.full(columns["time"].size, VDD)
     with pytest.raises(ValueError):
         access.measure(columns, TRIP, VDD)
+
+
+# Cell names in the decks
+def test_macro_benches_name_the_flat_extracted_cell():
+    assert march.storage_node("access", 15, 15, "q") == "xdut.xarray.xr15c15_q"
+    assert march.storage_node("power", 0, 3, "qb") == "xdut.xarray.xr0c3_qb"
+
+
+def test_standby_names_the_cell_through_the_sign_off():
+    assert march.storage_node("standby", 15, 15, "q") == "xarray.xr15c15.q"
+
+
+def test_preset_sets_both_nodes_of_every_cell():
+    lines = [line for line in march.preset("standby").splitlines() if line.startswith(".ic")]
+    assert len(lines) == march.ROWS * march.COLUMNS
+    assert lines[0] == ".ic v(xarray.xr0c0.qb)={vdd} v(xarray.xr0c0.q)=0"
+    assert lines[1] == ".ic v(xarray.xr0c1.q)={vdd} v(xarray.xr0c1.qb)=0"
+
+
+def test_cell_name_of_an_unknown_bench_fails():
+    with pytest.raises(KeyError):
+        march.storage_node("function", 0, 0, "q")
