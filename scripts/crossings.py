@@ -233,18 +233,24 @@ def bound(limit, figures, vdd):
 
 def judge(value, limit, level, table):
     """'pass' or 'miss' with the words behind it."""
+    note = ""
     if limit.judge == "signoff":
         entry = table.get(limit.row)
         if entry is None:
             return "miss", "not judged by signoff"
         status = entry["Status"]
-        return ("pass" if status.startswith("met") else "miss"), f"{status} (signoff)"
+        if not status.startswith("not measured") or value is None:
+            return ("pass" if status.startswith("met") else "miss"), f"{status} (signoff)"
+
+        # A row held at fewer corners is not measured at a crossing, so judge its figure here
+        note = f"{status} (signoff), held at other corners only, so judged here"
     if value is None:
         return "miss", "no figure"
     if level is None:
         return "miss", "the figure that the limit rests on is missing"
     met = value >= level if limit.kind == "min" else value <= level
-    return ("pass" if met else "miss"), ("stretch, gates nothing" if limit.stretch else "")
+    words = "; ".join(part for part in (note, "stretch, gates nothing" if limit.stretch else "") if part)
+    return ("pass" if met else "miss"), words
 
 
 def schedule(jobs, running, start):

@@ -160,6 +160,14 @@ def test_judge_takes_signoff_status(status, verdict):
     assert crossings.judge(900.0, limit, 150, {})[0] == "miss"
 
 
+def test_row_not_measured_at_a_crossing_is_judged_here():
+    limit = Limit("max", 2.0, "row", "signoff", row="standby")
+    table = {"standby": {"Status": "not measured"}}
+    assert crossings.judge(0.0015, limit, 2.0, table)[0] == "pass"
+    assert crossings.judge(2.5, limit, 2.0, table)[0] == "miss"
+    assert crossings.judge(None, limit, 2.0, table)[0] == "miss"
+
+
 # Commands and the run limits
 def test_commands():
     assert crossings.command(SS_HOT, BENCHES["access"]) == [
