@@ -106,7 +106,7 @@ Cases and their cover
        1.98 V 70 °C, fs 1.98 V 0 °C and with the passives against the transistors. The
        periphery's wire resistors are the kit's metal resistors, so that the passive crossings
        move them.
-     - `make crossings` and its record, doc/crossings.md (outside CI).
+     - `make crossings` and its record, Crossings (outside CI).
    * - DR-11
      - risks a row
      - In a write, if the replica were driven from CLK alone while WCLK had no CLK term, the
