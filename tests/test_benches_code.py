@@ -1,5 +1,7 @@
 """Readback, supply current and access figures on synthetic waveforms"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -39,6 +41,34 @@ def test_unique_words_differ_by_row_and_by_column():
 def test_inputs_change_mid_low_phase():
     assert march.change_ns(3) == pytest.approx(march.rising_ns(3) - 5.0)
     assert march.capture_ns(3) == pytest.approx(march.rising_ns(3) + 10.0)
+
+
+# Time step
+def fine_times(name):
+    text = march.stimulus(name)
+    if "vfine" not in text:
+        return []
+    grid = text[text.index("vfine"):text.index("rfine")]
+    return [float(time) for time in re.findall(r"([0-9.e+-]+)n 0", grid)]
+
+
+def test_every_macro_bench_lifts_the_step_cap():
+    for name in march.PROGRAMS:
+        line = next(line for line in march.stimulus(name).splitlines() if line.startswith(".tran"))
+        assert line == f".tran 100p {march.stop_ns(march.PROGRAMS[name]()):g}n 0 {march.MAX_STEP_NS:g}n"
+
+
+def test_fine_grid_covers_each_timed_edge():
+    times = fine_times("access")
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    for edge in march.timed_edges("access"):
+        inside = [time for time in times if edge <= time <= edge + march.FINE_WINDOW_NS]
+        assert inside[0] == pytest.approx(edge) and inside[-1] == pytest.approx(edge + march.FINE_WINDOW_NS)
+        assert max(np.diff(inside)) == pytest.approx(march.FINE_GRID_NS)
+
+
+def test_untimed_benches_have_no_fine_grid():
+    assert [name for name in march.PROGRAMS if fine_times(name)] == ["access"]
 
 
 # Readback
