@@ -19,7 +19,7 @@ FULL = (1 << COLUMNS) - 1
 STEP_NS = 0.1
 MAX_STEP_NS = 1.0
 FINE_GRID_NS = 0.025
-FINE_WINDOW_NS = 2.0
+FINE_WINDOW_NS = 3.0
 
 # Sixteen words that differ from each other in at least five bits, whose columns also all differ
 UNIQUE_WORDS = [0xACE1, 0x1567, 0xC8AB, 0x8E45, 0x7472, 0x1BA3, 0x10DD, 0xB886,

@@ -7,9 +7,11 @@ at 50 MHz, and its main figure is standby leakage. The bitcell is the data-aware
 access on BL and BLB, and a three-NMOS read stack onto a precharged RBL. The periphery is plain
 static CMOS with no control logic, so the clock alone sequences precharge and access.
 
-Release 0.1 is the whole macro at transistor level. Leaf cells are xschem schematics in cells/,
-the levels above them are hand-written SPICE in spice/, the testbenches are ngspice decks in
-benches/, and the measurement code is Python in ciestor/.
+Leaf cells are xschem schematics in cells/, the levels above them are hand-written SPICE in
+spice/, the testbenches are ngspice decks in benches/, and the measurement code is Python in
+ciestor/. The 16 x 16 bitcell array is drawn by one Magic script, layout/ciestor_array.tcl, and
+the macro testbenches that the specification puts on the extracted array (access, standby and
+power) simulate that array as Magic extracts it, inside the schematic periphery.
 
 ## Block diagram
 
@@ -75,6 +77,31 @@ the unique row in the same run.
 Read access, write time and standby are specified on the extracted array. Until the array is
 drawn, the access and standby testbenches print their figures as read_ns_schematic,
 write_ns_schematic and array_ua_schematic, so these rows stay open in signoff/pending.
+
+## Layout
+
+The array is drawn under the kit's ordinary logic rules by layout/ciestor_array.tcl, which
+`make layout` runs in batch Magic with the kit's magicrc. It draws the bitcell once and places it
+16 x 16 into build/layout/. The bitcell is 4.72 um by 3.185 um (15.03 um2). One n-diffusion
+strip carries both access devices and both stacked pull-downs, the read stack sits beside it, and
+the two high-threshold pull-ups share one VDD contact above. The latch halves are mirror images.
+VSS, WL, RWL and VDD run across each row in metal 1 (poly stays inside the cell), and BL, BLB and
+RBL run up each column in metal 2 with a VSS line between RBL and BLB. Odd rows are mirrored, so
+each pair of rows shares a VSS rail and an N-well, and every cell has its own substrate and well
+contacts. The VDD and VSS rails are strapped in metal 2 at the west and east edges.
+
+| Instance | Row 0 | Column 0 | Ports |
+|---|---|---|---|
+| xr{row}c{column}, storage nodes labelled Q and QB | south, next to the column periphery | west, next to the decoder | BL, BLB, RBL on the south edge, WL, RWL on the west edge, VDD and VSS on both straps |
+
+![Bitcell](doc/bitcell.png)
+
+![Corner of the array at row 15, column 15](doc/array_corner.png)
+
+The two pictures are rendered from the GDS by `make layout-png` (scripts/layout_png.py).
+signoff/ciestor_array.toml checks the array alone: zero DRC errors in Magic's full rules and the
+kit's KLayout deck, an LVS match of 2,816 devices and 82 ports, the extraction, and the array's
+own standby row. AREA_LINE
 
 ## Pins
 
