@@ -168,10 +168,12 @@ Cases and their cover
      - risks CI
      - The release 0.1 CI run took 31 to 38 minutes against the aim of 30, and release 0.2 adds
        DRC, LVS, extraction, a layout fault and the extracted array.
-     - The macro testbenches take a maximum time step near the edges' scale in place of the
-       100 ps cap, each timed figure compared before and after, and sign-off runs as many jobs
-       as memory allows.
-     - CI time and its parts in the README; figures before and after in the notes.
+     - The macro testbenches step by up to 1 ns between edges in place of the 100 ps cap. The
+       access testbench holds the step under 10 ps for 3 ns after each timed edge by 25 ps
+       breakpoints, so each timed figure lies within 0.5 % of a 5 ps reference (the 100 ps cap
+       was 5 to 20 % off). Sign-off runs seven jobs, as memory allows at 2.9 GB a macro run.
+     - CI time and its parts in the README. The note on the transient step gives every figure
+       and CPU time before and after.
    * - DR-18
      - minor
      - DIN gates the write stacks directly, so a DIN change just after the falling edge still

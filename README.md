@@ -48,35 +48,42 @@ from tACC after the rising edge. You capture it on the falling edge of CLK.
 
 ## Results
 
-Figures are from the schematic netlists with estimated wire loads, simulated by
-`signoff sim signoff/ciestor.toml BENCH --corner CORNER` or by `signoff run` in CI. No figure
-comes from an extracted layout or from the model yet. The worst corner is given where a row runs
-at every corner.
+Every figure below comes from one run of .ci/run on a clean clone on 2026-12-25, which ran
+`signoff run -j 7` on each configuration in signoff/. The access, standby and power testbenches
+simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
+function and unique testbenches simulate the schematic copy of the array with its estimated wires
+(marked schematic). The periphery is the schematic in every run. signoff's own table labels every
+row of this models configuration "met on the schematic", because the periphery has no layout; the
+access and standby scripts print read_ns, write_ns and array_ua only when the run's cell netlist
+holds Magic's extraction of the array, and they did so at every corner. The worst corner is given
+where a row runs at every corner.
 
-| Row | Limit | Figure | Worst corner | Run | Source |
-|---|---|---|---|---|---|
-| function_tt: both patterns, 256 bits each, read back at 50 MHz | 0 errors | 0 errors, 512 bits | tt | `signoff run` in CI | schematic |
-| function: the same at every corner | 0 errors | 0 errors at all five corners | all equal | `signoff run` in CI | schematic |
-| read_access: CLK rise to DOUT at 50 % | at most 6.0 ns (stretch 3.5) | not measured: the extracted array is not drawn; read_ns_schematic 1.396 ns | ss | `signoff run` in CI | schematic, open |
-| write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | not measured: the extracted array is not drawn; write_ns_schematic 0.138 ns | ss | `signoff run` in CI | schematic, open |
-| hold_snm: hold SNM, worst of 30 mismatch samples | at least 150 mV | 623.1 mV | tt (the row runs at tt) | `signoff run` in CI | schematic |
-| hold_snm_corners: the same at each of the five corners | at least 150 mV | 469.4 mV | sf, sample 2 | `signoff run` in CI | schematic |
-| write_margin: VDD minus the WL flip voltage, worst of 30 samples | at least 300 mV | 772.9 mV | tt (the row runs at tt) | `signoff run` in CI | schematic |
-| write_margin_corners: the same at each of the five corners | at least 300 mV | 495.9 mV | fs, sample 15 | `signoff run` in CI | schematic |
-| standby: array current, word lines low, bitlines precharged | at most 2.0 uA (stretch 1.0) | not measured: the extracted array is not drawn; array_ua_schematic 0.0056 uA | ff (the row's corner) | `signoff run` in CI | schematic, open |
-| supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 67.2 uA | tt (the row's corner) | `signoff run` in CI | schematic |
-| model_read: model read access against the extracted macro | at most 15 % | not measured: the model is not built | | | open |
-| unique: sixteen address-unique words written and read back | 0 errors | 0 errors, 256 bits | tt | `signoff run` in CI | schematic |
-| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.647 V | fs | `signoff run` in CI | schematic |
-| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | `signoff run` in CI | schematic |
-| precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.130 ns | ff | `signoff run` in CI | schematic |
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| function_tt: both patterns, 256 bits each, read back at 50 MHz | 0 errors | 0 errors, 512 bits | tt | schematic |
+| function: the same at every corner | 0 errors | 0 errors at all five corners | all equal | schematic |
+| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, column 15 | at most 6.0 ns (stretch 3.5) | 1.653 ns (tt 1.025, ff 0.743, sf 1.174, fs 1.408) | ss | extracted |
+| write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | 0.175 ns | ss | extracted |
+| hold_snm: hold SNM, worst of 30 mismatch samples at each corner | at least 150 mV | 469.4 mV | sf, sample 2 | schematic |
+| write_margin: VDD minus the WL flip voltage, worst of 30 samples at each corner | at least 300 mV | 495.9 mV | fs, sample 15 | schematic |
+| standby: array current, word lines low, bitlines precharged, gmin 1e-16 | at most 2.0 uA (stretch 1.0) | 0.00242 uA | ff (the row's corner) | extracted |
+| supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 73.6 uA | tt (the row's corner) | extracted array, schematic periphery |
+| model_read: model read access against the extracted macro | at most 15 % | not measured: the model is not built (release 0.3) | | open |
+| unique: sixteen address-unique words written and read back | 0 errors | 0 errors, 256 bits | tt | schematic |
+| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.681 V | fs | extracted |
+| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | extracted |
+| precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.116 ns | ff | extracted |
+| ciestor_array standby (own row of the array alone, bitlines held through resistors) | at most 2.0 uA | 0.00242 uA | ff (the row's corner) | extracted |
 
-The planted decoder fault (in a patched copy, the upper predecoder takes A2 on both inputs) is caught by
-the unique row in the same run.
-
-Read access, write time and standby are specified on the extracted array. Until the array is
-drawn, the access and standby testbenches print their figures as read_ns_schematic,
-write_ns_schematic and array_ua_schematic, so these rows stay open in signoff/pending.
+The planted decoder fault (in a patched copy, the upper predecoder takes A2 on both inputs) is
+caught by the unique row, and the planted layout fault (in a patched copy of the layout script,
+the word line stubs of the mirrored rows are drawn unmirrored) is caught by LVS, in the same run.
+Each block's shortest testbench was also run at the six crossings of the supply, temperature and
+passive corners, outside CI, with every figure within its limit (Crossings record, made by
+`make crossings` on 2026-12-25). The extracted array reads about a fifth slower than the
+schematic array (1.025 ns against 0.869 ns at tt). Its wiring capacitance is about twice the
+estimates: RWL15 17.8 fF against 9 fF, WL15 22.8 fF against 9 fF and RBL15 13.7 fF against
+8.5 fF, from the extraction of the same run.
 
 ## Layout
 
@@ -101,7 +108,8 @@ contacts. The VDD and VSS rails are strapped in metal 2 at the west and east edg
 The two pictures are rendered from the GDS by `make layout-png` (scripts/layout_png.py).
 signoff/ciestor_array.toml checks the array alone: zero DRC errors in Magic's full rules and the
 kit's KLayout deck, an LVS match of 2,816 devices and 82 ports, the extraction, and the array's
-own standby row. AREA_LINE
+own standby row. The array's area is 4000.5 um2 (ciestor_array.area_um2), so 15.63 um2 a bit
+with the edge straps, from `signoff run signoff/ciestor_array.toml` in the same CI run.
 
 ## Pins
 
@@ -120,46 +128,63 @@ latches. In a cycle with WE and RE both high, DOUT is undefined and the array is
 
 ## Running it
 
-You need ngspice, xschem, the SKY130 PDK under PDK_ROOT, Python 3 with numpy, pytest and
-matplotlib, and `signoff`, the sign-off command installed on this machine. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+You need ngspice, xschem, Magic, netgen and KLayout, the SKY130 PDK under PDK_ROOT, Python 3 with
+numpy, pytest and matplotlib, and `signoff`, the sign-off command installed on this machine. Only
+a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
+| `make netlists` | netlists the leaf cells and writes the generated SPICE and stimulus files |
+| `make layout` | draws the bitcell array in batch Magic into build/layout/ |
+| `make layout-png` | renders doc/bitcell.png and doc/array_corner.png from the GDS |
 | `make function` | builds the netlists and runs the function testbench at tt |
-| `make test` | builds the netlists, runs the pytest tests and `signoff run -j 5` on each configuration in signoff/, then prints signoff/pending |
+| `make crossings` | runs each block's shortest testbench at the six crossings and writes the Crossings record (outside CI, about 15 minutes) |
+| `make test` | builds the netlists and the layout, runs the pytest tests and `signoff run -j 7` on each configuration in signoff/, then prints signoff/pending |
 
 `make test` fails on SIGNOFF FAIL or ERROR. CI runs .ci/run, which installs the packages and
 calls `make test` in a fresh clone.
 
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power) or the schematic copy (function, unique) |
+| signoff/ciestor_array.toml | analog | the drawn array alone: DRC, LVS, extraction, its standby row at ff and the layout fault |
+
 ## Simulation cost
 
-Each testbench was run alone at tt with `signoff sim signoff/ciestor.toml BENCH --corner tt`
-under GNU time, one ngspice thread a run. CPU time is the user time of the whole command, and
-peak memory is the largest resident set of its processes. The mismatch testbenches run 30
-samples at one corner here; in CI they run 30 samples at each of the five corners.
+Each testbench was run at tt with `signoff sim signoff/ciestor.toml BENCH --corner tt` under GNU
+time, one ngspice thread a run, beside two or three other runs on the machine. CPU time is the
+user time of the whole command, and peak memory is the largest resident set of its processes.
+The macro testbenches step by up to 1 ns between edges, and the access testbench holds the step
+under 10 ps for 3 ns after each timed edge. The mismatch testbenches run 30 samples at one corner
+here and at each of the five corners in CI.
 
-| Testbench | Device under test | CPU time (s) | Wall time (s) | Peak memory (GB) |
-|---|---|---|---|---|
-| function | macro, 64 cycles, 1.31 us | 750 | 757 | 2.9 |
-| unique | macro, 32 cycles | 420 | 426 | 2.9 |
-| access | macro, 6 cycles | 138 | 147 | 2.9 |
-| power | macro, 8 alternating write and read cycles | 132 | 139 | 2.9 |
-| standby | array with its precharge devices | 21 | 26 | 2.2 |
-| snm | two latch_half, 30 samples | 14 | 3 | 0.10 |
-| wmargin | one bitcell, 30 samples | 17 | 4 | 0.10 |
-| decoder | clock_gen and ciestor_decoder (run by hand) | 5 | 5 | 0.31 |
-| column | one ciestor_column with 16 bitcells (run by hand) | 3 | 3 | 0.21 |
+| Testbench | Device under test | CPU time (s) | Peak memory (GB) |
+|---|---|---|---|
+| function | macro on the schematic array, 64 cycles | 438 | 2.9 |
+| unique | macro on the schematic array, 32 cycles | 230 | 2.9 |
+| access | macro on the extracted array, 6 cycles (100 ps step cap) | 289 | 2.9 |
+| power | macro, 8 alternating write and read cycles | 85 | 2.9 |
+| standby | extracted array with its precharge devices, run at ff | 64 | not measured |
+| snm | two latch_half, 30 samples | 14 | 0.10 |
+| wmargin | one bitcell, 30 samples | 17 | 0.10 |
+| decoder | clock_gen and ciestor_decoder (run by hand) | 5 | 0.31 |
+| column | one ciestor_column with 16 bitcells (run by hand) | 3 | 0.21 |
 
-About 15 s of each macro run is spent expanding the netlist and 30 s on the operating point.
-The macro testbenches solve with KLU, which is about three times faster than the default sparse
-solver on this netlist. Five macro runs side by side take about 15 GB of memory.
+The function, unique and power times were taken on the schematic macro with the present step, and
+the access time from the extracted array with the earlier 100 ps step cap. The extracted array
+holds 13,140 wiring capacitors, which make a macro run on it about twice as slow as on the
+schematic array. About 15 s of each macro run is spent expanding the netlist and 30 s on the
+operating point. The macro testbenches solve with KLU, which is about three times faster than the
+default sparse solver on this netlist. Seven macro runs side by side take about 20 GB of memory.
 
-The whole CI run, from the package installation to the printed pending list, took 31 minutes
-on this machine's 8 cores with `signoff run -j 5`, 1 minute over the aim of 30 minutes. The spec
-check took 1460 s of it and the planted fault 417 s; the longest single runs are the function
-testbench at the five corners.
+The whole CI run on a clean clone with an empty HOME, from the package installation to the
+printed pending list, took 1134 s (19 minutes) on 2026-12-25 on this machine's 8 cores with
+`signoff run -j 7`, under the aim of 30 minutes. In signoff/ciestor.toml the spec check took
+805 s and the planted decoder fault 245 s. signoff/ciestor_array.toml took under 2 minutes: DRC
+6 s, LVS 5 s, extraction 6 s, the array's standby row 64 s and the layout fault 6 s. The longest
+single runs are the function testbench at the five corners, then unique and its fault, which run
+alone at the end.
 
 ## Open items
 
