@@ -53,9 +53,9 @@ Every figure below comes from one run of .ci/run on a clean clone on 2026-12-25,
 simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
 function and unique testbenches simulate the schematic copy of the array with its estimated wires
 (marked schematic). The periphery is the schematic in every run. signoff's own table labels every
-row of this models configuration "met on the schematic", because the periphery has no layout; the
-access and standby scripts print read_ns, write_ns and array_ua only when the run's cell netlist
-holds Magic's extraction of the array, and they did so at every corner. The worst corner is given
+row of this models configuration "met on the schematic". The access and standby scripts print
+read_ns, write_ns and array_ua only when the run's cell netlist holds Magic's extraction of the
+array, and they did so at every corner. The worst corner is given
 where a row runs at every corner.
 
 | Row | Limit | Figure | Worst corner | Source |
@@ -81,7 +81,8 @@ the word line stubs of the mirrored rows are drawn unmirrored) is caught by LVS,
 Each block's shortest testbench was also run at the six crossings of the supply, temperature and
 passive corners, outside CI, with every figure within its limit (Crossings record, made by
 `make crossings` on 2026-12-25). The extracted array reads about a fifth slower than the
-schematic array (1.025 ns against 0.869 ns at tt). Its wiring capacitance is about twice the
+schematic array (1.025 ns against 0.869 ns at tt, the latter from the schematic run in the note
+on the transient step). Its wiring capacitance is about twice the
 estimates: RWL15 17.8 fF against 9 fF, WL15 22.8 fF against 9 fF and RBL15 13.7 fF against
 8.5 fF, from the extraction of the same run.
 
@@ -94,8 +95,8 @@ strip carries both access devices and both stacked pull-downs, the read stack si
 the two high-threshold pull-ups share one VDD contact above. The latch halves are mirror images.
 VSS, WL, RWL and VDD run across each row in metal 1 (poly stays inside the cell), and BL, BLB and
 RBL run up each column in metal 2 with a VSS line between RBL and BLB. Odd rows are mirrored, so
-each pair of rows shares a VSS rail and an N-well, and every cell has its own substrate and well
-contacts. The VDD and VSS rails are strapped in metal 2 at the west and east edges.
+neighbouring rows share their VSS rail or their N-well, and every cell has its own substrate and
+well contacts. The VDD and VSS rails are strapped in metal 2 at the west and east edges.
 
 | Instance | Row 0 | Column 0 | Ports |
 |---|---|---|---|
