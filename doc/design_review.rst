@@ -64,7 +64,7 @@ Cases and their cover
        the written cell sees a pseudo-read as WL rises.
      - WCLK and RCLK are gated by PCHBF, the precharge gate after it has crossed column 15. PCHB
        falls only after a replica of the row driver path has fallen.
-     - Decoder testbench figures margin_rise_ns and margin_fall_ns at all five corners, the access
+     - Own rows decoder_rise_margin and decoder_fall_margin at all five corners, the access
        write at fs, and row supply.
    * - DR-6
      - risks a row and CI
@@ -114,11 +114,11 @@ Cases and their cover
        could flip back after a good write.
      - clock_gen takes CLK directly into the WCLK, RCLK and replica gates, so every word line
        clock falls with CLK, and PCHB stays high until the replica row has fallen.
-     - Decoder testbench margin_fall_ns, positive at all five corners (0.125 ns at ff to
-       0.325 ns at ss, schematic). In the macro, own row precharge_after_write times the end of
-       the write at row 15, column 15: PCHB at 90 % falling comes 0.130 ns (ff) to 0.347 ns (ss)
-       after the later of WL15 and WCLK at 10 % (access testbench in `signoff run` in CI,
-       schematic).
+     - Own row decoder_fall_margin at all five corners (0.125 ns at ff to 0.325 ns at ss,
+       schematic, `signoff sim signoff/ciestor.toml decoder` at each corner). In the macro, own row
+       precharge_after_write times the end of the write at row 15, column 15: PCHB at 90 %
+       falling comes 0.116 ns (ff) to 0.344 ns (ss) after the later of WL15 and WCLK at 10 %
+       (access testbench in the clean-clone CI run of 2026-12-25, extracted array).
    * - DR-12
      - risks a row
      - Read access, write time, standby and model agreement are specified on the extracted
