@@ -74,13 +74,21 @@ where a row runs at every corner.
 | read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | extracted |
 | precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.116 ns | ff | extracted |
 | ciestor_array standby (own row of the array alone, bitlines held through resistors) | at most 2.0 uA | 0.00242 uA | ff (the row's corner) | extracted |
+| decoder_rows: word lines that rise unselected or stay low when selected (decoder testbench) | 0 | 0 at all five corners | all equal | schematic, see below |
+| decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.076 ns | ff | schematic, see below |
+| decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.125 ns | ff | schematic, see below |
+| column_errors: one column with 16 bitcells, both writes and reads | 0 | 0 at all five corners | all equal | schematic, see below |
 
 The planted decoder fault (in a patched copy, the upper predecoder takes A2 on both inputs) is
 caught by the unique row, and the planted layout fault (in a patched copy of the layout script,
 the word line stubs of the mirrored rows are drawn unmirrored) is caught by LVS, in the same run.
-Each block's shortest testbench was also run at the six crossings of the supply, temperature and
-passive corners, outside CI, with every figure within its limit (Crossings record, made by
-`make crossings` on 2026-12-25). The extracted array reads about a fifth slower than the
+The four decoder and column rows were added after that CI run. Their figures come from
+`signoff sim signoff/ciestor.toml decoder column --corner C` at each corner on 2026-12-25, and
+the final CI run judges them at every corner. Each block's shortest testbench was also run at the
+six crossings of the supply, temperature and passive corners, outside CI, and signoff found every
+row met at every crossing (Crossings record, made by `make crossings` on 2026-12-25). The passive
+crossings gave the same figures as the ff and ss corners to four digits, because the periphery's
+wire resistors are too small to move an edge and the kit has no model for a wire's capacitance. The extracted array reads about a fifth slower than the
 schematic array (1.025 ns against 0.869 ns at tt, the latter from the schematic run in the note
 on the transient step). Its wiring capacitance is about twice the
 estimates: RWL15 17.8 fF against 9 fF, WL15 22.8 fF against 9 fF and RBL15 13.7 fF against
