@@ -74,17 +74,15 @@ where a row runs at every corner.
 | read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | extracted |
 | precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.116 ns | ff | extracted |
 | ciestor_array standby (own row of the array alone, bitlines held through resistors) | at most 2.0 uA | 0.00242 uA | ff (the row's corner) | extracted |
-| decoder_rows: word lines that rise unselected or stay low when selected (decoder testbench) | 0 | 0 at all five corners | all equal | schematic, see below |
-| decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.076 ns | ff | schematic, see below |
-| decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.125 ns | ff | schematic, see below |
-| column_errors: one column with 16 bitcells, both writes and reads | 0 | 0 at all five corners | all equal | schematic, see below |
+| decoder_rows: word lines that rise unselected or stay low when selected (decoder testbench) | 0 | 0 at all five corners | all equal | schematic |
+| decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.076 ns | ff | schematic |
+| decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.125 ns | ff | schematic |
+| column_errors: one column with 16 bitcells, both writes and reads | 0 | 0 at all five corners | all equal | schematic |
 
 The planted decoder fault (in a patched copy, the upper predecoder takes A2 on both inputs) is
 caught by the unique row, and the planted layout fault (in a patched copy of the layout script,
 the word line stubs of the mirrored rows are drawn unmirrored) is caught by LVS, in the same run.
-The four decoder and column rows were added after that CI run. Their figures come from
-`signoff sim signoff/ciestor.toml decoder column --corner C` at each corner on 2026-12-25, and
-the final CI run judges them at every corner. Each block's shortest testbench was also run at the
+Each block's shortest testbench was also run at the
 six crossings of the supply, temperature and passive corners, outside CI, and signoff found every
 row met at every crossing (Crossings record, made by `make crossings` on 2026-12-25). The passive
 crossings gave the same figures as the ff and ss corners to four digits, because the periphery's
@@ -188,10 +186,10 @@ operating point. The macro testbenches solve with KLU, which is about three time
 default sparse solver on this netlist. Seven macro runs side by side take about 20 GB of memory.
 
 The whole CI run on a clean clone with an empty HOME, from the package installation to the
-printed pending list, took 1134 s (19 minutes) on 2026-12-25 on this machine's 8 cores with
+printed pending list, took 1092 s (18 minutes) on 2026-12-25 on this machine's 8 cores with
 `signoff run -j 7`, under the aim of 30 minutes. In signoff/ciestor.toml the spec check took
-805 s and the planted decoder fault 245 s. signoff/ciestor_array.toml took under 2 minutes: DRC
-6 s, LVS 5 s, extraction 6 s, the array's standby row 64 s and the layout fault 6 s. The longest
+786 s and the planted decoder fault 234 s. signoff/ciestor_array.toml took about 1 minute: DRC
+6 s, LVS 4 s, extraction 4 s, the array's standby row 53 s and the layout fault 5 s. The longest
 single runs are the function testbench at the five corners, then unique and its fault, which run
 alone at the end.
 
