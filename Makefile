@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists generated function crossings test pytest signoff clean layout layout-png
+.PHONY: all netlists generated function crossings test pytest signoff clean layout layout-png model-params datasheet
 
 all: netlists
 
@@ -67,3 +67,11 @@ layout:
 # Render the cell and one corner of the array into doc/
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
+
+# Run the model bench at every corner and write model/params/
+model-params: netlists layout
+	$(PYTHON) scripts/model_params.py
+
+# Run the datasheet's curves and write their pictures into doc/
+datasheet: netlists layout layout-png
+	$(PYTHON) scripts/datasheet.py
