@@ -1,0 +1,499 @@
+// Ciestor model testbench
+
+`timescale 1ns/1ps
+
+module ciestor_tb;
+
+    `include `PARAMS_FILE
+
+    localparam real PERIOD_NS = 20.0;
+    localparam real HALF_NS = PERIOD_NS / 2;
+    localparam real ACCESS_NS = T_WORDLINE_NS + T_BITLINE_NS + T_SENSE_NS;
+
+    // Offset of a change from a window's edge, and the delay before DOUT is probed after a change
+    localparam real MARGIN_NS = 0.010;
+    localparam real PROBE_NS = 0.001;
+
+    localparam int SIGNAL_A = 0;
+    localparam int SIGNAL_WE = 1;
+    localparam int SIGNAL_RE = 2;
+    localparam int SIGNAL_DIN = 3;
+    localparam logic [15:0] HIGH = 16'hffff;
+    localparam logic [15:0] UNKNOWN = 16'hxxxx;
+    localparam int SHOWN_ERRORS = 20;
+
+    logic clk = 1'b0;
+    logic we = 1'b0;
+    logic re = 1'b0;
+    logic [3:0] address = 4'd0;
+    logic [15:0] din = 16'h0000;
+    wire [15:0] dout;
+
+`ifdef USE_POWER_PINS
+    logic vdd_level = 1'b1;
+    logic vss_level = 1'b0;
+    wire vdd = vdd_level;
+    wire vss = vss_level;
+`endif
+
+    logic [15:0] reference [0:15];
+    int seed = 1;
+    int random_cycles = 10000;
+    int cycles = 0;
+    int march_cycles = 0;
+    int reads = 0;
+    int cases = 0;
+    int errors = 0;
+    int case_errors = 0;
+    string phase = "start";
+
+    ciestor #(
+        .T_WORDLINE_NS(T_WORDLINE_NS),
+        .T_BITLINE_NS(T_BITLINE_NS),
+        .T_SENSE_NS(T_SENSE_NS),
+        .T_SU_NS(T_SU_NS),
+        .T_H_NS(T_H_NS),
+        .T_OH_NS(T_OH_NS),
+        .I_CELL_NA(I_CELL_NA),
+        .I_COLUMN_NA(I_COLUMN_NA),
+        .I_ROW_NA(I_ROW_NA),
+        .I_CLOCK_NA(I_CLOCK_NA)
+    ) dut (
+`ifdef USE_POWER_PINS
+        .VDD(vdd),
+        .VSS(vss),
+`endif
+        .CLK(clk),
+        .WE(we),
+        .RE(re),
+        .A(address),
+        .DIN(din),
+        .DOUT(dout)
+    );
+
+    // Report a mismatch
+    task automatic error(input string message);
+        errors++;
+        if (errors <= SHOWN_ERRORS)
+            $display("ERROR: %s at %0.3f ns: %s", phase, $realtime, message);
+    endtask
+
+    task automatic check(input string what, input logic [15:0] expected);
+        if (dout !== expected)
+            error($sformatf("DOUT is %b %s, expected %b", dout, what, expected));
+    endtask
+
+    // Random rows and words
+    function automatic logic [3:0] random_row();
+        return 4'($unsigned($random(seed)));
+    endfunction
+
+    function automatic logic [15:0] random_word();
+        return 16'($unsigned($random(seed)));
+    endfunction
+
+    // Drive the inputs
+    task automatic set_inputs(input logic write, input logic read, input logic [3:0] row, input logic [15:0] data);
+        we = write;
+        re = read;
+        address = row;
+        din = data;
+    endtask
+
+    task automatic change_input(input int signal, input logic [15:0] value);
+        case (signal)
+            SIGNAL_A: address = value[3:0];
+            SIGNAL_WE: we = value[0];
+            SIGNAL_RE: re = value[0];
+            default: din = value;
+        endcase
+    endtask
+
+    // Run the high phase, DOUT checked before the access time and at the falling edge
+    task automatic high_phase(input logic level, input logic [15:0] expected);
+        check("before the rising edge", HIGH);
+        clk = level;
+        cycles++;
+        #(ACCESS_NS - MARGIN_NS);
+        check("before the access time", HIGH);
+        #(2 * MARGIN_NS);
+        check("after the access time", expected);
+        #(HALF_NS - ACCESS_NS - MARGIN_NS);
+        check("at the falling edge", expected);
+        clk = 1'b0;
+    endtask
+
+    // Run the low phase up to its middle, DOUT checked on both sides of the output hold time
+    task automatic low_phase(input logic [15:0] expected);
+        #(T_OH_NS - MARGIN_NS);
+        check("before the output hold time", expected);
+        #(2 * MARGIN_NS);
+        check("after the output hold time", HIGH);
+        #(HALF_NS / 2 - T_OH_NS - MARGIN_NS);
+        check("in the low phase", HIGH);
+    endtask
+
+    // Run one cycle from the middle of the low phase to the next
+    task automatic run_cycle(input logic write, input logic read, input logic [3:0] row, input logic [15:0] data,
+                             input logic [15:0] expected, input logic level = 1'b1);
+        set_inputs(write, read, row, data);
+        #(HALF_NS / 2);
+        high_phase(level, expected);
+        low_phase(expected);
+    endtask
+
+    // Write and read against the reference memory
+    task automatic write_word(input logic [3:0] row, input logic [15:0] data);
+        run_cycle(1'b1, 1'b0, row, data, HIGH);
+        reference[row] = data;
+    endtask
+
+    task automatic read_word(input logic [3:0] row);
+        run_cycle(1'b0, 1'b1, row, random_word(), reference[row]);
+        reads++;
+    endtask
+
+    // Change one input just inside or just outside the setup time before the rising edge
+    task automatic setup_case(input logic write, input logic read, input logic [3:0] row, input logic [15:0] data,
+                              input int signal, input logic [15:0] early, input bit violating,
+                              input logic [15:0] expected);
+        real lead;
+
+        lead = violating ? T_SU_NS - MARGIN_NS : T_SU_NS + MARGIN_NS;
+        set_inputs(write, read, row, data);
+        change_input(signal, early);
+        #(HALF_NS / 2 - lead);
+        set_inputs(write, read, row, data);
+        #(lead);
+        high_phase(1'b1, expected);
+        low_phase(expected);
+    endtask
+
+    // Change one input just inside or just outside the hold time after the falling edge
+    task automatic hold_case(input logic write, input logic read, input logic [3:0] row, input logic [15:0] data,
+                             input int signal, input logic [15:0] late, input bit violating,
+                             input logic [15:0] expected);
+        real lag;
+        logic [15:0] after_change;
+
+        lag = violating ? T_H_NS - MARGIN_NS : T_H_NS + MARGIN_NS;
+        after_change = violating ? UNKNOWN : lag + PROBE_NS < T_OH_NS ? expected : HIGH;
+        set_inputs(write, read, row, data);
+        #(HALF_NS / 2);
+        high_phase(1'b1, expected);
+        #(lag);
+        change_input(signal, late);
+        #(PROBE_NS);
+        check("after the late change", after_change);
+        #(HALF_NS / 2 - lag - PROBE_NS);
+        check("in the low phase", HIGH);
+    endtask
+
+    // Spoil the reference words that an address with unknown bits can select
+    task automatic spoil(input logic [3:0] first, input logic [3:0] second);
+        logic [3:0] known;
+
+        known = ~(first ^ second);
+        for (int row = 0; row < 16; row++)
+            if (((4'(row) ^ first) & known) === 4'b0000)
+                reference[row] = UNKNOWN;
+    endtask
+
+    // Open and close a case, reading back every word and then rewriting them all
+    task automatic begin_case(input string name);
+        phase = name;
+        case_errors = errors;
+    endtask
+
+    task automatic end_case();
+        for (int row = 0; row < 16; row++)
+            read_word(4'(row));
+        cases++;
+        $display("case %0s: %0s", phase, errors == case_errors ? "ok" : "failed");
+        for (int row = 0; row < 16; row++)
+            write_word(4'(row), random_word());
+    endtask
+
+    // Run one March C- pass over a data background
+    function automatic logic [15:0] background(input logic [15:0] pattern, input bit alternate, input int row);
+        return alternate && row % 2 == 1 ? ~pattern : pattern;
+    endfunction
+
+    task automatic march(input string name, input logic [15:0] pattern, input bit alternate);
+        int start;
+
+        phase = {"march ", name};
+        start = cycles;
+        for (int row = 0; row < 16; row++)
+            write_word(4'(row), background(pattern, alternate, row));
+        for (int row = 0; row < 16; row++) begin
+            read_word(4'(row));
+            write_word(4'(row), ~background(pattern, alternate, row));
+        end
+        for (int row = 0; row < 16; row++) begin
+            read_word(4'(row));
+            write_word(4'(row), background(pattern, alternate, row));
+        end
+        for (int row = 15; row >= 0; row--) begin
+            read_word(4'(row));
+            write_word(4'(row), ~background(pattern, alternate, row));
+        end
+        for (int row = 15; row >= 0; row--) begin
+            read_word(4'(row));
+            write_word(4'(row), background(pattern, alternate, row));
+        end
+        for (int row = 0; row < 16; row++)
+            read_word(4'(row));
+        march_cycles += cycles - start;
+    endtask
+
+    // Run seeded random writes, reads and idle cycles
+    task automatic random_run();
+        int choice;
+        logic [3:0] row;
+
+        phase = "random";
+        for (int count = 0; count < random_cycles; count++) begin
+            choice = $unsigned($random(seed)) % 10;
+            row = random_row();
+            if (choice < 4)
+                write_word(row, random_word());
+            else if (choice < 8)
+                read_word(row);
+            else
+                run_cycle(1'b0, 1'b0, row, random_word(), HIGH);
+        end
+    endtask
+
+    // Run the cases that must give an unknown DOUT
+    task automatic unknown_cases();
+        logic [3:0] row;
+        logic [3:0] address_value;
+        logic [15:0] data;
+
+        begin_case("we_with_re");
+        row = random_row();
+        run_cycle(1'b1, 1'b1, row, random_word(), UNKNOWN);
+        reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case("unknown_address_read");
+        row = random_row();
+        run_cycle(1'b0, 1'b1, {row[3:2], 1'bx, row[0]}, random_word(), UNKNOWN);
+        end_case();
+
+        begin_case("unknown_address_write");
+        row = random_row();
+        address_value = {1'bx, row[2], 1'bx, row[0]};
+        run_cycle(1'b1, 1'b0, address_value, random_word(), UNKNOWN);
+        spoil(row, row ^ 4'b1010);
+        end_case();
+
+        begin_case("unknown_we");
+        row = random_row();
+        run_cycle(1'bx, 1'b0, row, random_word(), UNKNOWN);
+        reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case("unknown_re");
+        row = random_row();
+        run_cycle(1'b0, 1'bx, row, random_word(), UNKNOWN);
+        end_case();
+
+        begin_case("unknown_din");
+        row = random_row();
+        data = random_word();
+        data[7] = 1'bx;
+        run_cycle(1'b1, 1'b0, row, data, UNKNOWN);
+        reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case("unknown_clk_read");
+        row = random_row();
+        run_cycle(1'b0, 1'b1, row, random_word(), UNKNOWN, 1'bx);
+        end_case();
+
+        begin_case("unknown_clk_write");
+        row = random_row();
+        run_cycle(1'b1, 1'b0, row, random_word(), UNKNOWN, 1'bx);
+        reference[row] = UNKNOWN;
+        end_case();
+    endtask
+
+    // Run the setup and hold cases of every input, just inside and just outside the window
+    task automatic window_cases(input bit violating);
+        string side;
+        logic [3:0] row;
+        logic [15:0] data;
+
+        side = violating ? "inside" : "outside";
+
+        begin_case({"setup_address_read_", side});
+        row = random_row();
+        setup_case(1'b0, 1'b1, row, random_word(), SIGNAL_A, 16'(row ^ 4'b0100), violating,
+                   violating ? UNKNOWN : reference[row]);
+        end_case();
+
+        begin_case({"setup_address_write_", side});
+        row = random_row();
+        data = random_word();
+        setup_case(1'b1, 1'b0, row, data, SIGNAL_A, 16'(row ^ 4'b0101), violating, violating ? UNKNOWN : HIGH);
+        if (violating)
+            spoil(row, row ^ 4'b0101);
+        else
+            reference[row] = data;
+        end_case();
+
+        begin_case({"setup_we_write_", side});
+        row = random_row();
+        data = random_word();
+        setup_case(1'b1, 1'b0, row, data, SIGNAL_WE, 16'h0000, violating, violating ? UNKNOWN : HIGH);
+        reference[row] = violating ? UNKNOWN : data;
+        end_case();
+
+        begin_case({"setup_we_read_", side});
+        row = random_row();
+        setup_case(1'b0, 1'b1, row, random_word(), SIGNAL_WE, 16'h0001, violating,
+                   violating ? UNKNOWN : reference[row]);
+        if (violating)
+            reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case({"setup_re_", side});
+        row = random_row();
+        setup_case(1'b0, 1'b1, row, random_word(), SIGNAL_RE, 16'h0000, violating,
+                   violating ? UNKNOWN : reference[row]);
+        end_case();
+
+        begin_case({"setup_din_write_", side});
+        row = random_row();
+        data = random_word();
+        setup_case(1'b1, 1'b0, row, data, SIGNAL_DIN, ~data, violating, violating ? UNKNOWN : HIGH);
+        reference[row] = violating ? UNKNOWN : data;
+        end_case();
+
+        begin_case({"setup_din_read_", side});
+        row = random_row();
+        data = random_word();
+        setup_case(1'b0, 1'b1, row, data, SIGNAL_DIN, ~data, violating, violating ? UNKNOWN : reference[row]);
+        end_case();
+
+        begin_case({"hold_address_read_", side});
+        row = random_row();
+        hold_case(1'b0, 1'b1, row, random_word(), SIGNAL_A, 16'(row ^ 4'b0010), violating, reference[row]);
+        end_case();
+
+        begin_case({"hold_address_write_", side});
+        row = random_row();
+        data = random_word();
+        hold_case(1'b1, 1'b0, row, data, SIGNAL_A, 16'(row ^ 4'b1010), violating, HIGH);
+        reference[row] = data;
+        if (violating)
+            spoil(row, row ^ 4'b1010);
+        end_case();
+
+        begin_case({"hold_we_write_", side});
+        row = random_row();
+        data = random_word();
+        hold_case(1'b1, 1'b0, row, data, SIGNAL_WE, 16'h0000, violating, HIGH);
+        reference[row] = violating ? UNKNOWN : data;
+        end_case();
+
+        begin_case({"hold_we_read_", side});
+        row = random_row();
+        hold_case(1'b0, 1'b1, row, random_word(), SIGNAL_WE, 16'h0001, violating, reference[row]);
+        if (violating)
+            reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case({"hold_re_", side});
+        row = random_row();
+        hold_case(1'b0, 1'b1, row, random_word(), SIGNAL_RE, 16'h0000, violating, reference[row]);
+        end_case();
+
+        begin_case({"hold_din_write_", side});
+        row = random_row();
+        data = random_word();
+        hold_case(1'b1, 1'b0, row, data, SIGNAL_DIN, ~data, violating, HIGH);
+        reference[row] = violating ? UNKNOWN : data;
+        end_case();
+
+        begin_case({"hold_din_read_", side});
+        row = random_row();
+        data = random_word();
+        hold_case(1'b0, 1'b1, row, data, SIGNAL_DIN, ~data, violating, reference[row]);
+        end_case();
+    endtask
+
+`ifdef USE_POWER_PINS
+    // Take each supply away in the low phase
+    task automatic power_case();
+        begin_case("power");
+        #(PROBE_NS);
+        vdd_level = 1'b0;
+        #(PROBE_NS);
+        check("with VDD at 0", UNKNOWN);
+        vdd_level = 1'bz;
+        #(PROBE_NS);
+        check("with VDD floating", UNKNOWN);
+        vdd_level = 1'b1;
+        vss_level = 1'b1;
+        #(PROBE_NS);
+        check("with VSS at 1", UNKNOWN);
+        vss_level = 1'b0;
+        #(PROBE_NS);
+        check("with both supplies back", HIGH);
+        run_cycle(1'b0, 1'b0, 4'd0, 16'h0000, HIGH);
+        end_case();
+    endtask
+`endif
+
+    // Check that the cycle leaves room for the corner's times
+    initial begin
+        if (!(ACCESS_NS + MARGIN_NS < HALF_NS && T_SU_NS + MARGIN_NS < HALF_NS / 2
+                && T_H_NS + T_OH_NS + 2 * MARGIN_NS < HALF_NS / 2 && T_OH_NS + MARGIN_NS < HALF_NS / 2)) begin
+            $display("ERROR: the parameters do not fit a %0.1f ns cycle", PERIOD_NS);
+            $fatal(1, "model testbench stopped");
+        end
+    end
+
+    // Run the bench
+    initial begin
+        void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("cycles=%d", random_cycles));
+        $display("seed %0d, %0d random cycles", seed, random_cycles);
+        #(HALF_NS / 2);
+
+        phase = "fill";
+        for (int row = 0; row < 16; row++)
+            write_word(4'(row), random_word());
+
+        random_run();
+        $display("random cycles done at %0d errors", errors);
+
+        march("solid", 16'h0000, 1'b0);
+        march("stripes 5555", 16'h5555, 1'b0);
+        march("stripes 3333", 16'h3333, 1'b0);
+        march("stripes 0f0f", 16'h0f0f, 1'b0);
+        march("stripes 00ff", 16'h00ff, 1'b0);
+        march("checkerboard", 16'h5555, 1'b1);
+        march("row stripes", 16'h0000, 1'b1);
+        $display("march done at %0d errors", errors);
+
+        unknown_cases();
+        window_cases(1'b1);
+        window_cases(1'b0);
+`ifdef USE_POWER_PINS
+        power_case();
+`endif
+
+        $display("summary: cycles = %0d, random = %0d, march = %0d, reads = %0d, cases = %0d, errors = %0d",
+                 cycles, random_cycles, march_cycles, reads, cases, errors);
+        if (errors > 0) begin
+            $display("ERROR: %0d mismatches", errors);
+            $fatal(1, "model testbench failed");
+        end
+        $finish;
+    end
+
+endmodule

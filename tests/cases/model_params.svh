@@ -1,0 +1,12 @@
+// Test input for the model's testbenches, not the parameters of any corner
+// Plausible values written by hand, each one distinct so that a swapped parameter shows
+localparam real T_WORDLINE_NS = 0.612; // ns, CLK at 50 % to RWL15 at 50 %
+localparam real T_BITLINE_NS = 0.734; // ns, RWL15 at 50 % to RBL15 at the sense trip, read of 0 at row 15
+localparam real T_SENSE_NS = 0.287; // ns, RBL15 at the sense trip to DOUT15 at 50 %, flip-flop load
+localparam real T_SU_NS = 0.352; // ns, setup of A, WE, RE and DIN before the rising edge, worst input
+localparam real T_H_NS = 0.418; // ns, hold of A, WE, RE and DIN after the falling edge, worst input
+localparam real T_OH_NS = 0.561; // ns, DOUT of a read of 0 held low after the falling edge
+localparam real I_CELL_NA = 0.0113; // nA, idle current of one bitcell, mean of its two states
+localparam real I_COLUMN_NA = 1.27; // nA, idle current of one column's periphery
+localparam real I_ROW_NA = 0.835; // nA, idle current of one row driver
+localparam real I_CLOCK_NA = 3.46; // nA, idle current of clock_gen and the two predecoders
