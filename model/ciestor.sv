@@ -54,7 +54,7 @@ module ciestor #(
     realtime re_change = -1.0e9;
     realtime din_change = -1.0e9;
 
-    // Output events
+    // Output events carry a number, so that a newer release voids an older one still pending.
     int access_request = 0;
     int release_request = 0;
     int release_token = 0;

@@ -1,0 +1,165 @@
+"""Behavioural model and its Icarus testbenches"""
+
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from ciestor import icarus, modelparams
+
+CASES = Path(__file__).resolve().parent / "cases"
+PARAMS = CASES / "model_params.svh"
+BENCH = icarus.ROOT / "model" / "ciestor_tb.sv"
+SUMMARY = re.compile(r"^summary: cycles = (\d+), random = (\d+), march = (\d+), reads = (\d+), cases = (\d+), "
+                     r"errors = (\d+)$", re.MULTILINE)
+HOLD_CHECK = "if (high || in_window($realtime - fall_time, T_H_NS))"
+
+WINDOW_CASES = ("address_read", "address_write", "we_write", "we_read", "re", "din_write", "din_read")
+UNKNOWN_CASES = ("we_with_re", "unknown_address_read", "unknown_address_write", "unknown_we", "unknown_re",
+                 "unknown_din", "unknown_clk_read", "unknown_clk_write")
+EXPECTED_CASES = UNKNOWN_CASES + tuple(f"{edge}_{name}_{side}" for edge in ("setup", "hold")
+                                       for name in WINDOW_CASES for side in ("inside", "outside"))
+
+
+def summary(text):
+    match = SUMMARY.search(text)
+    assert match, "the model testbench printed no summary"
+    names = ("cycles", "random", "march", "reads", "cases", "errors")
+    return dict(zip(names, (int(value) for value in match.groups())))
+
+
+def case_results(text):
+    return dict(re.findall(r"^case (\S+): (\S+)$", text, re.MULTILINE))
+
+
+def run_bench(folder, model=icarus.MODEL, arguments=(), defines=()):
+    image = icarus.compile_bench([BENCH, model], PARAMS, folder, "ciestor_tb", defines)
+    return icarus.simulate(image, folder, "ciestor_tb", arguments)
+
+
+def without(path, name, folder):
+    """A copy of a parameter file with one parameter left out."""
+    lines = [line for line in Path(path).read_text().splitlines() if f" {name} " not in line]
+    out = Path(folder) / f"without_{name.lower()}.svh"
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+@pytest.fixture(scope="module")
+def model_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_bench")
+    return icarus.compile_bench([BENCH, icarus.MODEL], PARAMS, folder, "ciestor_tb"), folder
+
+
+def test_test_parameters_are_complete():
+    assert set(modelparams.read(PARAMS)) == set(modelparams.NAMES)
+
+
+def test_model_and_benches_compile_without_warnings(tmp_path):
+    for bench in (BENCH, icarus.READ_BENCH):
+        for defines in ((), ("USE_POWER_PINS",)):
+            folder = tmp_path / f"{bench.stem}{'_power' if defines else ''}"
+            icarus.compile_bench([bench, icarus.MODEL], PARAMS, folder, bench.stem, defines)
+            log = (folder / f"{bench.stem}.compile.log").read_text()
+            assert "warning" not in log.lower(), log
+
+
+@pytest.mark.parametrize("seed", [1, 40961])
+def test_random_bench_passes_every_case(model_image, seed):
+    image, folder = model_image
+    text = icarus.simulate(image, folder, f"ciestor_tb_seed{seed}", [f"+seed={seed}"])
+    figures = summary(text)
+    print(f"seed {seed}: {figures}")
+    assert figures["errors"] == 0
+    assert figures["random"] >= 10000 and figures["cycles"] >= 10000
+    assert figures["march"] == 7 * 10 * 16
+    results = case_results(text)
+    assert {name: results.get(name) for name in EXPECTED_CASES} == {name: "ok" for name in EXPECTED_CASES}
+    assert figures["cases"] == len(EXPECTED_CASES)
+
+
+def test_seeds_give_different_runs(model_image):
+    image, folder = model_image
+    texts = [icarus.simulate(image, folder, f"short_seed{seed}", [f"+seed={seed}", "+cycles=500"])
+             for seed in (3, 4)]
+    assert summary(texts[0])["reads"] != summary(texts[1])["reads"]
+
+
+def test_power_pins_make_dout_unknown(tmp_path):
+    text = run_bench(tmp_path, arguments=["+seed=5", "+cycles=200"], defines=["USE_POWER_PINS"])
+    assert case_results(text).get("power") == "ok"
+    assert summary(text)["errors"] == 0
+
+
+def test_read_known_answer(tmp_path):
+    values = modelparams.read(PARAMS)
+    figures = icarus.run_read(PARAMS, tmp_path)
+    access = values["t_wordline_ns"] + values["t_bitline_ns"] + values["t_sense_ns"]
+    standby = 256 * values["i_cell_na"] + 16 * values["i_column_na"] + 16 * values["i_row_na"] + values["i_clock_na"]
+    assert figures["read_ns"] == pytest.approx(access, abs=0.001)
+    assert figures["standby_na"] == pytest.approx(standby, rel=1e-5)
+    assert (tmp_path / "ciestor_read.vvp").is_file()
+
+
+@pytest.mark.parametrize("name", ["T_SU_NS", "I_CLOCK_NA"])
+def test_read_fails_on_a_missing_parameter(tmp_path, name):
+    with pytest.raises(icarus.IcarusError, match="iverilog failed"):
+        icarus.run_read(without(PARAMS, name, tmp_path), tmp_path / "run")
+
+
+def test_read_fails_on_a_zero_timing_parameter(tmp_path):
+    text = PARAMS.read_text().replace("T_SENSE_NS = 0.287", "T_SENSE_NS = 0")
+    assert "T_SENSE_NS = 0;" in text
+    params = tmp_path / "zero_sense.svh"
+    params.write_text(text)
+    with pytest.raises(icarus.IcarusError, match="vvp failed"):
+        icarus.run_read(params, tmp_path / "run")
+
+
+def test_read_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(icarus.IcarusError, match="no parameter file"):
+        icarus.run_read(tmp_path / "absent.svh", tmp_path / "run")
+
+
+def test_read_fails_on_an_error_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(icarus, "READ_BENCH", CASES / "read_bench_error_line.sv")
+    with pytest.raises(icarus.IcarusError, match="DOUT.15. did not fall"):
+        icarus.run_read(PARAMS, tmp_path)
+
+
+def test_read_fails_on_a_missing_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(icarus, "READ_BENCH", CASES / "read_bench_no_standby.sv")
+    with pytest.raises(icarus.IcarusError, match="standby_na"):
+        icarus.run_read(PARAMS, tmp_path)
+
+
+def test_read_fails_without_iverilog(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(icarus.IcarusError, match="iverilog is not on PATH"):
+        icarus.run_read(PARAMS, tmp_path / "run")
+
+
+def test_read_fails_without_vvp(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    os.symlink(icarus.tool("iverilog"), tools / "iverilog")
+    monkeypatch.setenv("PATH", str(tools))
+    with pytest.raises(icarus.IcarusError, match="vvp is not on PATH"):
+        icarus.run_read(PARAMS, tmp_path / "run")
+
+
+def test_bench_catches_a_model_without_hold_check(tmp_path):
+    source = icarus.MODEL.read_text()
+    assert source.count(HOLD_CHECK) == 1
+    planted = tmp_path / "ciestor_no_hold.sv"
+    planted.write_text(
+        "// Deliberate test bug: the hold check is taken out of this copy of the model,\n"
+        "// so an input change after the falling edge no longer makes DOUT unknown.\n"
+        + source.replace(HOLD_CHECK, "if (high)"))
+    with pytest.raises(icarus.IcarusError, match="vvp failed"):
+        run_bench(tmp_path, model=planted, arguments=["+seed=1", "+cycles=200"])
+    results = case_results((tmp_path / "ciestor_tb.log").read_text())
+    failed = sorted(name for name, result in results.items() if result != "ok")
+    print(f"failed with the hold check taken out: {failed}")
+    assert failed and all(name.startswith("hold_") and name.endswith("_inside") for name in failed)
