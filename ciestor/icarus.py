@@ -33,8 +33,10 @@ def compile_bench(sources, params_path, folder, name, defines=()):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.compile.log"
+    image.unlink(missing_ok=True)
     command = [tool("iverilog"), "-g2012", "-Wall", f'-DPARAMS_FILE="{params_path}"',
-               *(f"-D{define}" for define in defines), "-o", str(image), *(str(Path(source).resolve()) for source in sources)]
+               *(f"-D{define}" for define in defines), "-o", str(image),
+               *(str(Path(source).resolve()) for source in sources)]
     print(f"compiling {name} in {folder}", flush=True)
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log.write_text(result.stdout + result.stderr)

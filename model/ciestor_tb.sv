@@ -189,6 +189,24 @@ module ciestor_tb;
         check("in the low phase", HIGH);
     endtask
 
+    // Change one input in the middle of the high phase
+    task automatic high_case(input logic write, input logic read, input logic [3:0] row, input logic [15:0] data,
+                             input int signal, input logic [15:0] late);
+        set_inputs(write, read, row, data);
+        #(HALF_NS / 2);
+        check("before the rising edge", HIGH);
+        clk = 1'b1;
+        cycles++;
+        #(HALF_NS / 2);
+        change_input(signal, late);
+        #(PROBE_NS);
+        check("after the change in the high phase", UNKNOWN);
+        #(HALF_NS / 2 - PROBE_NS);
+        check("at the falling edge", UNKNOWN);
+        clk = 1'b0;
+        low_phase(UNKNOWN);
+    endtask
+
     // Spoil the reference words that an address with unknown bits can select
     task automatic spoil(input logic [3:0] first, input logic [3:0] second);
         logic [3:0] known;
@@ -316,6 +334,18 @@ module ciestor_tb;
         begin_case("unknown_clk_write");
         row = random_row();
         run_cycle(1'b1, 1'b0, row, random_word(), UNKNOWN, 1'bx);
+        reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case("high_address_read");
+        row = random_row();
+        high_case(1'b0, 1'b1, row, random_word(), SIGNAL_A, 16'(row ^ 4'b0001));
+        end_case();
+
+        begin_case("high_din_write");
+        row = random_row();
+        data = random_word();
+        high_case(1'b1, 1'b0, row, data, SIGNAL_DIN, ~data);
         reference[row] = UNKNOWN;
         end_case();
     endtask

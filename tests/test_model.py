@@ -17,7 +17,7 @@ HOLD_CHECK = "if (high || in_window($realtime - fall_time, T_H_NS))"
 
 WINDOW_CASES = ("address_read", "address_write", "we_write", "we_read", "re", "din_write", "din_read")
 UNKNOWN_CASES = ("we_with_re", "unknown_address_read", "unknown_address_write", "unknown_we", "unknown_re",
-                 "unknown_din", "unknown_clk_read", "unknown_clk_write")
+                 "unknown_din", "unknown_clk_read", "unknown_clk_write", "high_address_read", "high_din_write")
 EXPECTED_CASES = UNKNOWN_CASES + tuple(f"{edge}_{name}_{side}" for edge in ("setup", "hold")
                                        for name in WINDOW_CASES for side in ("inside", "outside"))
 
