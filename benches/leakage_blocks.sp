@@ -1,0 +1,148 @@
+Ciestor idle current of each block, clock low
+
+.include spice/ciestor_column.sp
+
+* feed each block from its own supply
+vcell0 vdd_cell0 0 {vdd}
+vcell1 vdd_cell1 0 {vdd}
+vcolumn vdd_column 0 {vdd}
+vrow vdd_row 0 {vdd}
+vrowa vdd_rowa 0 {vdd}
+vrowb vdd_rowb 0 {vdd}
+vrowab vdd_rowab 0 {vdd}
+vpredecoder vdd_predecoder 0 {vdd}
+vclock vdd_clock 0 {vdd}
+vground vss 0 0
+
+* hold the inputs low through 300 ohm
+vlow low 0 0
+vhigh high 0 {vdd}
+rcellwl low cell_wl 300
+rcellrwl low cell_rwl 300
+rpchb low column_pchb 300
+rwclk low column_wclk 300
+rdin low column_din 300
+rpa low row_pa 300
+rpb low row_pb 300
+rrowwclk low row_wclk 300
+rrowrclk low row_rclk 300
+ra0 low predecoder_a0 300
+ra1 low predecoder_a1 300
+rclk low clock_clk 300
+rwe low clock_we 300
+rre low clock_re 300
+
+* one bitcell in each state, bitlines on the cell's own supply as the precharge holds them
+xcell0 vdd_cell0 vdd_cell0 vdd_cell0 cell_wl cell_rwl vdd_cell0 vss bitcell
+xcell1 vdd_cell1 vdd_cell1 vdd_cell1 cell_wl cell_rwl vdd_cell1 vss bitcell
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0
+
+* one column periphery, precharge on and write drivers off
+xcolumn column_pchb column_wclk column_din column_bl column_blb column_rbl column_dout vdd_column vss ciestor_column
+cbl column_bl 0 8f
+cblb column_blb 0 8f
+crbl column_rbl 0 8f
+cdout column_dout 0 5f
+
+* one row driver, unselected, clocks low
+xrow row_pa row_pb row_wclk row_rclk row_wl row_rwl vdd_row vss row_driver
+cwl row_wl 0 30f
+crwl row_rwl 0 30f
+
+* the row driver's other idle states at address 0: PA high (rows 4, 8, 12), PB high (rows 1 to 3), both (row 0)
+* The NAND3 stack leaks more with fewer of its inputs low, so the budget weighs the four states.
+rpahigh high row_pa_high 300
+rpbhigh high row_pb_high 300
+xrowa row_pa_high row_pb row_wclk row_rclk row_wl_a row_rwl_a vdd_rowa vss row_driver
+xrowb row_pa row_pb_high row_wclk row_rclk row_wl_b row_rwl_b vdd_rowb vss row_driver
+xrowab row_pa_high row_pb_high row_wclk row_rclk row_wl_ab row_rwl_ab vdd_rowab vss row_driver
+cwla row_wl_a 0 30f
+crwla row_rwl_a 0 30f
+cwlb row_wl_b 0 30f
+crwlb row_rwl_b 0 30f
+cwlab row_wl_ab 0 30f
+crwlab row_rwl_ab 0 30f
+
+* one predecoder at address 0
+xpredecoder predecoder_a0 predecoder_a1 predecoder_p0 predecoder_p1 predecoder_p2 predecoder_p3 vdd_predecoder vss predecoder
+cp0 predecoder_p0 0 48f
+cp1 predecoder_p1 0 48f
+cp2 predecoder_p2 0 48f
+cp3 predecoder_p3 0 48f
+
+* the clock generator with its PCHB wire back to PCHBF
+xclock clock_clk clock_we clock_re clock_pchbf clock_pchb clock_wclk clock_rclk vdd_clock vss clock_gen
+rpchbwire clock_pchb clock_pchbf 200
+cpchb clock_pchb 0 60f
+cpchbf clock_pchbf 0 60f
+cwclk clock_wclk 0 80f
+crclk clock_rclk 0 80f
+
+* Lower gmin, because the default 1e-12 S puts about 2 pA across every junction, as much as a cell leaks
+.option gmin=1e-16
+
+.save v(vdd_cell0) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)
++ i(vcell0) i(vcell1) i(vcolumn) i(vrow) i(vrowa) i(vrowb) i(vrowab) i(vpredecoder) i(vclock)
++ v(column_rbl) v(column_dout) v(row_wl) v(row_rwl) v(predecoder_p0) v(clock_pchb) v(clock_wclk) v(clock_rclk)
+
+.tran 100p 40n
+
+.control
+set num_threads=1
+run
+
+* check the cells at both ends of the window
+meas tran level find v(vdd_cell0) at=20n
+let split0_wave = v(xcell0.qb) - v(xcell0.q)
+let split1_wave = v(xcell1.q) - v(xcell1.qb)
+let errors = 0
+foreach when 20n 40n
+  meas tran split0 find split0_wave at=$when
+  meas tran split1 find split1_wave at=$when
+  if (split0 < 0.9 * level) | (split1 < 0.9 * level)
+    let errors = errors + 1
+  end
+end
+if errors > 0
+  echo "ERROR: a cell lost its state in the window"
+end
+
+* check the idle nodes
+meas tran rbl find v(column_rbl) at=40n
+meas tran dout find v(column_dout) at=40n
+meas tran wl find v(row_wl) at=40n
+meas tran rwl find v(row_rwl) at=40n
+meas tran p0 find v(predecoder_p0) at=40n
+meas tran pchb find v(clock_pchb) at=40n
+if (rbl < 0.9 * level) | (dout < 0.9 * level) | (wl > 0.1 * level) | (rwl > 0.1 * level) | (p0 < 0.9 * level) | (pchb > 0.1 * level)
+  echo "ERROR: a block is not in its idle state"
+end
+
+* average each supply's current over the window
+meas tran cell0 avg i(vcell0) from=20n to=40n
+meas tran cell1 avg i(vcell1) from=20n to=40n
+meas tran column avg i(vcolumn) from=20n to=40n
+meas tran row avg i(vrow) from=20n to=40n
+meas tran rowa avg i(vrowa) from=20n to=40n
+meas tran rowb avg i(vrowb) from=20n to=40n
+meas tran rowab avg i(vrowab) from=20n to=40n
+meas tran predecoder avg i(vpredecoder) from=20n to=40n
+meas tran clock avg i(vclock) from=20n to=40n
+let i_cell0_na = -cell0 * 1e9
+let i_cell1_na = -cell1 * 1e9
+let i_cell_na = (i_cell0_na + i_cell1_na) / 2
+let i_column_na = -column * 1e9
+let i_row_idle_na = -row * 1e9
+let i_row_pa_na = -rowa * 1e9
+let i_row_pb_na = -rowb * 1e9
+let i_row_pa_pb_na = -rowab * 1e9
+
+* weigh the row states as address 0 sets them: nine rows with neither, three with each, one with both
+let i_row_na = (9 * i_row_idle_na + 3 * i_row_pa_na + 3 * i_row_pb_na + i_row_pa_pb_na) / 16
+let i_predecoder_na = -predecoder * 1e9
+let i_clock_gen_na = -clock * 1e9
+print i_cell0_na i_cell1_na i_cell_na i_column_na i_row_idle_na i_row_pa_na i_row_pb_na i_row_pa_pb_na i_row_na
+print i_predecoder_na i_clock_gen_na
+.endc
+
+.end

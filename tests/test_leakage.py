@@ -1,0 +1,100 @@
+"""Leakage budget and the idle macro's cell check"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ciestor import leakage
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.98
+
+
+def blocks(**changes):
+    values = {"i_cell_na": 0.01, "i_column_na": 20.0, "i_row_na": 150.0, "i_clock_na": 300.0}
+    values.update(changes)
+    return values
+
+
+def test_budget_known_answer():
+    print("checking the budget sum against one worked by hand")
+    assert leakage.budget(blocks()) == pytest.approx(256 * 0.01 + 16 * 20.0 + 16 * 150.0 + 300.0)
+    assert leakage.budget(blocks(i_cell_na=0.02)) - leakage.budget(blocks()) == pytest.approx(2.56)
+
+
+def test_budget_refuses_a_missing_or_negative_current():
+    with pytest.raises(leakage.LeakageError, match="i_row_na"):
+        leakage.budget({"i_cell_na": 0.01, "i_column_na": 20.0, "i_clock_na": 300.0})
+    with pytest.raises(leakage.LeakageError, match="i_clock_na"):
+        leakage.budget(blocks(i_clock_na=-1.0))
+    with pytest.raises(leakage.LeakageError, match="i_cell_na"):
+        leakage.budget(blocks(i_cell_na=float("nan")))
+
+
+def test_error_in_both_directions():
+    assert leakage.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert leakage.error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert leakage.error_pct(100.0, 90.0) == pytest.approx(100 / 9)
+    with pytest.raises(leakage.LeakageError):
+        leakage.error_pct(100.0, 0.0)
+
+
+def macro_file(path, flipped=(), drop=None, when_flipped=40e-9):
+    """A wrdata file of the idle macro with every cell on the checkerboard, some flipped late."""
+    time = np.linspace(0.0, 40e-9, 9)
+    names = ["time", "time", "i(varray)", "v(vdd_array)"]
+    columns = [time, time, np.full_like(time, -1e-9), np.full_like(time, VDD)]
+    for row in range(16):
+        for column in range(16):
+            bit = leakage.checkerboard(row, column)
+            q = np.full_like(time, VDD * bit)
+            if (row, column) in flipped:
+                q = np.where(time >= when_flipped, VDD * (1 - bit), q)
+            for node, value in (("q", q), ("qb", VDD - q)):
+                name = leakage.storage_node(row, column, node)
+                if name != drop:
+                    names.append(f"v({name})")
+                    columns.append(value)
+    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_checkerboard_holds(tmp_path):
+    print("checking a macro run whose cells all hold")
+    columns = leakage.read_columns(macro_file(tmp_path / "macro.txt"))
+    assert leakage.check_cells(columns) == []
+
+
+def test_flipped_cell_at_the_window_end_is_found(tmp_path):
+    print("checking that a cell flipped at the end of the window is reported")
+    columns = leakage.read_columns(macro_file(tmp_path / "macro.txt", flipped=[(15, 15)]))
+    problems = leakage.check_cells(columns)
+    assert len(problems) == 1 and "15,15" in problems[0] and "40 ns" in problems[0]
+
+
+def test_missing_node_fails(tmp_path):
+    columns = leakage.read_columns(macro_file(tmp_path / "macro.txt", drop="xarray.xr3c4_qb"))
+    with pytest.raises(leakage.LeakageError, match="xr3c4"):
+        leakage.check_cells(columns)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "macro.txt"
+    path.write_text((CASES / "garbled_number.txt").read_text())
+    with pytest.raises(leakage.LeakageError, match="not"):
+        leakage.read_columns(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(leakage.LeakageError, match="no waveform file"):
+        leakage.read_columns(tmp_path / "macro.txt")
+
+
+def test_preset_names_every_cell_once():
+    lines = leakage.preset_lines()
+    presets = [line for line in lines if line.startswith(".ic")]
+    assert len(presets) == 256
+    assert ".ic v(xarray.xr0c0_qb)={vdd} v(xarray.xr0c0_q)=0" in presets
+    assert ".ic v(xarray.xr0c1_q)={vdd} v(xarray.xr0c1_qb)=0" in presets
