@@ -50,7 +50,7 @@ cwl row_wl 0 30f
 crwl row_rwl 0 30f
 
 * the row driver's other idle states at address 0: PA high (rows 4, 8, 12), PB high (rows 1 to 3), both (row 0)
-* The NAND3 stack leaks more with fewer of its inputs low, so the budget weighs the four states.
+* The budget weighs the four states as they stand in the idle macro.
 rpahigh high row_pa_high 300
 rpbhigh high row_pb_high 300
 xrowa row_pa_high row_pb row_wclk row_rclk row_wl_a row_rwl_a vdd_rowa vss row_driver

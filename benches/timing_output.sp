@@ -125,7 +125,9 @@ xflop clkb flop_d vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 * hold is the smallest offset, at the data's 10 % departure, that still captures the old value.
 .save v(vdd) v(clk) v(clkb) v(dout) v(flop_d) v(flop_q)
 
-.tran 50p {timing_stop} 0 0.5n
+* Cap the step at 50 ps, because DOUT's edge is timed. At 0.5 ns toh came out 2.6 % shorter at
+* ff, and at 20 ps and 10 ps ngspice stopped with a time step too small.
+.tran 50p {timing_stop} 0 50p
 
 .control
 set num_threads=1

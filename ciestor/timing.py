@@ -1,5 +1,6 @@
 """Setup, hold and output hold of the pins."""
 
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -406,7 +407,8 @@ def timing_figures(results, inputs):
                 f"passes down to {reach:.3f} ns"
             print(f"{kind} of {name.upper()}: {failed} (offsets from the {'rising' if kind == 'setup' else 'falling'} "
                   f"edge, tried down to {lowest:.3f} ns)")
-        worst_inputs[short], figures[f"{short}_ns"] = worst(each)
+        name, figures[f"{short}_ns"] = worst(each)
+        worst_inputs[short] = [other for other in inputs if each[other] == each[name]]
     return figures, worst_inputs
 
 
@@ -488,9 +490,10 @@ def analyse(bench, folder):
 
 
 def report(bench, figures, worst_inputs):
-    for short, name in worst_inputs.items():
+    for short, names in worst_inputs.items():
         edge = "setup" if short == "tsu" else "hold"
-        print(f"worst {edge} of the {bench} bench is on {name.upper()}")
+        print(f"worst {edge} of the {bench} bench: {', '.join(name.upper() for name in names)}, "
+              f"{figures[f'{short}_ns']:.3f} ns")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
@@ -507,9 +510,9 @@ def model_parameters(header, netlist, folder):
         report(bench, figures, worst_inputs)
         found[bench] = figures
     return {
-        "t_su_ns": max(found["address"]["tsu_ns"], found["data"]["tsu_ns"]),
-        "t_h_ns": max(found["address"]["th_ns"], found["data"]["th_ns"]),
-        "t_oh_ns": found["output"]["toh_ns"],
+        "t_su_ns": float(max(found["address"]["tsu_ns"], found["data"]["tsu_ns"])),
+        "t_h_ns": float(max(found["address"]["th_ns"], found["data"]["th_ns"])),
+        "t_oh_ns": float(found["output"]["toh_ns"]),
     }
 
 
@@ -527,7 +530,6 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in WAVES:
         print("usage: python3 -m ciestor.timing address|data|output|stimulus", file=sys.stderr)
         return 2
-    import os
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures, worst_inputs = analyse(arguments[0], folder)

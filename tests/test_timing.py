@@ -115,14 +115,23 @@ def test_worst_in_both_orders():
                                             ("a", "hold"): [(1.0, True), (0.0, True)],
                                             ("we", "setup"): [(1.0, True), (0.6, True), (0.5, False)],
                                             ("we", "hold"): [(1.0, True), (0.2, True), (0.1, False)]}, ("a", "we"))
-    assert names == {"tsu": "we", "th": "we"}
+    assert names == {"tsu": ["we"], "th": ["we"]}
     assert figures["tsu_ns"] == pytest.approx(0.6) and figures["th_ns"] == pytest.approx(0.2)
     figures, names = timing.timing_figures({("we", "setup"): [(1.0, True), (0.6, True), (0.5, False)],
                                             ("we", "hold"): [(1.0, True), (0.0, True)],
                                             ("a", "setup"): [(1.0, True), (0.8, True), (0.7, False)],
                                             ("a", "hold"): [(1.0, True), (0.3, True), (0.2, False)]}, ("we", "a"))
-    assert names == {"tsu": "a", "th": "a"}
+    assert names == {"tsu": ["a"], "th": ["a"]}
     assert figures["tsu_ns"] == pytest.approx(0.8) and figures["th_ns"] == pytest.approx(0.3)
+
+
+def test_tied_inputs_are_all_named():
+    figures, names = timing.timing_figures({("a", "setup"): [(1.0, True), (0.0, True)],
+                                            ("a", "hold"): [(1.0, True), (0.3, True), (0.2, False)],
+                                            ("re", "setup"): [(1.0, True), (0.0, True)],
+                                            ("re", "hold"): [(1.0, True), (0.5, True), (0.4, False)]}, ("a", "re"))
+    assert names == {"tsu": ["a", "re"], "th": ["re"]}
+    assert figures["tsu_ns"] == 0.0 and figures["th_ns"] == pytest.approx(0.5)
 
 
 def test_missing_input_fails():

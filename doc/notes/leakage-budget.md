@@ -1,0 +1,28 @@
+# Leakage budget against the idle macro
+
+The model's standby is 256 I_cell + 16 I_column + 16 I_row + I_clock, where I_clock counts clock_gen and both predecoders. benches/leakage_blocks.sp gives each block its own supply source, holds its inputs low through 300 ohm as CLK low leaves them, and averages each supply current from 20 to 40 ns with gmin at 1e-16 S. The cell's bitlines sit on the cell's own supply, so I_cell includes the current that the access and read devices draw from the precharged bitlines. benches/leakage_macro.sp runs the whole idle macro, with the periphery and the extracted array on separate supply sources at the same voltage and every cell preset to the checkerboard and checked at 20 and 40 ns.
+
+## Results
+
+The figures come from `signoff sim signoff/ciestor.toml leakage --corner tt --at temp=37` and `--corner ff`. The blocks are schematics. The macro is the schematic periphery with the extracted array.
+
+| Figure (nA) | tt, 1.8 V, 37 C | ff, 1.98 V, 70 C |
+|---|---|---|
+| I_cell, mean of both states | 0.000773 | 0.00960 |
+| I_column | 0.584 | 29.45 |
+| I_row | 2.062 | 153.8 |
+| I_predecoder | 3.268 | 202.8 |
+| I_clock_gen | 9.194 | 930.4 |
+| Budget sum | 58.25 | 4270.5 |
+| Macro, array supply | 0.176 | 0.682 |
+| Macro, periphery supply | 58.08 | 4269.8 |
+| Macro, total | 58.25 | 4270.5 |
+| Budget against macro | 0.0002 % | 0.0009 % |
+
+The 16 row drivers take 57 to 58 % of the macro's standby at both temperatures, clock_gen 16 % at tt 37 C and 22 % at ff, the 16 columns 16 % and 11 %, the two predecoders 11 % and 9.5 %, and the 256 cells under 0.4 %. Note that the array supply carries only part of the cells' current, because a cell's access and read devices draw from the bitlines, which the column's precharge devices hold on the periphery supply.
+
+The row driver's state barely matters. At address 0, nine rows see PA and PB low, three see only PA high, three only PB high and one both. The weighted mean of the four states differs from the all-low state by under 0.01 % at both temperatures, because the current is set by the off PMOS of the WL and RWL inverters, not by the NAND3 stack.
+
+## Solver
+
+With gmin at 1e-16 S, KLU failed both dynamic and true gmin stepping on the macro's operating point and ran on for over 15 minutes. The default sparse solver converges, and the whole leakage bench (blocks and macro) took 131 s at ff and 201 s at tt 37 C with a peak of 2.6 GB, so the macro deck leaves KLU out.
