@@ -3,9 +3,12 @@ Ciestor macro idle current, array and periphery apart
 .include spice/ciestor.sp
 
 * feed the periphery and the array from their own supplies at the same voltage
+* The array's own ground takes its whole current, the bitline leakage too, which reaches the
+* cells from the periphery's supply through the precharge devices.
 vperiphery vdd_periphery 0 {vdd}
 varray vdd_array 0 {vdd}
 vground vss 0 0
+vground_array vss_array 0 0
 
 * hold every input low through 300 ohm, clock low so the precharge is on
 vlow low 0 0
@@ -48,7 +51,7 @@ xarray
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd_array vss ciestor_array
++ vdd_array vss_array ciestor_array
 
 * Lower gmin, because the default 1e-12 S puts about 2 pA across every junction, as much as a cell leaks
 .option gmin=1e-16
@@ -67,12 +70,13 @@ set wr_singlescale
 set wr_vecnames
 wrdata leakage_macro.txt all
 
-* average each supply's current over the window
-meas tran array avg i(varray) from=20n to=40n
-meas tran periphery avg i(vperiphery) from=20n to=40n
-let array_na = -array * 1e9
-let periphery_na = -periphery * 1e9
-let macro_na = array_na + periphery_na
+* average the supplies' and the array's ground current over the window
+meas tran array_supply avg i(varray) from=20n to=40n
+meas tran periphery_supply avg i(vperiphery) from=20n to=40n
+meas tran array_ground avg i(vground_array) from=20n to=40n
+let macro_na = -(array_supply + periphery_supply) * 1e9
+let array_na = array_ground * 1e9
+let periphery_na = macro_na - array_na
 print array_na periphery_na macro_na
 .endc
 

@@ -1,13 +1,12 @@
 """Leakage budget of the blocks against the idle macro."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import blockrun, modelparams, netlist, timing, waves
+from . import blockrun, modelparams, netlist, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -16,7 +15,6 @@ ROWS = COLUMNS = 16
 
 BLOCK_FIGURES = ("i_cell_na", "i_column_na", "i_row_idle_na", "i_row_na", "i_predecoder_na", "i_clock_gen_na")
 MACRO_FIGURES = ("array_na", "periphery_na", "macro_na")
-ACCESS_PARAMETERS = ("t_wordline_ns", "t_bitline_ns", "t_sense_ns")
 
 # Cell checks, from the start of the run, at both ends of the averaging window
 WINDOW_NS = (20.0, 40.0)
@@ -44,7 +42,7 @@ def preset_lines():
             high, low = ("q", "qb") if checkerboard(row, column) else ("qb", "q")
             lines.append(f".ic v({storage_node(row, column, high)})={{vdd}} v({storage_node(row, column, low)})=0")
     nodes = [storage_node(row, column, node) for row in range(ROWS) for column in range(COLUMNS) for node in ("q", "qb")]
-    lines.append(".save i(varray) i(vperiphery) v(vdd_array)")
+    lines.append(".save i(varray) i(vperiphery) i(vground_array) v(vdd_array)")
     for start in range(0, len(nodes), 8):
         lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]))
     return lines
@@ -94,16 +92,6 @@ def check_cells(columns):
     return problems
 
 
-def budget(blocks):
-    """The model's standby from the block currents: 256 cells, 16 columns, 16 rows and the clock."""
-    for name in ("i_cell_na", "i_column_na", "i_row_na", "i_clock_na"):
-        value = blocks.get(name)
-        if value is None or not math.isfinite(value) or value < 0:
-            raise LeakageError(f"{name} is {value}, not a current")
-    return ROWS * COLUMNS * blocks["i_cell_na"] + COLUMNS * blocks["i_column_na"] + \
-        ROWS * blocks["i_row_na"] + blocks["i_clock_na"]
-
-
 def error_pct(model, measured):
     if not measured > 0:
         raise LeakageError(f"the macro drew {measured} nA, so no error can be taken against it")
@@ -138,18 +126,18 @@ def run_macro(header, cells, folder):
     return found
 
 
-def access_times(corner):
-    """The three access times of the corner's committed parameter file.
+def committed_timing(corner):
+    """The timing parameters of the corner's committed parameter file.
 
-    The standby figure does not depend on them, and this bench does not measure them, so the
-    parameter file that the model reads takes them from the datasheet's committed file. The bench
-    fails where that file does not exist.
+    The model's standby does not depend on its timing, and this bench measures none, so the
+    parameter file that the model reads here takes its timing from the datasheet's committed file.
+    The bench fails where that file does not exist.
     """
     path = PARAMS / f"{corner}.svh"
     if not path.is_file():
-        raise LeakageError(f"no committed parameter file {path} to take the access times from")
+        raise LeakageError(f"no committed parameter file {path} to take the timing from")
     values = modelparams.read(path)
-    return {name: values[name] for name in ACCESS_PARAMETERS}, path
+    return {name: value for name, value in values.items() if name.startswith("t_")}, path
 
 
 def report(figures):
@@ -168,24 +156,20 @@ def main():
         blocks = run_blocks(header, cells, folder)
         macro = run_macro(header, cells, folder)
         report({name: blocks[name] for name in (*BLOCK_FIGURES, "i_clock_na")})
-        total = budget(blocks)
-        report({"budget_na": total, **macro, "budget_error_pct": error_pct(total, macro["macro_na"])})
+        report(macro)
 
-        # Write the corner's parameters: currents and timing from this run, access times from the datasheet
-        access, source = access_times(corner)
-        values = {name: blocks[name] for name in ("i_cell_na", "i_column_na", "i_row_na", "i_clock_na")}
-        values.update(timing.model_parameters(header, cells, folder))
-        values.update(access)
+        # Write the corner's parameters: currents from this run, timing from the datasheet
+        values, source = committed_timing(corner)
+        values.update({name: blocks[name] for name in ("i_cell_na", "i_column_na", "i_row_na", "i_clock_na")})
         params_path = modelparams.write(
             Path(folder) / "model_params.svh", corner, values,
-            f"currents, setup, hold and output hold from the leakage and timing benches at {corner}, "
-            f"access times from {source.relative_to(ROOT)}")
+            f"currents from the leakage bench at {corner}, timing from {source.relative_to(ROOT)}")
 
         # Ask the model for its standby
         from .icarus import run_read
         model = run_read(params_path, Path(folder) / "model")["standby_na"]
         report({"model_standby_na": model, "standby_error_pct": error_pct(model, macro["macro_na"])})
-    except (LeakageError, blockrun.BlockRunError, modelparams.ParameterError, timing.TimingError, ValueError,
+    except (LeakageError, blockrun.BlockRunError, modelparams.ParameterError, ValueError,
             RuntimeError, ImportError) as problem:
         print(f"ERROR: {problem}")
         return 1

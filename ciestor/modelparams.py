@@ -17,6 +17,9 @@ PARAMETERS = (
     ("i_clock_na", "nA", "idle current of clock_gen and the two predecoders"),
 )
 NAMES = tuple(name for name, _, _ in PARAMETERS)
+
+# An input that may change right at the clock edge has a setup or hold of 0
+MAY_BE_ZERO = ("t_su_ns", "t_h_ns")
 LINE = re.compile(r"^\s*localparam\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*;\s*(//.*)?$")
 
 
@@ -32,8 +35,8 @@ def write(path, corner, values, origin):
     lines = [f"// Ciestor model parameters, corner {corner}", f"// {origin}"]
     for name, unit, meaning in PARAMETERS:
         value = float(values[name])
-        if not value > 0:
-            raise ParameterError(f"{name} = {value:g} is not a positive {unit} figure")
+        if not (value >= 0 if name in MAY_BE_ZERO else value > 0):
+            raise ParameterError(f"{name} = {value:g} is not a {'' if name in MAY_BE_ZERO else 'positive '}{unit} figure")
         lines.append(f"localparam real {name.upper()} = {value:.6g}; // {unit}, {meaning}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -63,8 +63,8 @@ module ciestor #(
     initial begin
         if (!(T_WORDLINE_NS > 0 && T_BITLINE_NS > 0 && T_SENSE_NS > 0))
             $fatal(1, "ciestor: a read path delay is not above 0; is the corner's parameter file included?");
-        if (!(T_SU_NS > 0 && T_H_NS > 0 && T_OH_NS > 0))
-            $fatal(1, "ciestor: a setup, hold or output hold time is not above 0");
+        if (!(T_SU_NS >= 0 && T_H_NS >= 0 && T_OH_NS > 0))
+            $fatal(1, "ciestor: a setup or hold time is below 0, or the output hold is not above 0");
         if (I_CELL_NA < 0 || I_COLUMN_NA < 0 || I_ROW_NA < 0 || I_CLOCK_NA < 0)
             $fatal(1, "ciestor: a current is below 0");
         for (int row = 0; row < 16; row++)

@@ -82,3 +82,12 @@ def test_parameters_garbled_file_fails(tmp_path, change, message):
     path.write_text(change(path.read_text()))
     with pytest.raises(modelparams.ParameterError, match=message):
         modelparams.read(path)
+
+
+def test_parameters_allow_zero_setup_and_hold_only(tmp_path):
+    zero = values()
+    zero["t_su_ns"] = zero["t_h_ns"] = 0.0
+    assert modelparams.read(modelparams.write(tmp_path / "a.svh", "tt", zero, "test"))["t_h_ns"] == 0.0
+    zero["t_oh_ns"] = 0.0
+    with pytest.raises(modelparams.ParameterError, match="t_oh_ns"):
+        modelparams.write(tmp_path / "b.svh", "tt", zero, "test")

@@ -11,27 +11,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.98
 
 
-def blocks(**changes):
-    values = {"i_cell_na": 0.01, "i_column_na": 20.0, "i_row_na": 150.0, "i_clock_na": 300.0}
-    values.update(changes)
-    return values
-
-
-def test_budget_known_answer():
-    print("checking the budget sum against one worked by hand")
-    assert leakage.budget(blocks()) == pytest.approx(256 * 0.01 + 16 * 20.0 + 16 * 150.0 + 300.0)
-    assert leakage.budget(blocks(i_cell_na=0.02)) - leakage.budget(blocks()) == pytest.approx(2.56)
-
-
-def test_budget_refuses_a_missing_or_negative_current():
-    with pytest.raises(leakage.LeakageError, match="i_row_na"):
-        leakage.budget({"i_cell_na": 0.01, "i_column_na": 20.0, "i_clock_na": 300.0})
-    with pytest.raises(leakage.LeakageError, match="i_clock_na"):
-        leakage.budget(blocks(i_clock_na=-1.0))
-    with pytest.raises(leakage.LeakageError, match="i_cell_na"):
-        leakage.budget(blocks(i_cell_na=float("nan")))
-
-
 def test_error_in_both_directions():
     assert leakage.error_pct(110.0, 100.0) == pytest.approx(10.0)
     assert leakage.error_pct(90.0, 100.0) == pytest.approx(10.0)

@@ -163,3 +163,23 @@ def test_bench_catches_a_model_without_hold_check(tmp_path):
     failed = sorted(name for name, result in results.items() if result != "ok")
     print(f"failed with the hold check taken out: {failed}")
     assert failed and all(name.startswith("hold_") and name.endswith("_inside") for name in failed)
+
+
+def test_read_runs_with_zero_setup_and_hold(tmp_path):
+    text = re.sub(r"(T_(SU|H)_NS) = [0-9.]+", r"\1 = 0", PARAMS.read_text())
+    assert "T_SU_NS = 0;" in text and "T_H_NS = 0;" in text
+    params = tmp_path / "zero_window.svh"
+    params.write_text(text)
+    values = modelparams.read(params)
+    figures = icarus.run_read(params, tmp_path / "run")
+    assert figures["read_ns"] == pytest.approx(values["t_wordline_ns"] + values["t_bitline_ns"] + values["t_sense_ns"],
+                                               abs=0.001)
+
+
+def test_random_bench_passes_with_zero_setup_and_hold(tmp_path):
+    text = re.sub(r"(T_(SU|H)_NS) = [0-9.]+", r"\1 = 0", PARAMS.read_text())
+    params = tmp_path / "zero_window.svh"
+    params.write_text(text)
+    image = icarus.compile_bench([BENCH, icarus.MODEL], params, tmp_path, "ciestor_tb")
+    found = summary(icarus.simulate(image, tmp_path, "ciestor_tb", ["+seed=7"]))
+    assert found["errors"] == 0 and found["cycles"] >= 10000
