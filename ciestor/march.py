@@ -75,7 +75,17 @@ def power():
     return cycles
 
 
-PROGRAMS = {"function": march, "unique": unique, "access": access, "power": power}
+# Model reference word at row 15: column 15 reads 0, written over its inverse
+MODEL_WORD = 0x0100
+
+
+def model():
+    """The inverse word, then the word, then its read, all at row 15."""
+    return [Cycle("write", ACCESS_ROW, MODEL_WORD ^ FULL), Cycle("write", ACCESS_ROW, MODEL_WORD),
+            Cycle("read", ACCESS_ROW, MODEL_WORD)]
+
+
+PROGRAMS = {"function": march, "unique": unique, "access": access, "power": power, "model": model}
 
 # Cells set before the run: the access bench leaves every other cell of column 15 at 0, which
 # leaks most onto RBL in a read of 1; the standby bench holds a checkerboard.
@@ -162,6 +172,8 @@ def pin_levels(cycles):
 
 def timed_edges(name):
     """Clock edges that start a timed figure: the access bench's write of 0, the falling edge that ends it, and the read of 0."""
+    if name == "model":
+        return [rising_ns(2)]
     return [rising_ns(1), capture_ns(1), rising_ns(2)] if name == "access" else []
 
 

@@ -58,17 +58,18 @@ def test_every_macro_bench_lifts_the_step_cap():
         assert line == f".tran 100p {march.stop_ns(march.PROGRAMS[name]()):g}n 0 {march.MAX_STEP_NS:g}n"
 
 
-def test_fine_grid_covers_each_timed_edge():
-    times = fine_times("access")
+@pytest.mark.parametrize("name", ["access", "model"])
+def test_fine_grid_covers_each_timed_edge(name):
+    times = fine_times(name)
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    for edge in march.timed_edges("access"):
+    for edge in march.timed_edges(name):
         inside = [time for time in times if edge <= time <= edge + march.FINE_WINDOW_NS]
         assert inside[0] == pytest.approx(edge) and inside[-1] == pytest.approx(edge + march.FINE_WINDOW_NS)
         assert max(np.diff(inside)) == pytest.approx(march.FINE_GRID_NS)
 
 
 def test_untimed_benches_have_no_fine_grid():
-    assert [name for name in march.PROGRAMS if fine_times(name)] == ["access"]
+    assert [name for name in march.PROGRAMS if fine_times(name)] == ["access", "model"]
 
 
 # Readback

@@ -1,0 +1,145 @@
+Ciestor model block run: clock to read word line 15
+
+.include ../spice/ciestor_decoder.sp
+.include ../spice/ciestor_column.sp
+
+* Supplies, as in the macro benches
+vmacro macro_source 0 {vdd}
+rmacro macro_source vdd 0.5
+vbench bench_source 0 {vdd}
+rbench bench_source vbench 0.5
+
+* Clock through the kit buffer of the macro harness, one rising edge
+vsclk sclk 0 pwl(0 0 2n 0 2.1n {vdd})
+xbclk sclk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+
+* Clock generator in a read, held by its inputs
+xclock clk 0 vdd pchbf pchb wclk rclk vdd 0 clock_gen
+
+* PCHB across the columns and back from column 15, as in the macro
+rpchb0 pchb pchb0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb0 pchb0 0 1f
+rpchb1 pchb0 pchb1 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb1 pchb1 0 1f
+rpchb2 pchb1 pchb2 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb2 pchb2 0 1f
+rpchb3 pchb2 pchb3 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb3 pchb3 0 1f
+rpchb4 pchb3 pchb4 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb4 pchb4 0 1f
+rpchb5 pchb4 pchb5 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb5 pchb5 0 1f
+rpchb6 pchb5 pchb6 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb6 pchb6 0 1f
+rpchb7 pchb6 pchb7 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb7 pchb7 0 1f
+rpchb8 pchb7 pchb8 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb8 pchb8 0 1f
+rpchb9 pchb8 pchb9 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb9 pchb9 0 1f
+rpchb10 pchb9 pchb10 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb10 pchb10 0 1f
+rpchb11 pchb10 pchb11 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb11 pchb11 0 1f
+rpchb12 pchb11 pchb12 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb12 pchb12 0 1f
+rpchb13 pchb12 pchb13 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb13 pchb13 0 1f
+rpchb14 pchb13 pchb14 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb14 pchb14 0 1f
+rpchb15 pchb14 pchb15 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cpchb15 pchb15 0 1f
+rpchbf pchb15 pchbf sky130_fd_pr__res_generic_m1 w=0.14u l=80u
+cpchbf pchbf 0 9f
+
+* WCLK up the decoder and across the write drivers
+rwclkrows wclk wclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
+cwclkrows wclkrows 0 7f
+rwclk0 wclk wclk0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk0 wclk0 0 1f
+rwclk1 wclk0 wclk1 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk1 wclk1 0 1f
+rwclk2 wclk1 wclk2 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk2 wclk2 0 1f
+rwclk3 wclk2 wclk3 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk3 wclk3 0 1f
+rwclk4 wclk3 wclk4 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk4 wclk4 0 1f
+rwclk5 wclk4 wclk5 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk5 wclk5 0 1f
+rwclk6 wclk5 wclk6 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk6 wclk6 0 1f
+rwclk7 wclk6 wclk7 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk7 wclk7 0 1f
+rwclk8 wclk7 wclk8 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk8 wclk8 0 1f
+rwclk9 wclk8 wclk9 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk9 wclk9 0 1f
+rwclk10 wclk9 wclk10 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk10 wclk10 0 1f
+rwclk11 wclk10 wclk11 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk11 wclk11 0 1f
+rwclk12 wclk11 wclk12 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk12 wclk12 0 1f
+rwclk13 wclk12 wclk13 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk13 wclk13 0 1f
+rwclk14 wclk13 wclk14 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk14 wclk14 0 1f
+rwclk15 wclk14 wclk15 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
+cwclk15 wclk15 0 1f
+
+* RCLK up the decoder
+rrclkrows rclk rclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
+crclkrows rclkrows 0 7f
+
+* Decoder at address 15
+xdecoder vdd vdd vdd vdd wclkrows rclkrows
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdd 0 ciestor_decoder
+
+* Column periphery on the precharge and write clock wires, bitlines held at VDD
+xcolumn0 pchb0 wclk0 0 vdd vdd vdd dout0 vdd 0 ciestor_column
+xcolumn1 pchb1 wclk1 0 vdd vdd vdd dout1 vdd 0 ciestor_column
+xcolumn2 pchb2 wclk2 0 vdd vdd vdd dout2 vdd 0 ciestor_column
+xcolumn3 pchb3 wclk3 0 vdd vdd vdd dout3 vdd 0 ciestor_column
+xcolumn4 pchb4 wclk4 0 vdd vdd vdd dout4 vdd 0 ciestor_column
+xcolumn5 pchb5 wclk5 0 vdd vdd vdd dout5 vdd 0 ciestor_column
+xcolumn6 pchb6 wclk6 0 vdd vdd vdd dout6 vdd 0 ciestor_column
+xcolumn7 pchb7 wclk7 0 vdd vdd vdd dout7 vdd 0 ciestor_column
+xcolumn8 pchb8 wclk8 0 vdd vdd vdd dout8 vdd 0 ciestor_column
+xcolumn9 pchb9 wclk9 0 vdd vdd vdd dout9 vdd 0 ciestor_column
+xcolumn10 pchb10 wclk10 0 vdd vdd vdd dout10 vdd 0 ciestor_column
+xcolumn11 pchb11 wclk11 0 vdd vdd vdd dout11 vdd 0 ciestor_column
+xcolumn12 pchb12 wclk12 0 vdd vdd vdd dout12 vdd 0 ciestor_column
+xcolumn13 pchb13 wclk13 0 vdd vdd vdd dout13 vdd 0 ciestor_column
+xcolumn14 pchb14 wclk14 0 vdd vdd vdd dout14 vdd 0 ciestor_column
+xcolumn15 pchb15 wclk15 0 vdd vdd vdd dout15 vdd 0 ciestor_column
+
+* Extracted array as the word-line load, bitlines held at VDD
+xarray
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdd 0 ciestor_array
+
+* Step under 10 ps over the timed edge
+.tran 10p 6n
+
+.save v(clk) v(pchb) v(pchb15) v(pchbf) v(rclk) v(rclkrows) v(rwl15) v(wl15)
+
+* KLU solves the array's matrix about three times faster than the default sparse solver
+.option klu
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata model_wordline.txt clk pchb pchb15 pchbf rclk rclkrows rwl15 wl15
+let wordline_points = length(time)
+print wordline_points
+.endc
+.end

@@ -1,0 +1,189 @@
+"""Model bench: block runs, the model's read and the extracted macro's"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+from time import monotonic
+
+from . import access, blockrun, edges, march, modelparams, waves
+
+BENCHES = blockrun.ROOT / "benches"
+COMMITTED = blockrun.ROOT / "model" / "params"
+
+# Block decks, each with the waveform file it writes
+DECKS = {"wordline": "model_wordline.sp", "column": "model_column.sp", "macro": "model_macro.sp"}
+WAVES = {name: Path(deck).with_suffix(".txt").name for name, deck in DECKS.items()}
+
+# Edges of the block decks, in ns
+WORDLINE_EDGE_NS = 2.0
+COLUMN_READ_NS = 50.0
+COLUMN_CAPTURE_NS = 60.0
+COLUMN_SAMPLE_NS = 63.0
+
+# DOUT is judged this long before the falling edge that captures it
+BEFORE_CAPTURE_NS = 0.2
+
+# A level within this share of VDD around VDD/2 counts as undecided
+UNDECIDED = 0.2
+
+TIMING = ("t_wordline_ns", "t_bitline_ns", "t_sense_ns")
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def level_bit(level, vdd):
+    """0 or 1 for a settled logic level, None within the undecided band."""
+    return None if abs(level - vdd / 2) < UNDECIDED * vdd else int(level > vdd / 2)
+
+
+def wordline_time(columns, vdd):
+    """CLK at 50 % to RWL15 at 50 %, both rising, in ns."""
+    time = waves.column(columns, "time")
+    start = (WORDLINE_EDGE_NS - 1.0) * 1e-9
+    return edges.delay(time, waves.column(columns, "clk"), waves.column(columns, "rwl15"),
+                       vdd / 2, vdd / 2, 1, 1, start) * 1e9
+
+
+def column_times(columns, vdd):
+    """(t_bitline_ns, t_sense_ns, sense trip in V) of the column run's read of 0 at row 15."""
+    time = waves.column(columns, "time")
+    start, stop = COLUMN_READ_NS * 1e-9, COLUMN_CAPTURE_NS * 1e-9
+    trip = access.sense_trip(columns, vdd)
+    if not 0 < trip < vdd:
+        raise ModelBenchError(f"the sense trip of {trip:.3f} V is outside the supply")
+
+    # Check that the read gave 0, on DOUT15 and on the flip-flop
+    dout = edges.level_at(time, waves.column(columns, "dout15"), stop - BEFORE_CAPTURE_NS * 1e-9)
+    if level_bit(dout, vdd) != 0:
+        raise ModelBenchError(f"the column run read {dout:.3f} V on DOUT15 before the capture, not 0")
+    captured = edges.level_at(time, waves.column(columns, "q15"), COLUMN_SAMPLE_NS * 1e-9)
+    if level_bit(captured, vdd) != 0:
+        raise ModelBenchError(f"the column run's flip-flop holds {captured:.3f} V, not 0")
+
+    # Time RWL15 to the trip and the trip to DOUT15
+    rise = edges.crossing(time, waves.column(columns, "rwl15"), vdd / 2, 1, start, stop)
+    tripped = edges.crossing(time, waves.column(columns, "rbl15"), trip, -1, rise, stop)
+    out = edges.crossing(time, waves.column(columns, "dout15"), vdd / 2, -1, tripped, stop)
+    return (tripped - rise) * 1e9, (out - tripped) * 1e9, trip
+
+
+def word_at(columns, prefix, when, vdd):
+    """The 16 bits of DOUT or of the flip-flops at one time, None where undecided."""
+    time = waves.column(columns, "time")
+    return [level_bit(edges.level_at(time, waves.column(columns, f"{prefix}{bit}"), when), vdd)
+            for bit in range(march.COLUMNS)]
+
+
+def macro_read(columns, vdd):
+    """CLK at 50 % to DOUT15 at 50 % in the reference's read, in ns, after checking the word read."""
+    cycles = march.model()
+    index = next(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
+    word = cycles[index].word
+    expected = [word >> bit & 1 for bit in range(march.COLUMNS)]
+    time = waves.column(columns, "time")
+    start, stop = march.rising_ns(index) * 1e-9, march.capture_ns(index) * 1e-9
+
+    # Check the word on DOUT before the capture and on the flip-flops after it
+    for prefix, when in (("dout", stop - BEFORE_CAPTURE_NS * 1e-9), ("q", march.sample_ns(index) * 1e-9)):
+        found = word_at(columns, prefix, when, vdd)
+        if found != expected:
+            text = "".join("x" if bit is None else str(bit) for bit in reversed(found))
+            raise ModelBenchError(f"the macro read {text} on {prefix}, not {word:016b}")
+
+    return edges.delay(time, waves.column(columns, "clk"), waves.column(columns, "dout15"),
+                       vdd / 2, vdd / 2, 1, -1, start - 1e-9, stop) * 1e9
+
+
+def error_pct(value, reference):
+    if not reference > 0:
+        raise ModelBenchError(f"a reference of {reference:g} ns cannot be compared with")
+    return 100 * abs(value - reference) / reference
+
+
+def block_run(name, header, netlist, folder):
+    """Compose and run one block deck in its own folder, and read back its waveforms."""
+    place = folder / name
+    deck = blockrun.compose(BENCHES / DECKS[name], header, netlist, place / DECKS[name])
+    start = monotonic()
+    blockrun.run(deck, place, f"model_{name}")
+    peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
+    print(f"model_{name} took {monotonic() - start:.0f} s, largest run so far {peak:.2f} GB", flush=True)
+    return waves.read(place / WAVES[name])
+
+
+def corner():
+    """The corner's name, process, VDD and temperature from the sign-off."""
+    try:
+        return (os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as error:
+        raise ModelBenchError(f"not run by the sign-off: {error.args[0]} not set") from None
+
+
+def report(name, value):
+    print(f"{name} = {value:.4f}", flush=True)
+
+
+def bench():
+    header, netlist, folder = blockrun.signoff_files()
+    name, process, vdd, temp = corner()
+    print(f"model bench at {name}: {process}, {vdd:g} V, {temp:g} C", flush=True)
+
+    # Import the other parameter sources here, so that the measurements load without them
+    from . import icarus, leakage, timing
+
+    # Time the word line, bitline and sense stage
+    values = {"t_wordline_ns": wordline_time(block_run("wordline", header, netlist, folder), vdd)}
+    report("t_wordline_ns", values["t_wordline_ns"])
+    bitline, sense, trip = column_times(block_run("column", header, netlist, folder), vdd)
+    values.update(t_bitline_ns=bitline, t_sense_ns=sense)
+    report("sense_trip_v", trip)
+    report("t_bitline_ns", bitline)
+    report("t_sense_ns", sense)
+
+    # Take the remaining parameters and write the corner's file
+    print("running the timing and leakage parameters", flush=True)
+    t_su_ns, t_h_ns, t_oh_ns = timing.model_parameters(header, netlist, folder)
+    i_cell_na, i_column_na, i_row_na, i_clock_na = leakage.model_parameters(header, netlist, folder)
+    values.update(t_su_ns=t_su_ns, t_h_ns=t_h_ns, t_oh_ns=t_oh_ns, i_cell_na=i_cell_na,
+                  i_column_na=i_column_na, i_row_na=i_row_na, i_clock_na=i_clock_na)
+    origin = f"written by the model bench (ciestor.model_bench) from its block runs at {name}: {process}, {vdd:g} V, {temp:g} C"
+    params = modelparams.write(folder / "params.svh", name, values, origin)
+    print(f"wrote {params}", flush=True)
+
+    # Run the model on them
+    print("running the model", flush=True)
+    model = icarus.run_read(params, folder / "model")["read_ns"]
+    report("model_read_ns", model)
+
+    # Run the extracted macro's read
+    reference = macro_read(block_run("macro", header, netlist, folder), vdd)
+    report("macro_read_ns", reference)
+    report("read_error_pct", error_pct(model, reference))
+
+    # Run the model on the committed parameters of this corner
+    committed = COMMITTED / f"{name}.svh"
+    if not committed.is_file():
+        raise ModelBenchError(f"no committed parameter file {committed.relative_to(blockrun.ROOT)}")
+    modelparams.read(committed)
+    print(f"running the model on {committed.relative_to(blockrun.ROOT)}", flush=True)
+    datasheet = icarus.run_read(committed, folder / "datasheet")["read_ns"]
+    report("datasheet_read_ns", datasheet)
+    report("datasheet_error_pct", error_pct(model, datasheet))
+
+
+def main():
+    try:
+        bench()
+    except (blockrun.BlockRunError, modelparams.ParameterError, edges.EdgeError, waves.WaveError,
+            ModelBenchError, ImportError, KeyError, OSError, ValueError) as error:
+        print(f"ERROR: model bench failed: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
