@@ -2,29 +2,31 @@ Ciestor model block run: read bitline and sense stage of column 15
 
 .include ../spice/ciestor_column.sp
 
-* Supplies, as in the macro benches
+* Feed the supplies as in the macro benches
 vmacro macro_source 0 {vdd}
 rmacro macro_source vdd 0.5
 vbench bench_source 0 {vdd}
 rbench bench_source vbench 0.5
 
-* Clock: write the inverse word, write the word, read it, rising edges at 10, 30 and 50 ns
+* Buffer the clock: write the inverse word, write the word, read it, rising edges at 10, 30 and 50 ns
 vsclk sclk 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0
 + 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0)
 xbclk sclk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
-* Precharge gate: off with the clock, on again once the word lines are off
+* Drive the precharge gate, off with the clock and on again 0.6 ns after it falls
 vspchb spchb 0 pwl(0 0 10n 0 10.1n {vdd} 20.6n {vdd} 20.7n 0 30n 0 30.1n {vdd} 40.6n {vdd} 40.7n 0
 + 50n 0 50.1n {vdd} 60.6n {vdd} 60.7n 0)
 xbpchb spchb 0 0 vbench vbench pchb sky130_fd_sc_hd__buf_8
 
-* Write clock in the two writes and read clock in the read, each once the precharge is off
+* Drive WCLK in the writes and RCLK in the read
+* Both rise 0.5 ns after PCHB, so that the precharge of column 15 is off before a word line
+* rises, in the order that clock_gen keeps.
 vswclk swclk 0 pwl(0 0 10.5n 0 10.6n {vdd} 20n {vdd} 20.1n 0 30.5n 0 30.6n {vdd} 40n {vdd} 40.1n 0)
 xbwclk swclk 0 0 vbench vbench wclk sky130_fd_sc_hd__buf_4
 vsrclk srclk 0 pwl(0 0 50.5n 0 50.6n {vdd} 60n {vdd} 60.1n 0)
 xbrclk srclk 0 0 vbench vbench rclk sky130_fd_sc_hd__buf_4
 
-* Write data through kit buffers, changed in the middle of the low phase
+* Buffer the write data, changed in the middle of the low phase
 vsdin0 sdin0 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
 xbdin0 sdin0 0 0 vbench vbench din0 sky130_fd_sc_hd__buf_2
 vsdin1 sdin1 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
@@ -58,7 +60,7 @@ xbdin14 sdin14 0 0 vbench vbench din14 sky130_fd_sc_hd__buf_2
 vsdin15 sdin15 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
 xbdin15 sdin15 0 0 vbench vbench din15 sky130_fd_sc_hd__buf_2
 
-* PCHB across the columns, as in the macro
+* Carry PCHB across the columns as in the macro
 rpchb0 pchb pchb0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb0 pchb0 0 1f
 rpchb1 pchb0 pchb1 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
@@ -92,7 +94,7 @@ cpchb14 pchb14 0 1f
 rpchb15 pchb14 pchb15 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb15 pchb15 0 1f
 
-* WCLK up the decoder and across the write drivers
+* Carry WCLK up the decoder and across the write drivers
 rwclkrows wclk wclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 cwclkrows wclkrows 0 7f
 rwclk0 wclk wclk0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
@@ -128,14 +130,14 @@ cwclk14 wclk14 0 1f
 rwclk15 wclk14 wclk15 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk15 wclk15 0 1f
 
-* RCLK up the decoder
+* Carry RCLK up the decoder
 rrclkrows rclk rclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 crclkrows rclkrows 0 7f
 
-* Row driver of row 15, selected
+* Place the row driver of row 15, selected
 xrow vdd vdd wclkrows rclkrows wl15 rwl15 vdd 0 row_driver
 
-* Column periphery
+* Place the column periphery
 xcolumn0 pchb0 wclk0 din0 bl0 blb0 rbl0 dout0 vdd 0 ciestor_column
 xcolumn1 pchb1 wclk1 din1 bl1 blb1 rbl1 dout1 vdd 0 ciestor_column
 xcolumn2 pchb2 wclk2 din2 bl2 blb2 rbl2 dout2 vdd 0 ciestor_column
@@ -153,7 +155,7 @@ xcolumn13 pchb13 wclk13 din13 bl13 blb13 rbl13 dout13 vdd 0 ciestor_column
 xcolumn14 pchb14 wclk14 din14 bl14 blb14 rbl14 dout14 vdd 0 ciestor_column
 xcolumn15 pchb15 wclk15 din15 bl15 blb15 rbl15 dout15 vdd 0 ciestor_column
 
-* Extracted array, the other rows' word lines held low
+* Place the extracted array, the other rows' word lines held low
 xarray
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
@@ -162,15 +164,15 @@ xarray
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + vdd 0 ciestor_array
 
-* DOUT15 into the harness's flip-flop on the inverted clock
+* Load DOUT15 with the harness's flip-flop on the inverted clock
 xclkb clk 0 0 vbench vbench clkb sky130_fd_sc_hd__clkinv_4
 xff15 clkb dout15 0 0 vbench vbench q15 sky130_fd_sc_hd__dfxtp_1
 
-* Spare sense stage for its trip point, its input ramped slowly over the run
+* Find the sense trip on a spare stage, its input ramped slowly over the run
 vtrip trip_rbl 0 pwl(0 0 64n {vdd})
 xtrip trip_rbl trip_so trip_dout vdd 0 sense
 
-* Step at most 1 ns, with breakpoints every 25 ps for 3 ns after the read's rising edge
+* Cap the step at 1 ns, with breakpoints every 25 ps for 3 ns after the read's rising edge
 .tran 100p 64n 0 1n
 vfine fine 0 pwl(
 + 0n 0 50n 0 50.025n 0 50.05n 0 50.075n 0 50.1n 0 50.125n 0 50.15n 0 50.175n 0 50.2n 0

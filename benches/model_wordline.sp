@@ -3,20 +3,20 @@ Ciestor model block run: clock to read word line 15
 .include ../spice/ciestor_decoder.sp
 .include ../spice/ciestor_column.sp
 
-* Supplies, as in the macro benches
+* Feed the supplies as in the macro benches
 vmacro macro_source 0 {vdd}
 rmacro macro_source vdd 0.5
 vbench bench_source 0 {vdd}
 rbench bench_source vbench 0.5
 
-* Clock through the kit buffer of the macro harness, one rising edge
+* Buffer the clock as the macro harness does, one rising edge
 vsclk sclk 0 pwl(0 0 2n 0 2.1n {vdd})
 xbclk sclk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
-* Clock generator in a read, held by its inputs
+* Place the clock generator, held in a read
 xclock clk 0 vdd pchbf pchb wclk rclk vdd 0 clock_gen
 
-* PCHB across the columns and back from column 15, as in the macro
+* Carry PCHB across the columns and back from column 15 as in the macro
 rpchb0 pchb pchb0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cpchb0 pchb0 0 1f
 rpchb1 pchb0 pchb1 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
@@ -52,7 +52,7 @@ cpchb15 pchb15 0 1f
 rpchbf pchb15 pchbf sky130_fd_pr__res_generic_m1 w=0.14u l=80u
 cpchbf pchbf 0 9f
 
-* WCLK up the decoder and across the write drivers
+* Carry WCLK up the decoder and across the write drivers
 rwclkrows wclk wclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 cwclkrows wclkrows 0 7f
 rwclk0 wclk wclk0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
@@ -88,17 +88,17 @@ cwclk14 wclk14 0 1f
 rwclk15 wclk14 wclk15 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
 cwclk15 wclk15 0 1f
 
-* RCLK up the decoder
+* Carry RCLK up the decoder
 rrclkrows rclk rclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 crclkrows rclkrows 0 7f
 
-* Decoder at address 15
+* Place the decoder at address 15
 xdecoder vdd vdd vdd vdd wclkrows rclkrows
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 ciestor_decoder
 
-* Column periphery on the precharge and write clock wires, bitlines held at VDD
+* Load the precharge and write clock wires with the column periphery
 xcolumn0 pchb0 wclk0 0 vdd vdd vdd dout0 vdd 0 ciestor_column
 xcolumn1 pchb1 wclk1 0 vdd vdd vdd dout1 vdd 0 ciestor_column
 xcolumn2 pchb2 wclk2 0 vdd vdd vdd dout2 vdd 0 ciestor_column
@@ -116,7 +116,8 @@ xcolumn13 pchb13 wclk13 0 vdd vdd vdd dout13 vdd 0 ciestor_column
 xcolumn14 pchb14 wclk14 0 vdd vdd vdd dout14 vdd 0 ciestor_column
 xcolumn15 pchb15 wclk15 0 vdd vdd vdd dout15 vdd 0 ciestor_column
 
-* Extracted array as the word-line load, bitlines held at VDD
+* Load the word lines with the extracted array
+* Its bitlines are held at VDD, so that row 15 loads RWL15 with its own gates and wire.
 xarray
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -125,7 +126,7 @@ xarray
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 ciestor_array
 
-* Step under 10 ps over the timed edge
+* Keep the step under 10 ps over the timed edge
 .tran 10p 6n
 
 .save v(clk) v(pchb) v(pchb15) v(pchbf) v(rclk) v(rclkrows) v(rwl15) v(wl15)

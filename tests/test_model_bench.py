@@ -216,3 +216,22 @@ def test_bench_fails_outside_the_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() == 1
     assert "ERROR" in capsys.readouterr().out
+
+
+def source_level(line, when_ns):
+    """The logic level of a PWL source line at one time, from its last corner before it."""
+    points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    corners = [(float(time.rstrip("n")), level != "0") for time, level in zip(points[::2], points[1::2])]
+    return [level for time, level in corners if time <= when_ns][-1]
+
+
+def test_column_run_writes_the_reference_words():
+    words = [0, 0]
+    for line in (model_bench.BENCHES / model_bench.DECKS["column"]).read_text().splitlines():
+        if line.startswith("vsdin"):
+            bit = int(line.split()[0][len("vsdin"):])
+            for index, edge in enumerate((10.0, 30.0)):
+                words[index] |= source_level(line, edge) << bit
+    cycles = march.model()
+    print(f"column run writes {words[0]:04x} then {words[1]:04x}")
+    assert words == [cycles[0].word, cycles[1].word]
