@@ -13,6 +13,27 @@ rbench bench_source vbench 0.5
 vsclk sclk 0 pwl(0 0 2n 0 2.1n {vdd})
 xbclk sclk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
+* Load the clock with the harness's flip-flops and their clock inverter
+* The inverter loads CLK about as much as clock_gen does. Without it the CLK edge into clock_gen
+* is sharper than in the macro benches, and t_wordline reads short.
+xclkb clk 0 0 vbench vbench clkb sky130_fd_sc_hd__clkinv_4
+xff0 clkb vbench 0 0 vbench vbench q0 sky130_fd_sc_hd__dfxtp_1
+xff1 clkb vbench 0 0 vbench vbench q1 sky130_fd_sc_hd__dfxtp_1
+xff2 clkb vbench 0 0 vbench vbench q2 sky130_fd_sc_hd__dfxtp_1
+xff3 clkb vbench 0 0 vbench vbench q3 sky130_fd_sc_hd__dfxtp_1
+xff4 clkb vbench 0 0 vbench vbench q4 sky130_fd_sc_hd__dfxtp_1
+xff5 clkb vbench 0 0 vbench vbench q5 sky130_fd_sc_hd__dfxtp_1
+xff6 clkb vbench 0 0 vbench vbench q6 sky130_fd_sc_hd__dfxtp_1
+xff7 clkb vbench 0 0 vbench vbench q7 sky130_fd_sc_hd__dfxtp_1
+xff8 clkb vbench 0 0 vbench vbench q8 sky130_fd_sc_hd__dfxtp_1
+xff9 clkb vbench 0 0 vbench vbench q9 sky130_fd_sc_hd__dfxtp_1
+xff10 clkb vbench 0 0 vbench vbench q10 sky130_fd_sc_hd__dfxtp_1
+xff11 clkb vbench 0 0 vbench vbench q11 sky130_fd_sc_hd__dfxtp_1
+xff12 clkb vbench 0 0 vbench vbench q12 sky130_fd_sc_hd__dfxtp_1
+xff13 clkb vbench 0 0 vbench vbench q13 sky130_fd_sc_hd__dfxtp_1
+xff14 clkb vbench 0 0 vbench vbench q14 sky130_fd_sc_hd__dfxtp_1
+xff15 clkb vbench 0 0 vbench vbench q15 sky130_fd_sc_hd__dfxtp_1
+
 * Place the clock generator, held in a read
 xclock clk 0 vdd pchbf pchb wclk rclk vdd 0 clock_gen
 
