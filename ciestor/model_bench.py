@@ -27,9 +27,6 @@ BEFORE_CAPTURE_NS = 0.2
 # A level within this share of VDD around VDD/2 counts as undecided
 UNDECIDED = 0.2
 
-TIMING = ("t_wordline_ns", "t_bitline_ns", "t_sense_ns")
-
-
 class ModelBenchError(RuntimeError):
     pass
 
