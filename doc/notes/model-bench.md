@@ -1,0 +1,42 @@
+# Block runs of the model bench
+
+The model bench splits the read of 0 at row 15, column 15 into three block runs, and the model's read access is their sum. A fourth run, the extracted macro's read at the same corner, is the reference. You start it at one corner with `signoff sim signoff/ciestor.toml model --corner tt`. Every run is a transistor-level transient on the extracted array, composed from the decks below with the sign-off's header and cell netlist, and each runs in its own folder.
+
+| Run | Deck | Contents | Figure |
+|---|---|---|---|
+| word line | benches/model_wordline.sp | CLK buffer and the harness's clock inverter and flip-flops, clock_gen, the PCHB, WCLK and RCLK wires of the macro, 16 columns on PCHB and WCLK, ciestor_decoder at address 15 in a read, the extracted array with its bitlines held at VDD | t_wordline_ns, CLK at 50 % to RWL15 at 50 % |
+| column | benches/model_column.sp | row driver of row 15 on buffered RCLK and WCLK through the macro's wires, the extracted array, 16 columns on the PCHB and WCLK wires, DOUT15 into a dfxtp_1, a spare sense stage on a slow ramp for the trip | t_bitline_ns, RWL15 at 50 % to RBL15 at the trip, and t_sense_ns, the trip to DOUT15 at 50 % |
+| macro | benches/model_macro.sp | the macro with the harness of the macro benches | macro_read_ns, CLK at 50 % to DOUT15 at 50 % |
+
+Every cell is set by writing it. The column and macro runs write the inverse of 0x0100 and then 0x0100 at row 15, and read it back. The column run fails unless DOUT15 and its flip-flop read 0, and the macro run fails unless DOUT and the flip-flops give the whole word.
+
+## Loads and edges
+
+The word line run must load CLK as the macro benches do. In the harness CLK drives the clkinv_4 that clocks the DOUT flip-flops, and that inverter loads CLK about as much as clock_gen does. The figures below compare the model bench at fs, before and after the inverter was added, with a copy of benches/model_macro.sp that also saves the macro's inner nets (CLK, RCLK, RWL15, RBL15), run in batch ngspice on the same header and cell netlist. Both are transistors with the extracted array.
+
+| Interval at fs | Word line run without the clock inverter | Word line run with it | Column run | Macro |
+|---|---|---|---|---|
+| CLK edge into clock_gen, 10 to 90 % | 144 ps | 214 ps | | 215 ps |
+| CLK at 50 % to RWL15 at 50 % | 0.528 ns | 0.548 ns | | 0.549 ns |
+| RCLK at 50 % to RWL15 at 50 % | 0.150 ns | 0.150 ns | | 0.151 ns |
+| RWL15 at 50 % to DOUT15 at 50 % | | | 0.858 ns | 0.859 ns |
+
+So the extracted array with its bitlines held at VDD loads RWL15 as the macro does, and the column run reproduces the macro's read from RWL15 on. The trip only splits that last interval between t_bitline and t_sense, so their sum does not depend on it.
+
+In the column run PCHB, WCLK and RCLK come from kit buffers. RCLK and WCLK rise 0.5 ns after PCHB, so that the precharge of column 15 is fully off before a word line rises, as clock_gen orders it.
+
+## Results
+
+Figures from `signoff sim signoff/ciestor.toml model --corner C`, transistors with the extracted array. The sum of the three block figures is what the model's read access is set from.
+
+| Corner | t_wordline_ns | t_bitline_ns | t_sense_ns | Sum, ns | macro_read_ns | Difference |
+|---|---|---|---|---|---|---|
+| tt | 0.4479 | 0.3644 | 0.2097 | 1.0220 | 1.0255 | 0.34 % |
+| ss | 0.6571 | 0.6028 | 0.3890 | 1.6489 | 1.6524 | 0.22 % |
+| fs | 0.5479 | 0.5335 | 0.3241 | 1.4055 | 1.4080 | 0.18 % |
+
+The macro figure agrees with the access bench's read_ns (1.0253 ns at tt, `signoff sim signoff/ciestor.toml access --corner tt`), which starts from preset cells in place of written ones.
+
+## Cost
+
+One corner took 4.5 minutes at ss, 7 minutes at tt and 11 minutes at fs on one thread, at most 2.9 GB. The column run takes most of it (142 s at ss, 297 s at tt, 527 s at fs), because its operating point needs gmin stepping and its step stays short for several nanoseconds after the read.
