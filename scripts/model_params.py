@@ -14,8 +14,8 @@ LIMITS = ROOT / "signoff" / "ciestor.limits.toml"
 OUT = ROOT / "build" / "model-params"
 PARAMS = ROOT / "model" / "params"
 
-# At most three model runs at once, each with an extracted macro run of about 3 GB
-JOBS = 3
+# At most five model runs at once, each with an extracted macro run of about 3 GB
+JOBS = 5
 
 
 def corners():
