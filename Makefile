@@ -31,6 +31,7 @@ generated:
 	$(PYTHON) scripts/make_array.py schematic > spice/ciestor_array_schematic.sp.tmp
 	mv spice/ciestor_array_schematic.sp.tmp spice/ciestor_array_schematic.sp
 	$(PYTHON) scripts/make_stimulus.py
+	$(PYTHON) -m ciestor.timing stimulus
 
 netlists: $(NETLISTS) generated
 
