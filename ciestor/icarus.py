@@ -78,5 +78,5 @@ def run_read(params_path, folder):
     if missing:
         raise IcarusError(f"the read bench printed no {missing[0]} (see {folder / 'ciestor_read.log'})")
     figures = {name: found[name] for name in READ_FIGURES}
-    print("  ".join(f"{name} = {value:g}" for name, value in figures.items()), flush=True)
+    print(f"model read {figures['read_ns']:g} ns, standby {figures['standby_na']:g} nA", flush=True)
     return figures
