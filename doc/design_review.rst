@@ -144,17 +144,22 @@ Cases and their cover
      - blocks the specification
      - A read-path slip in a leaf cell reaches the model's block runs and the macro alike, so
        model_read barely moves and every row still passes.
-     - The model testbench is to print datasheet_error_pct against the committed model
-       parameters of the corner, held by an own row at fs, and the planted read-path fault is
-       to be aimed at it.
-     - Pending (rows model and fault-model, release 0.3).
+     - The model bench also prints datasheet_error_pct, its read access against the model run on
+       the committed parameters of the corner (model/params, written by make model-params). The
+       planted read-path fault swaps the widths of the sense stage's first inverter.
+     - Own row datasheet_read (at most 10 % at fs). With the fault the model bench read 18.1 %
+       against the committed parameters at fs, while model_read stayed at 0.17 %
+       (`signoff sim signoff/ciestor.toml model --corner fs` on a patched copy). The fault
+       sense_widths_swapped in signoff/ciestor.toml.
    * - DR-15
      - risks a row
      - A deck that includes the array while the sign-off also supplies it defines ciestor_array
        twice, and a command testbench gets no name mapping onto the flat extraction.
      - ciestor_array is listed in signoff/ciestor.toml and no deck includes a listed level.
      - pytest test_decks: every deck of each configuration, with its includes and the listed
-       cells, defines each subcircuit once. The model's decks are pending (row model).
+       cells, defines each subcircuit once. pytest test_model_bench: every deck that the model
+       bench composes defines each subcircuit once, includes no listed cell and probes nothing
+       inside the array, and its cells are set by writing them. Row model_read at every corner.
    * - DR-16
      - risks a row
      - With the array's layout key set, every testbench would simulate the extracted array, and
@@ -179,8 +184,12 @@ Cases and their cover
      - DIN gates the write stacks directly, so a DIN change just after the falling edge still
        pulls a bitline while WCLK and WL are high. Setup and hold taken on the address alone
        would miss it.
-     - The timing testbench is to move A, WE, RE and DIN against both edges.
-     - Pending (row timing-bench, release 0.3).
+     - The timing testbenches move A, WE and RE against both edges on clock_gen and the decoder,
+       and DIN and WE on one column with one bitcell, 50 ps closer each cycle. Every input still
+       worked when it changed at the edge itself, so tSU and tH are 0 at every corner. DIN fails
+       when it changes 0.3 ns (tt) to 0.4 ns (fs) before the falling edge, inside the high phase.
+     - Own rows setup_address, hold_address, setup_data, hold_data, output_hold and
+       capture_margin at every corner, and the note on the timing testbenches.
    * - DR-19
      - risks a row
      - At ngspice's default gmin about half of the 5.6 nA standby figure at ff was gmin.
@@ -192,9 +201,13 @@ Cases and their cover
      - risks the product
      - A whole-macro idle run draws about 61 nA at tt 37 °C and 4.3 µA at ff, set by the
        periphery's off drivers, against a few nA for the array.
-     - The datasheet is to split the leakage by block at tt 37 °C and ff 70 °C beside a
-       whole-macro idle run.
-     - Pending (row datasheet, release 0.3).
+     - The datasheet splits the idle current by block at tt 37 °C and ff 70 °C beside a
+       whole-macro idle run, and plots the array and the periphery against temperature. The 16
+       row drivers draw about 57 % of it, the cells under 0.4 %. The power-gated retention mode
+       beyond the specification is not built.
+     - Own row standby_model (model I_standby within 15 % of the idle macro at ff, 0.0008 % in
+       `signoff sim signoff/ciestor.toml leakage --corner ff`), the datasheet's standby section
+       and the note on the leakage budget.
    * - DR-21
      - risks LVS
      - Rows mirrored in pairs leave separate VDD and VSS rails, so the extracted array would

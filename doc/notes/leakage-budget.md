@@ -1,6 +1,6 @@
 # Leakage budget against the idle macro
 
-The model's standby is 256 I_cell + 16 I_column + 16 I_row + I_clock, where I_clock counts clock_gen and both predecoders. benches/leakage_blocks.sp gives each block its own supply source, holds its inputs low through 300 ohm as CLK low leaves them, and averages each supply current from 20 to 40 ns with gmin at 1e-16 S. The cell's bitlines sit on the cell's own supply, so I_cell includes the current that the access and read devices draw from the precharged bitlines. benches/leakage_macro.sp runs the whole idle macro, with the periphery and the extracted array on separate supply sources at the same voltage and every cell preset to the checkerboard and checked at 20 and 40 ns.
+The model's standby is 256 I_cell + 16 I_column + 16 I_row + I_clock, where I_clock counts clock_gen and both predecoders. benches/leakage_blocks.sp gives each block its own supply source, holds its inputs low through 300 ohm as CLK low leaves them, and averages each supply current from 20 to 40 ns with gmin at 1e-16 S. The cell's bitlines sit on the cell's own supply, so I_cell includes the current that the access and read devices draw from the precharged bitlines. benches/leakage_macro.sp runs the whole idle macro, with the periphery and the extracted array on separate supply sources at the same voltage, the array on a ground source of its own, and every cell preset to the checkerboard and checked at 20 and 40 ns. The model's standby is printed by the model itself, run in Icarus on a parameter file that holds this run's currents.
 
 ## Results
 
@@ -13,13 +13,13 @@ The figures come from `signoff sim signoff/ciestor.toml leakage --corner tt --at
 | I_row | 2.062 | 153.8 |
 | I_predecoder | 3.268 | 202.8 |
 | I_clock_gen | 9.194 | 930.4 |
-| Budget sum | 58.25 | 4270.5 |
-| Macro, array supply | 0.176 | 0.682 |
-| Macro, periphery supply | 58.08 | 4269.8 |
-| Macro, total | 58.25 | 4270.5 |
-| Budget against macro | 0.0002 % | 0.0009 % |
+| Model I_standby | 58.25 | 4270.5 |
+| Macro, array ground | 0.197 | 2.417 |
+| Macro, the rest | 58.06 | 4268.0 |
+| Macro, total | 58.25 | 4270.4 |
+| Model against macro | 0.0003 % | 0.0008 % |
 
-The 16 row drivers take 57 to 58 % of the macro's standby at both temperatures, clock_gen 16 % at tt 37 C and 22 % at ff, the 16 columns 16 % and 11 %, the two predecoders 11 % and 9.5 %, and the 256 cells under 0.4 %. Note that the array supply carries only part of the cells' current, because a cell's access and read devices draw from the bitlines, which the column's precharge devices hold on the periphery supply.
+The 16 row drivers take 57 to 58 % of the macro's standby at both temperatures, clock_gen 16 % at tt 37 C and 22 % at ff, the 16 columns 16 % and 11 %, the two predecoders 11 % and 9.5 %, and the 256 cells under 0.4 %. The array's supply carries only part of the cells' current (0.68 nA of 2.42 nA at ff), because a cell's access and read devices draw from the bitlines, which the column's precharge devices hold on the periphery supply. The array's share is therefore taken from its own ground, which carries all of it, and agrees with the array standby testbench (2.42 nA at ff).
 
 The row driver's state barely matters. At address 0, nine rows see PA and PB low, three see only PA high, three only PB high and one both. The weighted mean of the four states differs from the all-low state by under 0.01 % at both temperatures, because the current is set by the off PMOS of the WL and RWL inverters, not by the NAND3 stack.
 

@@ -1,0 +1,183 @@
+# Ciestor datasheet
+
+Ciestor is a 16-word by 16-bit single-port SRAM macro on SKY130 1.8 V devices, for always-on
+buffers whose data must survive long idle periods on very little current. It works from 1.62 to
+1.98 V and 0 to 70 °C at clock rates up to 50 MHz. The bitcell is the data-aware read-write assist
+(DARWA) 11T cell, so the array itself leaks about 0.2 nA at 1.8 V and 37 °C. The periphery is
+static CMOS with no control logic and no input latches. The clock alone sequences precharge and
+access, so you drive the address, enables and data directly and capture DOUT on the falling edge.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | precharge while low, access while high |
+| A[3:0] | input | word address |
+| WE | input | write enable |
+| RE | input | read enable, never high together with WE |
+| DIN[15:0] | input | write data |
+| DOUT[15:0] | output | read data, high while CLK is low and in cycles without a read |
+| VDD, VSS | supply | 1.62 to 1.98 V, NMOS bodies on VSS and PMOS bodies on VDD |
+
+## Operation
+
+While CLK is low every bitline is precharged to VDD and no word line can rise. At the rising edge
+the precharge turns off, and the addressed row's write word line (WE high) or read word line (RE
+high) rises. In a write, DIN[i] is stored into bit i of word A. In a read, the bits of word A that
+hold 0 pull DOUT low from tACC after the rising edge, and the bits that hold 1 leave DOUT high. At
+the falling edge every word line and write driver turns off before the precharge turns on again,
+and DOUT returns high tOH after the falling edge. A cycle with neither enable high leaves the array
+untouched and DOUT high.
+
+```
+            |<----------- 20 ns at 50 MHz ----------->|
+CLK     ____/''''''''''''''''''''\____________________/''''''''
+           rise                 fall
+A,WE,RE ==X=====================================X==============
+DIN       change here            stable           change here
+          (low phase)  <--tSU-->|...high...|<--tH-->
+DOUT    ''''''''''''''''\________________________/'''''''''''''
+                |<-tACC->|                |<tOH>|
+                         valid 0 of a read     capture here (falling CLK)
+```
+
+Because there are no input latches, A, WE, RE and DIN must be stable from tSU before the rising
+edge until tH after the falling edge. Change them in the middle of the low phase. The timing
+testbenches found every input still working when it changed at the edge itself at every corner,
+so tSU and tH are given as 0 ns. You must never change an input while CLK is high.
+
+Capture DOUT with a flip-flop clocked on the falling edge of CLK (in the testbenches, a
+sky130_fd_sc_hd__dfxtp_1 clocked through a sky130_fd_sc_hd__clkinv_4). DOUT stays at its read
+value for tOH after the falling edge, which is more than the flip-flop's hold window by the capture
+margin below.
+
+Never raise WE and RE in the same cycle. Both word lines of the addressed row then rise, so that
+word is written with DIN while it is read, and DOUT is undefined. The behavioural model makes that
+word and DOUT unknown.
+
+## Timing
+
+| Corner | VDD, temperature | tACC (ns) | Write time (ns) | tSU (ns) | tH (ns) | tOH (ns) | Capture margin (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8 V, 27 °C | 1.025 | 0.115 | 0 | 0 | 1.063 | 1.014 |
+| ss | 1.62 V, 0 °C | 1.653 | 0.175 | 0 | 0 | 1.587 | 1.508 |
+| ff | 1.98 V, 70 °C | 0.743 | 0.087 | 0 | 0 | 0.809 | 0.796 |
+| sf | 1.62 V, 70 °C | 1.173 | 0.120 | 0 | 0 | 1.308 | 1.247 |
+| fs | 1.62 V, 0 °C | 1.408 | 0.163 | 0 | 0 | 1.254 | 1.195 |
+
+tACC is CLK at 50 % rising to DOUT15 at 50 % falling, for a read of 0 at row 15, column 15, the
+cell farthest from the decoder and the sense stages. The write time is WL at 50 % to the crossing of
+Q and QB. Both come from the access testbench on the extracted array inside the schematic periphery.
+tSU and tH are the worst of A, WE, RE and DIN, from the timing testbenches (clock_gen and the
+decoder for A, WE and RE, and one column with one bitcell for DIN and WE). tOH is CLK at 50 %
+falling to DOUT at 10 % rising after a read of 0, and the capture margin is the time that DOUT
+stays low after the flip-flop's clock edge, less the flip-flop's own hold, from the output timing
+testbench. The timing testbenches simulate the schematic cells. Every figure in the table comes
+from `signoff sim signoff/ciestor.toml access timing_address timing_data timing_output --corner
+tt,ss,ff,sf,fs`, run on 2026-12-25.
+
+![Read access against VDD](read_access_vdd.png)
+
+Read access falls from 1.27 ns at 1.62 V to 0.87 ns at 1.98 V at tt and 27 °C (access testbench,
+extracted array, `make datasheet`).
+
+## Behavioural model
+
+model/ciestor.sv is a SystemVerilog model with the macro's pins, for your system simulation. Its
+read access is t_access = t_wordline + t_bitline + t_sense, and its standby current is
+I_standby = 256 I_cell + 16 I_column + 16 I_row + I_clock. The parameters of each corner are in
+model/params/CORNER.svh, generated by `make model-params` from the model bench's block runs at that
+corner. Include the file of your corner inside the module that places the model, and pass its
+localparams to the instance:
+
+```
+`include "model/params/ss.svh"
+ciestor #(.T_WORDLINE_NS(T_WORDLINE_NS), .T_BITLINE_NS(T_BITLINE_NS), .T_SENSE_NS(T_SENSE_NS),
+          .T_SU_NS(T_SU_NS), .T_H_NS(T_H_NS), .T_OH_NS(T_OH_NS),
+          .I_CELL_NA(I_CELL_NA), .I_COLUMN_NA(I_COLUMN_NA), .I_ROW_NA(I_ROW_NA), .I_CLOCK_NA(I_CLOCK_NA))
+  memory (.CLK(clk), .WE(we), .RE(re), .A(a), .DIN(din), .DOUT(dout));
+```
+
+Define USE_POWER_PINS to give the model its VDD and VSS pins. The model makes DOUT unknown for the
+cycle, and in a write also every word that the address could select, when WE and RE are high
+together, when an input is unknown at the rising edge, or when A, WE, RE or DIN changes while CLK
+is high or within tSU or tH of the edges. The other words keep their data.
+
+| Corner | t_wordline (ns) | t_bitline (ns) | t_sense (ns) | Model tACC (ns) | Extracted macro tACC (ns) | Model error |
+|---|---|---|---|---|---|---|
+| tt | 0.448 | 0.364 | 0.210 | 1.022 | 1.026 | 0.34 % |
+| ss | 0.657 | 0.603 | 0.389 | 1.649 | 1.652 | 0.21 % |
+| ff | 0.353 | 0.241 | 0.146 | 0.740 | 0.743 | 0.43 % |
+| sf | 0.550 | 0.377 | 0.240 | 1.167 | 1.174 | 0.57 % |
+| fs | 0.548 | 0.534 | 0.324 | 1.406 | 1.408 | 0.15 % |
+
+t_wordline is CLK at 50 % to RWL15 at 50 %, t_bitline is RWL15 at 50 % to RBL15 at the sense
+stage's trip point, and t_sense is that trip to DOUT15 at 50 %, with the flip-flop on DOUT. The
+block runs carry the extracted array as their load. The last two columns compare the model's read,
+timed by its Icarus testbench, with the same read of the extracted macro at the same corner. They
+come from the model bench (`make model-params`, run on 2026-12-25), which signoff also runs at every
+corner, where the specification allows the model 15 %.
+
+## Supply current and energy
+
+At tt, 1.8 V and 27 °C, with writes and reads alternating at 50 MHz, the macro draws 73.6 µA, so
+a cycle takes about 2.65 pJ (power testbench, extracted array inside the schematic periphery, from
+the CI run of release 0.2 on 2026-12-25).
+
+## Standby current
+
+When CLK stays low the macro is idle. The bitlines stay precharged and every word line stays low,
+so the array holds its data on leakage alone. Most of the idle current is drawn by the periphery's
+off PMOS devices, above all the 32 word-line inverters of the row drivers, not by the cells.
+
+| Block | Count | tt, 1.8 V, 37 °C (nA) | ff, 1.98 V, 70 °C (nA) |
+|---|---|---|---|
+| bitcell | 256 | 0.198 | 2.457 |
+| column periphery (precharge, write driver, keeper, sense) | 16 | 9.34 | 471.2 |
+| row driver | 16 | 32.98 | 2460.9 |
+| predecoder | 2 | 6.54 | 405.6 |
+| clock_gen | 1 | 9.19 | 930.4 |
+| Model I_standby, the sum | | 58.25 | 4270.5 |
+| Whole idle macro | | 58.25 | 4270.4 |
+| of which the array | | 0.197 | 2.42 |
+
+Each block's figure is its count times the idle current of one block, taken from a transient with
+its inputs held as an idle clock leaves them, its cell states set and checked, and gmin at
+1e-16 S. The whole idle macro is the schematic periphery with the extracted array, CLK, the enables,
+the address and the data low, and every cell on a checkerboard, checked at both ends of the window.
+Its array share is the current out of the array's own ground, so it includes the bitline leakage
+that reaches the cells through the precharge devices. The figures come from the leakage testbench,
+`signoff sim signoff/ciestor.toml leakage --corner tt --at temp=37` and `--corner ff`, run on
+2026-12-25. The specification's array standby at ff is 2 µA at most, and the array alone, with its
+bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.2.
+
+![Idle current against temperature](standby_temperature.png)
+
+At tt and 1.8 V the array's share stays between 0.17 and 0.46 nA from 0 to 70 °C, while the
+periphery grows from 4.2 to 350 nA (leakage testbench, `make datasheet`, extracted array inside the
+schematic periphery).
+
+## Cell stability
+
+| Figure | Limit | Worst of 30 mismatch samples at each corner | Corner |
+|---|---|---|---|
+| Hold SNM | at least 150 mV | 469.4 mV | sf |
+| Write margin, VDD minus the WL flip voltage | at least 300 mV | 495.9 mV | fs |
+
+Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.2 on
+2026-12-25). The hold SNM of the nominal cell at tt is 694 mV.
+
+![Hold butterfly curve](butterfly.png)
+
+The butterfly curve is the nominal cell at tt and 27 °C, with the loop of the two latch halves
+opened (snm testbench, schematic, `make datasheet`). The switching point sits near 0.7 V because
+each pull-down is stacked over its tail NMOS.
+
+## Layout and area
+
+The array is drawn under the kit's ordinary logic rules. The bitcell is 4.72 µm by 3.185 µm
+(15.03 µm²), and the 16 x 16 array with its supply straps covers 4000.5 µm², so 15.63 µm² a bit
+(extracted layout, `signoff run signoff/ciestor_array.toml`). BL, BLB and RBL leave the array on
+its south edge, WL and RWL on its west edge, and VDD and VSS on both straps.
+
+![Bitcell](bitcell.png)
