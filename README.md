@@ -49,14 +49,14 @@ from tACC after the rising edge. You capture it on the falling edge of CLK.
 ## Results
 
 Every figure below comes from one run of .ci/run on a clean clone on 2026-12-25, which ran
-`signoff run -j 7` on each configuration in signoff/. The access, standby and power testbenches
-simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
-function and unique testbenches simulate the schematic copy of the array with its estimated wires
-(marked schematic). The periphery is the schematic in every run. signoff's own table labels every
-row of this models configuration "met on the schematic". The access and standby scripts print
-read_ns, write_ns and array_ua only when the run's cell netlist holds Magic's extraction of the
-array, and they did so at every corner. The worst corner is given
-where a row runs at every corner.
+`signoff run -j 7` on each configuration in signoff/. The access, standby, power, leakage and model
+testbenches simulate the macro with the array as Magic extracted it from its layout (marked
+extracted); the function and unique testbenches simulate the schematic copy of the array with its
+estimated wires (marked schematic). The periphery is the schematic in every run, and so are the
+blocks of the timing testbenches. signoff's own table labels every row of this models
+configuration "met on the schematic". The access and standby scripts print read_ns, write_ns and
+array_ua only when the run's cell netlist holds Magic's extraction of the array, and they did so at
+every corner. The worst corner is given where a row runs at every corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ where a row runs at every corner.
 | write_margin: VDD minus the WL flip voltage, worst of 30 samples at each corner | at least 300 mV | 495.9 mV | fs, sample 15 | schematic |
 | standby: array current, word lines low, bitlines precharged, gmin 1e-16 | at most 2.0 uA (stretch 1.0) | 0.00242 uA | ff (the row's corner) | extracted |
 | supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 73.6 uA | tt (the row's corner) | extracted array, schematic periphery |
-| model_read: model read access against the extracted macro | at most 15 % | not measured: the model is not built (release 0.3) | | open |
+| model_read: model read access against the extracted macro at the same corner | at most 15 % | 0.57 % (tt 0.34, ss 0.21, ff 0.43, fs 0.15) | sf | model against extracted |
 | unique: sixteen address-unique words written and read back | 0 errors | 0 errors, 256 bits | tt | schematic |
 | read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.681 V | fs | extracted |
 | read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | extracted |
@@ -78,9 +78,16 @@ where a row runs at every corner.
 | decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.076 ns | ff | schematic |
 | decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.125 ns | ff | schematic |
 | column_errors: one column with 16 bitcells, both writes and reads | 0 | 0 at all five corners | all equal | schematic |
+| datasheet_read: model read access against the model on the committed parameters | at most 10 % | 0.00 % | fs (the row's corner) | model |
+| setup_address, hold_address: A, WE and RE against the clock edges | at most 5 ns | 0 ns at all five corners | all equal | schematic |
+| setup_data, hold_data: DIN and WE against the clock edges, one column | at most 5 ns | 0 ns at all five corners | all equal | schematic |
+| output_hold: CLK falling to DOUT leaving its low level | at least 0 ns | 0.809 ns | ff | schematic |
+| capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.797 ns | ff | schematic |
+| standby_model: model I_standby against the whole idle macro | at most 15 % | 0.0008 % | ff (the row's corner) | model against extracted array, schematic periphery |
 
 The planted decoder fault (in a patched copy, the upper predecoder takes A2 on both inputs) is
-caught by the unique row, and the planted layout fault (in a patched copy of the layout script,
+caught by the unique row, the planted read-path fault (the widths of the sense stage's first
+inverter swapped) by the datasheet_read row, and the planted layout fault (in a patched copy of the layout script,
 the word line stubs of the mirrored rows are drawn unmirrored) is caught by LVS, in the same run.
 Each block's shortest testbench was also run at the
 six crossings of the supply, temperature and passive corners, outside CI, and signoff found every
@@ -91,6 +98,23 @@ schematic array (1.025 ns against 0.869 ns at tt, the latter from the schematic 
 on the transient step). Its wiring capacitance is about twice the
 estimates: RWL15 17.8 fF against 9 fF, WL15 22.8 fF against 9 fF and RBL15 13.7 fF against
 8.5 fF, from the extraction of the same run.
+
+## Model and datasheet
+
+doc/datasheet.md is the user guide to the macro: its pins and timing diagram, the timing at each
+corner, the behavioural model, the supply and standby current with the leakage budget by block,
+the cell's stability, the area and its main curves. The behavioural model, model/ciestor.sv, has
+the macro's pins and a 16 x 16 memory. Its read access is t_wordline + t_bitline + t_sense and its
+standby current 256 I_cell + 16 I_column + 16 I_row + I_clock, with one parameter file a corner in
+model/params/, which `make model-params` writes from the model bench's block runs. The model bench
+(ciestor/model_bench.py) is a command testbench of signoff/ciestor.toml. At each corner it runs the
+word-line and column block runs on the extracted array, the timing testbenches and the leakage
+blocks, writes the parameters into its run folder, times the model's read of 0 at row 15, column
+15 in Icarus, and compares it with the extracted macro's read (model_read) and with the model on
+the committed parameters (datasheet_read). The model's own testbench, model/ciestor_tb.sv, runs in
+pytest: more than 10,000 seeded random cycles and a March C- test over every address with seven
+data backgrounds against a reference memory, and the cases that must make DOUT unknown while the
+other words keep their data.
 
 ## Layout
 
@@ -147,6 +171,8 @@ failed is listed in signoff/pending.
 | `make layout-png` | renders doc/bitcell.png and doc/array_corner.png from the GDS |
 | `make function` | builds the netlists and runs the function testbench at tt |
 | `make crossings` | runs each block's shortest testbench at the six crossings and writes the Crossings record (outside CI, about 15 minutes) |
+| `make model-params` | runs the model bench at every corner and writes model/params/ (about 15 minutes with five runs side by side) |
+| `make datasheet` | runs the datasheet's curves and writes doc/read_access_vdd.png, doc/standby_temperature.png and doc/butterfly.png (about 15 minutes) |
 | `make test` | builds the netlists and the layout, runs the pytest tests and `signoff run -j 7` on each configuration in signoff/, then prints signoff/pending |
 
 `make test` fails on SIGNOFF FAIL or ERROR. CI runs .ci/run, which installs the packages and
@@ -154,7 +180,7 @@ calls `make test` in a fresh clone.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power) or the schematic copy (function, unique) |
+| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power, leakage, model) or the schematic copy (function, unique), and the timing testbenches on the schematic blocks |
 | signoff/ciestor_array.toml | analog | the drawn array alone: DRC, LVS, extraction, its standby row at ff and the layout fault |
 
 ## Simulation cost
@@ -177,6 +203,9 @@ here and at each of the five corners in CI.
 | wmargin | one bitcell, 30 samples | 17 | 0.10 |
 | decoder | clock_gen and ciestor_decoder (run by hand) | 5 | 0.31 |
 | column | one ciestor_column with 16 bitcells (run by hand) | 3 | 0.21 |
+| timing_address, timing_data, timing_output | clock_gen and the decoder, one column with one bitcell and its flip-flop | 95, 115 and 85 | 0.34 to 0.49 |
+| leakage | the blocks and the whole idle macro, run at ff | 131 | 2.6 |
+| model | word-line and column runs, timing and leakage blocks, the model and the extracted macro's read | 730 (wall time, 447 at ff to 917 at fs, five runs side by side) | 2.9 |
 
 The function, unique and power times were taken on the schematic macro with the present step, and
 the access time from the extracted array with the earlier 100 ps step cap. The extracted array
@@ -196,4 +225,5 @@ alone at the end.
 ## Open items
 
 signoff/pending lists every row that is not met yet with its best figure, and every part of the
-specification that is not built yet. CI prints it at the end of each run.
+specification that is not built yet. CI prints it at the end of each run. It is empty: every row
+of the specification is built and met.
