@@ -39,4 +39,8 @@ The macro figure agrees with the access bench's read_ns (1.0253 ns at tt, `signo
 
 ## Cost
 
-One corner took 4.5 minutes at ss, 7 minutes at tt and 11 minutes at fs on one thread, at most 2.9 GB. The column run takes most of it (142 s at ss, 297 s at tt, 527 s at fs), because its operating point needs gmin stepping and its step stays short for several nanoseconds after the read.
+With the timing testbenches and the leakage blocks that the bench also runs for the remaining
+parameters, one corner took 447 s at ff, 574 s at ss, 625 s at sf, 730 s at tt and 917 s at fs of
+wall time, five corners side by side on one thread each (`make model-params`), at most 2.9 GB. The
+column run takes the largest share, because its operating point needs gmin stepping and its step
+stays short for several nanoseconds after the read.
