@@ -44,3 +44,10 @@ parameters, one corner took 447 s at ff, 574 s at ss, 625 s at sf, 730 s at tt a
 wall time, five corners side by side on one thread each (`make model-params`), at most 2.9 GB. The
 column run takes the largest share, because its operating point needs gmin stepping and its step
 stays short for several nanoseconds after the read.
+
+## Open observation
+
+In the column run at fs, BL15 fell from 1.67 V to 1.25 V while RBL15 discharged in the read, with
+WL15 low and no write in progress. BL15 floats in the high phase, so coupling in the extracted
+array from a discharging read bitline is the likely cause. It was not looked into further. No row
+depends on a floating BL in a read cycle, and the precharge restores it in the low phase.
