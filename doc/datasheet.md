@@ -122,7 +122,7 @@ corner, where the specification allows the model 15 %.
 
 At tt, 1.8 V and 27 °C, with writes and reads alternating at 50 MHz, the macro draws 73.6 µA, so
 a cycle takes about 2.65 pJ (power testbench, extracted array inside the schematic periphery, from
-the CI run of release 0.2 on 2026-12-25).
+the CI run of release 0.3 on 2026-12-25).
 
 ## Standby current
 
@@ -149,7 +149,7 @@ Its array share is the current out of the array's own ground, so it includes the
 that reaches the cells through the precharge devices. The figures come from the leakage testbench,
 `signoff sim signoff/ciestor.toml leakage --corner tt --at temp=37` and `--corner ff`, run on
 2026-12-25. The specification's array standby at ff is 2 µA at most, and the array alone, with its
-bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.2.
+bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.3 on 2026-12-25.
 
 ![Idle current against temperature](standby_temperature.png)
 
@@ -164,7 +164,7 @@ schematic periphery).
 | Hold SNM | at least 150 mV | 469.4 mV | sf |
 | Write margin, VDD minus the WL flip voltage | at least 300 mV | 495.9 mV | fs |
 
-Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.2 on
+Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.3 on
 2026-12-25). The hold SNM of the nominal cell at tt is 694 mV.
 
 ![Hold butterfly curve](butterfly.png)
