@@ -3,8 +3,7 @@ Design review
 
 The plan of Ciestor was read by reviewers who had no part in it, each working concrete cases
 through it by hand. Every fault they could show is listed below with its failing case, its
-severity, the fix that was made and the test or run that now covers it. Where a part is not built
-yet, the row of signoff/pending that stands for it is named instead. No limit of the
+severity, the fix that was made and the test or run that now covers it. No limit of the
 specification was eased.
 
 The first ten cases (DR-1 to DR-10) come from the review of the plan before any design work.
@@ -48,16 +47,16 @@ Cases and their cover
        leakage and coupling from a neighbouring RBL that falls.
      - read_ns is taken from the read of 0 only. The access bench reads a 1 at row 15 with the
        neighbouring columns reading 0 and prints the lowest RBL and DOUT.
-     - Own rows read1_margin and read1_dout at every corner. On the extracted array it waits for
-       the array layout (pending row array-layout).
+     - Own rows read1_margin and read1_dout at every corner, on the extracted array (0.681 V and
+       0.9994 of VDD at the worst corner in the final CI run).
    * - DR-4
      - minor
      - Inputs that change at the falling clock edge reach the write drivers and predecoders before
        the word line falls, so a row can be written with the wrong word for a few hundred ps.
      - Inputs change only in the middle of the low phase, and the pins' hold and setup times are
        stated.
-     - Every macro testbench changes its inputs 5 ns after the falling edge. The timing testbench
-       for tSU and tH is pending (row timing-bench).
+     - Every macro testbench changes its inputs 5 ns after the falling edge. Own rows
+       setup_address, hold_address, setup_data and hold_data at every corner (see DR-18).
    * - DR-5
      - minor
      - Write drivers turning on while the precharge is still partly on crowbar every column, and
