@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of Ciestor was read by reviewers who had no part in it, each working concrete cases
-through it by hand. Every fault they could show is listed below with its failing case, its
+through it. Every fault they could show is listed below with its failing case, its
 severity, the fix that was made and the test or run that now covers it. No limit of the
 specification was eased.
 

@@ -201,8 +201,8 @@ here and at each of the five corners in CI.
 | standby | extracted array with its precharge devices, run at ff | 64 | not measured |
 | snm | two latch_half, 30 samples | 14 | 0.10 |
 | wmargin | one bitcell, 30 samples | 17 | 0.10 |
-| decoder | clock_gen and ciestor_decoder (run by hand) | 5 | 0.31 |
-| column | one ciestor_column with 16 bitcells (run by hand) | 3 | 0.21 |
+| decoder | clock_gen and ciestor_decoder (run with signoff sim) | 5 | 0.31 |
+| column | one ciestor_column with 16 bitcells (run with signoff sim) | 3 | 0.21 |
 | timing_address, timing_data, timing_output | clock_gen and the decoder, one column with one bitcell and its flip-flop | 95, 115 and 85 | 0.34 to 0.49 |
 | leakage | the blocks and the whole idle macro, run at ff | 131 | 2.6 |
 | model | word-line and column runs, timing and leakage blocks, the model and the extracted macro's read | 730 (wall time, 447 at ff to 917 at fs, five runs side by side) | 2.9 |
