@@ -59,8 +59,10 @@ xarray
 * Leave KLU out: at this gmin its operating point failed both kinds of gmin stepping on the
 * macro, where the default solver converges
 
-* The checkerboard preset and the saved storage nodes come from ciestor.leakage, which checks the
-* cells at both ends of the window in leakage_macro.txt.
+* set every cell to the checkerboard and save the storage nodes
+* ciestor.leakage checks the cells at both ends of the window in leakage_macro.txt.
+.include leakage_state.sp
+.include leakage_saves.sp
 .tran 100p 40n 0 1n
 
 .control

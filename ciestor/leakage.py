@@ -4,91 +4,34 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
-from . import blockrun, modelparams, netlist, waves
+from . import blockrun, edges, modelparams, netlist, supply, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 PARAMS = ROOT / "model" / "params"
-ROWS = COLUMNS = 16
 
 BLOCK_FIGURES = ("i_cell_na", "i_column_na", "i_row_idle_na", "i_row_na", "i_predecoder_na", "i_clock_gen_na")
 MACRO_FIGURES = ("array_na", "periphery_na", "macro_na")
 
 # Cell checks, from the start of the run, at both ends of the averaging window
 WINDOW_NS = (20.0, 40.0)
-HOLDS = 0.9
 
 
 class LeakageError(RuntimeError):
     pass
 
 
-def checkerboard(row, column):
-    return (row + column) & 1
-
-
-def storage_node(row, column, node):
-    """A cell's Q or QB in the flat extracted array placed as xarray."""
-    return f"xarray.xr{row}c{column}_{node}"
-
-
-def preset_lines():
-    """.ic and .save lines of the macro run: every cell on the checkerboard, its nodes saved."""
-    lines = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            high, low = ("q", "qb") if checkerboard(row, column) else ("qb", "q")
-            lines.append(f".ic v({storage_node(row, column, high)})={{vdd}} v({storage_node(row, column, low)})=0")
-    nodes = [storage_node(row, column, node) for row in range(ROWS) for column in range(COLUMNS) for node in ("q", "qb")]
-    lines.append(".save i(varray) i(vperiphery) i(vground_array) v(vdd_array)")
-    for start in range(0, len(nodes), 8):
-        lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]))
-    return lines
-
-
-def read_columns(path):
-    """A wrdata file written with 'all', whose time vector can come back as a column of its own."""
-    path = Path(path)
-    if not path.is_file():
-        raise LeakageError(f"no waveform file {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise LeakageError(f"{path} holds fewer than two points")
-    names = [waves.bare(name) for name in lines[0]]
-    keep = [index for index, name in enumerate(names) if index == 0 or name != names[0]]
-    try:
-        data = np.array([[float(words[index]) for index in keep] for words in lines[1:]])
-    except (ValueError, IndexError):
-        raise LeakageError(f"{path} holds a line that is not {len(names)} numbers") from None
-    if not np.all(np.isfinite(data)):
-        raise LeakageError(f"{path} holds a value that is not finite")
-    names = [names[index] for index in keep]
-    if len(set(names)) != len(names):
-        raise LeakageError(f"{path} names a column twice")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def check_cells(columns):
     """Cells that are off the checkerboard at either end of the window, as text."""
-    time = columns.get("time")
-    if time is None or "vdd_array" not in columns:
-        raise LeakageError("the macro run saved no time or no array supply")
+    time = waves.column(columns, "time")
     problems = []
-    for when in WINDOW_NS:
-        if not time[0] <= when * 1e-9 <= time[-1]:
-            raise LeakageError(f"the macro run does not reach {when:g} ns")
-        vdd = float(np.interp(when * 1e-9, time, columns["vdd_array"]))
-        for row in range(ROWS):
-            for column in range(COLUMNS):
-                names = [storage_node(row, column, node) for node in ("q", "qb")]
-                if any(name not in columns for name in names):
-                    raise LeakageError(f"the macro run saved no {names[0]} or {names[1]}")
-                q, qb = (float(np.interp(when * 1e-9, time, columns[name])) for name in names)
-                sign = 1 if checkerboard(row, column) else -1
-                if sign * (q - qb) < HOLDS * vdd:
-                    problems.append(f"cell {row},{column} is off the checkerboard at {when:g} ns")
+    for when in (value * 1e-9 for value in WINDOW_NS):
+        if not time[0] <= when <= time[-1]:
+            raise LeakageError(f"the macro run does not reach {when * 1e9:g} ns")
+        vdd = edges.level_at(time, waves.column(columns, "vdd_array"), when)
+        problems += [f"cell {cell} is off the checkerboard at {when * 1e9:g} ns"
+                     for cell in supply.wrong_cells(columns, "leakage", vdd, when)]
     return problems
 
 
@@ -118,9 +61,9 @@ def run_macro(header, cells, folder):
     if netlist.array_source(cells) != "extracted":
         raise LeakageError(f"{cells} holds no extracted ciestor_array")
     place = Path(folder) / "leakage_macro"
-    deck = blockrun.compose(BENCHES / "leakage_macro.sp", header, cells, place / "leakage_macro.sp", extra=preset_lines())
+    deck = blockrun.compose(BENCHES / "leakage_macro.sp", header, cells, place / "leakage_macro.sp")
     found = blockrun.require(blockrun.run(deck, place), MACRO_FIGURES, deck.name)
-    problems = check_cells(read_columns(place / "leakage_macro.txt"))
+    problems = check_cells(waves.read(place / "leakage_macro.txt"))
     if problems:
         raise LeakageError(f"{len(problems)} cells off the checkerboard, first {problems[0]}")
     return found
@@ -169,7 +112,7 @@ def main():
         from .icarus import run_read
         model = run_read(params_path, Path(folder) / "model")["standby_na"]
         report({"model_standby_na": model, "standby_error_pct": error_pct(model, macro["macro_na"])})
-    except (LeakageError, blockrun.BlockRunError, modelparams.ParameterError, ValueError,
+    except (LeakageError, blockrun.BlockRunError, modelparams.ParameterError, waves.WaveError, ValueError,
             RuntimeError, ImportError) as problem:
         print(f"ERROR: {problem}")
         return 1

@@ -19,7 +19,8 @@ for name in march.PRESETS:
     path.write_text(march.preset(name))
     print(f"wrote {path}")
 
-# Write the saved nodes of the standby bench
-path = Path("benches") / "standby_saves.sp"
-path.write_text(march.saves("standby"))
-print(f"wrote {path}")
+# Write the saved nodes of the standby and leakage benches
+for name in march.SAVED_CURRENTS:
+    path = Path("benches") / f"{name}_saves.sp"
+    path.write_text(march.saves(name))
+    print(f"wrote {path}")

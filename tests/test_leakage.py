@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciestor import leakage
+from ciestor import leakage, march, waves
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.98
@@ -26,12 +26,12 @@ def macro_file(path, flipped=(), drop=None, when_flipped=40e-9):
     columns = [time, time, np.full_like(time, -1e-9), np.full_like(time, VDD)]
     for row in range(16):
         for column in range(16):
-            bit = leakage.checkerboard(row, column)
+            bit = march.PRESETS["leakage"][1](row, column)
             q = np.full_like(time, VDD * bit)
             if (row, column) in flipped:
                 q = np.where(time >= when_flipped, VDD * (1 - bit), q)
             for node, value in (("q", q), ("qb", VDD - q)):
-                name = leakage.storage_node(row, column, node)
+                name = march.storage_node("leakage", row, column, node)
                 if name != drop:
                     names.append(f"v({name})")
                     columns.append(value)
@@ -42,38 +42,34 @@ def macro_file(path, flipped=(), drop=None, when_flipped=40e-9):
 
 def test_checkerboard_holds(tmp_path):
     print("checking a macro run whose cells all hold")
-    columns = leakage.read_columns(macro_file(tmp_path / "macro.txt"))
+    columns = waves.read(macro_file(tmp_path / "macro.txt"))
     assert leakage.check_cells(columns) == []
 
 
 def test_flipped_cell_at_the_window_end_is_found(tmp_path):
     print("checking that a cell flipped at the end of the window is reported")
-    columns = leakage.read_columns(macro_file(tmp_path / "macro.txt", flipped=[(15, 15)]))
+    columns = waves.read(macro_file(tmp_path / "macro.txt", flipped=[(15, 15)]))
     problems = leakage.check_cells(columns)
     assert len(problems) == 1 and "15,15" in problems[0] and "40 ns" in problems[0]
 
 
 def test_missing_node_fails(tmp_path):
-    columns = leakage.read_columns(macro_file(tmp_path / "macro.txt", drop="xarray.xr3c4_qb"))
-    with pytest.raises(leakage.LeakageError, match="xr3c4"):
+    columns = waves.read(macro_file(tmp_path / "macro.txt", drop="xarray.xr3c4_qb"))
+    with pytest.raises(waves.WaveError, match="xr3c4"):
         leakage.check_cells(columns)
 
 
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "macro.txt"
-    path.write_text((CASES / "garbled_number.txt").read_text())
-    with pytest.raises(leakage.LeakageError, match="not"):
-        leakage.read_columns(path)
+def test_run_shorter_than_the_window_fails(tmp_path):
+    columns = waves.read(macro_file(tmp_path / "macro.txt"))
+    columns = {name: values[:-2] for name, values in columns.items()}
+    with pytest.raises(leakage.LeakageError, match="does not reach 40 ns"):
+        leakage.check_cells(columns)
 
 
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(leakage.LeakageError, match="no waveform file"):
-        leakage.read_columns(tmp_path / "macro.txt")
-
-
-def test_preset_names_every_cell_once():
-    lines = leakage.preset_lines()
+def test_preset_names_every_cell_once_by_its_flat_name():
+    lines = march.preset("leakage").splitlines()
     presets = [line for line in lines if line.startswith(".ic")]
     assert len(presets) == 256
     assert ".ic v(xarray.xr0c0_qb)={vdd} v(xarray.xr0c0_q)=0" in presets
     assert ".ic v(xarray.xr0c1_q)={vdd} v(xarray.xr0c1_qb)=0" in presets
+    assert "i(vground_array)" in march.saves("leakage")
