@@ -215,15 +215,17 @@ operating point. The macro testbenches solve with KLU, which is about three time
 default sparse solver on this netlist. Seven macro runs side by side take about 20 GB of memory.
 
 The whole CI run on a clean clone with an empty HOME, from the package installation to the
-printed pending list, took 45 minutes on 2026-12-25 on this machine's 8 cores with
-`signoff run -j 7`, over the aim of 30 minutes and well inside CI's 120. In signoff/ciestor.toml
-the spec check took 1636 s and the two planted circuit faults 1016 s, and signoff/ciestor_array.toml
-took about 1.5 minutes (DRC 7 s, LVS 6 s, extraction 6 s, the array's standby row 64 s and the
-layout fault 7 s). The read-path fault sets the length of the fault stage, because it reruns the
-model bench at fs, the slowest corner of the column run, alone at the end. The release 0.2 run took
-18 minutes, so the model bench at five corners, the timing testbenches and that fault add about
-27 minutes. The column run's operating point and its short steps after the read are the first
-place to cut.
+printed pending list, took 58 minutes on 2026-12-25 on this machine's 8 cores with
+`signoff run -j 7`, over the aim of 30 minutes and inside CI's 120. In signoff/ciestor.toml the
+spec check took 2166 s and the two planted circuit faults 1216 s, and signoff/ciestor_array.toml
+took about 1.5 minutes (DRC 9 s, LVS 6 s, the array's standby row 69 s and the layout fault 8 s).
+An earlier run of the same testbenches that day, before the leakage testbench's cell preset moved
+into the generated files, took 45 minutes (1636 s and 1016 s) with equal figures, so the time
+varies by about a quarter from run to run. The read-path fault sets the length of the fault stage,
+because it reruns the model bench at fs, the slowest corner of the column run, alone at the end.
+The release 0.2 run took 18 minutes, so the model bench at five corners, the timing testbenches
+and that fault add about half an hour. The column run's operating point and its short steps after
+the read are the first place to cut.
 
 ## Open items
 
