@@ -6,7 +6,8 @@ vss VSS 0 0
 .csparam vsupply={vdd}
 
 * make the bench clock, 50 MHz, low phase first
-* Cycles 1 to 4 are write 0, read 0, write 1 and read 1, after an idle cycle 0.
+* Cycles 1 to 4 are write 0, read 0, write 1 and read 1, after an idle cycle 0. Cycles 5 and 6
+* have WE and RE high together, which raises WL and RWL of the addressed row, with DIN 0 and then 1.
 vclk CLK 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
 * drive PCHB, falling 0.6 ns after the clock as it will behind the row driver replica
@@ -16,20 +17,20 @@ xpchb PCHB_IN VSS VSS VDD VDD PCHB sky130_fd_sc_hd__buf_4
 cpchb PCHB VSS 110f
 
 * drive WCLK in the write cycles, 0.3 ns after PCHB, with the row drivers as load
-vwclk WCLK_IN 0 pulse(0 {vdd} 30.3n 100p 100p 9.6n 40n)
+vwclk WCLK_IN 0 pwl(0 0 30.3n 0 30.4n {vdd} 40n {vdd} 40.1n 0 70.3n 0 70.4n {vdd} 80n {vdd} 80.1n 0 110.3n 0 110.4n {vdd} 120n {vdd} 120.1n 0 130.3n 0 130.4n {vdd} 140n {vdd} 140.1n 0)
 xwclk WCLK_IN VSS VSS VDD VDD WCLK sky130_fd_sc_hd__buf_4
 cwclk WCLK VSS 75f
 
-* drive WL in the write cycles and RWL in the read cycles, loaded as a whole row
-vwl WL_IN 0 pulse(0 {vdd} 30.7n 100p 100p 9.2n 40n)
+* drive WL in the write cycles and RWL in the read cycles, both in cycles 5 and 6, loaded as a whole row
+vwl WL_IN 0 pwl(0 0 30.7n 0 30.8n {vdd} 40n {vdd} 40.1n 0 70.7n 0 70.8n {vdd} 80n {vdd} 80.1n 0 110.7n 0 110.8n {vdd} 120n {vdd} 120.1n 0 130.7n 0 130.8n {vdd} 140n {vdd} 140.1n 0)
 xwl WL_IN VSS VSS VDD VDD WL sky130_fd_sc_hd__buf_4
 cwl WL VSS 28f
-vrwl RWL_IN 0 pulse(0 {vdd} 50.7n 100p 100p 9.2n 40n)
+vrwl RWL_IN 0 pwl(0 0 50.7n 0 50.8n {vdd} 60n {vdd} 60.1n 0 90.7n 0 90.8n {vdd} 100n {vdd} 100.1n 0 110.7n 0 110.8n {vdd} 120n {vdd} 120.1n 0 130.7n 0 130.8n {vdd} 140n {vdd} 140.1n 0)
 xrwl RWL_IN VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_4
 crwl RWL VSS 28f
 
 * change the write data in the middle of the low phase
-vdin DIN_IN 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 65n 0 65.1n {vdd})
+vdin DIN_IN 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 65n 0 65.1n {vdd} 105n {vdd} 105.1n 0 125n 0 125.1n {vdd})
 xdin DIN_IN VSS VSS VDD VDD DIN sky130_fd_sc_hd__buf_1
 cdin DIN VSS 5f
 
@@ -83,10 +84,11 @@ xcapture CLKB DOUT VSS VSS VDD VDD QOUT sky130_fd_sc_hd__dfxtp_1
 .ic v(xcell13.Q)=0 v(xcell13.QB)={vdd}
 .ic v(xcell14.Q)=0 v(xcell14.QB)={vdd}
 
-.tran 100p 104n
+.tran 100p 144n
 
 .control
 save v(CLK) v(PCHB) v(WL) v(RWL) v(BL) v(RBL) v(DOUT) v(QOUT) v(xsel.Q) v(xsel.QB) v(xcell0.Q) v(xcell0.QB)
+save v(xcell1.Q) v(xcell1.QB) v(xcell2.Q) v(xcell2.QB) v(xcell3.Q) v(xcell3.QB) v(xcell4.Q) v(xcell4.QB) v(xcell5.Q) v(xcell5.QB) v(xcell6.Q) v(xcell6.QB) v(xcell7.Q) v(xcell7.QB) v(xcell8.Q) v(xcell8.QB) v(xcell9.Q) v(xcell9.QB) v(xcell10.Q) v(xcell10.QB) v(xcell11.Q) v(xcell11.QB) v(xcell12.Q) v(xcell12.QB) v(xcell13.Q) v(xcell13.QB) v(xcell14.Q) v(xcell14.QB)
 run
 let half = vsupply/2
 
@@ -122,6 +124,107 @@ meas tran out1 find v(QOUT) at=103n
 * time the BL restore after the write of 0
 meas tran t_restore trig v(PCHB) val=half fall=1 td=35n targ v(BL) val={0.9*vsupply} rise=1 td=35n
 
+* check the word written by WE and RE together, and the other cells kept
+meas tran q_we_re0 find qdiff at=125n
+meas tran q_we_re1 find qdiff at=143n
+let we_re_errors = 0
+if q_we_re0 > -0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+if q_we_re1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell0.QB) - v(xcell0.Q)
+meas tran kept0_0 find kept at=125n
+meas tran kept0_1 find kept at=143n
+if kept0_0 < 0.9*vsupply | kept0_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell1.QB) - v(xcell1.Q)
+meas tran kept1_0 find kept at=125n
+meas tran kept1_1 find kept at=143n
+if kept1_0 < 0.9*vsupply | kept1_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell2.QB) - v(xcell2.Q)
+meas tran kept2_0 find kept at=125n
+meas tran kept2_1 find kept at=143n
+if kept2_0 < 0.9*vsupply | kept2_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell3.QB) - v(xcell3.Q)
+meas tran kept3_0 find kept at=125n
+meas tran kept3_1 find kept at=143n
+if kept3_0 < 0.9*vsupply | kept3_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell4.QB) - v(xcell4.Q)
+meas tran kept4_0 find kept at=125n
+meas tran kept4_1 find kept at=143n
+if kept4_0 < 0.9*vsupply | kept4_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell5.QB) - v(xcell5.Q)
+meas tran kept5_0 find kept at=125n
+meas tran kept5_1 find kept at=143n
+if kept5_0 < 0.9*vsupply | kept5_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell6.QB) - v(xcell6.Q)
+meas tran kept6_0 find kept at=125n
+meas tran kept6_1 find kept at=143n
+if kept6_0 < 0.9*vsupply | kept6_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell7.QB) - v(xcell7.Q)
+meas tran kept7_0 find kept at=125n
+meas tran kept7_1 find kept at=143n
+if kept7_0 < 0.9*vsupply | kept7_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell8.QB) - v(xcell8.Q)
+meas tran kept8_0 find kept at=125n
+meas tran kept8_1 find kept at=143n
+if kept8_0 < 0.9*vsupply | kept8_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell9.QB) - v(xcell9.Q)
+meas tran kept9_0 find kept at=125n
+meas tran kept9_1 find kept at=143n
+if kept9_0 < 0.9*vsupply | kept9_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell10.QB) - v(xcell10.Q)
+meas tran kept10_0 find kept at=125n
+meas tran kept10_1 find kept at=143n
+if kept10_0 < 0.9*vsupply | kept10_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell11.QB) - v(xcell11.Q)
+meas tran kept11_0 find kept at=125n
+meas tran kept11_1 find kept at=143n
+if kept11_0 < 0.9*vsupply | kept11_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell12.QB) - v(xcell12.Q)
+meas tran kept12_0 find kept at=125n
+meas tran kept12_1 find kept at=143n
+if kept12_0 < 0.9*vsupply | kept12_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell13.QB) - v(xcell13.Q)
+meas tran kept13_0 find kept at=125n
+meas tran kept13_1 find kept at=143n
+if kept13_0 < 0.9*vsupply | kept13_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+let kept = v(xcell14.QB) - v(xcell14.Q)
+meas tran kept14_0 find kept at=125n
+meas tran kept14_1 find kept at=143n
+if kept14_0 < 0.9*vsupply | kept14_1 < 0.9*vsupply
+  let we_re_errors = we_re_errors + 1
+end
+
 * count errors and print the figures
 let errors = 0
 if q_after0 > -0.9*vsupply
@@ -156,6 +259,7 @@ print rbl1_min_v
 print dout1_min_v
 print precharge_ns
 print errors
+print we_re_errors
 .endc
 
 .end

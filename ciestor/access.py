@@ -9,6 +9,7 @@ from . import edges, march, netlist, readback, waves
 CELL = "xdut.xarray.xr15c{column}"
 FAR, INNER = 15, 8
 NEIGHBOURS = {FAR: [14], INNER: [7, 9]}
+TIMED = (("far", FAR), ("inner", INNER))
 
 # A line counts as off below 10% of VDD, and the precharge as on once PCHB is below 90%
 OFF_LOW, OFF_HIGH = 0.1, 0.9
@@ -16,8 +17,9 @@ OFF_LOW, OFF_HIGH = 0.1, 0.9
 # A neighbour counts as having read 0 below this share of VDD at the capture
 NEIGHBOUR_LOW = 0.1
 
-# Rows judged on the extracted array only
-EXTRACTED_ONLY = ("read_ns", "write_ns")
+# Every figure but the spare sense stage's trip comes from the array, and is named as a row's
+# figure only when the array was the extracted one
+SPARE_STAGE = ("sense_trip_v",)
 
 
 def check_states(columns, index, wanted, vdd):
@@ -38,6 +40,31 @@ def bits(word, columns):
 def sense_trip(trip, vdd):
     """The RBL level at which the spare sense stage's SO falls through VDD/2, its input ramped upward."""
     return edges.crossing(waves.column(trip, "trip_rbl"), waves.column(trip, "trip_so"), vdd / 2, -1)
+
+
+def neighbour_lows(columns, cycles):
+    """Lowest RBL and DOUT of a column whose next column is written to 0, over the high phase of each write.
+
+    RBL of column c runs beside BL of column c + 1, and floats in a write because no RWL is up and
+    the precharge is off. Each value comes with its column and cycle, as (level, column, cycle).
+    """
+    time = waves.column(columns, "time")
+    lows = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "write":
+            continue
+        start, stop = march.rising_ns(index) * 1e-9, march.capture_ns(index) * 1e-9
+        for column in range(march.COLUMNS - 1):
+            if cycle.word >> (column + 1) & 1:
+                continue
+            for node in ("rbl", "dout"):
+                name = f"xdut.rbl{column}" if node == "rbl" else f"dout{column}"
+                level = edges.lowest(time, waves.column(columns, name), start, stop)
+                if node not in lows or level < lows[node][0]:
+                    lows[node] = (level, column, index)
+    if not lows:
+        raise ValueError("no write cycle writes 0 beside another column")
+    return lows
 
 
 def measure(columns, trip, vdd):
@@ -72,10 +99,12 @@ def measure(columns, trip, vdd):
                  for line in ("xdut.wl15", "xdut.xperiphery.wclk15")]
     figures["precharge_gap_ns"] = (precharge_on - max(lines_off)) * 1e9
 
-    # Time the read of 0, clock at 50% to DOUT at 50%
+    # Time the read of 0 at both columns, clock at 50% to DOUT at 50%, and keep the slower
     start, stop = march.rising_ns(2) * 1e-9, march.capture_ns(2) * 1e-9
-    dout = waves.column(columns, f"dout{FAR}")
-    figures["read_ns"] = edges.delay(time, clock, dout, vdd / 2, vdd / 2, 1, -1, start - 1e-9, stop) * 1e9
+    for label, column in TIMED:
+        dout = waves.column(columns, f"dout{column}")
+        figures[f"read_{label}_ns"] = edges.delay(time, clock, dout, vdd / 2, vdd / 2, 1, -1, start - 1e-9, stop) * 1e9
+    figures["read_ns"] = max(figures["read_far_ns"], figures["read_inner_ns"])
 
     # Read of 1: its neighbours must have read 0, or the case is not the one that the row is for
     start, stop = march.rising_ns(4) * 1e-9, march.capture_ns(4) * 1e-9
@@ -94,6 +123,13 @@ def measure(columns, trip, vdd):
         figures[f"dout1{label}_min_v"] = dout
     figures["rbl1_margin_v"] = min(figures["rbl1_min_v"], figures["rbl1_inner_min_v"]) - trip_level
     figures["dout1_min_share"] = min(figures["dout1_min_v"], figures["dout1_inner_min_v"]) / vdd
+
+    # Floating RBL beside a column written to 0 in every write cycle
+    low = neighbour_lows(columns, cycles)
+    figures["neighbour_rbl_min_v"] = low["rbl"][0]
+    figures["neighbour_dout_min_v"] = low["dout"][0]
+    figures["neighbour_rbl_margin_v"] = low["rbl"][0] - trip_level
+    figures["neighbour_dout_min_share"] = low["dout"][0] / vdd
     return figures, []
 
 
@@ -112,7 +148,10 @@ def main():
     if problems:
         return 1
     print(f"array: {source}")
-    for name, value in netlist.extracted_names(figures, EXTRACTED_ONLY, source).items():
+    for node, (level, column, index) in neighbour_lows(columns, march.access()).items():
+        print(f"lowest {node.upper()} beside a column written to 0: {level:.4f} V, column {column}, cycle {index}")
+    array_figures = [name for name in figures if name not in SPARE_STAGE]
+    for name, value in netlist.extracted_names(figures, array_figures, source).items():
         print(f"{name} = {value:.4f}")
     return 0
 

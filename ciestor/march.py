@@ -51,15 +51,16 @@ def unique():
            [Cycle("read", row, UNIQUE_WORDS[row]) for row in range(ROWS)]
 
 
-# Access words at row 15: column 15 is the far column, column 8 an inner one
+# Access words at row 15: column 15 is the far column, column 8 an inner one. Both writes put 0
+# in columns beside a floating RBL, so the access bench also watches the neighbours in a write.
 ACCESS_ROW = 15
 ACCESS_OPPOSITE = 0xFFFF                 # every bit 1 before the timed write of 0
-ACCESS_ZERO = 0x0100                     # column 15 reads 0; column 8 holds 1
+ACCESS_ZERO = 0x0000                     # columns 15 and 8 read 0
 ACCESS_ONE = 0x8100                      # columns 15 and 8 read 1, columns 14, 9 and 7 read 0
 
 
 def access():
-    """Opposite value, timed write of 0, read of 0, write of 1, read of 1 between neighbours reading 0."""
+    """Opposite value, timed write of 0, read of 0 at both columns, write of 1, read of 1 between neighbours reading 0."""
     return [Cycle("write", ACCESS_ROW, ACCESS_OPPOSITE), Cycle("write", ACCESS_ROW, ACCESS_ZERO),
             Cycle("read", ACCESS_ROW, ACCESS_ZERO), Cycle("write", ACCESS_ROW, ACCESS_ONE),
             Cycle("read", ACCESS_ROW, ACCESS_ONE), Cycle("idle")]

@@ -74,10 +74,8 @@ def main(arguments):
         print(f"ERROR: {problem}")
     if problems:
         return 1
-    if arguments[0] == "standby":
-        print(f"array: {source}")
-        figures = netlist.extracted_names(figures, ("array_ua",), source)
-    for name, value in figures.items():
+    print(f"array: {source}")
+    for name, value in netlist.extracted_names(figures, list(figures), source).items():
         print(f"{name} = {value:.5g}")
     return 0
 

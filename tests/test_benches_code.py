@@ -1,6 +1,8 @@
 """Readback, supply current and access figures on synthetic waveforms"""
 
 import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,8 @@ import pytest
 from ciestor import access, march, readback, supply, waves
 
 VDD = 1.8
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
 
 
 def flop_columns(cycles, words):
@@ -152,9 +156,10 @@ def falling(ns, when, width=0.1):
     return np.clip((when + width - ns) / width, 0, 1)
 
 
-def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4, wl_off=0.6, wclk_off=0.3, pchb_on=0.9):
+def access_columns(write_delay=0.8, read_delay=2.0, inner_read_delay=1.5, far_dip=1.5, inner_dip=1.4,
+                   wl_off=0.6, wclk_off=0.3, pchb_on=0.9):
     """Row 15 waveforms with known write and read times, read-1 dips, and the ends of the write
-    of 0 after its falling clock edge, in ns and V."""
+    of 0 after its falling clock edge, in ns and V. Every other RBL and DOUT stays at VDD."""
     cycles = march.access()
     time = np.arange(0, march.stop_ns(cycles) + 1, 0.05) * 1e-9
     ns = time * 1e9
@@ -180,12 +185,17 @@ def access_columns(write_delay=0.8, read_delay=2.0, far_dip=1.5, inner_dip=1.4, 
     columns["xdut.xarray.xr15c15.q"] = np.where(np.abs(ns - write_rise - write_delay) < 0.05, VDD / 2, columns["xdut.xarray.xr15c15.q"])
     columns["xdut.xarray.xr15c15.qb"] = VDD - columns["xdut.xarray.xr15c15.q"]
 
-    # DOUT of the far column falls read_delay after the read-0 edge
+    # Quiet RBL and DOUT of every column
+    for column in range(march.COLUMNS):
+        columns[f"dout{column}"] = np.full(time.size, VDD)
+        columns[f"xdut.rbl{column}"] = np.full(time.size, VDD)
+
+    # DOUT of the far and inner columns falls read_delay after the read-0 edge
     edge = march.rising_ns(2) + 0.05
-    dout = np.full(time.size, VDD)
-    dout[(ns >= edge + read_delay) & (ns < march.capture_ns(2) + 1)] = 0
-    columns["dout15"] = dout
-    columns["dout8"] = np.full(time.size, VDD)
+    for column, delay in ((15, read_delay), (8, inner_read_delay)):
+        dout = np.full(time.size, VDD)
+        dout[(ns >= edge + delay) & (ns < march.capture_ns(2) + 1)] = 0
+        columns[f"dout{column}"] = dout
 
     # The neighbours read 0 in the read of 1, from 1 ns after its edge to the falling edge
     low = (ns >= march.rising_ns(4) + 1) & (ns < march.capture_ns(4) + 1)
@@ -254,7 +264,7 @@ def test_dout_share_takes_the_worse_column_either_way():
         middle = (march.rising_ns(4) + 3) * 1e-9
         dip = np.exp(-((columns["time"] - middle) / 0.5e-9) ** 2)
         columns["dout15"] = np.where(columns["time"] > march.rising_ns(3) * 1e-9, VDD - (VDD - far) * dip, columns["dout15"])
-        columns["dout8"] = VDD - (VDD - inner) * dip
+        columns["dout8"] = np.where(columns["time"] > march.rising_ns(3) * 1e-9, VDD - (VDD - inner) * dip, columns["dout8"])
         figures, problems = access.measure(columns, TRIP, VDD)
         assert problems == []
         assert figures["dout1_min_share"] == pytest.approx(1.6 / VDD, abs=0.005)
@@ -265,6 +275,178 @@ def test_read_without_a_dout_edge_fails():
     columns["dout15"] = np.full(columns["time"].size, VDD)
     with pytest.raises(ValueError):
         access.measure(columns, TRIP, VDD)
+
+
+# Read of 0 at the far and inner columns
+@pytest.mark.parametrize("far, inner", [(2.0, 1.5), (1.5, 2.0)])
+def test_read_takes_the_slower_column_either_way(far, inner):
+    figures, problems = access.measure(access_columns(read_delay=far, inner_read_delay=inner), TRIP, VDD)
+    assert problems == []
+    assert figures["read_far_ns"] == pytest.approx(far, abs=0.06)
+    assert figures["read_inner_ns"] == pytest.approx(inner, abs=0.06)
+    assert figures["read_ns"] == pytest.approx(2.0, abs=0.06)
+
+
+def test_inner_read_without_a_dout_edge_fails():
+    columns = access_columns()
+    columns["dout8"] = np.full(columns["time"].size, VDD)
+    with pytest.raises(ValueError):
+        access.measure(columns, TRIP, VDD)
+
+
+def test_inner_column_holding_1_before_the_read_of_0_is_reported():
+    columns = access_columns()
+    columns["xdut.xarray.xr15c8.q"] = np.full(columns["time"].size, VDD)
+    columns["xdut.xarray.xr15c8.qb"] = np.zeros(columns["time"].size)
+    figures, problems = access.measure(columns, TRIP, VDD)
+    assert figures == {} and any("cell 15,8" in problem for problem in problems)
+
+
+# Neighbours of a column written to 0
+def dip(columns, name, cycle, level, middle_ns=4.0):
+    """Pull one waveform down to `level`, middle_ns into the high phase of a cycle."""
+    ns = columns["time"] * 1e9
+    middle = march.rising_ns(cycle) + middle_ns
+    columns[name] = np.minimum(columns[name], VDD - (VDD - level) * np.exp(-((ns - middle) / 0.5) ** 2))
+
+
+def test_neighbour_rbl_known_answer():
+    columns = access_columns()
+    dip(columns, "xdut.rbl3", 1, 1.3)
+    figures, problems = access.measure(columns, TRIP, VDD)
+    assert problems == []
+    assert figures["neighbour_rbl_min_v"] == pytest.approx(1.3, abs=0.01)
+    assert figures["neighbour_rbl_margin_v"] == pytest.approx(0.2, abs=0.02)
+    assert figures["neighbour_dout_min_share"] == pytest.approx(1.0)
+    assert access.neighbour_lows(columns, march.access())["rbl"][1:] == (3, 1)
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.4), (1.4, 1.2)])
+def test_neighbour_rbl_takes_the_lower_either_way(first, second):
+    columns = access_columns()
+    dip(columns, "xdut.rbl8", 1, first)
+    dip(columns, "xdut.rbl2", 3, second)
+    figures, _ = access.measure(columns, TRIP, VDD)
+    assert figures["neighbour_rbl_min_v"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.5), (1.5, 1.0)])
+def test_neighbour_dout_takes_the_lower_either_way(first, second):
+    columns = access_columns()
+    dip(columns, "dout0", 1, first)
+    dip(columns, "dout12", 3, second)
+    figures, _ = access.measure(columns, TRIP, VDD)
+    assert figures["neighbour_dout_min_v"] == pytest.approx(1.0, abs=0.01)
+    assert figures["neighbour_dout_min_share"] == pytest.approx(1.0 / VDD, abs=0.005)
+
+
+# Column 15 has no column beside its RBL, column 14 is beside a 1 in the write of cycle 3, and
+# cycle 4 is a read: none of these is a neighbour of a write of 0
+@pytest.mark.parametrize("name, cycle", [("xdut.rbl15", 1), ("xdut.rbl14", 3), ("xdut.rbl3", 4), ("xdut.rbl3", 0)])
+def test_dip_outside_a_write_beside_0_does_not_count(name, cycle):
+    columns = access_columns()
+    dip(columns, name, cycle, 0.5)
+    figures, _ = access.measure(columns, TRIP, VDD)
+    assert figures["neighbour_rbl_min_v"] == pytest.approx(VDD)
+
+
+def test_dip_after_the_falling_edge_does_not_count():
+    columns = access_columns()
+    dip(columns, "xdut.rbl3", 1, 0.5, middle_ns=13.0)
+    figures, _ = access.measure(columns, TRIP, VDD)
+    assert figures["neighbour_rbl_min_v"] == pytest.approx(VDD, abs=0.01)
+
+
+def test_missing_neighbour_rbl_fails():
+    columns = access_columns()
+    del columns["xdut.rbl4"]
+    with pytest.raises(waves.WaveError):
+        access.measure(columns, TRIP, VDD)
+
+
+# Figures withheld on the schematic array
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def row_figures(bench):
+    """Figures of a bench that rows of the configuration or its locked limits hold."""
+    names = set()
+    for path in (ROOT / "signoff" / "ciestor.toml", ROOT / "signoff" / "ciestor.limits.toml"):
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+        names |= {row["figure"].split(".", 1)[1] for row in rows if row["figure"].startswith(f"{bench}.")}
+    return sorted(names)
+
+
+def access_folder(tmp_path, cells):
+    columns = access_columns()
+    columns["trip_rbl"] = VDD * columns["time"] / columns["time"][-1]
+    columns["trip_so"] = VDD * (columns["trip_rbl"] < 1.1)
+    write_wrdata(tmp_path / "access.txt", columns)
+    (tmp_path / "cells.spice").write_text((CASES / cells).read_text())
+    return tmp_path
+
+
+def run_main(module, arguments, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    status = module.main(*arguments)
+    printed = capsys.readouterr().out
+    print(printed)
+    return status, dict(re.findall(r"^(\w+) = (\S+)$", printed, re.MULTILINE))
+
+
+def test_access_withholds_every_array_figure_on_the_schematic(tmp_path, monkeypatch, capsys):
+    status, figures = run_main(access, [], access_folder(tmp_path, "cells_schematic.spice"), monkeypatch, capsys)
+    assert status == 0
+    assert "sense_trip_v" in figures
+    for name in row_figures("access"):
+        assert name not in figures and f"{name}_schematic" in figures
+
+
+def test_access_names_every_row_figure_on_the_extracted_array(tmp_path, monkeypatch, capsys):
+    status, figures = run_main(access, [], access_folder(tmp_path, "cells_extracted.spice"), monkeypatch, capsys)
+    assert status == 0
+    assert all(name in figures for name in row_figures("access"))
+    assert not any(name.endswith("_schematic") for name in figures)
+
+
+def test_access_without_a_cell_netlist_fails(tmp_path, monkeypatch, capsys):
+    folder = access_folder(tmp_path, "cells_extracted.spice")
+    (folder / "cells.spice").unlink()
+    status, figures = run_main(access, [], folder, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+
+
+def power_folder(tmp_path, cells):
+    cycles = march.power()
+    columns = flop_columns(cycles, {index: cycle.word for index, cycle in enumerate(cycles) if cycle.kind == "read"})
+    columns["i(vmacro)"] = np.full(columns["time"].size, -70e-6)
+    write_wrdata(tmp_path / "power.txt", columns)
+    (tmp_path / "cells.spice").write_text((CASES / cells).read_text())
+    return tmp_path
+
+
+@pytest.mark.parametrize("cells, name", [("cells_schematic.spice", "idd_ua_schematic"), ("cells_extracted.spice", "idd_ua")])
+def test_power_names_idd_only_on_the_extracted_array(tmp_path, monkeypatch, capsys, cells, name):
+    status, figures = run_main(supply, [["power"]], power_folder(tmp_path, cells), monkeypatch, capsys)
+    assert status == 0
+    assert list(figures) == [name] and float(figures[name]) == pytest.approx(70.0, rel=1e-3)
+
+
+def test_power_without_a_cell_netlist_fails(tmp_path, monkeypatch, capsys):
+    folder = power_folder(tmp_path, "cells_extracted.spice")
+    (folder / "cells.spice").unlink()
+    status, figures = run_main(supply, [["power"]], folder, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+
+
+def test_every_supply_row_figure_is_withheld_on_the_schematic():
+    assert row_figures("power") == ["idd_ua"] and row_figures("standby") == ["array_ua"]
 
 
 # Cell names in the decks

@@ -32,6 +32,8 @@ def test_missing_netlist_fails():
 
 
 def test_schematic_figures_of_extracted_rows_are_renamed():
-    figures = {"read_ns": 1.2, "rbl1_margin_v": 0.4}
-    assert netlist.extracted_names(figures, ("read_ns",), "schematic") == {"read_ns_schematic": 1.2, "rbl1_margin_v": 0.4}
-    assert netlist.extracted_names(figures, ("read_ns",), "extracted") == figures
+    figures = {"read_ns": 1.2, "rbl1_margin_v": 0.4, "sense_trip_v": 1.0}
+    names = ("read_ns", "rbl1_margin_v")
+    assert netlist.extracted_names(figures, names, "schematic") == {
+        "read_ns_schematic": 1.2, "rbl1_margin_v_schematic": 0.4, "sense_trip_v": 1.0}
+    assert netlist.extracted_names(figures, names, "extracted") == figures
