@@ -197,7 +197,7 @@ def fine_grid(edges):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.4g}n {'{vdd}' if level else '0'}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.6g}n {'{vdd}' if level else '0'}" for time, level in points) + ")"
 
 
 def stimulus(name):

@@ -76,6 +76,19 @@ def test_untimed_benches_have_no_fine_grid():
     assert [name for name in march.PROGRAMS if fine_times(name)] == ["access", "model"]
 
 
+@pytest.mark.parametrize("name", list(march.PROGRAMS))
+def test_every_input_edge_keeps_its_width(name):
+    for line in march.stimulus(name).splitlines():
+        if line.startswith("vs"):
+            times = [float(time) for time in re.findall(r"([0-9.]+)n ", line)]
+            print(f"checking {len(times)} corners of {line.split()[0]} in {name}")
+            assert all(later - earlier >= march.EDGE_NS - 1e-9 for earlier, later in zip(times, times[1:]))
+
+
+def test_pwl_keeps_a_tenth_of_a_nanosecond_past_1000():
+    assert march.pwl([(1290.0, 0), (1290.1, 1)]) == "pwl(1290n 0 1290.1n {vdd})"
+
+
 # Readback
 def test_clean_readback_counts_every_bit():
     cycles = march.march()
