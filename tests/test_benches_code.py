@@ -59,7 +59,26 @@ def fine_times(name):
 def test_every_macro_bench_lifts_the_step_cap():
     for name in march.PROGRAMS:
         line = next(line for line in march.stimulus(name).splitlines() if line.startswith(".tran"))
-        assert line == f".tran 100p {march.stop_ns(march.PROGRAMS[name]()):g}n 0 {march.MAX_STEP_NS:g}n"
+        assert line == f".tran 100p {march.stop_ns(march.PROGRAMS[name]()):g}n 0 {march.TRANSIENT[name].max_step_ns:g}n"
+        assert march.TRANSIENT[name].max_step_ns >= march.MAX_STEP_NS
+
+
+@pytest.mark.parametrize("name, option", [("function", ".option reltol=0.01"), ("unique", ".option reltol=0.01"),
+                                          ("access", None), ("power", None)])
+def test_readback_benches_alone_loosen_the_tolerance(name, option):
+    options = [line for line in march.stimulus(name).splitlines() if line.startswith(".option")]
+    assert options == ([option] if option else [])
+
+
+def test_access_holds_the_fine_step_through_the_return_of_dout():
+    assert march.capture_ns(2) in march.timed_edges("access")
+    assert max(fine_times("access")) == pytest.approx(march.capture_ns(2) + march.FINE_WINDOW_NS)
+
+
+def test_model_stimulus_keeps_its_setting():
+    text = march.stimulus("model")
+    assert ".tran 100p 90n 0 1n" in text and ".option" not in text
+    assert march.timed_edges("model") == [march.rising_ns(2)]
 
 
 @pytest.mark.parametrize("name", ["access", "model"])
