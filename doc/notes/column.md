@@ -52,12 +52,12 @@ Note that read0_ns starts at the bench clock, and the bench places RWL about 0.8
 
 With WE and RE high in the same cycle, both WL and RWL of the addressed row rise, so the addressed
 cell takes DIN and DOUT is undefined. The column testbench shows this in two more cycles after the
-read of 1: cycle 5 raises WCLK, WL and RWL with DIN at 0, cycle 6 the same with DIN at 1. It checks
-the addressed cell in the low phase after each of these cycles (|Q − QB| at least 0.9 VDD with the written sign)
-and the 15 other cells of the column, which must still hold 0, and prints the count of cells that
-fail as we_re_errors. The row column_we_re holds it at 0. It was 0 at all five corners, with the
-addressed cell at the full supply of the written sign each time. DOUT is not judged in these
-cycles.
+read of 1: cycle 5 raises WCLK, WL and RWL with DIN at 0, cycle 6 the same with DIN at 1. It
+checks the addressed cell in the low phase after each of these cycles (|Q − QB| at least 0.9 VDD
+with the written sign) and the 15 other cells of the column, which must still hold 0, and prints
+the count of cells that fail as we_re_errors. The row column_we_re holds it at 0. It was 0 at all
+five corners, with the addressed cell at the full supply of the written sign each time. DOUT is
+not judged in these cycles.
 
 ## Open points
 
