@@ -481,6 +481,29 @@ def test_every_supply_row_figure_is_withheld_on_the_schematic():
     assert row_figures("power") == ["idd_ua"] and row_figures("standby") == ["array_ua"]
 
 
+# Column bench cycles
+def column_source(name):
+    """Level of one PWL source of the column bench as a function of time in ns, VDD as 1."""
+    line = next(line for line in (ROOT / "benches" / "column.sp").read_text().splitlines() if line.startswith(name + " "))
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(word.rstrip("n")) * (1 if word.endswith("n") else 1e9) for word in words[0::2]]
+    levels = [1.0 if word == "{vdd}" else float(word) for word in words[1::2]]
+    return lambda ns: float(np.interp(ns, times, levels))
+
+
+@pytest.mark.parametrize("ns, wclk, wl, rwl, din", [
+    (35, 1, 1, 0, 0), (55, 0, 0, 1, 0), (75, 1, 1, 0, 1), (95, 0, 0, 1, 1), (115, 1, 1, 1, 0), (135, 1, 1, 1, 1)])
+def test_column_cycles_raise_the_right_lines(ns, wclk, wl, rwl, din):
+    print(f"checking the column bench at {ns} ns")
+    found = [column_source(name)(ns) for name in ("vwclk", "vwl", "vrwl", "vdin")]
+    assert found == [wclk, wl, rwl, din]
+
+
+def test_column_lines_are_low_in_every_low_phase():
+    for ns in (25, 45, 65, 85, 105, 125, 143):
+        assert [column_source(name)(ns) for name in ("vwclk", "vwl", "vrwl")] == [0, 0, 0]
+
+
 # Cell names in the decks
 def test_macro_benches_name_the_flat_extracted_cell():
     assert march.storage_node("access", 15, 15, "q") == "xdut.xarray.xr15c15_q"
