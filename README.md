@@ -89,6 +89,9 @@ The planted decoder fault (in a patched copy, the upper predecoder takes A2 on b
 caught by the unique row, the planted read-path fault (the widths of the sense stage's first
 inverter swapped) by the datasheet_read row, and the planted layout fault (in a patched copy of the layout script,
 the word line stubs of the mirrored rows are drawn unmirrored) is caught by LVS, in the same run.
+The same layout fault also fails DRC, with eight m1.1 errors in the KLayout deck and eight met1.1
+errors in Magic (`signoff run signoff/ciestor_array.toml --only drc` on a patched copy), because
+the misplaced stubs break the width rule of metal 1.
 Each block's shortest testbench was also run at the
 six crossings of the supply, temperature and passive corners, outside CI, and signoff found every
 row met at every crossing (Crossings record, made by `make crossings` on 2026-12-25). The passive
@@ -155,7 +158,8 @@ with the edge straps, from `signoff run signoff/ciestor_array.toml` in the same 
 | VDD, VSS | supply | 1.62 to 1.98 V, NMOS bodies on VSS and PMOS bodies on VDD |
 
 A, WE, RE and DIN must change only inside the low phase of CLK, because there are no input
-latches. In a cycle with WE and RE both high, DOUT is undefined and the array is not disturbed.
+latches. In a cycle with WE and RE both high, both word lines of the addressed row rise, so that
+row takes DIN, the other rows keep their data, and DOUT is undefined, as the datasheet says.
 
 ## Running it
 
