@@ -10,6 +10,9 @@ The first ten cases (DR-1 to DR-10) come from the review of the plan before any 
 DR-11 to DR-13 come from a second reading of the plan and the specification. They were then
 checked by simulation where a part exists. DR-14 to DR-22 come from the review of the plan for the
 drawn array, the model and the datasheet, and from reading the release 0.1 netlists and runs.
+DR-23 to DR-37 come from the review of the plan for release 0.4 onward and of the built macro
+(its drawn array, DRC, LVS and extraction, and its benches and the claims made from them).
+Findings that a later release covers say which release, and stay open until it is built.
 
 Cases and their cover
 ---------------------
@@ -219,3 +222,114 @@ Cases and their cover
      - The lock now lists all five corners on both rows, and the project's duplicate rows are
        gone.
      - Rows hold_snm and write_margin.
+   * - DR-23
+     - risks the datasheet
+     - A DIN change at the falling edge left the written cell at 0.21 VDD of \|Q - QB\| at tt, and
+       the timing point still passed, because it judged the cell's state 4 ns later only.
+     - A timing point passes only if the written cell reaches \|Q - QB\| of at least 0.9 VDD with
+       the right sign by the time WL falls to 10 % and stays there, every other cell keeps its
+       state, a read is captured right by the falling-edge flip-flop, and read access and write
+       time grow by no more than 10 % against inputs that change mid low phase.
+     - Own rows setup_address, hold_address, setup_data and hold_data at every corner (margin
+       of the signed figure against the 5 ns that the inputs are given), printed by the model
+       bench's timing runs. pytest cases of a near-metastable write that must fail.
+   * - DR-24
+     - risks the datasheet
+     - The timing sweep ended at -1 ns and clamped the figure at 0, so most data figures were the
+       end of the sweep. The address bench had no cells, so a glitch on an unselected word line
+       or a cut-short selected line passed, and judge_address had no test.
+     - The address bench carries a column of 16 cells with its flip-flop on the decoder's word
+       lines and checks them. Each boundary is bracketed by a pass and a fail, resolved to 20 ps
+       and reported signed.
+     - Rows as DR-23. pytest cases for judge_address on known answers, a glitch on an
+       unselected line and swapped WL and RWL, and the boundary search on a known step in both
+       orders.
+   * - DR-25
+     - risks a row
+     - standby_model compares a sum in which the periphery is 99.94 %, so an I_cell 100 times too
+       large moves it by about 6 %, and the committed currents were never compared.
+     - The model bench also holds 256 I_cell against the idle macro's array ground current, and
+       compares the model's I_standby with the one on the committed parameters.
+     - Own rows cell_standby (at most 15 % at ff) and datasheet_standby (every corner).
+   * - DR-26
+     - risks a row
+     - datasheet_read ran at fs alone, on the reason that fs has the slowest read stack, while ss
+       is slower (t_bitline 0.603 against 0.534 ns), and the committed timing of four corners and
+       every committed current went unchecked.
+     - datasheet_read runs at every corner, and datasheet_standby does the same for I_standby.
+     - Own rows datasheet_read and datasheet_standby at every corner.
+   * - DR-27
+     - risks a row
+     - Only read_ns, write_ns and array_ua were withheld on a schematic run, so the read of 1,
+       the precharge gap, the supply current and the model's reference would pass on the
+       schematic array while the documents call them extracted.
+     - Every figure that a document calls extracted is printed under a name with _schematic when
+       the run's array is the schematic, and the model bench checks which array it simulated.
+     - pytest cases on the access, supply and model bench figures with a schematic cell netlist.
+   * - DR-28
+     - minor
+     - The documents said that WE and RE together leave the array undisturbed, while both word
+       lines of the addressed row rise, so the word takes DIN.
+     - The README and the plan say it as the datasheet does.
+     - Own row column_we_re: the column bench raises WE and RE together and checks that the
+       addressed cell is written and every other cell keeps its state.
+   * - DR-29
+     - risks a row
+     - RBL lies 0.31 um from the next column's BL (4.80 fF of RBL8's 14.76 fF), so a write of 0
+       in column 9 pulls the floating RBL8 down by about 0.26 V at fs.
+     - The access bench prints the lowest RBL and DOUT of a column beside one written to 0.
+       Swapping the VSS and RBL tracks is left to release 0.5.
+     - Own rows write_neighbour_rbl (at least 0.15 V above the sense trip) and
+       write_neighbour_dout (at least 0.85 VDD) at every corner, on the extracted array. The
+       track swap is open until release 0.5 and listed in the pending list.
+   * - DR-30
+     - risks a row
+     - Column 15 has no BL16 beside it, so RBL15 is the lightest read bitline and read access
+       was timed on the best case. The extraction is capacitance only.
+     - The access bench times the read of 0 at column 15 and at column 8 and reports the worse
+       as read_ns.
+     - Row read_access. The run with Magic's resistance extraction of the array is recorded in
+       the note on the resistance extraction.
+   * - DR-31
+     - risks a row
+     - The schematic copy's estimated wires assume a 5.0 by 4.0 um cell and coupling to the next
+       RBL, while the extraction gives WL 22.8 fF, RWL 17.8 fF and coupling to the next BL.
+     - Regenerate the estimates from the extraction. Left to release 0.5.
+     - Open until release 0.5, listed in the pending list.
+   * - DR-32
+     - risks the 64-word organisation
+     - With a 4:1 column mux every write half-selects three quarters of the row.
+     - A half-select bench with 30 mismatch samples at ff and sf before the mux is built.
+     - Open until the 64-word organisation.
+   * - DR-33
+     - risks a row
+     - The retention plan clamped DOUT to VSS against the DOUT inverter that drives it high.
+     - The DOUT stage becomes a NOR2 of the sense output and SLEEP.
+     - Open until release 0.6.
+   * - DR-34
+     - risks CI
+     - Moving the idle macro run into a command bench loses signoff's renaming, so it could not
+       check its preset cells.
+     - The idle macro run presets its cells and checks them at both ends of its window by their
+       flat names in the extracted array.
+     - Own rows standby_model and cell_standby at ff, and the pytest cases of the cell check.
+   * - DR-35
+     - blocks the specification
+     - A short bench that reruns the sense stage against the committed t_sense would move a
+       schematic figure, not a figure of the model.
+     - The model_sense bench writes the new t_sense into a copy of the committed parameters,
+       runs the model in Icarus and prints its read access against the committed one.
+     - Own row model_sense at every corner. The planted fault sense_widths_swapped must fail it.
+   * - DR-36
+     - risks CI
+     - The two-core estimate was taken from wall times, while the benches add up to 150 to 210
+       CPU minutes.
+     - The CPU time and peak memory of every bench were measured, the cuts chosen from them, and
+       the sign-off runs with jobs read from the cores and the memory.
+     - The README's table of bench costs and its record of the CI run's wall and CPU time. The
+       decoder fault is aimed at decoder_rows, which the bench now fails in place of stopping.
+   * - DR-37
+     - minor
+     - An hvt header sized for a 10 ns wake leaks 2.9 nA at ff, and each wake costs about 21 pJ.
+     - A pfet_01v8 header at L = 0.35, and the energy of a sleep cycle in the datasheet.
+     - Open until release 0.6.
