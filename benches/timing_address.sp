@@ -1,6 +1,7 @@
 Ciestor address, WE and RE setup and hold
 
 .include spice/ciestor_decoder.sp
+.include spice/ciestor_column.sp
 .include timing_address_stimulus.sp
 
 * feed the supply
@@ -16,6 +17,7 @@ ra2 a2_source a2 300
 ra3 a3_source a3 300
 rwe we_source we 300
 rre re_source re 300
+rdin din_source din 300
 
 * place the clock generator and the decoder
 xclock clk we re pchbf pchb wclk rclk vdd vss clock_gen
@@ -34,11 +36,13 @@ cpchb3 pchb3 0 30f
 rpchb4 pchb3 pchbf 50
 cpchb4 pchbf 0 30f
 
-* load the clocks with the write drivers and wire
+* load the clocks with the other write drivers and wire
 cwclk wclk 0 80f
 crclk rclk 0 80f
 
-* load each word line with 32 gates and 56 um of metal
+* load each word line with the rest of its row
+* The 30 fF stands for 32 gates and 56 um of metal, so with the one cell placed here each line is
+* about one cell heavy.
 cwl0 wl0 0 30f
 cwl1 wl1 0 30f
 cwl2 wl2 0 30f
@@ -72,14 +76,66 @@ crwl13 rwl13 0 30f
 crwl14 rwl14 0 30f
 crwl15 rwl15 0 30f
 
-* Every cycle is judged by ciestor.timing: it passes when its selected line reaches 90 % of VDD
-* and no other WL or RWL passes 10 %. The setup (hold) of an input is the smallest offset before
-* the rising (after the falling) edge that passes with every larger offset passing.
-.save v(vdd) v(clk) v(a0) v(a1) v(a2) v(a3) v(we) v(re)
-+ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
-+ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-+ v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7)
-+ v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
+* place column 15 with a cell on every row
+xcolumn pchbf wclk din bl blb rbl dout vdd vss ciestor_column
+xcell0 bl blb rbl wl0 rwl0 vdd vss bitcell
+xcell1 bl blb rbl wl1 rwl1 vdd vss bitcell
+xcell2 bl blb rbl wl2 rwl2 vdd vss bitcell
+xcell3 bl blb rbl wl3 rwl3 vdd vss bitcell
+xcell4 bl blb rbl wl4 rwl4 vdd vss bitcell
+xcell5 bl blb rbl wl5 rwl5 vdd vss bitcell
+xcell6 bl blb rbl wl6 rwl6 vdd vss bitcell
+xcell7 bl blb rbl wl7 rwl7 vdd vss bitcell
+xcell8 bl blb rbl wl8 rwl8 vdd vss bitcell
+xcell9 bl blb rbl wl9 rwl9 vdd vss bitcell
+xcell10 bl blb rbl wl10 rwl10 vdd vss bitcell
+xcell11 bl blb rbl wl11 rwl11 vdd vss bitcell
+xcell12 bl blb rbl wl12 rwl12 vdd vss bitcell
+xcell13 bl blb rbl wl13 rwl13 vdd vss bitcell
+xcell14 bl blb rbl wl14 rwl14 vdd vss bitcell
+xcell15 bl blb rbl wl15 rwl15 vdd vss bitcell
+
+* add the bitline wires
+cbl bl 0 8f
+cblb blb 0 8f
+crbl rbl 0 8f
+
+* load DOUT with its wire and a flip-flop clocked by the inverted clock
+* The 25 fF stands for the other 15 flip-flops' clock pins.
+cdout dout 0 5f
+xclockb clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_4
+cclockb clkb 0 25f
+xcapture clkb dout vss vss vdd vdd qout sky130_fd_sc_hd__dfxtp_1
+
+* start row 10 at 1 and every other row at 0
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
+.ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
+.ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
+.ic v(xcell3.q)=0 v(xcell3.qb)={vdd}
+.ic v(xcell4.q)=0 v(xcell4.qb)={vdd}
+.ic v(xcell5.q)=0 v(xcell5.qb)={vdd}
+.ic v(xcell6.q)=0 v(xcell6.qb)={vdd}
+.ic v(xcell7.q)=0 v(xcell7.qb)={vdd}
+.ic v(xcell8.q)=0 v(xcell8.qb)={vdd}
+.ic v(xcell9.q)=0 v(xcell9.qb)={vdd}
+.ic v(xcell10.q)={vdd} v(xcell10.qb)=0
+.ic v(xcell11.q)=0 v(xcell11.qb)={vdd}
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdd}
+.ic v(xcell13.q)=0 v(xcell13.qb)={vdd}
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
+.ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
+
+* Every point is judged by ciestor.timing from the saved waveforms.
+.save v(vdd) v(clk) v(clkb) v(a0) v(a1) v(a2) v(a3) v(we)
++ v(re) v(din) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5)
++ v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13)
++ v(wl14) v(wl15) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5)
++ v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13)
++ v(rwl14) v(rwl15) v(dout) v(qout) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)
++ v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb)
++ v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb) v(xcell9.q) v(xcell9.qb)
++ v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb) v(xcell13.q) v(xcell13.qb)
++ v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb)
 
 .tran 50p {timing_stop} 0 0.5n
 
@@ -88,7 +144,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata timing_address.txt v(vdd) v(clk) v(a0) v(a1) v(a2) v(a3) v(we) v(re) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
+wrdata timing_address.txt v(vdd) v(clk) v(clkb) v(a0) v(a1) v(a2) v(a3) v(we) v(re) v(din) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(dout) v(qout) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb) v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb) v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb)
 meas tran supply_v find v(vdd) at=1n
 .endc
 

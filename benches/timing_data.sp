@@ -74,24 +74,24 @@ crwl13 rwl13 0 30f
 crwl14 rwl14 0 30f
 crwl15 rwl15 0 30f
 
-* place column 15 with the cell at row 15 and the other rows' cells
+* place column 15 with the written cell at row 15 and unselected cells on the other rows
 xcolumn pchbf wclk din bl blb rbl dout vdd vss ciestor_column
-xcell bl blb rbl wl15 rwl15 vdd vss bitcell
-xload0 bl blb rbl vss vss vdd vss bitcell
-xload1 bl blb rbl vss vss vdd vss bitcell
-xload2 bl blb rbl vss vss vdd vss bitcell
-xload3 bl blb rbl vss vss vdd vss bitcell
-xload4 bl blb rbl vss vss vdd vss bitcell
-xload5 bl blb rbl vss vss vdd vss bitcell
-xload6 bl blb rbl vss vss vdd vss bitcell
-xload7 bl blb rbl vss vss vdd vss bitcell
-xload8 bl blb rbl vss vss vdd vss bitcell
-xload9 bl blb rbl vss vss vdd vss bitcell
-xload10 bl blb rbl vss vss vdd vss bitcell
-xload11 bl blb rbl vss vss vdd vss bitcell
-xload12 bl blb rbl vss vss vdd vss bitcell
-xload13 bl blb rbl vss vss vdd vss bitcell
-xload14 bl blb rbl vss vss vdd vss bitcell
+xcell15 bl blb rbl wl15 rwl15 vdd vss bitcell
+xcell0 bl blb rbl vss vss vdd vss bitcell
+xcell1 bl blb rbl vss vss vdd vss bitcell
+xcell2 bl blb rbl vss vss vdd vss bitcell
+xcell3 bl blb rbl vss vss vdd vss bitcell
+xcell4 bl blb rbl vss vss vdd vss bitcell
+xcell5 bl blb rbl vss vss vdd vss bitcell
+xcell6 bl blb rbl vss vss vdd vss bitcell
+xcell7 bl blb rbl vss vss vdd vss bitcell
+xcell8 bl blb rbl vss vss vdd vss bitcell
+xcell9 bl blb rbl vss vss vdd vss bitcell
+xcell10 bl blb rbl vss vss vdd vss bitcell
+xcell11 bl blb rbl vss vss vdd vss bitcell
+xcell12 bl blb rbl vss vss vdd vss bitcell
+xcell13 bl blb rbl vss vss vdd vss bitcell
+xcell14 bl blb rbl vss vss vdd vss bitcell
 
 * add the bitline and DOUT wires
 cbl bl 0 8f
@@ -100,19 +100,29 @@ crbl rbl 0 8f
 cdout dout 0 5f
 
 * start the cell at 1 and the other rows at 0
-.ic v(xcell.q)={vdd} v(xcell.qb)=0
-.ic v(xload0.q)=0 v(xload0.qb)={vdd} v(xload1.q)=0 v(xload1.qb)={vdd}
-.ic v(xload2.q)=0 v(xload2.qb)={vdd} v(xload3.q)=0 v(xload3.qb)={vdd}
-.ic v(xload4.q)=0 v(xload4.qb)={vdd} v(xload5.q)=0 v(xload5.qb)={vdd}
-.ic v(xload6.q)=0 v(xload6.qb)={vdd} v(xload7.q)=0 v(xload7.qb)={vdd}
-.ic v(xload8.q)=0 v(xload8.qb)={vdd} v(xload9.q)=0 v(xload9.qb)={vdd}
-.ic v(xload10.q)=0 v(xload10.qb)={vdd} v(xload11.q)=0 v(xload11.qb)={vdd}
-.ic v(xload12.q)=0 v(xload12.qb)={vdd} v(xload13.q)=0 v(xload13.qb)={vdd}
-.ic v(xload14.q)=0 v(xload14.qb)={vdd}
+.ic v(xcell15.q)={vdd} v(xcell15.qb)=0
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
+.ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
+.ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
+.ic v(xcell3.q)=0 v(xcell3.qb)={vdd}
+.ic v(xcell4.q)=0 v(xcell4.qb)={vdd}
+.ic v(xcell5.q)=0 v(xcell5.qb)={vdd}
+.ic v(xcell6.q)=0 v(xcell6.qb)={vdd}
+.ic v(xcell7.q)=0 v(xcell7.qb)={vdd}
+.ic v(xcell8.q)=0 v(xcell8.qb)={vdd}
+.ic v(xcell9.q)=0 v(xcell9.qb)={vdd}
+.ic v(xcell10.q)=0 v(xcell10.qb)={vdd}
+.ic v(xcell11.q)=0 v(xcell11.qb)={vdd}
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdd}
+.ic v(xcell13.q)=0 v(xcell13.qb)={vdd}
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
 
-* Every write is judged by ciestor.timing: it passes when the cell held the opposite value 6 ns
-* before the rising edge and holds the written one, |Q - QB| above 0.9 VDD, 14 ns after it.
-.save v(vdd) v(clk) v(we) v(din) v(xcell.q) v(xcell.qb)
+* Every point is judged by ciestor.timing from the saved waveforms.
+.save v(vdd) v(clk) v(we) v(din) v(wl15) v(xcell0.q) v(xcell0.qb) v(xcell1.q)
++ v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q)
++ v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb) v(xcell9.q)
++ v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb) v(xcell13.q)
++ v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb)
 
 .tran 50p {timing_stop} 0 0.5n
 
@@ -121,7 +131,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata timing_data.txt v(vdd) v(clk) v(we) v(din) v(xcell.q) v(xcell.qb)
+wrdata timing_data.txt v(vdd) v(clk) v(we) v(din) v(wl15) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb) v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb) v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb)
 meas tran supply_v find v(vdd) at=1n
 .endc
 

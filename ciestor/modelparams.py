@@ -18,8 +18,10 @@ PARAMETERS = (
 )
 NAMES = tuple(name for name, _, _ in PARAMETERS)
 
-# An input that may change right at the clock edge has a setup or hold of 0
-MAY_BE_ZERO = ("t_su_ns", "t_h_ns")
+# Setup and hold are signed: below 0 an input may change after the rising edge, or before the
+# falling edge, by that much. They must still leave a window inside the 10 ns high phase at 50 MHz.
+SIGNED = ("t_su_ns", "t_h_ns")
+HIGH_PHASE_NS = 10.0
 LINE = re.compile(r"^\s*localparam\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*;\s*(//.*)?$")
 
 
@@ -35,9 +37,13 @@ def write(path, corner, values, origin):
     lines = [f"// Ciestor model parameters, corner {corner}", f"// {origin}"]
     for name, unit, meaning in PARAMETERS:
         value = float(values[name])
-        if not (value >= 0 if name in MAY_BE_ZERO else value > 0):
-            raise ParameterError(f"{name} = {value:g} is not a {'' if name in MAY_BE_ZERO else 'positive '}{unit} figure")
+        if name in SIGNED and not -HIGH_PHASE_NS < value < HIGH_PHASE_NS:
+            raise ParameterError(f"{name} = {value:g} {unit} reaches across the {HIGH_PHASE_NS:g} ns high phase")
+        if name not in SIGNED and not value > 0:
+            raise ParameterError(f"{name} = {value:g} is not a positive {unit} figure")
         lines.append(f"localparam real {name.upper()} = {value:.6g}; // {unit}, {meaning}")
+    if not float(values["t_su_ns"]) + float(values["t_h_ns"]) > -HIGH_PHASE_NS:
+        raise ParameterError("t_su_ns and t_h_ns leave no window inside the high phase")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -1,9 +1,11 @@
-"""Setup, hold and output hold of the pins."""
+"""Setup, hold and output hold of the pins"""
 
 import os
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -16,41 +18,54 @@ BENCHES = ROOT / "benches"
 PERIOD_NS = 20.0
 FIRST_RISE_NS = 10.0
 HIGH_NS = 10.0
-
-# Inputs normally change in the middle of the low phase
-MIDDLE_NS = 5.0
+LOW_NS = PERIOD_NS - HIGH_NS
 EDGE_NS = 0.1
 
-# Offsets from the edge, moved 50 ps closer each cycle
-# The sweep goes on past the edge to 1 ns on its far side, so that every run shows where an input
-# fails, although a figure below 0 is printed as 0.
-STEP_NS = 0.05
-LARGEST_NS = 1.5
-SMALLEST_NS = -1.0
-SETUP_OFFSETS = tuple(round(LARGEST_NS - STEP_NS * index, 4)
-                      for index in range(int(round((LARGEST_NS - SMALLEST_NS) / STEP_NS)) + 1))
-HOLD_OFFSETS = SETUP_OFFSETS
+# Inputs normally change in the middle of the low phase, and a point at that offset is the reference
+MIDDLE_NS = 5.0
 
-# Data edges at the second flip-flop, from 0.5 ns after the clock edge to 0.4 ns before it
-FLOP_STEP_NS = 0.025
-FLOP_OFFSETS = tuple(round(0.5 - FLOP_STEP_NS * index, 4) for index in range(37))
+# Offsets of the search, in ns before the rising edge (setup) or after the falling edge (hold)
+# The coarse run brackets most boundaries, and each later run halves every open bracket. Where every
+# offset passes, the next run goes two offsets further toward the other edge, to half a nanosecond
+# short of it. A bracket wider than WIDE_NS is first split in five.
+COARSE_OFFSETS = (0.5, -0.5)
+FURTHER_OFFSETS = (-1.5, -2.5, -4.0, -6.0, -8.0, -9.5)
+FURTHER_EACH_RUN = 2
+RESOLUTION_NS = 0.020
+WIDE_NS = 1.0
+WIDE_SPLIT = 4
+MOST_RUNS = 12
 
-# Levels of the pass rules, as shares of VDD
+# Levels of the pass rule, as shares of VDD
+WRITTEN = 0.9
 SELECTED = 0.9
 UNSELECTED = 0.1
-HOLDS = 0.9
-LEAVES = 0.1
+WORDLINE_OFF = 0.1
+SETTLED = 0.1
 
-# Times of the cell checks, from the cycle's rising edge
-CHECK_BEFORE_NS = -6.0
-CHECK_AFTER_NS = 14.0
+# Read access and write time may grow by this factor against the reference point
+GROWTH = 1.10
 
-# Window of the word-line checks, from the cycle's rising edge
-WINDOW_NS = (-4.5, 14.5)
+# Check times and windows, in ns from the cycle's rising edge
+BEFORE_NS = -6.0
+LINES_WINDOW_NS = (-4.5, 14.5)
+WORDLINE_FALL_NS = 3.0
+CAPTURE_NS = HIGH_NS + 2.0
 
 ROWS = 16
 ADDRESS_BITS = ("a0", "a1", "a2", "a3")
+LOW_ROW = 5
+HIGH_ROW = 10
 DATA_ROW = 15
+
+# WE leaves the data bench's writes early in the low phase and comes back late in it
+WE_DROP_LEAD_NS = 7.0
+WE_RETURN_LEAD_NS = 2.5
+
+# Data edges at the output bench's second flip-flop, from 0.5 ns after the clock edge to 0.4 ns before it
+FLOP_STEP_NS = 0.025
+FLOP_OFFSETS = tuple(round(0.5 - FLOP_STEP_NS * index, 4) for index in range(37))
+LEAVES = 0.1
 
 
 class TimingError(ValueError):
@@ -61,9 +76,32 @@ class TimingError(ValueError):
 class Cycle:
     values: dict
     leads: dict = field(default_factory=dict)
+    exits: dict = field(default_factory=dict)
     judged: tuple = None
-    exit: tuple = None
-    after: dict = None
+    segment: str = None
+
+
+@dataclass(frozen=True)
+class Sweep:
+    bench: str
+    pin: str
+    kind: str
+    pins: tuple
+    group: tuple
+    preamble: tuple
+    changes: object = None
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.kind}"
+
+
+@dataclass
+class Point:
+    planned: float
+    measured: float
+    passed: bool
+    reasons: list
 
 
 def rise_ns(index):
@@ -78,111 +116,173 @@ def address_values(row):
     return {bit: row >> index & 1 for index, bit in enumerate(ADDRESS_BITS)}
 
 
+def row_of(values):
+    return sum(values[bit] << index for index, bit in enumerate(ADDRESS_BITS))
+
+
+# Sweep groups
+
+def access(row, we=0, re=0, din=0):
+    return {**address_values(row), "we": we, "re": re, "din": din}
+
+
+def write(row, value):
+    return access(row, we=1, din=value)
+
+
+def read(row, din):
+    return access(row, re=1, din=din)
+
+
+def idle(row, din):
+    return access(row, din=din)
+
+
+def data_write(value):
+    return {**access(DATA_ROW, we=1, din=value)}
+
+
+# A: reads of 0 and 1 and writes, each against a neighbour that shows a late or early line.
+# Rows 5 and 10 differ in every address bit. Unjudged writes set the next judged write's rows.
+A_SETUP = ((read(LOW_ROW, 1), True), (read(HIGH_ROW, 1), True), (write(HIGH_ROW, 0), False),
+           (write(LOW_ROW, 1), True), (write(LOW_ROW, 0), False), (write(HIGH_ROW, 1), True))
+A_HOLD = ((read(LOW_ROW, 1), True), (read(HIGH_ROW, 1), True), (write(LOW_ROW, 1), False),
+          (write(LOW_ROW, 0), True), (write(HIGH_ROW, 0), False), (write(HIGH_ROW, 1), True))
+
+# WE and RE: an access at row 5 and an idle cycle in turn, DIN set against the cell in idle cycles
+WE_GROUP = ((write(LOW_ROW, 1), True), (idle(LOW_ROW, 0), True), (write(LOW_ROW, 0), True),
+            (idle(LOW_ROW, 1), True))
+RE_GROUP = ((read(LOW_ROW, 0), True), (idle(LOW_ROW, 0), True))
+
+# DIN and WE on the data bench: writes of 0 and 1 in turn at row 15
+DATA_GROUP = ((data_write(0), True), (data_write(1), True))
+
+
+def we_setup_changes(offset, value):
+    """WE leaves early in the low phase and comes back at the offset before the rising edge."""
+    return [(WE_DROP_LEAD_NS, 0), (offset, value)]
+
+
+def we_hold_changes(offset, value):
+    """WE leaves at the offset after the falling edge and comes back late in the low phase."""
+    return [(offset, 0), (LOW_NS - WE_RETURN_LEAD_NS, value)]
+
+
+SWEEPS = {
+    "address": (
+        Sweep("address", "a", "setup", ADDRESS_BITS, A_SETUP, (write(LOW_ROW, 0), write(HIGH_ROW, 1))),
+        Sweep("address", "a", "hold", ADDRESS_BITS, A_HOLD, (write(HIGH_ROW, 1), write(LOW_ROW, 0))),
+        Sweep("address", "we", "setup", ("we",), WE_GROUP, (write(LOW_ROW, 0), idle(LOW_ROW, 1))),
+        Sweep("address", "we", "hold", ("we",), WE_GROUP, (write(LOW_ROW, 0),)),
+        Sweep("address", "re", "setup", ("re",), RE_GROUP, (write(LOW_ROW, 0),)),
+        Sweep("address", "re", "hold", ("re",), RE_GROUP, (write(LOW_ROW, 0),)),
+    ),
+    "data": (
+        Sweep("data", "din", "setup", ("din",), DATA_GROUP, (data_write(1),)),
+        Sweep("data", "din", "hold", ("din",), DATA_GROUP, (data_write(1),)),
+        Sweep("data", "we", "setup", ("we",), DATA_GROUP, (data_write(1),), we_setup_changes),
+        Sweep("data", "we", "hold", ("we",), DATA_GROUP, (data_write(1),), we_hold_changes),
+    ),
+}
+INPUTS = {"address": ("a", "we", "re"), "data": ("din", "we")}
+
+# Cell states at the start of each bench, as its deck sets them
+START_STATES = {"address": {row: int(row == HIGH_ROW) for row in range(ROWS)},
+                "data": {row: int(row == DATA_ROW) for row in range(ROWS)}}
+
+
+def sweep_named(bench, name):
+    for sweep in SWEEPS[bench]:
+        if sweep.name == name:
+            return sweep
+    raise TimingError(f"the {bench} bench has no sweep {name}")
+
+
 # Cycle plans
 
-def sweep(cycles, name, pins, kind, offsets, values_of, changes=None):
-    """Append one judged cycle an offset, the swept input flipping from each cycle to the next.
-
-    For setup the change into the cycle comes the offset before its rising edge. For hold the change
-    out of the cycle comes the offset after its falling edge, as a lead into the next cycle.
-    changes(offset, values) may give the swept pins' own list of (lead, value) changes.
-    """
-    for number, offset in enumerate(offsets):
-        values = values_of(number)
-        cycle = Cycle(values, {}, (name, kind, offset))
-        if kind == "setup":
-            planned = changes(offset, values) if changes else None
-            for pin in pins:
-                cycle.leads[pin] = planned or [(offset, values[pin])]
-        else:
-            cycle.exit = (pins, offset, changes)
+def point_cycles(sweep, offset):
+    """The cycles of one point: the sweep's group with its swept changes at the offset."""
+    cycles = []
+    for slot, (values, swept) in enumerate(sweep.group):
+        cycle = Cycle(dict(values), judged=(sweep.name, offset, slot), segment=sweep.name)
+        if swept and sweep.kind == "setup":
+            for pin in sweep.pins:
+                cycle.leads[pin] = sweep.changes(offset, values[pin]) if sweep.changes else [(offset, values[pin])]
+        elif swept:
+            following = sweep.group[(slot + 1) % len(sweep.group)][0]
+            for pin in sweep.pins:
+                cycle.exits[pin] = sweep.changes(offset, following[pin]) if sweep.changes else [(offset, following[pin])]
         cycles.append(cycle)
-    cycles[-1].after = values_of(len(offsets))
     return cycles
 
 
+def plan_run(bench, requests):
+    """Cycles of one run: for each requested sweep its preamble, then its points in the given order.
+
+    requests maps a sweep's name to its offsets, which should start at the pass side. A hold sweep
+    ends with a copy of its group's first cycle, which takes the last point's late changes.
+    """
+    cycles = []
+    for name, offsets in requests.items():
+        sweep = sweep_named(bench, name)
+        cycles += [Cycle(dict(values), segment=name) for values in sweep.preamble]
+        for offset in offsets:
+            cycles += point_cycles(sweep, offset)
+        if sweep.kind == "hold":
+            cycles.append(Cycle(dict(sweep.group[0][0]), segment=name))
+    if not cycles:
+        raise TimingError(f"no sweep requested for the {bench} bench")
+    cycles.append(Cycle(dict(cycles[-1].values), segment=cycles[-1].segment))
+    return check_changes(settle_exits(cycles))
+
+
 def settle_exits(cycles):
-    """Move each hold cycle's exit changes onto the leads of the cycle after it."""
+    """Move each cycle's late changes onto the leads of the cycle after it."""
     for index, cycle in enumerate(cycles):
-        if not cycle.exit:
+        if not cycle.exits:
             continue
         if index + 1 == len(cycles):
             raise TimingError("a hold cycle needs a cycle after it")
         following = cycles[index + 1]
-        pins, offset, changes = cycle.exit
-        for pin in pins:
+        for pin, changes in cycle.exits.items():
             if pin in following.leads:
                 raise TimingError(f"cycle {index + 1} has two changes of {pin}")
-            planned = changes(offset, following.values) if changes else [(HIGH_NS - offset, following.values[pin])]
-            if planned[-1][1] != following.values[pin]:
-                raise TimingError(f"the exit of cycle {index} leaves {pin} at {planned[-1][1]}, not {following.values[pin]}")
-            following.leads[pin] = planned
+            if changes[-1][1] != following.values[pin]:
+                raise TimingError(f"the exit of cycle {index} leaves {pin} at {changes[-1][1]}, "
+                                  f"not {following.values[pin]}")
+            following.leads[pin] = [(LOW_NS - lag, value) for lag, value in changes]
     return cycles
 
 
-def finish(cycles):
-    cycles.append(Cycle(dict(cycles[-1].after or cycles[-1].values)))
-    return check_changes(settle_exits(cycles))
+def check_changes(cycles):
+    """Every judged input change must move its pin."""
+    for index, cycle in enumerate(cycles):
+        for pin, changes in cycle.leads.items():
+            if len(changes) > 1:
+                continue
+            if index == 0 or cycles[index - 1].values[pin] == changes[0][1]:
+                raise TimingError(f"{pin} does not change at its timed edge into cycle {index}")
+    return cycles
 
 
-def address_plan():
-    """Cycles of the address bench: A, WE and RE each against both edges."""
-    cycles = [Cycle({**address_values(5), "we": 1, "re": 0})]
-
-    # Swap rows 10 and 5 in write cycles, so that every address bit changes
-    for kind, offsets in (("setup", SETUP_OFFSETS), ("hold", HOLD_OFFSETS)):
-        sweep(cycles, "a", ADDRESS_BITS, kind, offsets,
-              lambda n: {**address_values(10 if n % 2 == 0 else 5), "we": 1, "re": 0})
-
-    # Alternate an access at row 5 with an idle cycle
-    for enable, other in (("we", "re"), ("re", "we")):
-        for kind, offsets in (("setup", SETUP_OFFSETS), ("hold", HOLD_OFFSETS)):
-            first = 1 - cycles[-1].values[enable]
-            sweep(cycles, enable, (enable,), kind, offsets,
-                  lambda n, enable=enable, other=other, first=first: {**address_values(5), enable: first ^ n % 2, other: 0})
-    return finish(cycles)
+def expected_states(bench, cycles):
+    """The planned state of every cell at the start of each cycle, and the rows that each sweep writes."""
+    state = dict(START_STATES[bench])
+    states = []
+    for cycle in cycles:
+        states.append(dict(state))
+        if cycle.values["we"] == 1 and cycle.values["re"] == 0:
+            state[row_of(cycle.values)] = cycle.values["din"]
+    return states
 
 
-def data_plan():
-    """Cycles of the data bench: writes at row 15, each the opposite of the one before."""
-    base = {**address_values(DATA_ROW), "re": 0, "we": 1}
-    cycles = [Cycle({**base, "din": 1})]
-
-    def bridge():
-        """Append a plain write of the opposite value, which puts the cell right after a failed sweep; return the next value."""
-        value = 1 - cycles[-1].values["din"]
-        cycles.append(Cycle({**base, "din": value}))
-        return 1 - value
-
-    def flipping(n, first):
-        return {**base, "din": first ^ (n % 2)}
-
-    for kind, offsets in (("setup", SETUP_OFFSETS), ("hold", HOLD_OFFSETS)):
-        first = bridge()
-        sweep(cycles, "din", ("din",), kind, offsets, lambda n, first=first: flipping(n, first))
-
-    # Drop WE early in the low phase and move its return toward the rising edge
-    first = bridge()
-    sweep(cycles, "we", ("we",), "setup", SETUP_OFFSETS, lambda n: flipping(n, first),
-          lambda offset, values: [(7.0, 0), (offset, 1)])
-
-    # Move WE's drop toward the falling edge, and return it early in the low phase
-    first = bridge()
-    sweep(cycles, "we", ("we",), "hold", HOLD_OFFSETS, lambda n: flipping(n, first),
-          lambda offset, values: [(HIGH_NS - offset, 0), (7.0, 1)])
-    return finish(cycles)
-
-
-def output_plan():
-    """Cycles of the output bench: a write of 0 at row 15, then reads of it, the second flop's data flipping."""
-    base = {**address_values(DATA_ROW), "din": 0}
-    cycles = [Cycle({**base, "we": 1, "re": 0, "flop_d": 0})]
-    sweep(cycles, "flop_d", ("flop_d",), "hold", FLOP_OFFSETS,
-          lambda n: {**base, "we": 0, "re": 1, "flop_d": 1 - n % 2})
-    return finish(cycles)
-
-
-PLANS = {"address": address_plan, "data": data_plan, "output": output_plan}
+def written_rows(cycles):
+    """For each cycle, the rows that the cycles of its sweep write, preamble included."""
+    rows = {}
+    for cycle in cycles:
+        if cycle.values["we"] == 1:
+            rows.setdefault(cycle.segment, set()).add(row_of(cycle.values))
+    return [rows.get(cycle.segment, set()) for cycle in cycles]
 
 
 # Stimulus
@@ -198,13 +298,13 @@ def events(cycles, name):
             planned = [(MIDDLE_NS, cycle.values[name])] if cycle.values[name] != level else []
         for lead, value in sorted(planned, key=lambda event: -event[0]):
             if value != level:
-                changes.append((rise_ns(index) - lead, value))
+                changes.append((round(rise_ns(index) - lead, 6), value))
                 level = value
         if level != cycle.values[name]:
             raise TimingError(f"{name} ends its changes at {level}, not {cycle.values[name]}, before cycle {index}")
     times = [time for time, _ in changes]
     if any(later - earlier < 2 * EDGE_NS for earlier, later in zip(times, times[1:])):
-        raise TimingError(f"two changes of {name} are closer than two edges")
+        raise TimingError(f"two changes of {name} are closer than two edges or out of order")
     return first, changes
 
 
@@ -225,211 +325,422 @@ def pwl(cycles, name):
     return "\n".join(lines)
 
 
-def check_changes(cycles):
-    """Every judged cycle's swept input must change at its offset."""
-    for index, cycle in enumerate(cycles):
-        if not cycle.judged:
-            continue
-        name, kind, _ = cycle.judged
-        pin = "a3" if name == "a" else name
-        neighbour = cycles[index - 1] if kind == "setup" else cycles[index + 1]
-        changing = cycle if kind == "setup" else neighbour
-        if len(changing.leads.get(pin, [])) > 1:
-            continue
-        if neighbour.values[pin] == cycle.values[pin]:
-            raise TimingError(f"{pin} does not change at the {kind} edge of cycle {index}")
-    return cycles
-
-
-def stimulus(bench):
-    cycles = PLANS[bench]()
-    names = list(cycles[0].values)
-    lines = [f"* {bench} timing stimulus: generated by python3 -m ciestor.timing stimulus, do not edit",
-             f".param timing_stop={rise_ns(len(cycles)):g}n"]
-    for name in names:
+def stimulus_text(bench, cycles, title):
+    lines = [f"* {bench} timing stimulus: {title}", f".param timing_stop={rise_ns(len(cycles)):g}n"]
+    for name in cycles[0].values:
         lines.append(pwl(cycles, name))
     return "\n".join(lines) + "\n"
 
 
-# Judging
-
-def edge_time(time, value, nominal, level, window=1.0):
-    """The crossing of level nearest to the nominal time (ns), either way, in seconds."""
-    start, stop = (nominal - window) * 1e-9, (nominal + window) * 1e-9
-    found = []
-    for direction in (1, -1):
-        try:
-            found.append(edges.crossing(time, value, level, direction, start, stop))
-        except edges.EdgeError:
-            pass
-    if not found:
-        raise TimingError(f"no edge near {nominal:g} ns")
-    return min(found, key=lambda when: abs(when - nominal * 1e-9))
+def coarse_requests(bench):
+    return {sweep.name: [MIDDLE_NS, *COARSE_OFFSETS] for sweep in SWEEPS[bench]}
 
 
-def peak(time, value, start_ns, stop_ns):
-    time = np.asarray(time)
-    inside = (time >= start_ns * 1e-9) & (time <= stop_ns * 1e-9)
-    if not inside.any():
-        raise TimingError(f"no points between {start_ns:g} and {stop_ns:g} ns")
-    return float(np.max(np.asarray(value)[inside]))
+def output_plan():
+    """Cycles of the output bench: a write of 0 at row 15, then reads of it, the second flop's data flipping."""
+    base = {**address_values(DATA_ROW), "din": 0}
+    cycles = [Cycle({**base, "we": 1, "re": 0, "flop_d": 0})]
+    for number, offset in enumerate(FLOP_OFFSETS):
+        following = {**base, "we": 0, "re": 1, "flop_d": number % 2}
+        cycle = Cycle({**base, "we": 0, "re": 1, "flop_d": 1 - number % 2}, judged=("flop_d", "hold", offset))
+        cycle.exits["flop_d"] = [(offset, following["flop_d"])]
+        cycles.append(cycle)
+    cycles.append(Cycle(dict(cycles[-1].values)))
+    cycles[-1].values["flop_d"] = 1 - cycles[-2].values["flop_d"]
+    return settle_exits(cycles)
 
 
-def smallest_passing(results, name):
-    """The smallest offset that passes with every larger offset passing, 0 when all pass down to 0.
-
-    results are (offset_ns, passed) pairs in any order. The largest offset must pass, or there is no
-    figure.
-    """
-    if not results:
-        raise TimingError(f"no judged cycle for {name}")
-    ordered = sorted(results, key=lambda item: -item[0])
-    if not ordered[0][1]:
-        raise TimingError(f"{name} fails even at the largest offset, {ordered[0][0]:g} ns")
-    return max(boundary(ordered), 0.0)
+GENERATED = "generated by python3 -m ciestor.timing stimulus, do not edit"
 
 
-def boundary(results):
-    """The smallest offset passing with every larger one passing, signed; the smallest tried when all pass."""
-    ordered = sorted(results, key=lambda item: -item[0])
-    smallest = ordered[0][0]
-    for offset, passed in ordered:
-        if not passed:
-            break
-        smallest = offset
-    return smallest
+def committed_stimulus(bench):
+    if bench == "output":
+        return stimulus_text("output", output_plan(), GENERATED)
+    return stimulus_text(bench, plan_run(bench, coarse_requests(bench)), f"coarse run, {GENERATED}")
 
 
-def worst(figures):
-    """The largest figure and its name; equal figures keep the first name."""
-    if not figures:
-        raise TimingError("no figure to pick the worst from")
-    name = max(figures, key=lambda key: figures[key])
-    return name, figures[name]
+# Waveform checks
+
+class Waves:
+    """A run's saved waveforms, with the levels and edges that the pass rule reads."""
+
+    def __init__(self, columns):
+        self.columns = columns
+        self.time = waves.column(columns, "time")
+        self.vdd = float(np.median(waves.column(columns, "vdd")))
+        if not 1.0 < self.vdd < 2.5:
+            raise TimingError(f"supply of {self.vdd:g} V is not a 1.8 V supply")
+
+    def has(self, name):
+        return waves.bare(name) in self.columns
+
+    def value(self, name):
+        return waves.column(self.columns, name)
+
+    def at(self, name, when_ns):
+        return edges.level_at(self.time, self.value(name), when_ns * 1e-9)
+
+    def inside(self, name, start_ns, stop_ns):
+        """Values within the window, its end points interpolated."""
+        value = self.value(name)
+        start, stop = start_ns * 1e-9, stop_ns * 1e-9
+        if start < self.time[0] or stop > self.time[-1]:
+            raise TimingError(f"the window {start_ns:g} to {stop_ns:g} ns is outside the run")
+        mask = (self.time > start) & (self.time < stop)
+        return np.concatenate((np.interp([start, stop], self.time, value), value[mask]))
+
+    def cell(self, row, start_ns, stop_ns=None):
+        """Q - QB of a row's cell at a time, or over a window."""
+        q, qb = f"xcell{row}.q", f"xcell{row}.qb"
+        if stop_ns is None:
+            return self.at(q, start_ns) - self.at(qb, start_ns)
+        value = self.value(q) - self.value(qb)
+        start, stop = start_ns * 1e-9, stop_ns * 1e-9
+        mask = (self.time > start) & (self.time < stop)
+        return np.concatenate((np.interp([start, stop], self.time, value), value[mask]))
+
+    def crossing(self, name, level, direction, start_ns, stop_ns, last=False):
+        """The first (or last) crossing in the window, in ns, or None."""
+        value = self.value(name) if isinstance(name, str) else name
+        found = None
+        after = start_ns * 1e-9
+        while True:
+            try:
+                when = edges.crossing(self.time, value, level, direction, after, stop_ns * 1e-9)
+            except edges.EdgeError:
+                return found
+            found = when * 1e9
+            if not last:
+                return found
+            after = when + 1e-15
+
+    def edge(self, name, nominal_ns, window_ns=1.0):
+        """The 50 % crossing of a pin nearest to its nominal time, either way, in ns."""
+        found = [self.crossing(name, self.vdd / 2, direction, nominal_ns - window_ns, nominal_ns + window_ns)
+                 for direction in (1, -1)]
+        found = [when for when in found if when is not None]
+        if not found:
+            raise TimingError(f"{name} has no edge near {nominal_ns:g} ns")
+        return min(found, key=lambda when: abs(when - nominal_ns))
 
 
-def measured_offset(columns, plan_cycle, index, name, kind, vdd):
-    """The offset at the pins (ns) between the input's 50 % crossing and the clock's."""
-    time = waves.column(columns, "time")
-    clock = waves.column(columns, "clk")
-    pin = "a3" if name == "a" else name
-    if kind == "setup":
-        edge = edge_time(time, clock, rise_ns(index), vdd / 2)
-        change = edge_time(time, waves.column(columns, pin), rise_ns(index) - plan_cycle.judged[2], vdd / 2)
-        return (edge - change) * 1e9
-    edge = edge_time(time, clock, fall_ns(index), vdd / 2)
-    change = edge_time(time, waves.column(columns, pin), fall_ns(index) + plan_cycle.judged[2], vdd / 2)
-    return (change - edge) * 1e9
+def sign(value):
+    return 1 if value else -1
 
 
-def supply(columns):
-    vdd = float(np.median(waves.column(columns, "vdd")))
-    if not 1.0 < vdd < 2.5:
-        raise TimingError(f"supply of {vdd:g} V is not a 1.8 V supply")
-    return vdd
+def judge_cycle(run, index, cycle, state, planned_rows, start_state, lines):
+    """Reasons that a cycle fails, and its write time or read access in ns (None where it has none)."""
+    vdd = run.vdd
+    rise, fall, following = rise_ns(index), fall_ns(index), rise_ns(index + 1)
+    row = row_of(cycle.values)
+    writing = cycle.values["we"] == 1
+    reading = cycle.values["re"] == 1 and not writing
+    reasons = []
+    timed = None
+    clock = run.crossing("clk", vdd / 2, 1, rise - 1.0, rise + 1.0)
+    if clock is None:
+        raise TimingError(f"CLK does not rise near {rise:g} ns")
 
+    # Check the word lines
+    if lines:
+        selected = f"wl{row}" if writing else f"rwl{row}" if reading else None
+        start, stop = rise + LINES_WINDOW_NS[0], rise + LINES_WINDOW_NS[1]
+        for line in lines:
+            top = float(np.max(run.inside(line, start, stop)))
+            if line == selected and top < SELECTED * vdd:
+                reasons.append(f"{line.upper()} reaches only {top / vdd:.2f} VDD")
+            elif line != selected and top > UNSELECTED * vdd:
+                reasons.append(f"{line.upper()} rises to {top / vdd:.2f} VDD unselected")
 
-def check_span(columns, cycles):
-    time = waves.column(columns, "time")
-    if time[-1] < (rise_ns(len(cycles) - 1)) * 1e-9:
-        raise TimingError(f"the run stops at {time[-1] * 1e9:.1f} ns, before its last cycle")
-
-
-def judge_address(columns, cycles=None):
-    """Pass or fail of each judged cycle, by input and edge, with the offsets measured at the pins."""
-    cycles = cycles or address_plan()
-    check_span(columns, cycles)
-    vdd = supply(columns)
-    time = waves.column(columns, "time")
-    lines = {f"{kind}{row}": waves.column(columns, f"{kind}{row}") for kind in ("wl", "rwl") for row in range(ROWS)}
-    results = {}
-    for index, cycle in enumerate(cycles):
-        if not cycle.judged:
-            continue
-        name, kind, _ = cycle.judged
-        row = sum(cycle.values[bit] << number for number, bit in enumerate(ADDRESS_BITS))
-        selected = "wl" if cycle.values["we"] else "rwl" if cycle.values["re"] else None
-        start, stop = rise_ns(index) + WINDOW_NS[0], rise_ns(index) + WINDOW_NS[1]
-        passed = True
-        for line, value in lines.items():
-            top = peak(time, value, start, stop)
-            if selected and line == f"{selected}{row}":
-                passed &= top >= SELECTED * vdd
+    # Check the written cell: opposite before, written by the time WL is off, and held after
+    if writing:
+        value = cycle.values["din"]
+        if sign(value) * run.cell(row, rise + BEFORE_NS) > -WRITTEN * vdd:
+            reasons.append(f"cell {row} does not hold {1 - value} before the write")
+        wordline = f"wl{row}"
+        off = run.crossing(wordline, WORDLINE_OFF * vdd, -1, rise, fall + WORDLINE_FALL_NS, last=True)
+        if off is None:
+            reasons.append(f"{wordline.upper()} does not fall to {WORDLINE_OFF:.0%} of VDD in the cycle")
+        else:
+            settled = sign(value) * run.cell(row, off)
+            lowest = float(np.min(sign(value) * run.cell(row, off, following)))
+            if settled < WRITTEN * vdd:
+                reasons.append(f"cell {row} is at {settled / vdd:.2f} VDD of {value} when WL is off")
+            elif lowest < WRITTEN * vdd:
+                reasons.append(f"cell {row} drops to {lowest / vdd:.2f} VDD of {value} after the write")
+            difference = run.value(f"xcell{row}.q") - run.value(f"xcell{row}.qb")
+            flip = run.crossing(difference, 0.0, sign(value), rise + BEFORE_NS, off, last=True)
+            if flip is None:
+                reasons.append(f"cell {row} never crosses to {value}")
             else:
-                passed &= top <= UNSELECTED * vdd
-        offset = measured_offset(columns, cycle, index, name, kind, vdd)
-        results.setdefault((name, kind), []).append((offset, passed))
-    return results
+                timed = flip - clock
+
+    # Check that every other cell keeps its state
+    for other in range(ROWS):
+        if writing and other == row:
+            continue
+        if other in planned_rows:
+            wanted = state[other]
+        else:
+            wanted = start_state.get(other)
+            if wanted is None:
+                reasons.append(f"cell {other} holds no state at the start of the point")
+                continue
+        lowest = float(np.min(sign(wanted) * run.cell(other, rise + BEFORE_NS, following)))
+        if lowest < WRITTEN * vdd:
+            reasons.append(f"cell {other} drops to {lowest / vdd:.2f} VDD of {wanted}")
+
+    # Check the capture and time a read of 0
+    if run.has("qout"):
+        wanted = state[row] if reading else 1
+        captured = run.at("qout", rise + CAPTURE_NS)
+        if abs(captured - wanted * vdd) > SETTLED * vdd:
+            reasons.append(f"the flip-flop holds {captured / vdd:.2f} VDD, not {wanted}")
+        if reading and wanted == 0:
+            out = run.crossing("dout", vdd / 2, -1, clock, fall + 1.0)
+            if out is None:
+                reasons.append("DOUT does not fall in the read of 0")
+            else:
+                timed = out - clock
+    return reasons, timed
 
 
-def cell_state(columns, when_ns, vdd):
-    """1 or 0 where |Q - QB| is above 0.9 VDD, else None."""
-    time = waves.column(columns, "time")
-    difference = edges.level_at(time, waves.column(columns, "xcell.q"), when_ns * 1e-9) - \
-        edges.level_at(time, waves.column(columns, "xcell.qb"), when_ns * 1e-9)
-    if abs(difference) <= HOLDS * vdd:
+def state_at(run, row, when_ns):
+    difference = run.cell(row, when_ns)
+    if abs(difference) < WRITTEN * run.vdd:
         return None
-    return 1 if difference > 0 else 0
+    return int(difference > 0)
 
 
-def judge_data(columns, cycles=None):
-    """Pass or fail of each judged write: the opposite held before, the written value after."""
-    cycles = cycles or data_plan()
-    check_span(columns, cycles)
-    vdd = supply(columns)
-    results = {}
+def measured_offset(run, cycles, index, sweep, offset):
+    """The offset at the pins (ns) between the swept input's 50 % crossing and the clock's."""
+    pin = sweep.pins[-1]
+    if sweep.kind == "setup":
+        edge = run.edge("clk", rise_ns(index))
+        return edge - run.edge(pin, rise_ns(index) - offset)
+    edge = run.edge("clk", fall_ns(index))
+    return run.edge(pin, fall_ns(index) + offset) - edge
+
+
+def check_span(run, cycles):
+    if run.time[-1] < rise_ns(len(cycles) - 1) * 1e-9:
+        raise TimingError(f"the run stops at {run.time[-1] * 1e9:.1f} ns, before its last cycle")
+
+
+def judge(bench, columns, cycles, references=None):
+    """Every point of a run, by sweep: its planned and measured offsets, pass or fail and the reasons.
+
+    A point fails on any failing cycle, and on a write time or read access more than 10 % longer than
+    the same cycle of the sweep's reference point, whose inputs change in the middle of the low phase.
+    A run without its own reference point compares with references, the times of an earlier run's
+    reference cycles by sweep, and fills that in from its own.
+    """
+    references = {} if references is None else references
+    run = Waves(columns)
+    check_span(run, cycles)
+    lines = [f"{kind}{row}" for kind in ("wl", "rwl") for row in range(ROWS)] if bench == "address" else []
+    for line in lines:
+        run.value(line)
+    states = expected_states(bench, cycles)
+    planned = written_rows(cycles)
+
+    # Judge each cycle of each point
+    cycle_results, starts = {}, {}
     for index, cycle in enumerate(cycles):
         if not cycle.judged:
             continue
-        name, kind, _ = cycle.judged
-        wanted = cycle.values["din"]
-        before = cell_state(columns, rise_ns(index) + CHECK_BEFORE_NS, vdd)
-        after = cell_state(columns, rise_ns(index) + CHECK_AFTER_NS, vdd)
-        passed = before == 1 - wanted and after == wanted
-        offset = measured_offset(columns, cycle, index, name, kind, vdd)
-        results.setdefault((name, kind), []).append((offset, passed))
+        name, offset, slot = cycle.judged
+        key = (name, offset)
+        if key not in starts:
+            starts[key] = ({row: state_at(run, row, rise_ns(index) + BEFORE_NS) for row in range(ROWS)}, index)
+        reasons, timed = judge_cycle(run, index, cycle, states[index], planned[index], starts[key][0], lines)
+        cycle_results.setdefault(key, []).append((slot, reasons, timed))
+
+    # Compare each point's times with its sweep's reference
+    for (name, offset), found in cycle_results.items():
+        if offset == MIDDLE_NS:
+            references[name] = [timed for _, _, timed in found]
+    results = {}
+    for (name, offset), found in cycle_results.items():
+        sweep = sweep_named(bench, name)
+        reference = references.get(name)
+        if reference is None:
+            raise TimingError(f"no reference point for {name}")
+        reasons = [reason for _, cycle_reasons, _ in found for reason in cycle_reasons]
+        for (slot, _, timed), base in zip(found, reference):
+            if base is None:
+                continue
+            if timed is None:
+                reasons.append(f"cycle {slot} has no time to compare")
+            elif timed > GROWTH * base:
+                reasons.append(f"cycle {slot} takes {timed:.3f} ns against {base:.3f} ns")
+        index = starts[(name, offset)][1]
+        first_swept = next(slot for slot, (_, swept) in enumerate(sweep.group) if swept)
+        measured = measured_offset(run, cycles, index + first_swept, sweep, offset)
+        results.setdefault(name, []).append(Point(offset, measured, not reasons, reasons))
     return results
 
 
-def timing_figures(results, inputs):
-    """tsu_ns and th_ns of each input and the worst of them, with the worst input's name."""
-    figures, worst_inputs = {}, {}
+def judge_address(columns, cycles, references=None):
+    return judge("address", columns, cycles, references)
+
+
+def judge_data(columns, cycles, references=None):
+    return judge("data", columns, cycles, references)
+
+
+# Boundary search
+
+def ordered(points, reference):
+    """Points from the reference outward, toward the side that the other points lie on."""
+    others = [point for point in points if abs(point.planned - reference) > 1e-9]
+    direction = 1 if others and all(point.planned > reference for point in others) else -1
+    return sorted(points, key=lambda point: direction * (point.planned - reference))
+
+
+def bracket(points, reference=MIDDLE_NS):
+    """The last passing point from the reference outward and the first failing one after it (or None)."""
+    if not points:
+        raise TimingError("no point to search")
+    at_reference = [point for point in points if abs(point.planned - reference) < 1e-9]
+    if not at_reference:
+        raise TimingError(f"no reference point at {reference:g} ns")
+    failed = [point for point in at_reference if not point.passed]
+    if failed:
+        raise TimingError(f"the reference point at {reference:g} ns fails: {'; '.join(failed[0].reasons)}")
+    passing = None
+    for point in ordered(points, reference):
+        if not point.passed:
+            return passing, point
+        passing = point
+    return passing, None
+
+
+def next_offsets(points, reference=MIDDLE_NS, further=FURTHER_OFFSETS, resolution=RESOLUTION_NS):
+    """Offsets of the next run of a sweep: inside its bracket, or beyond it; none once it is resolved."""
+    passing, failing = bracket(points, reference)
+    if failing is None:
+        direction = 1 if all(point.planned >= reference - 1e-9 for point in points) else -1
+        reached = max(direction * (point.planned - reference) for point in points)
+        beyond = [offset for offset in further if direction * (offset - reference) > reached + 1e-9]
+        if not beyond:
+            raise TimingError(f"every offset passes, out to {reference + direction * reached:g} ns")
+        return sorted(beyond, key=lambda offset: direction * (offset - reference))[:FURTHER_EACH_RUN]
+    width = abs(passing.planned - failing.planned)
+    if width <= resolution + 1e-9:
+        return []
+    count = WIDE_SPLIT if width > WIDE_NS else 1
+    step = (failing.planned - passing.planned) / (count + 1)
+    return [round(passing.planned + step * number, 4) for number in range(1, count + 1)]
+
+
+def boundary(points, reference=MIDDLE_NS, resolution=RESOLUTION_NS):
+    """The resolved boundary of a sweep: the last passing point and the first failing one."""
+    passing, failing = bracket(points, reference)
+    if failing is None:
+        raise TimingError("no failing point brackets the boundary")
+    width = abs(passing.planned - failing.planned)
+    if width > resolution + 1e-9:
+        raise TimingError(f"the boundary is bracketed to {width * 1e3:.0f} ps, not {resolution * 1e3:.0f} ps")
+    return passing, failing
+
+
+# Runs
+
+def run_folder(folder, bench, stage):
+    return Path(folder) / f"timing_{bench}_{stage}"
+
+
+def simulate(bench, cycles, title, header, netlist, place):
+    """Write the stimulus and deck of one run into its folder, run it and read its waveforms."""
+    place.mkdir(parents=True, exist_ok=True)
+    source = place / f"timing_{bench}_source.sp"
+    source.write_text((BENCHES / f"timing_{bench}.sp").read_text())
+    (place / f"timing_{bench}_stimulus.sp").write_text(stimulus_text(bench, cycles, title))
+    deck = blockrun.compose(source, header, netlist, place / f"timing_{bench}.sp")
+    start = monotonic()
+    blockrun.run(deck, place)
+    peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
+    print(f"timing_{bench} {place.name}: {len(cycles)} cycles in {monotonic() - start:.0f} s, "
+          f"largest run so far {peak:.2f} GB", flush=True)
+    return waves.read(place / f"timing_{bench}.txt")
+
+
+def search(bench, header, netlist, folder, runner=simulate):
+    """Run a bench until every sweep's boundary is bracketed to the resolution; return each sweep's points."""
+    points = {sweep.name: [] for sweep in SWEEPS[bench]}
+    references = {}
+    requests = coarse_requests(bench)
+    for stage in range(MOST_RUNS):
+        cycles = plan_run(bench, requests)
+        if stage == 0:
+            committed = BENCHES / f"timing_{bench}_stimulus.sp"
+            if not committed.is_file() or committed.read_text() != committed_stimulus(bench):
+                raise TimingError(f"{committed.relative_to(ROOT)} is not the generator's coarse run; "
+                                  "run python3 -m ciestor.timing stimulus")
+        title = f"coarse run, {GENERATED}" if stage == 0 else f"run {stage}, written by ciestor.timing"
+        columns = runner(bench, cycles, title, header, netlist, run_folder(folder, bench, stage))
+        found = judge(bench, columns, cycles, references)
+        for name, new in found.items():
+            points[name] += new
+            for point in new:
+                verdict = "passes" if point.passed else "fails: " + "; ".join(point.reasons[:3])
+                print(f"  {bench} {name} at {point.planned:+.4f} ns ({point.measured:+.4f} ns at the pins) {verdict}")
+        requests = {}
+        for name in points:
+            offsets = next_offsets(points[name])
+            if offsets:
+                requests[name] = offsets
+        if not requests:
+            return points
+    raise TimingError(f"the {bench} bench is not resolved after {MOST_RUNS} runs: {', '.join(requests)}")
+
+
+def bench_figures(bench, points):
+    """Signed setup and hold of each input and the worst of them, by figure name."""
+    figures = {}
     for kind, short in (("setup", "tsu"), ("hold", "th")):
         each = {}
-        for name in inputs:
-            if (name, kind) not in results:
-                raise TimingError(f"no {kind} cycles for {name}")
-            each[name] = smallest_passing(results[(name, kind)], f"{kind} of {name}")
-            figures[f"{short}_{name}_ns"] = each[name]
-            lowest = min(offset for offset, _ in results[(name, kind)])
-            reach = boundary(results[(name, kind)])
-            failed = "every offset passes" if reach == lowest and all(p for _, p in results[(name, kind)]) else \
-                f"passes down to {reach:.3f} ns"
-            print(f"{kind} of {name.upper()}: {failed} (offsets from the {'rising' if kind == 'setup' else 'falling'} "
-                  f"edge, tried down to {lowest:.3f} ns)")
-        name, figures[f"{short}_ns"] = worst(each)
-        worst_inputs[short] = [other for other in inputs if each[other] == each[name]]
-    return figures, worst_inputs
+        for pin in INPUTS[bench]:
+            name = f"{pin}_{kind}"
+            if not points.get(name):
+                raise TimingError(f"no {kind} points for {pin}")
+            passing, failing = boundary(points[name])
+            each[pin] = passing.measured
+            edge = "rising" if kind == "setup" else "falling"
+            print(f"{kind} of {pin.upper()} on the {bench} bench: passes at {passing.measured:+.3f} ns, "
+                  f"fails at {failing.measured:+.3f} ns from the {edge} edge "
+                  f"({passing.planned:+.4f} and {failing.planned:+.4f} ns planned); "
+                  f"{'; '.join(failing.reasons[:2])}", flush=True)
+            figures[f"{bench}_{short}_{pin}_ns"] = passing.measured
+        worst = max(each, key=lambda pin: each[pin])
+        figures[f"{bench}_{short}_ns"] = each[worst]
+        figures[f"{bench}_{short}_margin_ns"] = MIDDLE_NS - each[worst]
+        print(f"worst {kind} of the {bench} bench: {worst.upper()}, {each[worst]:+.3f} ns", flush=True)
+    return figures
 
+
+# Output hold
 
 def judge_output(columns, cycles=None):
     """toh_ns, the second flop's hold and the capture margin of DOUT at its flop."""
     cycles = cycles or output_plan()
-    check_span(columns, cycles)
-    vdd = supply(columns)
-    time = waves.column(columns, "time")
-    clock = waves.column(columns, "clk")
-    flop_clock = waves.column(columns, "clkb")
-    dout = waves.column(columns, "dout")
-    data = waves.column(columns, "flop_d")
-    captured = waves.column(columns, "flop_q")
+    run = Waves(columns)
+    check_span(run, cycles)
+    vdd = run.vdd
+    time = run.time
+    clock = run.value("clk")
+    flop_clock = run.value("clkb")
+    dout = run.value("dout")
+    data = run.value("flop_d")
+    captured = run.value("flop_q")
     held, after_edge, hold_results = [], [], []
     for index, cycle in enumerate(cycles):
         if not cycle.judged:
             continue
 
         # Check the read of 0, then time DOUT leaving its low level
-        if peak(time, dout, rise_ns(index) + 5.0, fall_ns(index) - 0.5) > LEAVES * vdd:
+        if float(np.max(run.inside("dout", rise_ns(index) + 5.0, fall_ns(index) - 0.5))) > LEAVES * vdd:
             raise TimingError(f"DOUT is not low late in read cycle {index}")
         clock_fall = edges.crossing(time, clock, vdd / 2, -1, (fall_ns(index) - 1) * 1e-9, (fall_ns(index) + 1) * 1e-9)
         flop_edge = edges.crossing(time, flop_clock, vdd / 2, 1, clock_fall, (fall_ns(index) + 2) * 1e-9)
@@ -441,10 +752,14 @@ def judge_output(columns, cycles=None):
         old = cycle.values["flop_d"]
         nominal = fall_ns(index) + cycle.judged[2]
         level = LEAVES * vdd if old == 0 else (1 - LEAVES) * vdd
-        change = edge_time(time, data, nominal, level)
+        found = [run.crossing("flop_d", level, direction, nominal - 1.0, nominal + 1.0) for direction in (1, -1)]
+        found = [when for when in found if when is not None]
+        if not found:
+            raise TimingError(f"the second flop's data has no edge near {nominal:g} ns")
+        change = min(found, key=lambda when: abs(when - nominal)) * 1e-9
         sample = edges.level_at(time, captured, flop_edge + 2e-9)
         got = 1 if sample > vdd / 2 else 0
-        settled = abs(sample - got * vdd) < UNSELECTED * vdd
+        settled = abs(sample - got * vdd) < SETTLED * vdd
         hold_results.append(((change - flop_edge) * 1e9, settled and got == old))
     if not held:
         raise TimingError("no judged read cycle")
@@ -464,62 +779,49 @@ def flop_hold_ns(results):
     """The flop's hold, signed: the smallest data-edge offset after its clock edge that still captures the old value."""
     if not results:
         raise TimingError("no judged flop cycle")
-    ordered = sorted(results, key=lambda item: -item[0])
-    if not ordered[0][1]:
-        raise TimingError(f"the flop loses its old value even with the data edge {ordered[0][0]:g} ns after its clock")
-    smallest = ordered[0][0]
-    for offset, passed in ordered:
+    in_order = sorted(results, key=lambda item: -item[0])
+    if not in_order[0][1]:
+        raise TimingError(f"the flop loses its old value even with the data edge {in_order[0][0]:g} ns after its clock")
+    smallest = in_order[0][0]
+    for offset, passed in in_order:
         if not passed:
             return smallest
         smallest = offset
     raise TimingError("the flop keeps its old value at every offset, so its hold was not reached")
 
 
-# Runs
-
-INPUTS = {"address": ("a", "we", "re"), "data": ("din", "we")}
-WAVES = {"address": "timing_address.txt", "data": "timing_data.txt", "output": "timing_output.txt"}
-
-
-def analyse(bench, folder):
-    columns = waves.read(Path(folder) / WAVES[bench])
-    if bench == "output":
-        return judge_output(columns), {}
-    judge = judge_address if bench == "address" else judge_data
-    return timing_figures(judge(columns), INPUTS[bench])
+def output_figures(header, netlist, folder, runner=simulate):
+    cycles = output_plan()
+    place = Path(folder) / "timing_output"
+    return judge_output(runner("output", cycles, GENERATED, header, netlist, place), cycles)
 
 
-def report(bench, figures, worst_inputs):
-    for short, names in worst_inputs.items():
-        edge = "setup" if short == "tsu" else "hold"
-        print(f"worst {edge} of the {bench} bench: {', '.join(name.upper() for name in names)}, "
-              f"{figures[f'{short}_ns']:.3f} ns")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+# Entry points
+
+def report(name, value):
+    print(f"{name} = {value:.4f}", flush=True)
 
 
 def model_parameters(header, netlist, folder):
-    """Run the three timing decks through the sign-off's files and return the model's timing parameters."""
+    """Run the timing benches through the sign-off's files, print every figure and return the model's timing."""
     folder = Path(folder)
-    found = {}
-    for bench in ("address", "data", "output"):
-        place = folder / f"timing_{bench}"
-        deck = blockrun.compose(BENCHES / f"timing_{bench}.sp", header, netlist, place / f"timing_{bench}.sp")
-        blockrun.run(deck, place)
-        figures, worst_inputs = analyse(bench, place)
-        report(bench, figures, worst_inputs)
-        found[bench] = figures
+    figures = {}
+    for bench in ("address", "data"):
+        figures.update(bench_figures(bench, search(bench, header, netlist, folder)))
+    figures.update(output_figures(header, netlist, folder))
+    for name, value in figures.items():
+        report(name, value)
     return {
-        "t_su_ns": float(max(found["address"]["tsu_ns"], found["data"]["tsu_ns"])),
-        "t_h_ns": float(max(found["address"]["th_ns"], found["data"]["th_ns"])),
-        "t_oh_ns": float(found["output"]["toh_ns"]),
+        "t_su_ns": float(max(figures["address_tsu_ns"], figures["data_tsu_ns"])),
+        "t_h_ns": float(max(figures["address_th_ns"], figures["data_th_ns"])),
+        "t_oh_ns": float(figures["toh_ns"]),
     }
 
 
 def write_stimulus():
-    for bench in PLANS:
+    for bench in ("address", "data", "output"):
         path = BENCHES / f"timing_{bench}_stimulus.sp"
-        path.write_text(stimulus(bench))
+        path.write_text(committed_stimulus(bench))
         print(f"wrote {path}")
 
 
@@ -527,16 +829,17 @@ def main(arguments):
     if arguments == ["stimulus"]:
         write_stimulus()
         return 0
-    if len(arguments) != 1 or arguments[0] not in WAVES:
-        print("usage: python3 -m ciestor.timing address|data|output|stimulus", file=sys.stderr)
+    if arguments:
+        print("usage: python3 -m ciestor.timing [stimulus]", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures, worst_inputs = analyse(arguments[0], folder)
-    except (TimingError, waves.WaveError, edges.EdgeError) as problem:
-        print(f"ERROR: {problem}")
+        header, netlist, folder = blockrun.signoff_files()
+        parameters = model_parameters(header, netlist, folder)
+    except (TimingError, blockrun.BlockRunError, waves.WaveError, edges.EdgeError, OSError) as problem:
+        print(f"ERROR: timing bench failed: {problem}", flush=True)
         return 1
-    report(arguments[0], figures, worst_inputs)
+    for name, value in parameters.items():
+        print(f"model parameter {name}: {value:.4f} ns", flush=True)
     return 0
 
 

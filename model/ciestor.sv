@@ -39,8 +39,12 @@ module ciestor #(
     bit reading = 0;
     bit write_possible = 0;
     bit released = 1;
+    bit sampled = 0;
     logic [15:0] read_word;
+    realtime rise_time = -1.0e9;
     realtime fall_time = -1.0e9;
+    realtime last_high = -1.0;
+    realtime early_change = -1.0;
 
     // Addresses the cycle can select, as a value and a mask of its known bits
     logic [3:0] span_value;
@@ -56,6 +60,7 @@ module ciestor #(
 
     // Output events carry a number, so that a newer release voids an older one still pending.
     int access_request = 0;
+    int sample_request = 0;
     int release_request = 0;
     int release_token = 0;
 
@@ -63,8 +68,10 @@ module ciestor #(
     initial begin
         if (!(T_WORDLINE_NS > 0 && T_BITLINE_NS > 0 && T_SENSE_NS > 0))
             $fatal(1, "ciestor: a read path delay is not above 0; is the corner's parameter file included?");
-        if (!(T_SU_NS >= 0 && T_H_NS >= 0 && T_OH_NS > 0))
-            $fatal(1, "ciestor: a setup or hold time is below 0, or the output hold is not above 0");
+        if (!(T_OH_NS > 0))
+            $fatal(1, "ciestor: the output hold is not above 0");
+        if (!(T_SU_NS + T_H_NS > -10.0))
+            $fatal(1, "ciestor: the setup and hold leave no window in a 10 ns high phase");
         if (I_CELL_NA < 0 || I_COLUMN_NA < 0 || I_ROW_NA < 0 || I_CLOCK_NA < 0)
             $fatal(1, "ciestor: a current is below 0");
         for (int row = 0; row < 16; row++)
@@ -106,13 +113,26 @@ module ciestor #(
     endtask
 
     // Start a cycle at the rising edge
+    // A negative setup lets the inputs settle after the edge, so they are taken that much later.
     task automatic start_cycle();
-        bit setup_violation;
-
         cycle++;
         high = 1;
         released = 0;
+        sampled = 0;
+        rise_time = $realtime;
+        early_change = -1.0;
+        if (T_SU_NS >= 0)
+            sample_inputs();
+        else
+            sample_request <= #(-T_SU_NS) cycle;
+    endtask
 
+    // Take the cycle's inputs at the start of the window
+    task automatic sample_inputs();
+        bit setup_violation;
+        real remaining;
+
+        sampled = 1;
         span_value = A;
         span_known = 4'b1111;
         merge(A);
@@ -137,14 +157,19 @@ module ciestor #(
         end
         read_word = memory[A];
 
-        access_request <= #(T_ACCESS_NS) cycle;
+        remaining = T_ACCESS_NS - ($realtime - rise_time);
+        access_request <= #(remaining > 0 ? remaining : 0.0) cycle;
     endtask
 
     // End the high phase at the falling edge
+    // A change let through by a negative hold is judged again here, against the real edge.
     task automatic end_cycle();
         high = 0;
         fall_time = $realtime;
+        last_high = fall_time - rise_time;
         release_after(T_OH_NS);
+        if (early_change >= 0 && early_change < fall_time + T_H_NS - 0.0005)
+            disturb();
     endtask
 
     // Disturb the cycle in its high phase or hold window
@@ -164,9 +189,20 @@ module ciestor #(
             release_after(T_OH_NS);
     endtask
 
+    // A negative hold lets an input change this close to the falling edge, which is taken as one
+    // high phase after the rising edge, as long as the last one was.
+    function automatic bit hold_allows(input realtime now);
+        return T_H_NS < 0 && last_high > 0 && now >= rise_time + last_high + T_H_NS - 0.0005;
+    endfunction
+
     // Check an input change against the window
     task automatic input_changed();
-        if (high || in_window($realtime - fall_time, T_H_NS))
+        if (high && !sampled) begin
+            // The cycle takes the new value when it samples
+        end else if (high && hold_allows($realtime)) begin
+            if (early_change < 0)
+                early_change = $realtime;
+        end else if (high || in_window($realtime - fall_time, T_H_NS))
             disturb();
     endtask
 
@@ -207,6 +243,11 @@ module ciestor #(
         din_change = $realtime;
         input_changed();
     end
+
+    // Take the inputs late for a negative setup
+    always @(sample_request)
+        if (sample_request == cycle && high && !sampled)
+            sample_inputs();
 
     // Drive the read word at the access time
     always @(access_request)

@@ -153,7 +153,27 @@ module ciestor_tb;
         reads++;
     endtask
 
+    // Run the high phase with the inputs settling a delay after the rising edge
+    // A change inside the window makes DOUT unknown at once, before the access time.
+    task automatic late_high_phase(input logic write, input logic read, input logic [3:0] row,
+                                   input logic [15:0] data, input real delay, input logic [15:0] early,
+                                   input logic [15:0] expected);
+        check("before the rising edge", HIGH);
+        clk = 1'b1;
+        cycles++;
+        #(delay);
+        set_inputs(write, read, row, data);
+        #(ACCESS_NS - delay - MARGIN_NS);
+        check("before the access time", early);
+        #(2 * MARGIN_NS);
+        check("after the access time", expected);
+        #(HALF_NS - ACCESS_NS - MARGIN_NS);
+        check("at the falling edge", expected);
+        clk = 1'b0;
+    endtask
+
     // Change one input just inside or just outside the setup time before the rising edge
+    // A negative setup puts the change after the edge.
     task automatic setup_case(input logic write, input logic read, input logic [3:0] row, input logic [15:0] data,
                               input int signal, input logic [15:0] early, input bit violating,
                               input logic [15:0] expected);
@@ -162,10 +182,15 @@ module ciestor_tb;
         lead = violating ? T_SU_NS - MARGIN_NS : T_SU_NS + MARGIN_NS;
         set_inputs(write, read, row, data);
         change_input(signal, early);
-        #(HALF_NS / 2 - lead);
-        set_inputs(write, read, row, data);
-        #(lead);
-        high_phase(1'b1, expected);
+        if (lead >= 0) begin
+            #(HALF_NS / 2 - lead);
+            set_inputs(write, read, row, data);
+            #(lead);
+            high_phase(1'b1, expected);
+        end else begin
+            #(HALF_NS / 2);
+            late_high_phase(write, read, row, data, -lead, violating ? UNKNOWN : HIGH, expected);
+        end
         low_phase(expected);
     endtask
 
@@ -180,12 +205,30 @@ module ciestor_tb;
         after_change = violating ? UNKNOWN : lag + PROBE_NS < T_OH_NS ? expected : HIGH;
         set_inputs(write, read, row, data);
         #(HALF_NS / 2);
-        high_phase(1'b1, expected);
-        #(lag);
-        change_input(signal, late);
-        #(PROBE_NS);
-        check("after the late change", after_change);
-        #(HALF_NS / 2 - lag - PROBE_NS);
+        if (lag >= 0) begin
+            high_phase(1'b1, expected);
+            #(lag);
+            change_input(signal, late);
+            #(PROBE_NS);
+            check("after the late change", after_change);
+            #(HALF_NS / 2 - lag - PROBE_NS);
+        end else begin
+            // Change the input before the falling edge for a negative hold
+            check("before the rising edge", HIGH);
+            clk = 1'b1;
+            cycles++;
+            #(ACCESS_NS - MARGIN_NS);
+            check("before the access time", HIGH);
+            #(2 * MARGIN_NS);
+            check("after the access time", expected);
+            #(HALF_NS - ACCESS_NS - MARGIN_NS + lag);
+            change_input(signal, late);
+            #(PROBE_NS);
+            check("after the early change", after_change);
+            #(-lag - PROBE_NS);
+            clk = 1'b0;
+            low_phase(after_change);
+        end
         check("in the low phase", HIGH);
     endtask
 
@@ -481,7 +524,9 @@ module ciestor_tb;
     // Check that the cycle leaves room for the corner's times
     initial begin
         if (!(ACCESS_NS + MARGIN_NS < HALF_NS && T_SU_NS + MARGIN_NS < HALF_NS / 2
-                && T_H_NS + T_OH_NS + 2 * MARGIN_NS < HALF_NS / 2 && T_OH_NS + MARGIN_NS < HALF_NS / 2)) begin
+                && T_H_NS + T_OH_NS + 2 * MARGIN_NS < HALF_NS / 2 && T_OH_NS + MARGIN_NS < HALF_NS / 2
+                && -T_SU_NS + 2 * MARGIN_NS < ACCESS_NS
+                && -T_H_NS + MARGIN_NS + PROBE_NS < HALF_NS - ACCESS_NS - MARGIN_NS)) begin
             $display("ERROR: the parameters do not fit a %0.1f ns cycle", PERIOD_NS);
             $fatal(1, "model testbench stopped");
         end
