@@ -183,3 +183,65 @@ def test_random_bench_passes_with_zero_setup_and_hold(tmp_path):
     image = icarus.compile_bench([BENCH, icarus.MODEL], params, tmp_path, "ciestor_tb")
     found = summary(icarus.simulate(image, tmp_path, "ciestor_tb", ["+seed=7"]))
     assert found["errors"] == 0 and found["cycles"] >= 10000
+
+
+def signed_window(folder, setup, hold):
+    """A copy of the test parameters with the given setup and hold."""
+    text = re.sub(r"T_SU_NS = [-0-9.]+", f"T_SU_NS = {setup}", PARAMS.read_text())
+    text = re.sub(r"T_H_NS = [-0-9.]+", f"T_H_NS = {hold}", text)
+    params = Path(folder) / "signed_window.svh"
+    params.write_text(text)
+    return params
+
+
+def test_random_bench_passes_with_negative_setup_and_hold(tmp_path):
+    print("running the model testbench with a setup of -0.243 ns and a hold of -0.317 ns")
+    params = signed_window(tmp_path, -0.243, -0.317)
+    image = icarus.compile_bench([BENCH, icarus.MODEL], params, tmp_path, "ciestor_tb")
+    text = icarus.simulate(image, tmp_path, "ciestor_tb", ["+seed=11", "+cycles=2000"])
+    assert summary(text)["errors"] == 0
+    results = case_results(text)
+    assert {name: results.get(name) for name in EXPECTED_CASES} == {name: "ok" for name in EXPECTED_CASES}
+
+
+@pytest.mark.parametrize("planted, edge", [
+    ("if (T_SU_NS >= 0)", "setup"),
+    ("end else if (high && hold_allows($realtime)) begin", "hold"),
+])
+def test_bench_catches_a_model_that_ignores_a_negative_window(tmp_path, planted, edge):
+    print(f"checking that a model taking a negative {edge} as 0 fails the bench")
+    source = icarus.MODEL.read_text()
+    assert source.count(planted) == 1
+    replacement = "if (1)" if edge == "setup" else "end else if (0) begin"
+    model = tmp_path / "ciestor_clamped.sv"
+    model.write_text(f"// Deliberate test bug: this copy of the model takes a negative {edge} as 0.\n"
+                     + source.replace(planted, replacement))
+    params = signed_window(tmp_path, -0.243, -0.317)
+    image = icarus.compile_bench([BENCH, model], params, tmp_path, "ciestor_tb")
+    with pytest.raises(icarus.IcarusError, match="vvp failed"):
+        icarus.simulate(image, tmp_path, "ciestor_tb", ["+seed=11", "+cycles=200"])
+    results = case_results((tmp_path / "ciestor_tb.log").read_text())
+    failed = sorted(name for name, result in results.items() if result != "ok")
+    print(f"failed: {failed}")
+    assert failed and all(name.startswith(f"{edge}_") and name.endswith("_outside") for name in failed)
+
+
+def test_read_runs_with_negative_setup_and_hold(tmp_path):
+    params = signed_window(tmp_path, -0.243, -0.317)
+    values = modelparams.read(params)
+    figures = icarus.run_read(params, tmp_path / "run")
+    assert figures["read_ns"] == pytest.approx(values["t_wordline_ns"] + values["t_bitline_ns"] + values["t_sense_ns"],
+                                               abs=0.001)
+
+
+def test_parameters_take_a_signed_window_only(tmp_path):
+    print("checking which setup and hold the parameter writer takes")
+    values = modelparams.read(PARAMS)
+    values.update(t_su_ns=-0.243, t_h_ns=-0.317)
+    assert modelparams.read(modelparams.write(tmp_path / "a.svh", "tt", values, "test"))["t_su_ns"] == -0.243
+    for setup, hold, message in ((-10.0, 0.1, "t_su_ns"), (0.1, 12.0, "t_h_ns"), (-6.0, -5.0, "no window")):
+        with pytest.raises(modelparams.ParameterError, match=message):
+            modelparams.write(tmp_path / "b.svh", "tt", {**values, "t_su_ns": setup, "t_h_ns": hold}, "test")
+    values["t_oh_ns"] = -0.1
+    with pytest.raises(modelparams.ParameterError, match="t_oh_ns"):
+        modelparams.write(tmp_path / "c.svh", "tt", values, "test")
