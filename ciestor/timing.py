@@ -26,11 +26,11 @@ MIDDLE_NS = 5.0
 
 # Offsets of the search, in ns before the rising edge (setup) or after the falling edge (hold)
 # The coarse run brackets most boundaries, and each later run halves every open bracket. Where every
-# offset passes, the next run goes two offsets further toward the other edge, to half a nanosecond
-# short of it. A bracket wider than WIDE_NS is first split in five.
-COARSE_OFFSETS = (0.5, -0.5)
-FURTHER_OFFSETS = (-1.5, -2.5, -4.0, -6.0, -8.0, -9.5)
-FURTHER_EACH_RUN = 2
+# offset passes, the next run goes three offsets further toward the other edge, to half a
+# nanosecond short of it. A bracket wider than WIDE_NS is first split in five.
+COARSE_OFFSETS = (0.0, -0.5)
+FURTHER_OFFSETS = (-1.0, -1.5, -2.5, -4.0, -6.0, -8.0, -9.5)
+FURTHER_EACH_RUN = 3
 RESOLUTION_NS = 0.020
 WIDE_NS = 1.0
 WIDE_SPLIT = 4
