@@ -107,25 +107,8 @@ xclockb clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_4
 cclockb clkb 0 25f
 xcapture clkb dout vss vss vdd vdd qout sky130_fd_sc_hd__dfxtp_1
 
-* start row 10 at 1 and every other row at 0
-.ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
-.ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
-.ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
-.ic v(xcell3.q)=0 v(xcell3.qb)={vdd}
-.ic v(xcell4.q)=0 v(xcell4.qb)={vdd}
-.ic v(xcell5.q)=0 v(xcell5.qb)={vdd}
-.ic v(xcell6.q)=0 v(xcell6.qb)={vdd}
-.ic v(xcell7.q)=0 v(xcell7.qb)={vdd}
-.ic v(xcell8.q)=0 v(xcell8.qb)={vdd}
-.ic v(xcell9.q)=0 v(xcell9.qb)={vdd}
-.ic v(xcell10.q)={vdd} v(xcell10.qb)=0
-.ic v(xcell11.q)=0 v(xcell11.qb)={vdd}
-.ic v(xcell12.q)=0 v(xcell12.qb)={vdd}
-.ic v(xcell13.q)=0 v(xcell13.qb)={vdd}
-.ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
-.ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
-
-* Every point is judged by ciestor.timing from the saved waveforms.
+* Every point is judged by ciestor.timing from the saved waveforms. The stimulus sets the cells'
+* starting states.
 .save v(vdd) v(clk) v(clkb) v(a0) v(a1) v(a2) v(a3) v(we)
 + v(re) v(din) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5)
 + v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13)

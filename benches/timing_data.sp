@@ -99,25 +99,8 @@ cblb blb 0 8f
 crbl rbl 0 8f
 cdout dout 0 5f
 
-* start the cell at 1 and the other rows at 0
-.ic v(xcell15.q)={vdd} v(xcell15.qb)=0
-.ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
-.ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
-.ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
-.ic v(xcell3.q)=0 v(xcell3.qb)={vdd}
-.ic v(xcell4.q)=0 v(xcell4.qb)={vdd}
-.ic v(xcell5.q)=0 v(xcell5.qb)={vdd}
-.ic v(xcell6.q)=0 v(xcell6.qb)={vdd}
-.ic v(xcell7.q)=0 v(xcell7.qb)={vdd}
-.ic v(xcell8.q)=0 v(xcell8.qb)={vdd}
-.ic v(xcell9.q)=0 v(xcell9.qb)={vdd}
-.ic v(xcell10.q)=0 v(xcell10.qb)={vdd}
-.ic v(xcell11.q)=0 v(xcell11.qb)={vdd}
-.ic v(xcell12.q)=0 v(xcell12.qb)={vdd}
-.ic v(xcell13.q)=0 v(xcell13.qb)={vdd}
-.ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
-
-* Every point is judged by ciestor.timing from the saved waveforms.
+* Every point is judged by ciestor.timing from the saved waveforms. The stimulus sets the cells'
+* starting states.
 .save v(vdd) v(clk) v(we) v(din) v(wl15) v(xcell0.q) v(xcell0.qb) v(xcell1.q)
 + v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q)
 + v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb) v(xcell9.q)

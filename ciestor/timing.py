@@ -26,11 +26,12 @@ MIDDLE_NS = 5.0
 
 # Offsets of the search, in ns before the rising edge (setup) or after the falling edge (hold)
 # The coarse run brackets most boundaries, and each later run halves every open bracket. Where every
-# offset passes, the next run goes three offsets further toward the other edge, to half a
-# nanosecond short of it. A bracket wider than WIDE_NS is first split in five.
-COARSE_OFFSETS = (0.0, -0.5)
+# offset passes, the next run goes four offsets further toward the other edge, to half a
+# nanosecond short of it. A bracket wider than WIDE_NS is first split in five. The data bench's
+# cycles are cheap, and DIN's hold is above 0, so its coarse run starts earlier.
+COARSE_OFFSETS = {"address": (0.0, -0.5), "data": (0.5, 0.0, -0.5)}
 FURTHER_OFFSETS = (-1.0, -1.5, -2.5, -4.0, -6.0, -8.0, -9.5)
-FURTHER_EACH_RUN = 3
+FURTHER_EACH_RUN = 4
 RESOLUTION_NS = 0.020
 WIDE_NS = 1.0
 WIDE_SPLIT = 4
@@ -54,8 +55,6 @@ CAPTURE_NS = HIGH_NS + 2.0
 
 ROWS = 16
 ADDRESS_BITS = ("a0", "a1", "a2", "a3")
-LOW_ROW = 5
-HIGH_ROW = 10
 DATA_ROW = 15
 
 # WE leaves the data bench's writes early in the low phase and comes back late in it
@@ -88,7 +87,8 @@ class Sweep:
     kind: str
     pins: tuple
     group: tuple
-    preamble: tuple
+    states: dict
+    preamble: tuple = ()
     changes: object = None
 
     @property
@@ -142,17 +142,25 @@ def data_write(value):
     return {**access(DATA_ROW, we=1, din=value)}
 
 
-# A: reads of 0 and 1 and writes, each against a neighbour that shows a late or early line.
-# Rows 5 and 10 differ in every address bit. Unjudged writes set the next judged write's rows.
-A_SETUP = ((read(LOW_ROW, 1), True), (read(HIGH_ROW, 1), True), (write(HIGH_ROW, 0), False),
-           (write(LOW_ROW, 1), True), (write(LOW_ROW, 0), False), (write(HIGH_ROW, 1), True))
-A_HOLD = ((read(LOW_ROW, 1), True), (read(HIGH_ROW, 1), True), (write(LOW_ROW, 1), False),
-          (write(LOW_ROW, 0), True), (write(HIGH_ROW, 0), False), (write(HIGH_ROW, 1), True))
+def address_group(low, high, kind):
+    """Reads of 0 and 1 and writes at two rows that differ in every address bit, each against the other.
 
-# WE and RE: an access at row 5 and an idle cycle in turn, DIN set against the cell in idle cycles
-WE_GROUP = ((write(LOW_ROW, 1), True), (idle(LOW_ROW, 0), True), (write(LOW_ROW, 0), True),
-            (idle(LOW_ROW, 1), True))
-RE_GROUP = ((read(LOW_ROW, 0), True), (idle(LOW_ROW, 0), True))
+    A read of 1 shows the other row's read line if it is late or early, and a write shows its word line.
+    Unjudged writes set the rows for the next judged write.
+    """
+    if kind == "setup":
+        return ((read(low, 1), True), (read(high, 1), True), (write(high, 0), False),
+                (write(low, 1), True), (write(low, 0), False), (write(high, 1), True))
+    return ((read(low, 1), True), (read(high, 1), True), (write(low, 1), False),
+            (write(low, 0), True), (write(high, 0), False), (write(high, 1), True))
+
+
+def enable_group(row, pin):
+    """An access and an idle cycle in turn, DIN set against the cell in idle cycles."""
+    if pin == "we":
+        return ((write(row, 1), True), (idle(row, 0), True), (write(row, 0), True), (idle(row, 1), True))
+    return ((read(row, 0), True), (idle(row, 0), True))
+
 
 # DIN and WE on the data bench: writes of 0 and 1 in turn at row 15
 DATA_GROUP = ((data_write(0), True), (data_write(1), True))
@@ -168,27 +176,40 @@ def we_hold_changes(offset, value):
     return [(offset, 0), (LOW_NS - WE_RETURN_LEAD_NS, value)]
 
 
+# Each address sweep has rows of its own, preset by the stimulus, so that a failing point leaves
+# the next sweep's cells alone and needs no writes to put right. The data sweeps share row 15, so
+# each starts with a write of 1.
 SWEEPS = {
     "address": (
-        Sweep("address", "a", "setup", ADDRESS_BITS, A_SETUP, (write(LOW_ROW, 0), write(HIGH_ROW, 1))),
-        Sweep("address", "a", "hold", ADDRESS_BITS, A_HOLD, (write(HIGH_ROW, 1), write(LOW_ROW, 0))),
-        Sweep("address", "we", "setup", ("we",), WE_GROUP, (write(LOW_ROW, 0), idle(LOW_ROW, 1))),
-        Sweep("address", "we", "hold", ("we",), WE_GROUP, (write(LOW_ROW, 0),)),
-        Sweep("address", "re", "setup", ("re",), RE_GROUP, (write(LOW_ROW, 0),)),
-        Sweep("address", "re", "hold", ("re",), RE_GROUP, (write(LOW_ROW, 0),)),
+        Sweep("address", "a", "setup", ADDRESS_BITS, address_group(5, 10, "setup"), {5: 0, 10: 1}),
+        Sweep("address", "a", "hold", ADDRESS_BITS, address_group(6, 9, "hold"), {6: 0, 9: 1}),
+        Sweep("address", "we", "setup", ("we",), enable_group(3, "we"), {3: 0}),
+        Sweep("address", "we", "hold", ("we",), enable_group(12, "we"), {12: 0}),
+        Sweep("address", "re", "setup", ("re",), enable_group(0, "re"), {0: 0}),
+        Sweep("address", "re", "hold", ("re",), enable_group(15, "re"), {15: 0}),
     ),
     "data": (
-        Sweep("data", "din", "setup", ("din",), DATA_GROUP, (data_write(1),)),
-        Sweep("data", "din", "hold", ("din",), DATA_GROUP, (data_write(1),)),
-        Sweep("data", "we", "setup", ("we",), DATA_GROUP, (data_write(1),), we_setup_changes),
-        Sweep("data", "we", "hold", ("we",), DATA_GROUP, (data_write(1),), we_hold_changes),
+        Sweep("data", "din", "setup", ("din",), DATA_GROUP, {DATA_ROW: 1}, (data_write(1),)),
+        Sweep("data", "din", "hold", ("din",), DATA_GROUP, {DATA_ROW: 1}, (data_write(1),)),
+        Sweep("data", "we", "setup", ("we",), DATA_GROUP, {DATA_ROW: 1}, (data_write(1),), we_setup_changes),
+        Sweep("data", "we", "hold", ("we",), DATA_GROUP, {DATA_ROW: 1}, (data_write(1),), we_hold_changes),
     ),
 }
 INPUTS = {"address": ("a", "we", "re"), "data": ("din", "we")}
 
-# Cell states at the start of each bench, as its deck sets them
-START_STATES = {"address": {row: int(row == HIGH_ROW) for row in range(ROWS)},
-                "data": {row: int(row == DATA_ROW) for row in range(ROWS)}}
+
+def start_states(bench):
+    """Cell states at the start of every run: each sweep's own rows, the others 1 on odd rows."""
+    states, owners = {row: row % 2 if bench == "address" else 0 for row in range(ROWS)}, {}
+    for sweep in SWEEPS[bench]:
+        for row, value in sweep.states.items():
+            if owners.get(row, value) != value:
+                raise TimingError(f"row {row} of the {bench} bench starts at two states")
+            owners[row] = states[row] = value
+    return states
+
+
+START_STATES = {bench: start_states(bench) for bench in SWEEPS}
 
 
 def sweep_named(bench, name):
@@ -219,13 +240,17 @@ def point_cycles(sweep, offset):
 def plan_run(bench, requests):
     """Cycles of one run: for each requested sweep its preamble, then its points in the given order.
 
-    requests maps a sweep's name to its offsets, which should start at the pass side. A hold sweep
-    ends with a copy of its group's first cycle, which takes the last point's late changes.
+    requests maps a sweep's name to its offsets, which should start at the pass side. A setup sweep
+    whose first change would not move every swept pin starts with a copy of its group's last cycle.
+    A hold sweep ends with a copy of its group's first cycle, which takes the last point's late changes.
     """
     cycles = []
     for name, offsets in requests.items():
         sweep = sweep_named(bench, name)
         cycles += [Cycle(dict(values), segment=name) for values in sweep.preamble]
+        last = sweep.group[-1][0]
+        if sweep.kind == "setup" and (not cycles or any(cycles[-1].values[pin] != last[pin] for pin in sweep.pins)):
+            cycles.append(Cycle(dict(last), segment=name))
         for offset in offsets:
             cycles += point_cycles(sweep, offset)
         if sweep.kind == "hold":
@@ -329,11 +354,15 @@ def stimulus_text(bench, cycles, title):
     lines = [f"* {bench} timing stimulus: {title}", f".param timing_stop={rise_ns(len(cycles)):g}n"]
     for name in cycles[0].values:
         lines.append(pwl(cycles, name))
+    if bench in START_STATES:
+        lines.append("* start the cells")
+        for row, value in START_STATES[bench].items():
+            lines.append(f".ic v(xcell{row}.q)={'{vdd}' if value else 0} v(xcell{row}.qb)={0 if value else '{vdd}'}")
     return "\n".join(lines) + "\n"
 
 
 def coarse_requests(bench):
-    return {sweep.name: [MIDDLE_NS, *COARSE_OFFSETS] for sweep in SWEEPS[bench]}
+    return {sweep.name: [MIDDLE_NS, *COARSE_OFFSETS[bench]] for sweep in SWEEPS[bench]}
 
 
 def output_plan():
@@ -651,6 +680,11 @@ def run_folder(folder, bench, stage):
     return Path(folder) / f"timing_{bench}_{stage}"
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(bench, cycles, title, header, netlist, place):
     """Write the stimulus and deck of one run into its folder, run it and read its waveforms."""
     place.mkdir(parents=True, exist_ok=True)
@@ -659,10 +693,11 @@ def simulate(bench, cycles, title, header, netlist, place):
     (place / f"timing_{bench}_stimulus.sp").write_text(stimulus_text(bench, cycles, title))
     deck = blockrun.compose(source, header, netlist, place / f"timing_{bench}.sp")
     start = monotonic()
+    before = cpu_seconds()
     blockrun.run(deck, place)
     peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
-    print(f"timing_{bench} {place.name}: {len(cycles)} cycles in {monotonic() - start:.0f} s, "
-          f"largest run so far {peak:.2f} GB", flush=True)
+    print(f"timing_{bench} {place.name}: {len(cycles)} cycles, {cpu_seconds() - before:.0f} s CPU, "
+          f"{monotonic() - start:.0f} s wall, largest run so far {peak:.2f} GB", flush=True)
     return waves.read(place / f"timing_{bench}.txt")
 
 

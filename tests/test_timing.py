@@ -462,3 +462,17 @@ def test_command_with_a_missing_netlist_fails(tmp_path):
                        SIGNOFF_DIR=str(tmp_path))
     result = run_command(environment)
     assert result.returncode != 0 and "absent.spice" in result.stdout
+
+
+def test_address_sweeps_have_rows_of_their_own():
+    print("checking that no two address sweeps write the same row")
+    seen = {}
+    for sweep in timing.SWEEPS["address"]:
+        rows = {timing.row_of(values) for values, _ in sweep.group}
+        assert rows == set(sweep.states), sweep.name
+        for row in rows:
+            assert row not in seen, f"{sweep.name} and {seen.get(row)} share row {row}"
+            seen[row] = sweep.name
+    cycles = timing.plan_run("address", timing.coarse_requests("address"))
+    for row, value in timing.START_STATES["address"].items():
+        assert f".ic v(xcell{row}.q)={'{vdd}' if value else 0} " in timing.stimulus_text("address", cycles, "test")
