@@ -107,11 +107,10 @@ cdout dout 0 5f
 + v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb) v(xcell13.q)
 + v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb)
 
-* Tighten the truncation check, because the growth of read access and write time is judged
-* against 10 %. With the default trtol a read of 0 at tt came out 1 % to 4 % long and varied by as
-* much from cycle to cycle, while trtol=1 with a 1 ns tmax matched chgtol=1e-16 within 0.2 %.
-.option trtol=1
-.tran 50p {timing_stop} 0 1n
+* The default truncation check is kept here, because this testbench times only writes. At tt
+* their time from CLK came out about 4 % long against a fixed 5 ps step, but within 0.4 % from
+* cycle to cycle, which is what the 10 % growth rule compares. trtol=1 cost 74 % more CPU time.
+.tran 50p {timing_stop} 0 0.5n
 
 .control
 set num_threads=1

@@ -121,7 +121,7 @@ xflop clkb flop_d vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 .ic v(xload14.q)={vdd} v(xload14.qb)=0
 
 * Each read of 0 is timed by ciestor.timing: toh is CLK at 50 % falling to DOUT at 10 % rising.
-* The second flop's data edge moves from 0.5 ns after its clock edge to 0.4 ns before it, and its
+* The second flop's data edge moves from 0.3 ns after its clock edge to 0.2 ns before it, and its
 * hold is the smallest offset, at the data's 10 % departure, that still captures the old value.
 .save v(vdd) v(clk) v(clkb) v(dout) v(flop_d) v(flop_q)
 

@@ -61,9 +61,9 @@ DATA_ROW = 15
 WE_DROP_LEAD_NS = 7.0
 WE_RETURN_LEAD_NS = 2.5
 
-# Data edges at the output bench's second flip-flop, from 0.5 ns after the clock edge to 0.4 ns before it
+# Data edges at the output bench's second flip-flop, from 0.3 ns after the clock edge to 0.2 ns before it
 FLOP_STEP_NS = 0.025
-FLOP_OFFSETS = tuple(round(0.5 - FLOP_STEP_NS * index, 4) for index in range(37))
+FLOP_OFFSETS = tuple(round(0.3 - FLOP_STEP_NS * index, 4) for index in range(21))
 LEAVES = 0.1
 
 
