@@ -121,8 +121,8 @@ xcapture clkb dout vss vss vdd vdd qout sky130_fd_sc_hd__dfxtp_1
 + v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb)
 
 * Tighten the truncation check, because the growth of read access and write time is judged
-* against 10 %. With the default trtol a read of 0 at tt came out 1 % to 4 % long and varied by as
-* much from cycle to cycle, while trtol=1 with a 1 ns tmax matched chgtol=1e-16 within 0.2 %.
+* against 10 %. With the default trtol a read of 0 at tt came out up to 1.5 % long and moved by 4 %
+* between runs, while trtol=1 with a 1 ns tmax matched chgtol=1e-16 within 0.2 %.
 .option trtol=1
 .tran 50p {timing_stop} 0 1n
 

@@ -126,7 +126,7 @@ xflop clkb flop_d vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 .save v(vdd) v(clk) v(clkb) v(dout) v(flop_d) v(flop_q)
 
 * Tighten the truncation check, because DOUT's edge is timed. At tt, trtol=1 with a 1 ns tmax gave
-* toh within 0.1 % of a run with the step capped at 50 ps, in less than half the CPU time.
+* toh within 0.1 % of a run with the step capped at 50 ps, in about half the CPU time.
 .option trtol=1
 .tran 50p {timing_stop} 0 1n
 

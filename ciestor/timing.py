@@ -1,6 +1,5 @@
 """Setup, hold and output hold of the pins"""
 
-import os
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -27,14 +26,15 @@ MIDDLE_NS = 5.0
 # Offsets of the search, in ns before the rising edge (setup) or after the falling edge (hold)
 # The coarse run brackets most boundaries, and each later run halves every open bracket. Where every
 # offset passes, the next run goes four offsets further toward the other edge, to half a
-# nanosecond short of it. A bracket wider than WIDE_NS is first split in five. The data bench's
-# cycles are cheap, and DIN's hold is above 0, so its coarse run starts earlier.
+# nanosecond short of it. A bracket wider than WIDE_NS first gets points at the LADDER_NS distances
+# from its failing end, where a boundary just past a coarse offset lies. The data bench's cycles
+# are cheap, and DIN's hold is above 0, so its coarse run starts earlier.
 COARSE_OFFSETS = {"address": (0.0, -0.5), "data": (0.5, 0.0, -0.5)}
 FURTHER_OFFSETS = (-1.0, -1.5, -2.5, -4.0, -6.0, -8.0, -9.5)
 FURTHER_EACH_RUN = 4
 RESOLUTION_NS = 0.020
 WIDE_NS = 1.0
-WIDE_SPLIT = 4
+LADDER_NS = (0.25, 0.5, 1.0, 2.0)
 MOST_RUNS = 12
 
 # Levels of the pass rule, as shares of VDD
@@ -102,6 +102,7 @@ class Point:
     measured: float
     passed: bool
     reasons: list
+    margin: float = None
 
 
 def rise_ns(index):
@@ -458,13 +459,15 @@ def sign(value):
 
 
 def judge_cycle(run, index, cycle, state, planned_rows, start_state, lines):
-    """Reasons that a cycle fails, and its write time or read access in ns (None where it has none)."""
+    """Reasons that a cycle fails, its write time or read access in ns (None where it has none), and
+    its margin, the smallest slack of its checks as a share of VDD (below 0 where it fails)."""
     vdd = run.vdd
     rise, fall, following = rise_ns(index), fall_ns(index), rise_ns(index + 1)
     row = row_of(cycle.values)
     writing = cycle.values["we"] == 1
     reading = cycle.values["re"] == 1 and not writing
     reasons = []
+    slack = [1.0]
     timed = None
     clock = run.crossing("clk", vdd / 2, 1, rise - 1.0, rise + 1.0)
     if clock is None:
@@ -476,6 +479,7 @@ def judge_cycle(run, index, cycle, state, planned_rows, start_state, lines):
         start, stop = rise + LINES_WINDOW_NS[0], rise + LINES_WINDOW_NS[1]
         for line in lines:
             top = float(np.max(run.inside(line, start, stop)))
+            slack.append((top - SELECTED * vdd if line == selected else UNSELECTED * vdd - top) / vdd)
             if line == selected and top < SELECTED * vdd:
                 reasons.append(f"{line.upper()} reaches only {top / vdd:.2f} VDD")
             elif line != selected and top > UNSELECTED * vdd:
@@ -484,15 +488,19 @@ def judge_cycle(run, index, cycle, state, planned_rows, start_state, lines):
     # Check the written cell: opposite before, written by the time WL is off, and held after
     if writing:
         value = cycle.values["din"]
-        if sign(value) * run.cell(row, rise + BEFORE_NS) > -WRITTEN * vdd:
+        before = -sign(value) * run.cell(row, rise + BEFORE_NS)
+        slack.append(before / vdd - WRITTEN)
+        if before < WRITTEN * vdd:
             reasons.append(f"cell {row} does not hold {1 - value} before the write")
         wordline = f"wl{row}"
         off = run.crossing(wordline, WORDLINE_OFF * vdd, -1, rise, fall + WORDLINE_FALL_NS, last=True)
         if off is None:
+            slack.append(-1.0)
             reasons.append(f"{wordline.upper()} does not fall to {WORDLINE_OFF:.0%} of VDD in the cycle")
         else:
             settled = sign(value) * run.cell(row, off)
             lowest = float(np.min(sign(value) * run.cell(row, off, following)))
+            slack.append(min(settled, lowest) / vdd - WRITTEN)
             if settled < WRITTEN * vdd:
                 reasons.append(f"cell {row} is at {settled / vdd:.2f} VDD of {value} when WL is off")
             elif lowest < WRITTEN * vdd:
@@ -500,6 +508,7 @@ def judge_cycle(run, index, cycle, state, planned_rows, start_state, lines):
             difference = run.value(f"xcell{row}.q") - run.value(f"xcell{row}.qb")
             flip = run.crossing(difference, 0.0, sign(value), rise + BEFORE_NS, off, last=True)
             if flip is None:
+                slack.append(-1.0)
                 reasons.append(f"cell {row} never crosses to {value}")
             else:
                 timed = flip - clock
@@ -513,9 +522,11 @@ def judge_cycle(run, index, cycle, state, planned_rows, start_state, lines):
         else:
             wanted = start_state.get(other)
             if wanted is None:
+                slack.append(-1.0)
                 reasons.append(f"cell {other} holds no state at the start of the point")
                 continue
         lowest = float(np.min(sign(wanted) * run.cell(other, rise + BEFORE_NS, following)))
+        slack.append(lowest / vdd - WRITTEN)
         if lowest < WRITTEN * vdd:
             reasons.append(f"cell {other} drops to {lowest / vdd:.2f} VDD of {wanted}")
 
@@ -523,15 +534,17 @@ def judge_cycle(run, index, cycle, state, planned_rows, start_state, lines):
     if run.has("qout"):
         wanted = state[row] if reading else 1
         captured = run.at("qout", rise + CAPTURE_NS)
+        slack.append(SETTLED - abs(captured - wanted * vdd) / vdd)
         if abs(captured - wanted * vdd) > SETTLED * vdd:
             reasons.append(f"the flip-flop holds {captured / vdd:.2f} VDD, not {wanted}")
         if reading and wanted == 0:
             out = run.crossing("dout", vdd / 2, -1, clock, fall + 1.0)
             if out is None:
+                slack.append(-1.0)
                 reasons.append("DOUT does not fall in the read of 0")
             else:
                 timed = out - clock
-    return reasons, timed
+    return reasons, timed, min(slack)
 
 
 def state_at(run, row, when_ns):
@@ -582,31 +595,35 @@ def judge(bench, columns, cycles, references=None):
         key = (name, offset)
         if key not in starts:
             starts[key] = ({row: state_at(run, row, rise_ns(index) + BEFORE_NS) for row in range(ROWS)}, index)
-        reasons, timed = judge_cycle(run, index, cycle, states[index], planned[index], starts[key][0], lines)
-        cycle_results.setdefault(key, []).append((slot, reasons, timed))
+        reasons, timed, margin = judge_cycle(run, index, cycle, states[index], planned[index], starts[key][0], lines)
+        cycle_results.setdefault(key, []).append((slot, reasons, timed, margin))
 
     # Compare each point's times with its sweep's reference
     for (name, offset), found in cycle_results.items():
         if offset == MIDDLE_NS:
-            references[name] = [timed for _, _, timed in found]
+            references[name] = [timed for _, _, timed, _ in found]
     results = {}
     for (name, offset), found in cycle_results.items():
         sweep = sweep_named(bench, name)
         reference = references.get(name)
         if reference is None:
             raise TimingError(f"no reference point for {name}")
-        reasons = [reason for _, cycle_reasons, _ in found for reason in cycle_reasons]
-        for (slot, _, timed), base in zip(found, reference):
+        reasons = [reason for _, cycle_reasons, _, _ in found for reason in cycle_reasons]
+        margin = min(cycle_margin for _, _, _, cycle_margin in found)
+        for (slot, _, timed, _), base in zip(found, reference):
             if base is None:
                 continue
             if timed is None:
+                margin = -1.0
                 reasons.append(f"cycle {slot} has no time to compare")
-            elif timed > GROWTH * base:
+                continue
+            margin = min(margin, GROWTH - timed / base)
+            if timed > GROWTH * base:
                 reasons.append(f"cycle {slot} takes {timed:.3f} ns against {base:.3f} ns")
         index = starts[(name, offset)][1]
         first_swept = next(slot for slot, (_, swept) in enumerate(sweep.group) if swept)
         measured = measured_offset(run, cycles, index + first_swept, sweep, offset)
-        results.setdefault(name, []).append(Point(offset, measured, not reasons, reasons))
+        results.setdefault(name, []).append(Point(offset, measured, not reasons, reasons, margin))
     return results
 
 
@@ -658,9 +675,29 @@ def next_offsets(points, reference=MIDDLE_NS, further=FURTHER_OFFSETS, resolutio
     width = abs(passing.planned - failing.planned)
     if width <= resolution + 1e-9:
         return []
-    count = WIDE_SPLIT if width > WIDE_NS else 1
-    step = (failing.planned - passing.planned) / (count + 1)
-    return [round(passing.planned + step * number, 4) for number in range(1, count + 1)]
+    direction = 1 if failing.planned > passing.planned else -1
+    if width > WIDE_NS:
+        return [round(failing.planned - direction * distance, 4) for distance in reversed(LADDER_NS)
+                if distance < width - 1e-9]
+    return [round(passing.planned + direction * distance, 4) for distance in placed(passing, failing, width, resolution)]
+
+
+def placed(passing, failing, width, resolution):
+    """Distances from the passing end at which the next run tries a bracket.
+
+    Where both ends carry a margin, two points a resolution apart straddle the boundary that the
+    margins interpolate to, and the middle is added where that estimate lies far from it, so that
+    no run leaves more than five eighths of the bracket. Otherwise the bracket is halved.
+    """
+    if passing.margin is None or failing.margin is None or not passing.margin > 0 > failing.margin \
+            or width <= 2 * resolution + 1e-9:
+        return [width / 2]
+    estimate = width * passing.margin / (passing.margin - failing.margin)
+    estimate = min(max(estimate, resolution / 2), width - resolution / 2)
+    distances = [estimate - resolution / 2, estimate + resolution / 2]
+    if abs(estimate - width / 2) > width / 8:
+        distances.append(width / 2)
+    return sorted(distance for distance in distances if 1e-4 < distance < width - 1e-4)
 
 
 def boundary(points, reference=MIDDLE_NS, resolution=RESOLUTION_NS):

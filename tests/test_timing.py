@@ -388,7 +388,7 @@ def test_search_runs_until_resolved(tmp_path):
         passing, failing = timing.boundary(points[name])
         print(f"  {name}: {passing.planned} to {failing.planned} in {len(points[name])} points")
         assert failing.planned < edge <= passing.planned
-        assert passing.planned - failing.planned <= timing.RESOLUTION_NS
+        assert passing.planned - failing.planned <= timing.RESOLUTION_NS + 1e-9
 
 
 # Output hold
@@ -476,3 +476,40 @@ def test_address_sweeps_have_rows_of_their_own():
     cycles = timing.plan_run("address", timing.coarse_requests("address"))
     for row, value in timing.START_STATES["address"].items():
         assert f".ic v(xcell{row}.q)={'{vdd}' if value else 0} " in timing.stimulus_text("address", cycles, "test")
+
+
+def test_margins_place_the_next_points_across_the_boundary():
+    print("checking that a linear margin brackets a boundary in one run after the coarse one")
+    boundary = -0.2345
+
+    def point(offset):
+        return timing.Point(offset, offset, offset >= boundary, [], 0.4 * (offset - boundary))
+
+    points = [point(offset) for offset in (5.0, 0.0, -0.5)]
+    offsets = timing.next_offsets(points)
+    assert len(offsets) == 2 and offsets[0] - offsets[1] == pytest.approx(timing.RESOLUTION_NS)
+    points += [point(offset) for offset in offsets]
+    assert timing.next_offsets(points) == []
+    passing, failing = timing.boundary(points)
+    assert failing.planned < boundary <= passing.planned
+
+
+def test_margins_far_off_still_shrink_the_bracket():
+    print("checking that a misleading margin still leaves at most five eighths of the bracket a run")
+    boundary = -0.45
+
+    def point(offset):
+        return timing.Point(offset, offset, offset >= boundary, [], 0.99 if offset >= boundary else -0.01)
+
+    points = [point(offset) for offset in (5.0, 0.0, -0.5)]
+    for _ in range(timing.MOST_RUNS):
+        passing, failing = timing.bracket(points)
+        width = passing.planned - failing.planned
+        offsets = timing.next_offsets(points)
+        if not offsets:
+            break
+        points += [point(offset) for offset in offsets]
+        passing, failing = timing.bracket(points)
+        assert passing.planned - failing.planned <= 5 / 8 * width + timing.RESOLUTION_NS / 2 + 1e-9
+    passing, failing = timing.boundary(points)
+    assert failing.planned < boundary <= passing.planned

@@ -1,27 +1,66 @@
 # Setup, hold and output hold
 
-Ciestor has no input latches, so A, WE, RE and DIN must be stable from tSU before the rising edge of CLK until tH after the falling edge. Three plain testbenches measure these windows in one transient each, moving one input 50 ps closer to an edge every cycle, and ciestor/timing.py judges every cycle from the saved waveforms. The inputs come from PWL sources with 100 ps edges through 300 ohm. Offsets are measured at the pins, each input's 50 % crossing against that of CLK, so they include the source's own delay. The cycle plans and the stimulus files that follow from them are written by `python3 -m ciestor.timing stimulus`.
+Ciestor has no input latches, so A, WE, RE and DIN must be stable from tSU before the rising edge of CLK until tH after the falling edge. The timing command bench finds both figures for every input on block runs, and the output hold and capture margin on a third. You run it with `signoff sim signoff/ciestor.toml timing --corner C`, and the model bench calls the same code through `timing.model_parameters(header, netlist, folder)`. Each run is a plain deck in benches/ whose stimulus ciestor/timing.py writes into the run's own folder, composed with the sign-off's header and netlist. The inputs come from PWL sources with 100 ps edges through 300 ohm. Offsets are measured at the pins, each input's 50 % crossing against that of CLK.
 
-| Testbench | Device under test | Inputs swept | A cycle passes when |
-|---|---|---|---|
-| timing_address | clock_gen and ciestor_decoder with the loads of benches/decoder.sp | A (rows 5 and 10 in turn, so every bit changes), WE and RE (an access at row 5 and an idle cycle in turn) | the selected WL or RWL reaches 90 % of VDD and no other passes 10 % |
-| timing_data | the same, with column 15 (ciestor_column), the cell at row 15 and 15 unselected cells | DIN, and WE dropped and returned within the low phase | the cell held the opposite value 6 ns before the rising edge and holds the written one, \|Q - QB\| above 0.9 VDD, 14 ns after it |
-| timing_output | the data testbench's circuit reading 0, DOUT with 5 fF of wire and a sky130_fd_sc_hd__dfxtp_1 on clkinv_4 of CLK | the D pin of a second flip-flop on the same clock | the second flip-flop captures the value from before the data edge |
+## Testbenches
 
-Each sweep runs from 1.5 ns before the edge to 1 ns past it, so every run shows where an input fails. The setup (hold) of an input is the smallest offset before the rising (after the falling) edge that passes with every larger offset passing too, so a failing cycle between passing ones is never skipped. A figure below 0 is printed as 0, and the post log gives the signed boundary. The worst input of each testbench sets tsu_ns and th_ns.
+| Testbench | Device under test | Inputs swept |
+|---|---|---|
+| timing_address | clock_gen, ciestor_decoder and column 15 (ciestor_column) with a bitcell on every row, DOUT into a sky130_fd_sc_hd__dfxtp_1 clocked by clkinv_4 of CLK | A, WE and RE |
+| timing_data | clock_gen, ciestor_decoder and column 15 with the written cell at row 15 and 15 unselected cells, DIN straight into the write stacks | DIN and WE |
+| timing_output | the data testbench's circuit reading 0, DOUT with 5 fF of wire and a dfxtp_1, and a second dfxtp_1 on the same clock | the second flip-flop's D pin |
 
-toh_ns is CLK at 50 % falling to DOUT at 10 % rising, the lowest over 37 reads. The output testbench caps the time step at 50 ps for that edge. At 0.5 ns, toh came out 2.6 % shorter at ff, and at 20 ps and 10 ps ngspice stopped with a time step too small, so the figure at 50 ps has not been checked against a finer step. The flip-flop's hold (flop_hold_ns) is the smallest offset from its clock edge at 50 % to the data leaving its old level by 10 % that still captures the old value. capture_margin_ns is DOUT leaving its low level after the flip-flop's clock edge, less that hold.
+Every word line keeps the 30 fF that stands for the rest of its row, so each line of the address testbench is about one cell heavy.
 
-## Results
+## Pass rule
 
-Every figure below is from the schematic cells, through `signoff sim signoff/ciestor.toml timing_address --corner C`, and likewise timing_data and timing_output.
+A point passes only if every cycle in it passes all of these checks, as a memory characteriser judges a point:
 
-| Corner | tsu_ns, th_ns (address and data) | toh_ns | flop_hold_ns | capture_margin_ns |
-|---|---|---|---|---|
-| tt | 0 | 1.063 | -0.020 | 1.014 |
-| ss | 0 | 1.587 | -0.024 | 1.509 |
-| ff | 0 | 0.809 | -0.043 | 0.797 |
-| sf | 0 | 1.308 | -0.026 | 1.247 |
-| fs | 0 | 1.254 | -0.013 | 1.195 |
+- A written cell held the opposite value before the cycle, reaches |Q − QB| of at least 0.9 VDD with the right sign by the time its WL has fallen to 10 % of VDD, and stays there until the next rising edge.
+- Every other cell keeps its state from 6 ns before the rising edge to the next rising edge. Rows that the sweep writes are held to the planned state, the other rows to their state at the start of the point.
+- In the address testbench, the selected WL or RWL reaches 90 % of VDD and no other line passes 10 %.
+- In the address testbench, the flip-flop holds the read value, or 1 in a write or idle cycle, within 10 % of VDD 2 ns after the falling edge.
+- Write time and read access are no more than 10 % longer than in the same cycle of the sweep's reference point, whose inputs change in the middle of the low phase. Write time is taken from CLK at 50 % to the Q and QB crossing, because a late word line still writes in the same time after its own edge. Read access is CLK at 50 % to DOUT at 50 % in a read of 0.
 
-Every setup and hold passes with the input changing at the edge itself. At tt the address still passes with A changing 0.25 ns after the rising edge and 0.2 ns before the falling edge, because the clock reaches the row drivers through clock_gen and the PCHB wire, later than the address through the predecoders. DIN passes until it changes 0.3 ns before the falling edge. Its setup never fails, because a write takes whatever DIN holds late in the high phase. At fs the signed boundaries are -0.35 ns (setup of A) and -0.15 ns (hold of RE) on the address, and -0.40 ns (hold of DIN).
+The unselected-line limit of 10 % is the rule of the earlier testbenches, and it sets the address holds at tt.
+
+## Points
+
+A point is a short group of cycles with the swept input changing at the offset in each judged cycle. Setup offsets are counted before the rising edge and hold offsets after the falling edge, so a negative offset puts the change on the far side of the edge. Each address sweep has rows of its own, preset by `.ic` lines in the stimulus, so a failing point cannot spoil the next sweep's cells.
+
+| Sweep | Rows | Cycles of one point |
+|---|---|---|
+| A setup | 5 (0) and 10 (1) | read of 0 at row 5 and of 1 at row 10, each with A changing; a write of 1 at each row with A changing and the other row at 0, and an unjudged write of 0 before each |
+| A hold | 6 (0) and 9 (1) | the same reads and writes, with A leaving each cycle late, and the writes of 0 and 1 judged |
+| WE setup and hold | 3 and 12 | a write of 1, an idle cycle with DIN at 0, a write of 0, an idle cycle with DIN at 1 |
+| RE setup and hold | 0 and 15 | a read of 0 and an idle cycle |
+| DIN setup and hold | 15 | a write of 0 and a write of 1 |
+| WE setup, data testbench | 15 | writes of 0 and 1, WE dropped 7 ns before the rising edge and back at the offset |
+| WE hold, data testbench | 15 | writes of 0 and 1, WE dropped at the offset and back 2.5 ns before the next rising edge |
+
+A read of 1 beside a row that holds 0 shows a read line that rises early or falls late, and an idle cycle with DIN against the cell shows a spurious write. The data sweeps share row 15, so each starts with a write of 1.
+
+## Search
+
+The first run holds the reference point (offset 5 ns) and the coarse offsets of every sweep, 0 and -0.5 ns on the address testbench and 0.5, 0 and -0.5 ns on the data testbench. Its stimulus is committed as benches/timing_address_stimulus.sp and benches/timing_data_stimulus.sp, written by `python3 -m ciestor.timing stimulus`. Each later run halves every open bracket with one point a sweep, so a 500 ps bracket is resolved to 15.6 ps in five runs. Where every offset passes, the next run tries four offsets further out, down to -9.5 ns. A bracket wider than 1 ns first gets points 0.25, 0.5, 1 and 2 ns from its failing end, because a boundary just past a coarse offset is the likely case. Later runs compare their times with the reference point of the first run. The search stops after 12 runs, and a sweep that is then unresolved fails the bench.
+
+The setup (hold) of an input is the offset at the pins of the last passing point before the first failing one, counted from the reference outward, so a failing point between passing ones is never skipped. The worst input of each testbench sets the testbench's figure.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| address_tsu_a_ns, address_tsu_we_ns, address_tsu_re_ns | signed setup of each input on the address testbench |
+| address_th_a_ns, address_th_we_ns, address_th_re_ns | signed hold of each input on the address testbench |
+| address_tsu_ns, address_th_ns | the worst of them |
+| data_tsu_din_ns, data_tsu_we_ns, data_th_din_ns, data_th_we_ns, data_tsu_ns, data_th_ns | the same on the data testbench |
+| address_tsu_margin_ns, address_th_margin_ns, data_tsu_margin_ns, data_th_margin_ns | 5 ns less the worst figure, held at 0 or above by the rows setup_address, hold_address, setup_data and hold_data |
+| toh_ns | CLK at 50 % falling to DOUT at 10 % rising after a read of 0, lowest of 21 reads |
+| flop_hold_ns | the second flip-flop's hold, from its clock edge to the data leaving its old level by 10 % |
+| dout_after_flop_edge_ns, capture_margin_ns | DOUT leaving its low level after the flip-flop's clock edge, and that less flop_hold_ns |
+
+The model takes t_su_ns and t_h_ns as the largest signed setup and hold of all five inputs, and t_oh_ns as toh_ns. The rows hold the margin against the 5 ns that the inputs are given, because a row that holds a negative figure with a lone maximum fails.
+
+## Step
+
+The address and output testbenches run `.option trtol=1` with a 1 ns tmax. With the default truncation check, a read of 0 at tt came out up to 1.5 % long against a run with chgtol=1e-16, and the same reference cycle differed by 4 % between two runs, which is too close to the 10 % growth rule. trtol=1 matched chgtol=1e-16 within 0.2 % for about 10 % more CPU time, where chgtol=1e-16 doubled it. On the output testbench it gave toh within 0.1 % of a run with a 50 ps step cap, in about half the CPU time. The data testbench times only writes, which were 4 % long but steady within 0.4 % at the default setting, so it keeps the default with a 0.5 ns tmax.
