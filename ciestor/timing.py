@@ -35,6 +35,8 @@ FURTHER_EACH_RUN = 4
 RESOLUTION_NS = 0.020
 WIDE_NS = 1.0
 LADDER_NS = (0.25, 0.5, 1.0, 2.0)
+OUTRIGHT = -0.5
+ACTIVE = 0.08
 MOST_RUNS = 12
 
 # Levels of the pass rule, as shares of VDD
@@ -679,25 +681,29 @@ def next_offsets(points, reference=MIDDLE_NS, further=FURTHER_OFFSETS, resolutio
     if width > WIDE_NS:
         return [round(failing.planned - direction * distance, 4) for distance in reversed(LADDER_NS)
                 if distance < width - 1e-9]
-    return [round(passing.planned + direction * distance, 4) for distance in placed(passing, failing, width, resolution)]
+    return [round(passing.planned + direction * distance, 4)
+            for distance in placed(points, passing, failing, width, resolution)]
 
 
-def placed(passing, failing, width, resolution):
+def placed(points, passing, failing, width, resolution):
     """Distances from the passing end at which the next run tries a bracket.
 
-    Where both ends carry a margin, two points a resolution apart straddle the boundary that the
-    margins interpolate to, and the middle is added where that estimate lies far from it, so that
-    no run leaves more than five eighths of the bracket. Otherwise the bracket is halved.
+    Where both ends' margins are in the range where the failing check acts, two points a resolution
+    apart straddle the boundary that the margins interpolate to. Otherwise the bracket is halved,
+    and so is one that the last pair of points missed. A failing end below OUTRIGHT failed outright
+    (a wrong row, a cell that never flips), and a passing end above ACTIVE is held by checks that
+    do not move near the boundary, so neither says how far the boundary is.
     """
-    if passing.margin is None or failing.margin is None or not passing.margin > 0 > failing.margin \
-            or width <= 2 * resolution + 1e-9:
+    latest = points[-2:]
+    missed = len(latest) == 2 and latest[0].passed == latest[1].passed \
+        and abs(abs(latest[0].planned - latest[1].planned) - resolution) < 1e-6
+    if passing.margin is None or failing.margin is None or missed or width <= 2 * resolution + 1e-9 \
+            or not ACTIVE > passing.margin > 0 > failing.margin > OUTRIGHT:
         return [width / 2]
     estimate = width * passing.margin / (passing.margin - failing.margin)
     estimate = min(max(estimate, resolution / 2), width - resolution / 2)
-    distances = [estimate - resolution / 2, estimate + resolution / 2]
-    if abs(estimate - width / 2) > width / 8:
-        distances.append(width / 2)
-    return sorted(distance for distance in distances if 1e-4 < distance < width - 1e-4)
+    return [distance for distance in (estimate - resolution / 2, estimate + resolution / 2)
+            if 1e-4 < distance < width - 1e-4]
 
 
 def boundary(points, reference=MIDDLE_NS, resolution=RESOLUTION_NS):

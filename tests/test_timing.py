@@ -483,7 +483,7 @@ def test_margins_place_the_next_points_across_the_boundary():
     boundary = -0.2345
 
     def point(offset):
-        return timing.Point(offset, offset, offset >= boundary, [], 0.4 * (offset - boundary))
+        return timing.Point(offset, offset, offset >= boundary, [], 0.2 * (offset - boundary))
 
     points = [point(offset) for offset in (5.0, 0.0, -0.5)]
     offsets = timing.next_offsets(points)
@@ -494,22 +494,26 @@ def test_margins_place_the_next_points_across_the_boundary():
     assert failing.planned < boundary <= passing.planned
 
 
-def test_margins_far_off_still_shrink_the_bracket():
-    print("checking that a misleading margin still leaves at most five eighths of the bracket a run")
+def test_margins_that_miss_fall_back_to_halving():
+    print("checking that a misleading margin costs a halving, not the search")
     boundary = -0.45
 
     def point(offset):
-        return timing.Point(offset, offset, offset >= boundary, [], 0.99 if offset >= boundary else -0.01)
+        return timing.Point(offset, offset, offset >= boundary, [], 0.05 if offset >= boundary else -0.01)
 
     points = [point(offset) for offset in (5.0, 0.0, -0.5)]
-    for _ in range(timing.MOST_RUNS):
-        passing, failing = timing.bracket(points)
-        width = passing.planned - failing.planned
+    for run in range(timing.MOST_RUNS):
         offsets = timing.next_offsets(points)
         if not offsets:
             break
         points += [point(offset) for offset in offsets]
-        passing, failing = timing.bracket(points)
-        assert passing.planned - failing.planned <= 5 / 8 * width + timing.RESOLUTION_NS / 2 + 1e-9
+    print(f"  resolved in {run} runs, {len(points)} points")
     passing, failing = timing.boundary(points)
     assert failing.planned < boundary <= passing.planned
+    assert run <= 8
+
+
+def test_outright_failure_halves_the_bracket():
+    points = [timing.Point(5.0, 5.0, True, [], 0.09), timing.Point(0.0, 0.0, True, [], 0.05),
+              timing.Point(-0.5, -0.5, False, [], -1.0)]
+    assert timing.next_offsets(points) == [-0.25]

@@ -2,7 +2,7 @@
 
 The timing testbenches used to pass a cycle when the cell held the written value 4 ns after the falling edge, or when the selected word line reached 90 % of VDD and no other passed 10 %. They swept each input 50 ps a cycle from 1.5 ns before an edge to 1 ns past it and printed any figure below 0 as 0, so the datasheet gave tSU = tH = 0 ns at every corner. That was optimistic. At tt a DIN change at the falling edge left the written cell at 0.21 VDD of |Q − QB| while WL15 was still high, and the cycle passed because the latch settled the right way later. Three of the four data figures were the end of the sweep, not a boundary.
 
-A point now passes only if the written cell is at 0.9 VDD of |Q − QB| by the time its WL is down to 10 % of VDD and stays there, every other cell keeps its state, the flip-flop on DOUT captures the right value, and write time and read access grow by no more than 10 % against inputs that change in the middle of the low phase. The address testbench carries a column with a cell on every row and the flip-flop, so a glitch or a late or cut-short line shows in the cells as well as in the line levels. The search brackets every boundary with a pass and a fail, resolves it to 15.6 ps, and reports it signed. The testbenches and the search are described in the note on setup, hold and output hold.
+A point now passes only if the written cell is at 0.9 VDD of |Q − QB| by the time its WL is down to 10 % of VDD and stays there, every other cell keeps its state, the flip-flop on DOUT captures the right value, and write time and read access grow by no more than 10 % against inputs that change in the middle of the low phase. The address testbench carries a column with a cell on every row and the flip-flop, so a glitch or a late or cut-short line shows in the cells as well as in the line levels. The search brackets every boundary with a pass and a fail, resolves it to 20 ps or better, and reports it signed. The testbenches and the search are described in the note on setup, hold and output hold.
 
 ## What moved at tt
 
