@@ -763,7 +763,8 @@ def search(bench, header, netlist, folder, runner=simulate):
             points[name] += new
             for point in new:
                 verdict = "passes" if point.passed else "fails: " + "; ".join(point.reasons[:3])
-                print(f"  {bench} {name} at {point.planned:+.4f} ns ({point.measured:+.4f} ns at the pins) {verdict}")
+                print(f"  {bench} {name} at {point.planned:+.4f} ns ({point.measured:+.4f} ns at the pins), "
+                      f"margin {point.margin:+.3f}, {verdict}")
         requests = {}
         for name in points:
             offsets = next_offsets(points[name])
