@@ -304,11 +304,11 @@ def expected_states(bench, cycles):
     return states
 
 
-def written_rows(cycles):
-    """For each cycle, the rows that the cycles of its sweep write, preamble included."""
+def sweep_rows(cycles):
+    """For each cycle, the rows that the cycles of its sweep write or read, preamble included."""
     rows = {}
     for cycle in cycles:
-        if cycle.values["we"] == 1:
+        if cycle.values["we"] == 1 or cycle.values["re"] == 1:
             rows.setdefault(cycle.segment, set()).add(row_of(cycle.values))
     return [rows.get(cycle.segment, set()) for cycle in cycles]
 
@@ -519,13 +519,12 @@ def judge_cycle(run, index, cycle, state, planned_rows, start_state, lines):
     for other in range(ROWS):
         if writing and other == row:
             continue
+        # Leave out another sweep's cell that a failing point of that sweep left undecided
         if other in planned_rows:
             wanted = state[other]
         else:
             wanted = start_state.get(other)
             if wanted is None:
-                slack.append(-1.0)
-                reasons.append(f"cell {other} holds no state at the start of the point")
                 continue
         lowest = float(np.min(sign(wanted) * run.cell(other, rise + BEFORE_NS, following)))
         slack.append(lowest / vdd - WRITTEN)
@@ -586,7 +585,7 @@ def judge(bench, columns, cycles, references=None):
     for line in lines:
         run.value(line)
     states = expected_states(bench, cycles)
-    planned = written_rows(cycles)
+    planned = sweep_rows(cycles)
 
     # Judge each cycle of each point
     cycle_results, starts = {}, {}

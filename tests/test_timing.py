@@ -517,3 +517,22 @@ def test_outright_failure_halves_the_bracket():
     points = [timing.Point(5.0, 5.0, True, [], 0.09), timing.Point(0.0, 0.0, True, [], 0.05),
               timing.Point(-0.5, -0.5, False, [], -1.0)]
     assert timing.next_offsets(points) == [-0.25]
+
+
+def test_undecided_cell_of_another_sweep_is_left_out(address_run):
+    print("checking that another sweep's undecided cell does not fail a point")
+    cycles, columns = address_run
+    index = point_index(cycles, "re_hold", 5.0)
+    held = dict(columns)
+    time = columns["time"]
+    undecided = (time > (timing.rise_ns(index) - 8.0) * 1e-9) & (time < (timing.rise_ns(index) + 4.0) * 1e-9)
+    held["xcell7.q"] = np.where(undecided, VDD / 2, columns["xcell7.q"])
+    held["xcell7.qb"] = np.where(undecided, VDD / 2, columns["xcell7.qb"])
+    results = timing.judge_address(held, cycles)
+    assert verdicts(results, "re_hold") == {5.0: True, 0.3: True}
+
+    # The sweep's own row is still held to its plan
+    held["xcell15.q"] = np.where(undecided, VDD / 2, columns["xcell15.q"])
+    held["xcell15.qb"] = np.where(undecided, VDD / 2, columns["xcell15.qb"])
+    with pytest.raises(timing.TimingError, match="reference point"):
+        timing.bracket(timing.judge_address(held, cycles)["re_hold"])

@@ -17,7 +17,7 @@ Every word line keeps the 30 fF that stands for the rest of its row, so each lin
 A point passes only if every cycle in it passes all of these checks, as a memory characteriser judges a point:
 
 - A written cell held the opposite value before the cycle, reaches |Q − QB| of at least 0.9 VDD with the right sign by the time its WL has fallen to 10 % of VDD, and stays there until the next rising edge.
-- Every other cell keeps its state from 6 ns before the rising edge to the next rising edge. Rows that the sweep writes are held to the planned state, the other rows to their state at the start of the point.
+- Every other cell keeps its state from 6 ns before the rising edge to the next rising edge. Rows that the sweep writes or reads are held to the planned state, the other rows to their state at the start of the point. A cell of another sweep that a failing point left undecided holds no state and is left out until it settles (at ss a cell of row 6 stayed near |Q − QB| = 0 for over 10 ns).
 - In the address testbench, the selected WL or RWL reaches 90 % of VDD and no other line passes 10 %.
 - In the address testbench, the flip-flop holds the read value, or 1 in a write or idle cycle, within 10 % of VDD 2 ns after the falling edge.
 - Write time and read access are no more than 10 % longer than in the same cycle of the sweep's reference point, whose inputs change in the middle of the low phase. Write time is taken from CLK at 50 % to the Q and QB crossing, because a late word line still writes in the same time after its own edge. Read access is CLK at 50 % to DOUT at 50 % in a read of 0.

@@ -24,3 +24,14 @@ Each figure is the signed boundary at the pins, in ns, from the schematic blocks
 DIN hold moved the most, from a change 0.3 ns before the falling edge to one 0.1 ns after it. DIN reaches the write stacks directly, while WCLK and WL15 stay high for a few hundred picoseconds after CLK falls, so a DIN change in that time starts to write the opposite value. The earlier rule looked only 4 ns later, by which time the cell had regenerated to the value it leaned to. The setups of DIN and WE had no boundary at all under the earlier rule, because a late write still ended with the right value. Timed from CLK, the late write is now seen as soon as it takes 10 % longer. The address holds moved by less than the earlier sweep's 50 ps step, and A's hold is now set by the unselected read lines of rows 6 and 9.
 
 The worst figures at tt are a setup of -0.088 ns (A) and a hold of +0.105 ns (DIN), so an input may still change at the rising edge, but must be held 0.105 ns past the falling edge. The model takes these signed values, and the datasheet's tSU and tH are the worst of every corner.
+
+## The model's window
+
+The model now takes a signed setup and hold. The parameter writer accepts t_su_ns and t_h_ns down to -10 ns each, as long as they leave a window inside the 10 ns high phase (t_su + t_h above -10 ns), and every other parameter must still be above 0. An input change inside [rise - t_su, fall + t_h] makes DOUT unknown, and in a write also every word that the address can select.
+
+| Case | What the model does |
+|---|---|
+| t_su below 0 | It takes the inputs \|t_su\| after the rising edge, so a change between the edge and that time sets the cycle's value. |
+| t_h below 0 | A change in the last \|t_h\| of the high phase is let through. The model cannot know the falling edge in advance, so it takes the high phase to last as long as the one before, and checks that again at the falling edge. A change found too early then spoils the cycle from the falling edge on. The first cycle after start has no earlier high phase, and any change in its high phase spoils it. |
+
+The model's testbench runs every setup and hold case with a setup of -0.243 ns and a hold of -0.317 ns, as well as with the positive test values, and pytest checks that a copy of the model that takes either negative value as 0 fails it.
