@@ -25,12 +25,12 @@ MIDDLE_NS = 5.0
 
 # Offsets of the search, in ns before the rising edge (setup) or after the falling edge (hold)
 # The coarse run brackets most boundaries, and each later run halves every open bracket. Where every
-# offset passes, the next run goes four offsets further toward the other edge, to half a
-# nanosecond short of it. A bracket wider than WIDE_NS first gets points at the LADDER_NS distances
+# offset passes, the next run goes four offsets further toward the other edge, to 0.2 ns short
+# of it, where a change comes before the word line's own edge. A bracket wider than WIDE_NS first gets points at the LADDER_NS distances
 # from its failing end, where a boundary just past a coarse offset lies. The data bench's cycles
 # are cheap, and DIN's hold is above 0, so its coarse run starts earlier.
 COARSE_OFFSETS = {"address": (0.0, -0.5), "data": (0.5, 0.0, -0.5)}
-FURTHER_OFFSETS = (-1.0, -1.5, -2.5, -4.0, -6.0, -8.0, -9.5)
+FURTHER_OFFSETS = (-1.0, -1.5, -2.5, -4.0, -6.0, -8.0, -9.0, -9.5, -9.8)
 FURTHER_EACH_RUN = 4
 RESOLUTION_NS = 0.020
 WIDE_NS = 1.0
@@ -766,7 +766,10 @@ def search(bench, header, netlist, folder, runner=simulate):
                       f"margin {point.margin:+.3f}, {verdict}")
         requests = {}
         for name in points:
-            offsets = next_offsets(points[name])
+            try:
+                offsets = next_offsets(points[name])
+            except TimingError as problem:
+                raise TimingError(f"{bench} {name}: {problem}") from None
             if offsets:
                 requests[name] = offsets
         if not requests:

@@ -45,7 +45,7 @@ A read of 1 beside a row that holds 0 shows a read line that rises early or fall
 The first run holds the reference point (offset 5 ns) and the coarse offsets of every sweep, 0 and -0.5 ns on the address testbench and 0.5, 0 and -0.5 ns on the data testbench. Its stimulus is committed as benches/timing_address_stimulus.sp and benches/timing_data_stimulus.sp, written by `python3 -m ciestor.timing stimulus`. Every later run adds points inside each open bracket until the last passing and the first failing point are at most 20 ps apart:
 
 - A bracket is halved by one point a run. Each point also carries a margin, the smallest slack of its checks (a level as a share of VDD, or 1.1 less the ratio of a time to the reference's), below 0 where it fails. Where both ends of a bracket have margins in the range where the failing check acts (below 0.08 on the passing end and above -0.5 on the failing end), the next run puts two points 20 ps apart where the margins interpolate to 0, which usually closes the bracket. A failing end below -0.5 failed outright (a wrong row selected, a cell that never flips), and says nothing of the distance. A bracket that such a pair missed is halved next.
-- Where every offset passes, the next run tries four offsets further out, down to -9.5 ns.
+- Where every offset passes, the next run tries four offsets further out, down to -9.8 ns, where the change comes before the word line's own edge. At ff, WE on the data testbench still passes at -9.5 ns.
 - A bracket wider than 1 ns first gets points 0.25, 0.5, 1 and 2 ns from its failing end, because a boundary just past a coarse offset is the likely case.
 
 Later runs compare their times with the reference point of the first run. The search stops after 12 runs, and a sweep that is then unresolved fails the bench.
