@@ -125,10 +125,10 @@ xflop clkb flop_d vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 * hold is the smallest offset, at the data's 10 % departure, that still captures the old value.
 .save v(vdd) v(clk) v(clkb) v(dout) v(flop_d) v(flop_q)
 
-* Tighten the truncation check, because DOUT's edge is timed. At tt, trtol=1 with a 1 ns tmax gave
-* toh within 0.1 % of a run with the step capped at 50 ps, in about half the CPU time.
-.option trtol=1
-.tran 50p {timing_stop} 0 1n
+* Cap the step at 50 ps, because DOUT's edge and the flip-flop's capture are timed. At 0.5 ns toh
+* came out 2.6 % shorter at ff, and at 20 ps and 10 ps ngspice stopped with a time step too small.
+* trtol=1 with a 1 ns tmax matched this at tt but put the flip-flop's hold 48 ps early at ss.
+.tran 50p {timing_stop} 0 50p
 
 .control
 set num_threads=1

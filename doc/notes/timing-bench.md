@@ -69,4 +69,4 @@ The model takes t_su_ns and t_h_ns as the largest signed setup and hold of all f
 
 ## Step
 
-The address and output testbenches run `.option trtol=1` with a 1 ns tmax. With the default truncation check, a read of 0 at tt came out up to 1.5 % long against a run with chgtol=1e-16, and the same reference cycle differed by 4 % between two runs, which is too close to the 10 % growth rule. trtol=1 matched chgtol=1e-16 within 0.2 % for about 10 % more CPU time, where chgtol=1e-16 doubled it. On the output testbench it gave toh within 0.1 % of a run with a 50 ps step cap, in about half the CPU time. The data testbench times only writes, which were 4 % long but steady within 0.4 % at the default setting, so it keeps the default with a 0.5 ns tmax.
+The address testbench runs `.option trtol=1` with a 1 ns tmax. With the default truncation check, a read of 0 at tt came out up to 1.5 % long against a run with chgtol=1e-16, and the same reference cycle differed by 4 % between two runs, which is too close to the 10 % growth rule. trtol=1 matched chgtol=1e-16 within 0.2 % for about 10 % more CPU time, where chgtol=1e-16 doubled it. The output testbench keeps its 50 ps step cap. trtol=1 with a 1 ns tmax gave the same toh and flip-flop hold at tt, but at ss it put the flip-flop's hold at -0.072 ns against -0.024 ns with the cap, and toh 0.9 % short, for no saving in CPU time there. The data testbench times only writes, which were 4 % long but steady within 0.4 % at the default setting, so it keeps the default with a 0.5 ns tmax.
