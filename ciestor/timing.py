@@ -555,7 +555,7 @@ def state_at(run, row, when_ns):
     return int(difference > 0)
 
 
-def measured_offset(run, cycles, index, sweep, offset):
+def measured_offset(run, index, sweep, offset):
     """The offset at the pins (ns) between the swept input's 50 % crossing and the clock's."""
     pin = sweep.pins[-1]
     if sweep.kind == "setup":
@@ -623,7 +623,7 @@ def judge(bench, columns, cycles, references=None):
                 reasons.append(f"cycle {slot} takes {timed:.3f} ns against {base:.3f} ns")
         index = starts[(name, offset)][1]
         first_swept = next(slot for slot, (_, swept) in enumerate(sweep.group) if swept)
-        measured = measured_offset(run, cycles, index + first_swept, sweep, offset)
+        measured = measured_offset(run, index + first_swept, sweep, offset)
         results.setdefault(name, []).append(Point(offset, measured, not reasons, reasons, margin))
     return results
 
