@@ -70,3 +70,39 @@ The model takes t_su_ns and t_h_ns as the largest signed setup and hold of all f
 ## Step
 
 The address testbench runs `.option trtol=1` with a 1 ns tmax. With the default truncation check, a read of 0 at tt came out up to 1.5 % long against a run with chgtol=1e-16, and the same reference cycle differed by 4 % between two runs, which is too close to the 10 % growth rule. trtol=1 matched chgtol=1e-16 within 0.2 % for about 10 % more CPU time, where chgtol=1e-16 doubled it. The output testbench keeps its 50 ps step cap. trtol=1 with a 1 ns tmax gave the same toh and flip-flop hold at tt, but at ss it put the flip-flop's hold at -0.072 ns against -0.024 ns with the cap, and toh 0.9 % short, for no saving in CPU time there. The data testbench times only writes, which were 4 % long but steady within 0.4 % at the default setting, so it keeps the default with a 0.5 ns tmax.
+
+## Results
+
+Every figure below is from the schematic blocks, through `signoff sim signoff/ciestor.toml timing --corner C --out build/signoff/timing_C`, one or two corners at a time, in ns at the pins. A negative setup lets the input change that long after the rising edge, and a negative hold that long before the falling edge.
+
+| Corner | A | WE | RE | DIN | WE, data testbench | Worst setup |
+|---|---|---|---|---|---|---|
+| tt | -0.077 | -0.256 | -0.286 | -0.458 | -0.266 | -0.077 (A) |
+| ss | -0.091 | -0.375 | -0.432 | -0.671 | -0.380 | -0.091 (A) |
+| ff | -0.065 | -0.200 | -0.223 | -0.370 | -0.215 | -0.065 (A) |
+| sf | -0.067 | -0.306 | -0.344 | -0.558 | -0.318 | -0.067 (A) |
+| fs | -0.119 | -0.317 | -0.384 | -0.558 | -0.343 | -0.119 (A) |
+
+Setup, ns before the rising edge.
+
+| Corner | A | WE | RE | DIN | WE, data testbench | Worst hold |
+|---|---|---|---|---|---|---|
+| tt | -0.240 | -0.131 | -0.131 | +0.105 | -9.346 | +0.105 (DIN) |
+| ss | -0.395 | -0.208 | -0.208 | +0.106 | -8.912 | +0.106 (DIN) |
+| ff | -0.162 | -0.100 | -0.100 | +0.105 | -9.532 | +0.105 (DIN) |
+| sf | -0.302 | -0.162 | -0.162 | +0.137 | -9.114 | +0.137 (DIN) |
+| fs | -0.302 | -0.177 | -0.177 | +0.074 | -9.094 | +0.074 (DIN) |
+
+Hold, ns after the falling edge.
+
+| Corner | toh_ns | flop_hold_ns | capture_margin_ns | Runs | CPU time (s) | Peak memory (GB) |
+|---|---|---|---|---|---|---|
+| tt | 1.064 | -0.019 | 1.015 | 14 | 429 | 0.50 |
+| ss | 1.587 | -0.024 | 1.508 | 14 | 431 | 0.50 |
+| ff | 0.812 | -0.043 | 0.800 | 15 | 379 | 0.49 |
+| sf | 1.310 | -0.026 | 1.249 | 14 | 385 | 0.49 |
+| fs | 1.256 | -0.013 | 1.197 | 13 | 382 | 0.50 |
+
+The worst over the five corners is a setup of -0.065 ns (A at ff) and a hold of +0.137 ns (DIN at sf). Every row of the testbench is met at every corner: the smallest setup and hold margins are 5.065 ns and 4.863 ns.
+
+CPU time is user and system time from GNU time for the whole command, on 8 cores that ran other jobs at a load of about 5.5. At that load the three earlier testbenches took 302 s at tt (timing_address 96 s, timing_data 121 s, timing_output 85 s), so the command bench costs about a third more. The address testbench is most of it (228 s to 272 s a corner, against 85 s to 112 s for the data testbench and 47 s to 59 s for the output testbench), because each of its cycles carries a column of 16 cells and the flip-flop besides the decoder, about 3.6 times the CPU time of a cycle of the earlier decoder-only testbench. Each ngspice run peaks at about 0.5 GB.

@@ -10,20 +10,20 @@ Each figure is the signed boundary at the pins, in ns, from the schematic blocks
 
 | Input and edge | Earlier rule | Characteriser's rule | What fails first past the new boundary |
 |---|---|---|---|
-| A setup | -0.247 | -0.088 | write time 11 % long, the word line rises late |
-| WE setup | -0.346 | -0.259 | write time 11 % long |
-| RE setup | -0.297 | -0.291 | read access 10 % long |
+| A setup | -0.247 | -0.077 | write time 11 % long, because the word line rises late |
+| WE setup | -0.346 | -0.255 | write time 11 % long |
+| RE setup | -0.297 | -0.286 | read access 10 % long |
 | A hold | -0.203 | -0.240 | RWL6 and RWL9 at 0.19 to 0.24 VDD unselected |
-| WE hold | -0.103 | -0.131 | WL12 at 0.27 VDD in the idle cycle after a write |
-| RE hold | -0.153 | -0.131 | RWL15 at 0.31 VDD in the idle cycle after a read |
-| DIN setup | below -1 | -0.449 | write time 13 % long |
-| WE setup, data testbench | below -1 | -0.262 | write time 11 % long |
-| DIN hold | -0.304 | +0.105 | the cell at 0.82 VDD of the written value when WL15 is off |
-| WE hold, data testbench | below -1 | -9.353 | the cell at 0.89 VDD when WE leaves 0.65 ns after the rising edge |
+| WE hold | -0.103 | -0.131 | WL12 at 0.28 VDD in the idle cycle after a write |
+| RE hold | -0.153 | -0.131 | RWL15 at 0.32 VDD in the idle cycle after a read |
+| DIN setup | below -1 | -0.458 | write time 15 % long |
+| WE setup, data testbench | below -1 | -0.266 | write time 11 % long |
+| DIN hold | -0.304 | +0.105 | the cell at 0.83 VDD of the written value when WL15 is off |
+| WE hold, data testbench | below -1 | -9.346 | the cell just under 0.9 VDD when WE leaves 0.65 ns after the rising edge |
 
 DIN hold moved the most, from a change 0.3 ns before the falling edge to one 0.1 ns after it. DIN reaches the write stacks directly, while WCLK and WL15 stay high for a few hundred picoseconds after CLK falls, so a DIN change in that time starts to write the opposite value. The earlier rule looked only 4 ns later, by which time the cell had regenerated to the value it leaned to. The setups of DIN and WE had no boundary at all under the earlier rule, because a late write still ended with the right value. Timed from CLK, the late write is now seen as soon as it takes 10 % longer. The address holds moved by less than the earlier sweep's 50 ps step, and A's hold is now set by the unselected read lines of rows 6 and 9.
 
-The worst figures at tt are a setup of -0.088 ns (A) and a hold of +0.105 ns (DIN), so an input may still change at the rising edge, but must be held 0.105 ns past the falling edge. The model takes these signed values, and the datasheet's tSU and tH are the worst of every corner.
+The worst figures at tt are a setup of -0.077 ns (A) and a hold of +0.105 ns (DIN), so an input may still change at the rising edge, but must be held 0.105 ns past the falling edge. Over the five corners the worst are a setup of -0.065 ns (A at ff) and a hold of +0.137 ns (DIN at sf), and the note on setup, hold and output hold gives every corner. The model takes these signed values, and the datasheet's tSU and tH are the worst of every corner.
 
 ## The model's window
 
