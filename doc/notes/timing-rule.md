@@ -11,7 +11,7 @@ Each figure is the signed boundary at the pins, in ns, from the schematic blocks
 | Input and edge | Earlier rule | Characteriser's rule | What fails first past the new boundary |
 |---|---|---|---|
 | A setup | -0.247 | -0.077 | write time 11 % long, because the word line rises late |
-| WE setup | -0.346 | -0.255 | write time 11 % long |
+| WE setup | -0.346 | -0.256 | write time 11 % long |
 | RE setup | -0.297 | -0.286 | read access 10 % long |
 | A hold | -0.203 | -0.240 | RWL6 and RWL9 at 0.19 to 0.24 VDD unselected |
 | WE hold | -0.103 | -0.131 | WL12 at 0.28 VDD in the idle cycle after a write |
