@@ -3,7 +3,11 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 PYTHON ?= python3
-JOBS ?= 7
+
+# Jobs for signoff: one a core, and no more than the available memory holds at 3.2 GB a macro run
+MACRO_RUN_KB := 3200000
+JOBS ?= $(shell awk -v cores="$$(nproc)" -v run=$(MACRO_RUN_KB) '/^MemAvailable:/ { jobs = int($$2 / run); \
+	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -48,8 +52,10 @@ pytest:
 
 # Run every configuration, whole
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	@jobs=$(JOBS); test -n "$$jobs" || { echo "no job count from /proc/meminfo"; exit 1; }; \
+	echo "signoff jobs: $$jobs ($$(nproc) cores, $$(awk '/^MemAvailable:/ { printf "%.1f", $$2 / 1e6 }' /proc/meminfo) GB available)"; \
+	status=0; for config in $(CONFIGS); do \
+	  signoff run $$config -j $$jobs 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 

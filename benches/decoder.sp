@@ -159,16 +159,24 @@ while k < 6
   end
   if (pchbf_up < 0) | (pchbf_down < 0) | (clock_up < 0) | (line_down < 0)
     let missed = missed + 1
+    echo "cycle $&k, row $&r: an edge of PCHBF, the clock or the selected line is missing"
+  else
+    let rise_ns = (clock_up - pchbf_up) * 1e9
+    let fall_ns = (pchbf_down - line_down) * 1e9
+    echo "cycle $&k, row $&r: precharge off $&rise_ns ns before the clock, on $&fall_ns ns after the line"
+    let margin_rise_ns = min(margin_rise_ns, rise_ns)
+    let margin_fall_ns = min(margin_fall_ns, fall_ns)
   end
-  let rise_ns = (clock_up - pchbf_up) * 1e9
-  let fall_ns = (pchbf_down - line_down) * 1e9
-  echo "cycle $&k, row $&r: precharge off $&rise_ns ns before the clock, on $&fall_ns ns after the line"
-  let margin_rise_ns = min(margin_rise_ns, rise_ns)
-  let margin_fall_ns = min(margin_fall_ns, fall_ns)
   let k = k + 1
 end
+
+* fail both margins where an edge is missing
+* A cycle without its edges has no margin, so a missing line must not read as a pass. The wrong
+* rows below say which line it was.
 if missed > 0
-  echo "ERROR: an edge of PCHBF, a clock or a selected line is missing"
+  echo "$&missed cycles miss an edge, so both margins print as -1 ns"
+  let margin_rise_ns = -1
+  let margin_fall_ns = -1
 end
 
 * count lines that rise unselected or fail to rise

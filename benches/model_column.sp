@@ -8,56 +8,56 @@ rmacro macro_source vdd 0.5
 vbench bench_source 0 {vdd}
 rbench bench_source vbench 0.5
 
-* Buffer the clock: write the inverse word, write the word, read it, rising edges at 10, 30 and 50 ns
-vsclk sclk 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0
-+ 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0)
+* Buffer the clock: one read, rising edge at 10 ns
+* The model bench presets row 15 to the reference word by the array's own node names, and the read
+* checks it, so no write cycle is needed.
+vsclk sclk 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0)
 xbclk sclk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
 * Drive the precharge gate, off with the clock and on again 0.6 ns after it falls
-vspchb spchb 0 pwl(0 0 10n 0 10.1n {vdd} 20.6n {vdd} 20.7n 0 30n 0 30.1n {vdd} 40.6n {vdd} 40.7n 0
-+ 50n 0 50.1n {vdd} 60.6n {vdd} 60.7n 0)
+vspchb spchb 0 pwl(0 0 10n 0 10.1n {vdd} 20.6n {vdd} 20.7n 0)
 xbpchb spchb 0 0 vbench vbench pchb sky130_fd_sc_hd__buf_8
 
-* Drive WCLK in the writes and RCLK in the read
-* Both rise 0.5 ns after PCHB, so that the precharge of column 15 is off before a word line
+* Hold WCLK low and drive RCLK in the read
+* RCLK rises 0.5 ns after PCHB, so that the precharge of column 15 is off before the word line
 * rises, in the order that clock_gen keeps.
-vswclk swclk 0 pwl(0 0 10.5n 0 10.6n {vdd} 20n {vdd} 20.1n 0 30.5n 0 30.6n {vdd} 40n {vdd} 40.1n 0)
+vswclk swclk 0 0
 xbwclk swclk 0 0 vbench vbench wclk sky130_fd_sc_hd__buf_4
-vsrclk srclk 0 pwl(0 0 50.5n 0 50.6n {vdd} 60n {vdd} 60.1n 0)
+vsrclk srclk 0 pwl(0 0 10.5n 0 10.6n {vdd} 20n {vdd} 20.1n 0)
 xbrclk srclk 0 0 vbench vbench rclk sky130_fd_sc_hd__buf_4
 
-* Buffer the write data, changed in the middle of the low phase
-vsdin0 sdin0 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+* Buffer the write data, held at the reference word
+vsdin0 sdin0 0 0
 xbdin0 sdin0 0 0 vbench vbench din0 sky130_fd_sc_hd__buf_2
-vsdin1 sdin1 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin1 sdin1 0 0
 xbdin1 sdin1 0 0 vbench vbench din1 sky130_fd_sc_hd__buf_2
-vsdin2 sdin2 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin2 sdin2 0 0
 xbdin2 sdin2 0 0 vbench vbench din2 sky130_fd_sc_hd__buf_2
-vsdin3 sdin3 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin3 sdin3 0 0
 xbdin3 sdin3 0 0 vbench vbench din3 sky130_fd_sc_hd__buf_2
-vsdin4 sdin4 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin4 sdin4 0 0
 xbdin4 sdin4 0 0 vbench vbench din4 sky130_fd_sc_hd__buf_2
-vsdin5 sdin5 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin5 sdin5 0 0
 xbdin5 sdin5 0 0 vbench vbench din5 sky130_fd_sc_hd__buf_2
-vsdin6 sdin6 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin6 sdin6 0 0
 xbdin6 sdin6 0 0 vbench vbench din6 sky130_fd_sc_hd__buf_2
-vsdin7 sdin7 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin7 sdin7 0 0
 xbdin7 sdin7 0 0 vbench vbench din7 sky130_fd_sc_hd__buf_2
-vsdin8 sdin8 0 pwl(0 0 25n 0 25.1n {vdd})
+vsdin8 sdin8 0 {vdd}
 xbdin8 sdin8 0 0 vbench vbench din8 sky130_fd_sc_hd__buf_2
-vsdin9 sdin9 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin9 sdin9 0 0
 xbdin9 sdin9 0 0 vbench vbench din9 sky130_fd_sc_hd__buf_2
-vsdin10 sdin10 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin10 sdin10 0 0
 xbdin10 sdin10 0 0 vbench vbench din10 sky130_fd_sc_hd__buf_2
-vsdin11 sdin11 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin11 sdin11 0 0
 xbdin11 sdin11 0 0 vbench vbench din11 sky130_fd_sc_hd__buf_2
-vsdin12 sdin12 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin12 sdin12 0 0
 xbdin12 sdin12 0 0 vbench vbench din12 sky130_fd_sc_hd__buf_2
-vsdin13 sdin13 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin13 sdin13 0 0
 xbdin13 sdin13 0 0 vbench vbench din13 sky130_fd_sc_hd__buf_2
-vsdin14 sdin14 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin14 sdin14 0 0
 xbdin14 sdin14 0 0 vbench vbench din14 sky130_fd_sc_hd__buf_2
-vsdin15 sdin15 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+vsdin15 sdin15 0 0
 xbdin15 sdin15 0 0 vbench vbench din15 sky130_fd_sc_hd__buf_2
 
 * Carry PCHB across the columns as in the macro
@@ -168,30 +168,26 @@ xarray
 xclkb clk 0 0 vbench vbench clkb sky130_fd_sc_hd__clkinv_4
 xff15 clkb dout15 0 0 vbench vbench q15 sky130_fd_sc_hd__dfxtp_1
 
-* Find the sense trip on a spare stage, its input ramped slowly over the run
-vtrip trip_rbl 0 pwl(0 0 64n {vdd})
-xtrip trip_rbl trip_so trip_dout vdd 0 sense
-
 * Cap the step at 1 ns, with breakpoints every 25 ps for 3 ns after the read's rising edge
-.tran 100p 64n 0 1n
+.tran 100p 24n 0 1n
 vfine fine 0 pwl(
-+ 0n 0 50n 0 50.025n 0 50.05n 0 50.075n 0 50.1n 0 50.125n 0 50.15n 0 50.175n 0 50.2n 0
-+ 50.225n 0 50.25n 0 50.275n 0 50.3n 0 50.325n 0 50.35n 0 50.375n 0 50.4n 0 50.425n 0 50.45n 0
-+ 50.475n 0 50.5n 0 50.525n 0 50.55n 0 50.575n 0 50.6n 0 50.625n 0 50.65n 0 50.675n 0 50.7n 0
-+ 50.725n 0 50.75n 0 50.775n 0 50.8n 0 50.825n 0 50.85n 0 50.875n 0 50.9n 0 50.925n 0 50.95n 0
-+ 50.975n 0 51n 0 51.025n 0 51.05n 0 51.075n 0 51.1n 0 51.125n 0 51.15n 0 51.175n 0 51.2n 0
-+ 51.225n 0 51.25n 0 51.275n 0 51.3n 0 51.325n 0 51.35n 0 51.375n 0 51.4n 0 51.425n 0 51.45n 0
-+ 51.475n 0 51.5n 0 51.525n 0 51.55n 0 51.575n 0 51.6n 0 51.625n 0 51.65n 0 51.675n 0 51.7n 0
-+ 51.725n 0 51.75n 0 51.775n 0 51.8n 0 51.825n 0 51.85n 0 51.875n 0 51.9n 0 51.925n 0 51.95n 0
-+ 51.975n 0 52n 0 52.025n 0 52.05n 0 52.075n 0 52.1n 0 52.125n 0 52.15n 0 52.175n 0 52.2n 0
-+ 52.225n 0 52.25n 0 52.275n 0 52.3n 0 52.325n 0 52.35n 0 52.375n 0 52.4n 0 52.425n 0 52.45n 0
-+ 52.475n 0 52.5n 0 52.525n 0 52.55n 0 52.575n 0 52.6n 0 52.625n 0 52.65n 0 52.675n 0 52.7n 0
-+ 52.725n 0 52.75n 0 52.775n 0 52.8n 0 52.825n 0 52.85n 0 52.875n 0 52.9n 0 52.925n 0 52.95n 0
-+ 52.975n 0 53n 0)
++ 0n 0 10n 0 10.025n 0 10.05n 0 10.075n 0 10.1n 0 10.125n 0 10.15n 0 10.175n 0 10.2n 0
++ 10.225n 0 10.25n 0 10.275n 0 10.3n 0 10.325n 0 10.35n 0 10.375n 0 10.4n 0 10.425n 0 10.45n 0
++ 10.475n 0 10.5n 0 10.525n 0 10.55n 0 10.575n 0 10.6n 0 10.625n 0 10.65n 0 10.675n 0 10.7n 0
++ 10.725n 0 10.75n 0 10.775n 0 10.8n 0 10.825n 0 10.85n 0 10.875n 0 10.9n 0 10.925n 0 10.95n 0
++ 10.975n 0 11n 0 11.025n 0 11.05n 0 11.075n 0 11.1n 0 11.125n 0 11.15n 0 11.175n 0 11.2n 0
++ 11.225n 0 11.25n 0 11.275n 0 11.3n 0 11.325n 0 11.35n 0 11.375n 0 11.4n 0 11.425n 0 11.45n 0
++ 11.475n 0 11.5n 0 11.525n 0 11.55n 0 11.575n 0 11.6n 0 11.625n 0 11.65n 0 11.675n 0 11.7n 0
++ 11.725n 0 11.75n 0 11.775n 0 11.8n 0 11.825n 0 11.85n 0 11.875n 0 11.9n 0 11.925n 0 11.95n 0
++ 11.975n 0 12n 0 12.025n 0 12.05n 0 12.075n 0 12.1n 0 12.125n 0 12.15n 0 12.175n 0 12.2n 0
++ 12.225n 0 12.25n 0 12.275n 0 12.3n 0 12.325n 0 12.35n 0 12.375n 0 12.4n 0 12.425n 0 12.45n 0
++ 12.475n 0 12.5n 0 12.525n 0 12.55n 0 12.575n 0 12.6n 0 12.625n 0 12.65n 0 12.675n 0 12.7n 0
++ 12.725n 0 12.75n 0 12.775n 0 12.8n 0 12.825n 0 12.85n 0 12.875n 0 12.9n 0 12.925n 0 12.95n 0
++ 12.975n 0 13n 0)
 rfine fine 0 1k
 
+* Save the block ports; the model bench times RBL15 against the sense run's trip
 .save v(clk) v(pchb15) v(rclk) v(wl15) v(rwl15) v(bl15) v(blb15) v(rbl15) v(dout15) v(q15)
-+ v(trip_rbl) v(trip_so)
 
 * KLU solves the array's matrix about three times faster than the default sparse solver
 .option klu
@@ -201,7 +197,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata model_column.txt clk pchb15 rclk wl15 rwl15 bl15 blb15 rbl15 dout15 q15 trip_rbl trip_so
+wrdata model_column.txt clk pchb15 rclk wl15 rwl15 bl15 blb15 rbl15 dout15 q15
 let column_points = length(time)
 print column_points
 .endc

@@ -2,8 +2,10 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
+from time import monotonic
 
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.IGNORECASE)
@@ -77,9 +79,13 @@ def run(deck, folder, name=None):
     name = name or deck.stem
     log = folder / f"{name}.log"
     print(f"running {name} in {folder}", flush=True)
+    start, before = monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    print(f"{name} took {cpu:.0f} s of CPU time, {monotonic() - start:.0f} s wall", flush=True)
     text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERROR.match(line)]
     if result.returncode != 0:

@@ -1,18 +1,17 @@
 """Leakage budget of the blocks against the idle macro."""
 
-import os
 import sys
 from pathlib import Path
 
-
-from . import blockrun, edges, modelparams, netlist, supply, waves
+from . import blockrun, edges, netlist, supply, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-PARAMS = ROOT / "model" / "params"
 
 BLOCK_FIGURES = ("i_cell_na", "i_column_na", "i_row_idle_na", "i_row_na", "i_predecoder_na", "i_clock_gen_na")
 MACRO_FIGURES = ("array_na", "periphery_na", "macro_na")
+PARAMETERS = ("i_cell_na", "i_column_na", "i_row_na", "i_clock_na")
+CELLS = 256
 
 # Cell checks, from the start of the run, at both ends of the averaging window
 WINDOW_NS = (20.0, 40.0)
@@ -51,10 +50,9 @@ def run_blocks(header, cells, folder):
     return found
 
 
-def model_parameters(header, cells, folder):
-    """The four leakage parameters of the model from the block runs."""
-    found = run_blocks(header, cells, folder)
-    return {name: found[name] for name in ("i_cell_na", "i_column_na", "i_row_na", "i_clock_na")}
+def cell_error_pct(i_cell_na, array_na):
+    """Every cell's I_cell against the idle macro's array ground current, in percent."""
+    return error_pct(CELLS * i_cell_na, array_na)
 
 
 def run_macro(header, cells, folder):
@@ -69,51 +67,17 @@ def run_macro(header, cells, folder):
     return found
 
 
-def committed_timing(corner):
-    """The timing parameters of the corner's committed parameter file.
-
-    The model's standby does not depend on its timing, and this bench measures none, so the
-    parameter file that the model reads here takes its timing from the datasheet's committed file.
-    The bench fails where that file does not exist.
-    """
-    path = PARAMS / f"{corner}.svh"
-    if not path.is_file():
-        raise LeakageError(f"no committed parameter file {path} to take the timing from")
-    values = modelparams.read(path)
-    return {name: value for name, value in values.items() if name.startswith("t_")}, path
-
-
 def report(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
+    """The idle macro alone, for the datasheet's curve against temperature."""
     try:
         header, cells, folder = blockrun.signoff_files()
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        if not corner:
-            raise LeakageError("SIGNOFF_CORNER is not set")
-
-        # Run the blocks and the whole idle macro
-        blocks = run_blocks(header, cells, folder)
-        macro = run_macro(header, cells, folder)
-        report({name: blocks[name] for name in (*BLOCK_FIGURES, "i_clock_na")})
-        report(macro)
-
-        # Write the corner's parameters: currents from this run, timing from the datasheet
-        values, source = committed_timing(corner)
-        values.update({name: blocks[name] for name in ("i_cell_na", "i_column_na", "i_row_na", "i_clock_na")})
-        params_path = modelparams.write(
-            Path(folder) / "model_params.svh", corner, values,
-            f"currents from the leakage bench at {corner}, timing from {source.relative_to(ROOT)}")
-
-        # Ask the model for its standby
-        from .icarus import run_read
-        model = run_read(params_path, Path(folder) / "model")["standby_na"]
-        report({"model_standby_na": model, "standby_error_pct": error_pct(model, macro["macro_na"])})
-    except (LeakageError, blockrun.BlockRunError, modelparams.ParameterError, waves.WaveError, ValueError,
-            RuntimeError, ImportError) as problem:
+        report(run_macro(header, cells, folder))
+    except (LeakageError, blockrun.BlockRunError, waves.WaveError, ValueError, RuntimeError) as problem:
         print(f"ERROR: {problem}")
         return 1
     return 0

@@ -75,14 +75,13 @@ def power():
     return cycles
 
 
-# Model reference word at row 15: column 15 reads 0, written over its inverse
+# Model reference word at row 15: column 15 reads 0, column 8 reads 1
 MODEL_WORD = 0x0100
 
 
 def model():
-    """The inverse word, then the word, then its read, all at row 15."""
-    return [Cycle("write", ACCESS_ROW, MODEL_WORD ^ FULL), Cycle("write", ACCESS_ROW, MODEL_WORD),
-            Cycle("read", ACCESS_ROW, MODEL_WORD)]
+    """The word and its read at row 15; the read checks the write, which sets the cells from any state."""
+    return [Cycle("write", ACCESS_ROW, MODEL_WORD), Cycle("read", ACCESS_ROW, MODEL_WORD)]
 
 
 PROGRAMS = {"function": march, "unique": unique, "access": access, "power": power, "model": model}
@@ -179,7 +178,7 @@ def pin_levels(cycles):
 def timed_edges(name):
     """Clock edges that start a timed figure: the access bench's write of 0, the falling edge that ends it, and the read of 0."""
     if name == "model":
-        return [rising_ns(2)]
+        return [rising_ns(1)]
     return [rising_ns(1), capture_ns(1), rising_ns(2)] if name == "access" else []
 
 

@@ -4,22 +4,29 @@ import os
 import resource
 import sys
 from pathlib import Path
-from time import monotonic
 
-from . import access, blockrun, edges, march, modelparams, waves
+from . import blockrun, edges, march, modelparams, netlist, waves
 
 BENCHES = blockrun.ROOT / "benches"
 COMMITTED = blockrun.ROOT / "model" / "params"
 
 # Block decks, each with the waveform file it writes
-DECKS = {"wordline": "model_wordline.sp", "column": "model_column.sp", "macro": "model_macro.sp"}
+DECKS = {"wordline": "model_wordline.sp", "column": "model_column.sp", "sense": "model_sense.sp",
+         "macro": "model_macro.sp"}
 WAVES = {name: Path(deck).with_suffix(".txt").name for name, deck in DECKS.items()}
+
+# Figures that the documents call extracted, withheld when the run's array is the schematic
+EXTRACTED = ("macro_read_ns", "read_error_pct", "array_na", "periphery_na", "macro_na",
+             "standby_error_pct", "cell_standby_error_pct")
+
+# The idle macro is run only where a row judges it: the standby rows are set at ff
+IDLE_CORNERS = ("ff",)
 
 # Edges of the block decks, in ns
 WORDLINE_EDGE_NS = 2.0
-COLUMN_READ_NS = 50.0
-COLUMN_CAPTURE_NS = 60.0
-COLUMN_SAMPLE_NS = 63.0
+COLUMN_READ_NS = 10.0
+COLUMN_CAPTURE_NS = 20.0
+COLUMN_SAMPLE_NS = 23.0
 
 # DOUT is judged this long before the falling edge that captures it
 BEFORE_CAPTURE_NS = 0.2
@@ -44,11 +51,10 @@ def wordline_time(columns, vdd):
                        vdd / 2, vdd / 2, 1, 1, start) * 1e9
 
 
-def column_times(columns, vdd):
-    """(t_bitline_ns, t_sense_ns, sense trip in V) of the column run's read of 0 at row 15."""
+def column_times(columns, trip, vdd):
+    """(t_bitline_ns, t_sense_ns) of the column run's read of 0 at row 15, split at the sense trip in V."""
     time = waves.column(columns, "time")
     start, stop = COLUMN_READ_NS * 1e-9, COLUMN_CAPTURE_NS * 1e-9
-    trip = access.sense_trip(columns, vdd)
     if not 0 < trip < vdd:
         raise ModelBenchError(f"the sense trip of {trip:.3f} V is outside the supply")
 
@@ -64,7 +70,7 @@ def column_times(columns, vdd):
     rise = edges.crossing(time, waves.column(columns, "rwl15"), vdd / 2, 1, start, stop)
     tripped = edges.crossing(time, waves.column(columns, "rbl15"), trip, -1, rise, stop)
     out = edges.crossing(time, waves.column(columns, "dout15"), vdd / 2, -1, tripped, stop)
-    return (tripped - rise) * 1e9, (out - tripped) * 1e9, trip
+    return (tripped - rise) * 1e9, (out - tripped) * 1e9
 
 
 def word_at(columns, prefix, when, vdd):
@@ -94,20 +100,34 @@ def macro_read(columns, vdd):
                        vdd / 2, vdd / 2, 1, -1, start - 1e-9, stop) * 1e9
 
 
-def error_pct(value, reference):
+def error_pct(value, reference, unit="ns"):
     if not reference > 0:
-        raise ModelBenchError(f"a reference of {reference:g} ns cannot be compared with")
+        raise ModelBenchError(f"a reference of {reference:g} {unit} cannot be compared with")
     return 100 * abs(value - reference) / reference
 
 
-def block_run(name, header, netlist, folder):
+def row_preset(source, word=march.MODEL_WORD, row=march.ACCESS_ROW):
+    """.ic lines that set one row of the column run's array to a word, by the array's own node names.
+
+    The extracted array is flat, so its storage nodes are xarray.xr15c0_q; the schematic array
+    keeps its bitcells, so they are xarray.xr15c0.q.
+    """
+    joiner = {"extracted": "_", "schematic": "."}[source]
+    lines = [f"* Row {row} preset to {word:016b}, {source} array"]
+    for column in range(march.COLUMNS):
+        high, low = ("q", "qb") if word >> column & 1 else ("qb", "q")
+        cell = f"xarray.xr{row}c{column}"
+        lines.append(f".ic v({cell}{joiner}{high})={{vdd}} v({cell}{joiner}{low})=0")
+    return lines
+
+
+def block_run(name, header, netlist, folder, extra=()):
     """Compose and run one block deck in its own folder, and read back its waveforms."""
     place = folder / name
-    deck = blockrun.compose(BENCHES / DECKS[name], header, netlist, place / DECKS[name])
-    start = monotonic()
+    deck = blockrun.compose(BENCHES / DECKS[name], header, netlist, place / DECKS[name], extra)
     blockrun.run(deck, place, f"model_{name}")
     peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
-    print(f"model_{name} took {monotonic() - start:.0f} s, largest run so far {peak:.2f} GB", flush=True)
+    print(f"largest run so far {peak:.2f} GB", flush=True)
     return waves.read(place / WAVES[name])
 
 
@@ -120,44 +140,71 @@ def corner():
         raise ModelBenchError(f"not run by the sign-off: {error.args[0]} not set") from None
 
 
-def report(name, value):
-    print(f"{name} = {value:.4f}", flush=True)
+def report(name, value, digits=".4f"):
+    print(f"{name} = {value:{digits}}", flush=True)
+
+
+def report_all(figures, source, digits=".4f"):
+    for name, value in netlist.extracted_names(figures, EXTRACTED, source).items():
+        report(name, value, digits)
 
 
 def bench():
-    header, netlist, folder = blockrun.signoff_files()
+    header, cells, folder = blockrun.signoff_files()
     name, process, vdd, temp = corner()
-    print(f"model bench at {name}: {process}, {vdd:g} V, {temp:g} C", flush=True)
+    source = netlist.array_source(cells)
+    print(f"model bench at {name}: {process}, {vdd:g} V, {temp:g} C, {source} array", flush=True)
 
     # Import the other parameter sources here, so that the measurements load without them
-    from . import icarus, leakage, timing
+    from . import icarus, leakage, model_sense, timing
 
-    # Time the word line, bitline and sense stage
-    values = {"t_wordline_ns": wordline_time(block_run("wordline", header, netlist, folder), vdd)}
-    report("t_wordline_ns", values["t_wordline_ns"])
-    bitline, sense, trip = column_times(block_run("column", header, netlist, folder), vdd)
-    values.update(t_bitline_ns=bitline, t_sense_ns=sense)
+    # Time the sense stage, then the word line and the bitline up to the same trip
+    sense, trip = model_sense.run(header, cells, folder, vdd)
     report("sense_trip_v", trip)
-    report("t_bitline_ns", bitline)
     report("t_sense_ns", sense)
+    values = {"t_wordline_ns": wordline_time(block_run("wordline", header, cells, folder), vdd)}
+    report("t_wordline_ns", values["t_wordline_ns"])
+    column = block_run("column", header, cells, folder, row_preset(source))
+    bitline, column_sense = column_times(column, trip, vdd)
+    values.update(t_bitline_ns=bitline, t_sense_ns=sense)
+    report("t_bitline_ns", bitline)
+    report("t_sense_column_ns", column_sense)
 
-    # Take the remaining parameters and write the corner's file
-    print("running the timing and leakage parameters", flush=True)
-    values.update(timing.model_parameters(header, netlist, folder))
-    values.update(leakage.model_parameters(header, netlist, folder))
+    # Take the timing parameters, which the timing runs print themselves
+    print("running the timing parameters", flush=True)
+    values.update(timing.model_parameters(header, cells, folder))
+
+    # Take the leakage parameters from the block runs
+    print("running the leakage blocks", flush=True)
+    blocks = leakage.run_blocks(header, cells, folder)
+    for figure in (*leakage.BLOCK_FIGURES, "i_clock_na"):
+        report(figure, blocks[figure], ".6g")
+    values.update({figure: blocks[figure] for figure in leakage.PARAMETERS})
+
+    # Write the corner's file and run the model on it
     origin = f"written by the model bench (ciestor.model_bench) from its block runs at {name}: {process}, {vdd:g} V, {temp:g} C"
     params = modelparams.write(folder / "params.svh", name, values, origin)
     print(f"wrote {params}", flush=True)
-
-    # Run the model on them
     print("running the model", flush=True)
-    model = icarus.run_read(params, folder / "model")["read_ns"]
-    report("model_read_ns", model)
+    model = icarus.run_read(params, folder / "model")
+    report("model_read_ns", model["read_ns"])
+    report("model_standby_na", model["standby_na"], ".6g")
 
     # Run the extracted macro's read
-    reference = macro_read(block_run("macro", header, netlist, folder), vdd)
-    report("macro_read_ns", reference)
-    report("read_error_pct", error_pct(model, reference))
+    reference = macro_read(block_run("macro", header, cells, folder), vdd)
+    report_all({"macro_read_ns": reference, "read_error_pct": error_pct(model["read_ns"], reference)}, source)
+
+    # Run the idle macro where a row judges it
+    # Its cells are preset by the extracted array's flat names, so a schematic array cannot run it.
+    if name not in IDLE_CORNERS:
+        print(f"idle macro not run at {name}, only at {', '.join(IDLE_CORNERS)}", flush=True)
+    elif source != "extracted":
+        print("idle macro not run: its cells are preset by the extracted array's flat names", flush=True)
+    else:
+        idle = leakage.run_macro(header, cells, folder)
+        report_all(idle, source, ".6g")
+        report_all({"standby_error_pct": leakage.error_pct(model["standby_na"], idle["macro_na"]),
+                    "cell_standby_error_pct": leakage.cell_error_pct(blocks["i_cell_na"], idle["array_na"])}, source)
 
     # Run the model on the committed parameters of this corner
     committed = COMMITTED / f"{name}.svh"
@@ -165,9 +212,11 @@ def bench():
         raise ModelBenchError(f"no committed parameter file {committed.relative_to(blockrun.ROOT)}")
     modelparams.read(committed)
     print(f"running the model on {committed.relative_to(blockrun.ROOT)}", flush=True)
-    datasheet = icarus.run_read(committed, folder / "datasheet")["read_ns"]
-    report("datasheet_read_ns", datasheet)
-    report("datasheet_error_pct", error_pct(model, datasheet))
+    datasheet = icarus.run_read(committed, folder / "datasheet")
+    report("datasheet_read_ns", datasheet["read_ns"])
+    report("datasheet_error_pct", error_pct(model["read_ns"], datasheet["read_ns"]))
+    report("datasheet_standby_na", datasheet["standby_na"], ".6g")
+    report("datasheet_standby_error_pct", error_pct(model["standby_na"], datasheet["standby_na"], "nA"))
 
 
 def main():

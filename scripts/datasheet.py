@@ -85,7 +85,7 @@ def read_access_plot():
 
 
 def standby_plot():
-    folders = simulate("leakage", "tt", at="temp=" + ",".join(str(temp) for temp in TEMPERATURES))
+    folders = simulate("idle", "tt", at="temp=" + ",".join(str(temp) for temp in TEMPERATURES))
     points = sorted((setting(folder, "temp"), *logged(folder, ["array_na", "periphery_na"])) for folder in folders)
     for temp, array, periphery in points:
         print(f"idle current at tt 1.8 V, {temp:g} C: array {array:.3f} nA, periphery {periphery:.3f} nA")

@@ -73,3 +73,39 @@ def test_preset_names_every_cell_once_by_its_flat_name():
     assert ".ic v(xarray.xr0c0_qb)={vdd} v(xarray.xr0c0_q)=0" in presets
     assert ".ic v(xarray.xr0c1_q)={vdd} v(xarray.xr0c1_qb)=0" in presets
     assert "i(vground_array)" in march.saves("leakage")
+
+
+def test_cell_share_known_answer():
+    print("256 cells of 0.01 nA against an array ground of 2.56 and 2.8 nA")
+    assert leakage.cell_error_pct(0.01, 2.56) == pytest.approx(0.0, abs=1e-9)
+    assert leakage.cell_error_pct(0.01, 2.8) == pytest.approx(100 * 0.24 / 2.8)
+
+
+def test_cell_share_in_both_directions():
+    assert leakage.cell_error_pct(0.011, 2.56) == pytest.approx(10.0)
+    assert leakage.cell_error_pct(0.009, 2.56) == pytest.approx(10.0)
+    assert leakage.cell_error_pct(0.01, 2.56 * 1.1) == pytest.approx(100 * 0.1 / 1.1)
+
+
+def test_cell_share_of_a_single_cell_is_caught():
+    # One cell's current in place of the array's is off by a factor of 256
+    assert leakage.cell_error_pct(0.01 / 256, 2.56) == pytest.approx(100 * 255 / 256)
+
+
+def test_cell_share_against_no_array_current_fails():
+    with pytest.raises(leakage.LeakageError):
+        leakage.cell_error_pct(0.01, 0.0)
+    with pytest.raises(leakage.LeakageError):
+        leakage.cell_error_pct(0.01, float("nan"))
+
+
+def test_idle_bench_fails_outside_the_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert leakage.main() == 1
+    assert "ERROR" in capsys.readouterr().out
+
+
+def test_idle_macro_refuses_the_schematic_array(tmp_path):
+    with pytest.raises(leakage.LeakageError, match="no extracted"):
+        leakage.run_macro(tmp_path / "header.spice", CASES / "cells_schematic.spice", tmp_path)

@@ -85,10 +85,12 @@ every corner. The worst corner is given where a row runs at every corner.
 | capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.797 ns | ff | schematic |
 | standby_model: model I_standby against the whole idle macro | at most 15 % | 0.0008 % | ff (the row's corner) | model against extracted array, schematic periphery |
 
-The planted decoder fault (in a patched copy, the upper predecoder takes A2 on both inputs) is
-caught by the unique row, the planted read-path fault (the widths of the sense stage's first
-inverter swapped) by the datasheet_read row, and the planted layout fault (in a patched copy of the layout script,
-the word line stubs of the mirrored rows are drawn unmirrored) is caught by LVS, in the same run.
+The planted layout fault (in a patched copy of the layout script, the word line stubs of the
+mirrored rows are drawn unmirrored) is caught by LVS in that run. The two circuit faults now aim
+at short rows. The decoder fault (the upper predecoder takes A2 on both inputs) fails decoder_rows
+with 4 wrong lines at every corner, and the read-path fault (the widths of the sense stage's first
+inverter swapped) fails model_sense with 6.8 to 13.8 % against its 5 % (9.7 % at tt), both from
+`signoff sim` on patched copies, not yet from a CI run.
 Each block's shortest testbench was also run at the
 six crossings of the supply, temperature and passive corners, outside CI, and signoff found every
 row met at every crossing (Crossings record, made by `make crossings` on 2026-12-25). The passive
@@ -108,10 +110,15 @@ the macro's pins and a 16 x 16 memory. Its read access is t_wordline + t_bitline
 standby current 256 I_cell + 16 I_column + 16 I_row + I_clock, with one parameter file a corner in
 model/params/, which `make model-params` writes from the model bench's block runs. The model bench
 (ciestor/model_bench.py) is a command testbench of signoff/ciestor.toml. At each corner it runs the
-word-line and column block runs on the extracted array, the timing testbenches and the leakage
-blocks, writes the parameters into its run folder, times the model's read of 0 at row 15, column
-15 in Icarus, and compares it with the extracted macro's read (model_read) and with the model on
-the committed parameters (datasheet_read). The model's own testbench, model/ciestor_tb.sv, runs in
+word-line and column block runs on the extracted array, the sense-stage run, the timing decks and
+the leakage blocks, writes the parameters into its run folder, times the model's read of 0 at row
+15, column 15 in Icarus, and compares it with the extracted macro's read (model_read) and with the
+model on the committed parameters (datasheet_read, and datasheet_standby for I_standby). At ff it
+also runs the whole idle macro for standby_model and cell_standby. The model bench checks which
+array its cell netlist holds and prints the figures that this README calls extracted with the
+suffix _schematic when it was not the extraction, so that their rows fail. The short model_sense
+testbench reruns only the sense stage, puts its t_sense into a copy of the committed parameters
+and compares the model's read access with the committed one. The model's own testbench, model/ciestor_tb.sv, runs in
 pytest: more than 10,000 seeded random cycles and a March C- test over every address with seven
 data backgrounds against a reference memory, and the cases that must make DOUT unknown while the
 other words keep their data.
@@ -173,14 +180,16 @@ failed is listed in signoff/pending.
 | `make crossings` | runs each block's shortest testbench at the six crossings and writes the Crossings record (outside CI, about 15 minutes) |
 | `make model-params` | runs the model bench at every corner and writes model/params/ (about 15 minutes with five runs side by side) |
 | `make datasheet` | runs the datasheet's curves and writes doc/read_access_vdd.png, doc/standby_temperature.png and doc/butterfly.png (about 15 minutes) |
-| `make test` | builds the netlists and the layout, runs the pytest tests and `signoff run -j 7` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | builds the netlists and the layout, runs the pytest tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `make test` fails on SIGNOFF FAIL or ERROR. CI runs .ci/run, which installs the packages and
-calls `make test` in a fresh clone.
+calls `make test` in a fresh clone. The signoff target runs as many jobs as the machine has cores,
+but no more than MemAvailable holds at 3.2 GB a macro run, and at least one, and prints the count
+it chose. Set JOBS on the make command line to override it.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power, leakage, model) or the schematic copy (function, unique), and the timing testbenches on the schematic blocks |
+| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power, model) or the schematic copy (function, unique); the model bench also runs the timing and leakage block runs on the schematic blocks |
 | signoff/ciestor_array.toml | analog | the drawn array alone: DRC, LVS, extraction, its standby row at ff and the layout fault |
 
 ## Simulation cost
