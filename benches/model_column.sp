@@ -8,14 +8,15 @@ rmacro macro_source vdd 0.5
 vbench bench_source 0 {vdd}
 rbench bench_source vbench 0.5
 
-* Buffer the clock: one read, rising edge at 10 ns
-* The model bench presets row 15 to the reference word by the array's own node names, and the read
-* checks it, so no write cycle is needed.
-vsclk sclk 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0)
+* Buffer the clock: one read, rising edge at 10 ns, and stop 4 ns later
+* The model bench presets row 15 by the array's own node names and checks DOUT15 at the end, so no
+* write cycle is needed. The run ends before the falling edge, because at ss the step fell to a few
+* ps around that edge for no figure.
+vsclk sclk 0 pwl(0 0 10n 0 10.1n {vdd})
 xbclk sclk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
-* Drive the precharge gate, off with the clock and on again 0.6 ns after it falls
-vspchb spchb 0 pwl(0 0 10n 0 10.1n {vdd} 20.6n {vdd} 20.7n 0)
+* Drive the precharge gate, off with the clock
+vspchb spchb 0 pwl(0 0 10n 0 10.1n {vdd})
 xbpchb spchb 0 0 vbench vbench pchb sky130_fd_sc_hd__buf_8
 
 * Hold WCLK low and drive RCLK in the read
@@ -23,7 +24,7 @@ xbpchb spchb 0 0 vbench vbench pchb sky130_fd_sc_hd__buf_8
 * rises, in the order that clock_gen keeps.
 vswclk swclk 0 0
 xbwclk swclk 0 0 vbench vbench wclk sky130_fd_sc_hd__buf_4
-vsrclk srclk 0 pwl(0 0 10.5n 0 10.6n {vdd} 20n {vdd} 20.1n 0)
+vsrclk srclk 0 pwl(0 0 10.5n 0 10.6n {vdd})
 xbrclk srclk 0 0 vbench vbench rclk sky130_fd_sc_hd__buf_4
 
 * Buffer the write data, held at the reference word
@@ -164,12 +165,12 @@ xarray
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + vdd 0 ciestor_array
 
-* Load DOUT15 with the harness's flip-flop on the inverted clock
+* Load DOUT15 with the harness's flip-flop on the inverted clock, its D pin and clock as in the macro
 xclkb clk 0 0 vbench vbench clkb sky130_fd_sc_hd__clkinv_4
 xff15 clkb dout15 0 0 vbench vbench q15 sky130_fd_sc_hd__dfxtp_1
 
 * Cap the step at 1 ns, with breakpoints every 25 ps for 3 ns after the read's rising edge
-.tran 100p 24n 0 1n
+.tran 100p 14n 0 1n
 vfine fine 0 pwl(
 + 0n 0 10n 0 10.025n 0 10.05n 0 10.075n 0 10.1n 0 10.125n 0 10.15n 0 10.175n 0 10.2n 0
 + 10.225n 0 10.25n 0 10.275n 0 10.3n 0 10.325n 0 10.35n 0 10.375n 0 10.4n 0 10.425n 0 10.45n 0

@@ -25,8 +25,7 @@ IDLE_CORNERS = ("ff",)
 # Edges of the block decks, in ns
 WORDLINE_EDGE_NS = 2.0
 COLUMN_READ_NS = 10.0
-COLUMN_CAPTURE_NS = 20.0
-COLUMN_SAMPLE_NS = 23.0
+COLUMN_CHECK_NS = 13.8
 
 # DOUT is judged this long before the falling edge that captures it
 BEFORE_CAPTURE_NS = 0.2
@@ -54,17 +53,14 @@ def wordline_time(columns, vdd):
 def column_times(columns, trip, vdd):
     """(t_bitline_ns, t_sense_ns) of the column run's read of 0 at row 15, split at the sense trip in V."""
     time = waves.column(columns, "time")
-    start, stop = COLUMN_READ_NS * 1e-9, COLUMN_CAPTURE_NS * 1e-9
+    start, stop = COLUMN_READ_NS * 1e-9, COLUMN_CHECK_NS * 1e-9
     if not 0 < trip < vdd:
         raise ModelBenchError(f"the sense trip of {trip:.3f} V is outside the supply")
 
-    # Check that the read gave 0, on DOUT15 and on the flip-flop
-    dout = edges.level_at(time, waves.column(columns, "dout15"), stop - BEFORE_CAPTURE_NS * 1e-9)
+    # Check that the read gave 0 on DOUT15 at the end of the run
+    dout = edges.level_at(time, waves.column(columns, "dout15"), stop)
     if level_bit(dout, vdd) != 0:
-        raise ModelBenchError(f"the column run read {dout:.3f} V on DOUT15 before the capture, not 0")
-    captured = edges.level_at(time, waves.column(columns, "q15"), COLUMN_SAMPLE_NS * 1e-9)
-    if level_bit(captured, vdd) != 0:
-        raise ModelBenchError(f"the column run's flip-flop holds {captured:.3f} V, not 0")
+        raise ModelBenchError(f"the column run read {dout:.3f} V on DOUT15, not 0")
 
     # Time RWL15 to the trip and the trip to DOUT15
     rise = edges.crossing(time, waves.column(columns, "rwl15"), vdd / 2, 1, start, stop)
@@ -109,8 +105,9 @@ def error_pct(value, reference, unit="ns"):
 def row_preset(source, word=march.MODEL_WORD, row=march.ACCESS_ROW):
     """.ic lines that set one row of the column run's array to a word, by the array's own node names.
 
-    The extracted array is flat, so its storage nodes are xarray.xr15c0_q; the schematic array
-    keeps its bitcells, so they are xarray.xr15c0.q.
+    The extracted array is flat, so a storage node is xarray.xr15c0_q there, while the schematic
+    array keeps its bitcells (xarray.xr15c0.q). The other rows are left to the operating point,
+    because presetting them too doubled the run's CPU time at tt.
     """
     joiner = {"extracted": "_", "schematic": "."}[source]
     lines = [f"* Row {row} preset to {word:016b}, {source} array"]

@@ -117,13 +117,12 @@ def test_wordline_missing_line_fails():
         model_bench.wordline_time(columns, VDD)
 
 
-def column_waves(dout_low=True, flop_low=True, rbl_falls=True):
+def column_waves(dout_low=True, rbl_falls=True):
     """Read of 0: RWL15 at 50 % at 10.6 ns, RBL15 from VDD to 0 over the next ns, DOUT15 at 50 % at 11.3 ns."""
-    time = np.linspace(0, 24e-9, 24001)
+    time = np.linspace(0, 14e-9, 14001)
     return {"time": time, "rwl15": ramp(time, 10.5, 10.7),
             "rbl15": ramp(time, 10.6, 11.6, rising=False) if rbl_falls else np.full(time.size, VDD),
-            "dout15": ramp(time, 11.2, 11.4, rising=False) if dout_low else np.full(time.size, VDD),
-            "q15": ramp(time, 20.1, 20.2, rising=False) if flop_low else np.full(time.size, VDD)}
+            "dout15": ramp(time, 11.2, 11.4, rising=False) if dout_low else np.full(time.size, VDD)}
 
 
 def test_column_known_answer():
@@ -144,9 +143,10 @@ def test_column_read_of_one_fails():
         model_bench.column_times(column_waves(dout_low=False), 1.0, VDD)
 
 
-def test_column_flip_flop_of_one_fails():
-    with pytest.raises(model_bench.ModelBenchError, match="flip-flop"):
-        model_bench.column_times(column_waves(flop_low=False), 1.0, VDD)
+def test_column_read_that_ends_too_soon_fails():
+    columns = {name: values[:13000] for name, values in column_waves().items()}
+    with pytest.raises(edges.EdgeError, match="outside"):
+        model_bench.column_times(columns, 1.0, VDD)
 
 
 def test_column_bitline_that_never_falls_fails():
@@ -241,11 +241,11 @@ def test_column_run_holds_the_reference_word_on_din():
 
 
 def test_row_preset_names_the_flat_nodes_of_the_extracted_array():
-    lines = model_bench.row_preset("extracted")
-    presets = [line for line in lines if line.startswith(".ic")]
+    presets = [line for line in model_bench.row_preset("extracted") if line.startswith(".ic")]
     assert len(presets) == 16
     assert ".ic v(xarray.xr15c15_qb)={vdd} v(xarray.xr15c15_q)=0" in presets
-    assert ".ic v(xarray.xr15c8_q)={vdd} v(xarray.xr15c8_qb)=0" in presets
+    ones = [line for line in presets if "_q)={vdd}" in line]
+    assert ones == [".ic v(xarray.xr15c8_q)={vdd} v(xarray.xr15c8_qb)=0"]
 
 
 def test_row_preset_names_the_bitcells_of_the_schematic_array():

@@ -194,47 +194,49 @@ it chose. Set JOBS on the make command line to override it.
 
 ## Simulation cost
 
-Each testbench was run at tt with `signoff sim signoff/ciestor.toml BENCH --corner tt` under GNU
-time, one ngspice thread a run, beside two or three other runs on the machine. CPU time is the
-user time of the whole command, and peak memory is the largest resident set of its processes.
-The macro testbenches step by up to 1 ns between edges, and the access testbench holds the step
-under 10 ps for 3 ns after each timed edge. The mismatch testbenches run 30 samples at one corner
-here and at each of the five corners in CI.
+Each testbench of signoff/ciestor.toml, and the standby testbench of signoff/ciestor_array.toml,
+was run once at tt on release 0.3 (commit 4e554fd) with
+`/usr/bin/time -v signoff sim signoff/ciestor.toml BENCH --corner tt`, at most two at a time on
+this machine's eight cores while other runs shared the machine. GNU time reports the user and
+system time and the largest resident set of the command and of every process that it waited for,
+so ngspice, Icarus and the Python scripts are included (checked with a child that allocates 0.8 GB,
+which GNU time reported as 0.79 GB). Every simulation runs ngspice on one thread. The mismatch
+testbenches ran their 30 samples. CI runs each testbench at the corners of the rows that use it, so
+the last column multiplies the tt figure by that count.
 
-| Testbench | Device under test | CPU time (s) | Peak memory (GB) |
-|---|---|---|---|
-| function | macro on the schematic array, 64 cycles | 438 | 2.9 |
-| unique | macro on the schematic array, 32 cycles | 230 | 2.9 |
-| access | macro on the extracted array, 6 cycles (100 ps step cap) | 289 | 2.9 |
-| power | macro, 8 alternating write and read cycles | 85 | 2.9 |
-| standby | extracted array with its precharge devices, run at ff | 64 | not measured |
-| snm | two latch_half, 30 samples | 14 | 0.10 |
-| wmargin | one bitcell, 30 samples | 17 | 0.10 |
-| decoder | clock_gen and ciestor_decoder (run with signoff sim) | 5 | 0.31 |
-| column | one ciestor_column with 16 bitcells (run with signoff sim) | 3 | 0.21 |
-| timing_address, timing_data, timing_output | clock_gen and the decoder, one column with one bitcell and its flip-flop | 95, 115 and 85 | 0.34 to 0.49 |
-| leakage | the blocks and the whole idle macro, run at ff | 131 | 2.6 |
-| model | word-line and column runs, timing and leakage blocks, the model and the extracted macro's read | 730 (wall time, 447 at ff to 917 at fs, five runs side by side) | 2.9 |
+| Testbench | Device under test | User (s) | System (s) | Peak memory (GB) | Corners in CI, release 0.3 | CPU time in CI (min) |
+|---|---|---|---|---|---|---|
+| model | word-line, column, timing and leakage block runs, the model and the extracted macro's read | 704.2 | 13.9 | 2.91 | 5, and the sense fault at fs | 71.8 |
+| function | macro on the schematic array, 64 cycles | 393.4 | 4.3 | 2.89 | 5 | 33.1 |
+| access | macro on the extracted array, 6 cycles | 257.3 | 2.5 | 2.91 | 5 | 21.7 |
+| power | macro on the extracted array, 8 alternating write and read cycles | 232.3 | 2.7 | 2.91 | 1 (tt) | 3.9 |
+| leakage | leakage blocks and the whole idle macro | 227.8 | 2.5 | 2.60 | 1 (ff) | 3.8 |
+| unique | macro on the schematic array, 32 cycles | 198.4 | 2.5 | 2.89 | 1 (tt), and the decoder fault | 6.7 |
+| timing_data | one column with one bitcell, DIN and WE swept | 123.0 | 0.7 | 0.46 | 5 | 10.3 |
+| timing_address | clock_gen and the decoder, A, WE and RE swept | 100.4 | 0.7 | 0.34 | 5 | 8.4 |
+| timing_output | one column with its flip-flop | 93.0 | 0.7 | 0.49 | 5 | 7.8 |
+| standby | extracted array with its precharge devices | 67.1 | 3.7 | 2.18 | 1 (ff) | 1.2 |
+| standby of ciestor_array.toml | extracted array, bitlines held | 66.5 | 3.0 | 2.12 | 1 (ff) | 1.2 |
+| wmargin | one bitcell, 30 samples | 19.2 | 2.8 | 0.10 | 5 | 1.8 |
+| snm | two latch_half, 30 samples | 15.5 | 2.4 | 0.10 | 5 | 1.5 |
+| decoder | clock_gen and ciestor_decoder | 6.0 | 0.4 | 0.31 | 5 | 0.5 |
+| column | one ciestor_column with 16 bitcells | 3.9 | 0.7 | 0.21 | 5 | 0.4 |
 
-The function, unique and power times were taken on the schematic macro with the present step, and
-the access time from the extracted array with the earlier 100 ps step cap. The extracted array
-holds 13,140 wiring capacitors, which make a macro run on it about twice as slow as on the
-schematic array. About 15 s of each macro run is spent expanding the netlist and 30 s on the
-operating point. The macro testbenches solve with KLU, which is about three times faster than the
-default sparse solver on this netlist. Seven macro runs side by side take about 20 GB of memory.
+These add up to about 174 CPU minutes for release 0.3, with tt standing in for every corner. The
+model bench takes longer at ss and fs than at tt, and the clean-clone CI run of release 0.3 took
+202 CPU minutes. The cuts below were chosen from this table, the largest first. The note
+doc/notes/ci-cuts.md gives each one's measured saving.
 
-The whole CI run on a clean clone with an empty HOME, from the package installation to the
-printed pending list, took 58 minutes on 2026-12-25 on this machine's 8 cores with
-`signoff run -j 7`, over the aim of 30 minutes and inside CI's 120. In signoff/ciestor.toml the
-spec check took 2166 s and the two planted circuit faults 1216 s, and signoff/ciestor_array.toml
-took about 1.5 minutes (DRC 9 s, LVS 6 s, the array's standby row 69 s and the layout fault 8 s).
-An earlier run of the same testbenches that day, before the leakage testbench's cell preset moved
-into the generated files, took 45 minutes (1636 s and 1016 s) with equal figures, so the time
-varies by about a quarter from run to run. The read-path fault sets the length of the fault stage,
-because it reruns the model bench at fs, the slowest corner of the column run, alone at the end.
-The release 0.2 run took 18 minutes, so the model bench at five corners, the timing testbenches
-and that fault add about half an hour. The column run's operating point and its short steps after
-the read are the first place to cut.
+| Cut in release 0.4 | CPU time saved in CI (min) |
+|---|---|
+| SAVED_ROWS |
+
+The function testbench, five corners of the whole schematic macro, is now the largest item. Its
+time step belongs to the macro testbenches' step setting and is not changed here.
+
+ESTIMATE_TEXT
+
+The CPU time and wall time of a whole CI run of release 0.4 have not been measured yet.
 
 ## Open items
 
