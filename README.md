@@ -229,13 +229,25 @@ doc/notes/ci-cuts.md gives each one's measured saving.
 
 | Cut in release 0.4 | CPU time saved in CI (min) |
 |---|---|
-| SAVED_ROWS |
+| Timing testbenches removed: the model bench already runs their decks and prints their figures | 26.5 |
+| Model bench's column run: one read from a preset row 15 in place of two writes and a read, stopped before the falling edge (1246 s to 462 s over five corners) | 13.1 |
+| Sense fault aimed at model_sense, a short command testbench, in place of datasheet_read, a whole model bench run at fs | 11.2 |
+| Leakage testbench removed: the model bench already runs its blocks, and now runs the idle macro at ff (135 s) | 1.6 |
+| Decoder fault aimed at decoder_rows, on the decoder testbench, in place of the unique testbench | 3.0 |
+| Model's reference read: one write and the read in place of two writes and the read (71.8 s to 64.0 s at tt) | 0.7 |
 
 The function testbench, five corners of the whole schematic macro, is now the largest item. Its
-time step belongs to the macro testbenches' step setting and is not changed here.
+step setting is shared with the other macro testbenches and was not changed in this release.
 
-ESTIMATE_TEXT
-
+After the cuts the model bench took 491 s of CPU time at tt (718 s before) and 594 s at ss,
+run side by side with `signoff sim`, and 619 s at ff with the idle macro, each at 2.91 GB.
+model_sense took 43 s over all five corners at 0.34 GB, and decoder 23 s. Counted the same way as
+above, the release 0.4 testbenches come to about 114 CPU minutes (model bench 43, function 33,
+access 22, power 4, unique 3, mismatch 3, standby 2, the short testbenches and both faults 3),
+against 174 for release 0.3. Scaled by the measured 202 minutes of release 0.3, a whole CI run
+should take about 130 CPU minutes, under the aim of 150, and about 20 to 25 minutes of wall time
+at seven jobs, because the longest single run, the model bench at fs or ss, takes about 10
+minutes.
 The CPU time and wall time of a whole CI run of release 0.4 have not been measured yet.
 
 ## Open items
