@@ -6,15 +6,16 @@ PYTHON ?= python3
 
 # Jobs for signoff: one a core, and no more than the available memory holds at 3.2 GB a macro run
 MACRO_RUN_KB := 3200000
+MEMINFO ?= /proc/meminfo
 JOBS ?= $(shell awk -v cores="$$(nproc)" -v run=$(MACRO_RUN_KB) '/^MemAvailable:/ { jobs = int($$2 / run); \
-	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' $(MEMINFO))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists generated function crossings test pytest signoff clean layout layout-png model-params datasheet
+.PHONY: all netlists generated function crossings test pytest signoff jobs clean layout layout-png model-params datasheet
 
 all: netlists
 
@@ -53,11 +54,15 @@ pytest:
 # Run every configuration, whole
 signoff: netlists layout
 	@jobs=$(JOBS); test -n "$$jobs" || { echo "no job count from /proc/meminfo"; exit 1; }; \
-	echo "signoff jobs: $$jobs ($$(nproc) cores, $$(awk '/^MemAvailable:/ { printf "%.1f", $$2 / 1e6 }' /proc/meminfo) GB available)"; \
+	echo "signoff jobs: $$jobs ($$(nproc) cores, $$(awk '/^MemAvailable:/ { printf "%.1f", $$2 / 1e6 }' $(MEMINFO)) GB available)"; \
 	status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $$jobs 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Print the job count that signoff would run with
+jobs:
+	@echo $(JOBS)
 
 test: netlists layout pytest signoff
 

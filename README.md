@@ -185,7 +185,7 @@ failed is listed in signoff/pending.
 `make test` fails on SIGNOFF FAIL or ERROR. CI runs .ci/run, which installs the packages and
 calls `make test` in a fresh clone. The signoff target runs as many jobs as the machine has cores,
 but no more than MemAvailable holds at 3.2 GB a macro run, and at least one, and prints the count
-it chose. Set JOBS on the make command line to override it.
+it chose. `make jobs` prints that count alone, and JOBS on the make command line overrides it.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
