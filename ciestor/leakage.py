@@ -73,9 +73,11 @@ def report(figures):
 
 
 def main():
-    """The idle macro alone, for the datasheet's curve against temperature."""
+    """The leakage blocks and the idle macro, for the datasheet's budget and its curve against temperature."""
     try:
         header, cells, folder = blockrun.signoff_files()
+        blocks = run_blocks(header, cells, folder)
+        report({name: blocks[name] for name in (*BLOCK_FIGURES, "i_clock_na")})
         report(run_macro(header, cells, folder))
     except (LeakageError, blockrun.BlockRunError, waves.WaveError, ValueError, RuntimeError) as problem:
         print(f"ERROR: {problem}")
