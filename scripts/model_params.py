@@ -29,7 +29,8 @@ def checked(folder, status):
     """Fail unless the run got as far as the model's read against the macro's.
 
     A first run has no committed file to compare with, so the bench's last step fails there, and
-    that alone is allowed.
+    that alone is allowed. signoff's own exit status is not enough, because rows held at ff alone
+    (standby_model, cell_standby) count as not measured at the other corners.
     """
     log = folder / "command.log"
     if not log.is_file():
@@ -40,8 +41,8 @@ def checked(folder, status):
         raise SystemExit(f"the model bench failed in {folder}: {errors[0]}")
     if "read_error_pct" not in blockrun.figures(text):
         raise SystemExit(f"the model bench in {folder} printed no read_error_pct")
-    if status != 0 and not errors:
-        raise SystemExit(f"the model bench failed in {folder} with no error line")
+    if not (folder / "params.svh").is_file():
+        raise SystemExit(f"the model bench in {folder} wrote no params.svh (signoff exited {status})")
 
 
 def main():
