@@ -109,6 +109,19 @@ At tt the runs inside took 8 s (sense), 47 s (word line), 58 s (column), 285 s (
 decks), 1 s (leakage blocks) and 79 s (macro). The timing decks are now the largest part of the
 bench.
 
+## The whole spec at two jobs
+
+`signoff run signoff/ciestor.toml --only faults -j 4` first reruns the whole spec of the clean
+project at two jobs, then each fault at one. Both faults failed their rows (decoder_rows with 4
+lines at every corner in 18 s, model_sense at 4 of 5 corners in 29 s), but the clean spec had not
+finished after signoff's 60-minute limit, so the check ended in an error. Under GNU time that run
+took 6,563 s of user and 113 s of system time, about 111 CPU minutes, in 60 minutes of wall time,
+with only the last own rows left. Every model bench corner had finished, and its block runs took
+541 s at tt, 600 s at ss, 677 s at ff with the idle macro, 609 s at sf and 514 s at fs, 49 minutes
+in all. read_error_pct was 1.37 to 1.69 %, datasheet_error_pct 1.08 to 1.27 % and
+datasheet_standby_error_pct 0 at every corner. A whole CI run on two cores therefore needs about
+an hour for the spec alone, inside CI's 120 minutes.
+
 ## Jobs
 
 `make test` runs `signoff run` with as many jobs as the machine has cores, but no more than
