@@ -121,12 +121,13 @@ xflop clkb flop_d vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 .ic v(xload14.q)={vdd} v(xload14.qb)=0
 
 * Each read of 0 is timed by ciestor.timing: toh is CLK at 50 % falling to DOUT at 10 % rising.
-* The second flop's data edge moves from 0.5 ns after its clock edge to 0.4 ns before it, and its
+* The second flop's data edge moves from 0.3 ns after its clock edge to 0.2 ns before it, and its
 * hold is the smallest offset, at the data's 10 % departure, that still captures the old value.
 .save v(vdd) v(clk) v(clkb) v(dout) v(flop_d) v(flop_q)
 
-* Cap the step at 50 ps, because DOUT's edge is timed. At 0.5 ns toh came out 2.6 % shorter at
-* ff, and at 20 ps and 10 ps ngspice stopped with a time step too small.
+* Cap the step at 50 ps, because DOUT's edge and the flip-flop's capture are timed. At 0.5 ns toh
+* came out 2.6 % shorter at ff, and at 20 ps and 10 ps ngspice stopped with a time step too small.
+* trtol=1 with a 1 ns tmax matched this at tt but put the flip-flop's hold 48 ps early at ss.
 .tran 50p {timing_stop} 0 50p
 
 .control

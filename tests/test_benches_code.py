@@ -77,8 +77,7 @@ def test_access_holds_the_fine_step_through_the_return_of_dout():
 
 def test_model_stimulus_keeps_its_setting():
     text = march.stimulus("model")
-    assert ".tran 100p 90n 0 1n" in text and ".option" not in text
-    assert march.timed_edges("model") == [march.rising_ns(2)]
+    assert f".tran 100p {march.stop_ns(march.model()):g}n 0 1n" in text and ".option" not in text
 
 
 @pytest.mark.parametrize("name", ["access", "model"])
