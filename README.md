@@ -257,5 +257,8 @@ The CPU time and wall time of a whole CI run of release 0.4 have not been measur
 ## Open items
 
 signoff/pending lists every row that is not met yet with its best figure, and every part of the
-specification that is not built yet. CI prints it at the end of each run. It is empty: every row
-of the specification is built and met.
+specification that is not built yet. CI prints it at the end of each run. Every row of the
+specification is built and met, so it holds no row of signoff's. It lists the findings of the
+design review that later releases cover (DR-29 and DR-31 in release 0.5, DR-33 and DR-37 in
+release 0.6, DR-32 in the 64-word organisation), under keys of the project's own, so that they
+stay in sight until they are built.
