@@ -42,9 +42,12 @@ DOUT    ''''''''''''''''\________________________/'''''''''''''
 ```
 
 Because there are no input latches, A, WE, RE and DIN must be stable from tSU before the rising
-edge until tH after the falling edge. Change them in the middle of the low phase. The timing
-testbenches found every input still working when it changed at the edge itself at every corner,
-so tSU and tH are given as 0 ns. You must never change an input while CLK is high.
+edge until tH after the falling edge. Change them in the middle of the low phase. tSU and tH are
+signed. A negative tSU means that an input may still change that long after the rising edge, and a
+negative tH that it may change that long before the falling edge. Over every corner the worst tSU
+is -0.065 ns (A at ff) and the worst tH is +0.137 ns (DIN at sf), so an input may change at the
+rising edge itself, but DIN must be held at least 0.14 ns past the falling edge, because DIN
+drives the write stacks directly while the word line is still falling.
 
 Capture DOUT with a flip-flop clocked on the falling edge of CLK (in the testbenches, a
 sky130_fd_sc_hd__dfxtp_1 clocked through a sky130_fd_sc_hd__clkinv_4). DOUT stays at its read
@@ -100,23 +103,27 @@ ciestor #(.T_WORDLINE_NS(T_WORDLINE_NS), .T_BITLINE_NS(T_BITLINE_NS), .T_SENSE_N
 
 Define USE_POWER_PINS to give the model its VDD and VSS pins. The model makes DOUT unknown for the
 cycle, and in a write also every word that the address could select, when WE and RE are high
-together, when an input is unknown at the rising edge, or when A, WE, RE or DIN changes while CLK
-is high or within tSU or tH of the edges. The other words keep their data.
+together, when an input is unknown at the rising edge, or when A, WE, RE or DIN changes inside the
+window from tSU before the rising edge to tH after the falling edge, with tSU and tH signed as in
+the timing table. The other words keep their data.
 
 | Corner | t_wordline (ns) | t_bitline (ns) | t_sense (ns) | Model tACC (ns) | Extracted macro tACC (ns) | Model error |
 |---|---|---|---|---|---|---|
-| tt | 0.448 | 0.364 | 0.210 | 1.022 | 1.026 | 0.34 % |
-| ss | 0.657 | 0.603 | 0.389 | 1.649 | 1.652 | 0.21 % |
-| ff | 0.353 | 0.241 | 0.146 | 0.740 | 0.743 | 0.43 % |
-| sf | 0.550 | 0.377 | 0.240 | 1.167 | 1.174 | 0.57 % |
-| fs | 0.548 | 0.534 | 0.324 | 1.406 | 1.408 | 0.15 % |
+| tt | 0.448 | 0.371 | 0.192 | 1.011 | 1.025 | 1.41 % |
+| ss | 0.657 | 0.637 | 0.334 | 1.628 | 1.653 | 1.50 % |
+| ff | 0.353 | 0.243 | 0.137 | 0.732 | 0.743 | 1.52 % |
+| sf | 0.550 | 0.386 | 0.218 | 1.154 | 1.174 | 1.69 % |
+| fs | 0.548 | 0.552 | 0.289 | 1.389 | 1.408 | 1.37 % |
 
 t_wordline is CLK at 50 % to RWL15 at 50 %, t_bitline is RWL15 at 50 % to RBL15 at the sense
 stage's trip point, and t_sense is that trip to DOUT15 at 50 %, with the flip-flop on DOUT. The
-block runs carry the extracted array as their load. The last two columns compare the model's read,
-timed by its Icarus testbench, with the same read of the extracted macro at the same corner. They
-come from the model bench (`make model-params`, run on 2026-12-25), which signoff also runs at every
-corner, where the specification allows the model 15 %.
+trip point is taken from a DC sweep of the sense stage. The word-line and column runs carry the
+extracted array as their load, and the sense run carries the extracted capacitance of RBL15 and
+RWL15. The last two columns compare the model's read, timed by its Icarus testbench, with the read
+of 0 at row 15, column 15 of the extracted macro at the same corner, a write followed by the read.
+They come from the model bench (`make model-params`, run on 2026-12-25), which signoff also runs at
+every corner, where the specification allows the model 15 %. The model reads 1 to 2 % fast, because
+the sense run's t_sense is 8 to 21 ps shorter than the same stage inside the extracted column.
 
 ## Supply current and energy
 
