@@ -49,14 +49,15 @@ from tACC after the rising edge. You capture it on the falling edge of CLK.
 ## Results
 
 Every figure below comes from one run of .ci/run on a clean clone on 2026-12-25, which ran
-`signoff run -j 7` on each configuration in signoff/. The access, standby, power, leakage and model
-testbenches simulate the macro with the array as Magic extracted it from its layout (marked
-extracted); the function and unique testbenches simulate the schematic copy of the array with its
-estimated wires (marked schematic). The periphery is the schematic in every run, and so are the
-blocks of the timing testbenches. signoff's own table labels every row of this models
-configuration "met on the schematic". The access and standby scripts print read_ns, write_ns and
-array_ua only when the run's cell netlist holds Magic's extraction of the array, and they did so at
-every corner. The worst corner is given where a row runs at every corner.
+`signoff run` on each configuration in signoff/. The access, standby, power and model testbenches
+simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
+function and unique testbenches simulate the schematic copy of the array with its estimated wires
+(marked schematic). The periphery is the schematic in every run, and so are the blocks of the
+model bench's timing search. signoff's own table labels every row of this models configuration
+"met on the schematic". The access, standby, power and model scripts check which array the run's
+cell netlist holds, and give every figure that this README calls extracted a name ending in
+_schematic when it is not Magic's extraction, so that no row can pass on the schematic array. They
+found the extraction at every corner. The worst corner is given where a row runs at every corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
