@@ -62,27 +62,35 @@ word and DOUT unknown.
 
 | Corner | VDD, temperature | tACC (ns) | Write time (ns) | tSU (ns) | tH (ns) | tOH (ns) | Capture margin (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.8 V, 27 °C | 1.025 | 0.115 | 0 | 0 | 1.063 | 1.014 |
-| ss | 1.62 V, 0 °C | 1.653 | 0.175 | 0 | 0 | 1.587 | 1.508 |
-| ff | 1.98 V, 70 °C | 0.743 | 0.087 | 0 | 0 | 0.809 | 0.796 |
-| sf | 1.62 V, 70 °C | 1.173 | 0.120 | 0 | 0 | 1.308 | 1.247 |
-| fs | 1.62 V, 0 °C | 1.408 | 0.163 | 0 | 0 | 1.254 | 1.195 |
+| tt | 1.8 V, 27 °C | 1.027 | 0.115 | -0.077 | +0.105 | 1.064 | 1.015 |
+| ss | 1.62 V, 0 °C | 1.655 | 0.175 | -0.091 | +0.106 | 1.587 | 1.509 |
+| ff | 1.98 V, 70 °C | 0.744 | 0.088 | -0.065 | +0.105 | 0.812 | 0.800 |
+| sf | 1.62 V, 70 °C | 1.175 | 0.121 | -0.067 | +0.137 | 1.310 | 1.249 |
+| fs | 1.62 V, 0 °C | 1.410 | 0.163 | -0.119 | +0.074 | 1.256 | 1.197 |
 
-tACC is CLK at 50 % rising to DOUT15 at 50 % falling, for a read of 0 at row 15, column 15, the
-cell farthest from the decoder and the sense stages. The write time is WL at 50 % to the crossing of
-Q and QB. Both come from the access testbench on the extracted array inside the schematic periphery.
-tSU and tH are the worst of A, WE, RE and DIN, from the timing testbenches (clock_gen and the
-decoder for A, WE and RE, and one column with one bitcell for DIN and WE). tOH is CLK at 50 %
+tACC is CLK at 50 % rising to DOUT at 50 % falling, for a read of 0 at row 15, the row farthest
+from the sense stages, timed at column 15, the column farthest from the decoder and the lightest
+read bitline, and at the inner column 8, and the table gives the slower of the two (they differ by
+at most 1.4 ps). The write time is WL at 50 % to the crossing of Q and QB at row 15, column 15.
+Both come from the access testbench on the extracted array inside the schematic periphery.
+
+tSU and tH are found as a memory characteriser finds them, on the schematic blocks: clock_gen, the
+decoder and a column of 16 cells with its flip-flop for A, WE and RE, and one column for DIN and
+WE. A point passes only if the written cell reaches |Q - QB| of at least 0.9 VDD with the right
+sign by the time WL falls to 10 % and stays there, every other cell keeps its state, no unselected
+word line passes 10 % of VDD, the flip-flop captures a read right, and read access and write time
+grow by no more than 10 % against inputs that change in the middle of the low phase. Each boundary
+is bracketed by a passing and a failing point at most 20 ps apart and given signed, and the table
+gives the worst input of each corner (A for tSU, DIN for tH at every corner). tOH is CLK at 50 %
 falling to DOUT at 10 % rising after a read of 0, and the capture margin is the time that DOUT
-stays low after the flip-flop's clock edge, less the flip-flop's own hold, from the output timing
-testbench. The timing testbenches simulate the schematic cells. Every figure in the table comes
-from `signoff sim signoff/ciestor.toml access timing_address timing_data timing_output --corner
-tt,ss,ff,sf,fs`, run on 2026-12-25.
+stays low after the flip-flop's clock edge, less the flip-flop's own hold. Every figure in the
+table comes from the clean-clone CI run of release 0.4 on 2026-12-25 (access testbench and model
+bench at every corner).
 
 ![Read access against VDD](read_access_vdd.png)
 
 Read access falls from 1.27 ns at 1.62 V to 0.87 ns at 1.98 V at tt and 27 °C (access testbench,
-extracted array, `make datasheet`).
+extracted array, `make datasheet` on 2026-12-25).
 
 ## Behavioural model
 
@@ -129,7 +137,7 @@ the sense run's t_sense is 8 to 21 ps shorter than the same stage inside the ext
 
 At tt, 1.8 V and 27 °C, with writes and reads alternating at 50 MHz, the macro draws 73.6 µA, so
 a cycle takes about 2.65 pJ (power testbench, extracted array inside the schematic periphery, from
-the CI run of release 0.3 on 2026-12-25).
+the CI run of release 0.4 on 2026-12-25).
 
 ## Standby current
 
@@ -153,16 +161,19 @@ its inputs held as an idle clock leaves them, its cell states set and checked, a
 1e-16 S. The whole idle macro is the schematic periphery with the extracted array, CLK, the enables,
 the address and the data low, and every cell on a checkerboard, checked at both ends of the window.
 Its array share is the current out of the array's own ground, so it includes the bitline leakage
-that reaches the cells through the precharge devices. The figures come from the leakage testbench,
-`signoff sim signoff/ciestor.toml leakage --corner tt --at temp=37` and `--corner ff`, run on
-2026-12-25. The specification's array standby at ff is 2 µA at most, and the array alone, with its
-bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.3 on 2026-12-25.
+that reaches the cells through the precharge devices. The figures at 37 °C come from the idle
+testbench (`signoff sim signoff/ciestor.toml idle --corner tt --at temp=37`, run by `make
+datasheet` on 2026-12-25), and those at ff from the model bench in the CI run of release 0.4 on
+2026-12-25, which runs the same block decks and the same idle macro. The specification's array
+standby at ff is 2 µA at most, and the array alone, with its bitlines held, drew 0.00242 µA in the
+standby testbench of the same CI run. The model's I_standby and 256 I_cell are held to the idle
+macro at ff within 15 % (0.0008 % and 1.6 % in that run).
 
 ![Idle current against temperature](standby_temperature.png)
 
 At tt and 1.8 V the array's share stays between 0.17 and 0.46 nA from 0 to 70 °C, while the
-periphery grows from 4.2 to 350 nA (leakage testbench, `make datasheet`, extracted array inside the
-schematic periphery).
+periphery grows from 4.2 to 350 nA (idle testbench, `make datasheet` on 2026-12-25, extracted array
+inside the schematic periphery).
 
 ## Cell stability
 
@@ -171,7 +182,7 @@ schematic periphery).
 | Hold SNM | at least 150 mV | 469.4 mV | sf |
 | Write margin, VDD minus the WL flip voltage | at least 300 mV | 495.9 mV | fs |
 
-Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.3 on
+Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.4 on
 2026-12-25). The hold SNM of the nominal cell at tt is 694 mV.
 
 ![Hold butterfly curve](butterfly.png)
