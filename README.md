@@ -63,35 +63,43 @@ found the extraction at every corner. The worst corner is given where a row runs
 |---|---|---|---|---|
 | function_tt: both patterns, 256 bits each, read back at 50 MHz | 0 errors | 0 errors, 512 bits | tt | schematic |
 | function: the same at every corner | 0 errors | 0 errors at all five corners | all equal | schematic |
-| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, column 15 | at most 6.0 ns (stretch 3.5) | 1.653 ns (tt 1.025, ff 0.743, sf 1.174, fs 1.408) | ss | extracted |
+| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, slower of columns 15 and 8 | at most 6.0 ns (stretch 3.5) | 1.655 ns (tt 1.027, ff 0.744, sf 1.175, fs 1.410) | ss | extracted |
 | write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | 0.175 ns | ss | extracted |
 | hold_snm: hold SNM, worst of 30 mismatch samples at each corner | at least 150 mV | 469.4 mV | sf, sample 2 | schematic |
 | write_margin: VDD minus the WL flip voltage, worst of 30 samples at each corner | at least 300 mV | 495.9 mV | fs, sample 15 | schematic |
-| standby: array current, word lines low, bitlines precharged, gmin 1e-16 | at most 2.0 uA (stretch 1.0) | 0.00242 uA | ff (the row's corner) | extracted |
+| standby: array current, word lines low, bitlines precharged, gmin 1e-16 | at most 2.0 uA (stretch 1.0) | 0.00242 uA; the whole idle macro draws 4.27 uA at ff and 58.3 nA at tt 37 °C | ff (the row's corner) | extracted |
 | supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 73.6 uA | tt (the row's corner) | extracted array, schematic periphery |
-| model_read: model read access against the extracted macro at the same corner | at most 15 % | 0.57 % (tt 0.34, ss 0.21, ff 0.43, fs 0.15) | sf | model against extracted |
+| model_read: model read access against the extracted macro at the same corner | at most 15 % | 1.69 % (tt 1.41, ss 1.50, ff 1.52, fs 1.37) | sf | model against extracted |
 | unique: sixteen address-unique words written and read back | 0 errors | 0 errors, 256 bits | tt | schematic |
-| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.681 V | fs | extracted |
+| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.679 V | fs | extracted |
 | read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | extracted |
+| write_neighbour_rbl: lowest RBL8 above the sense trip while column 9 is written to 0 | at least 0.15 V | 0.427 V | fs | extracted |
+| write_neighbour_dout: lowest DOUT8 as a share of VDD in the same writes | at least 0.85 | 0.9963 | tt | extracted |
 | precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.116 ns | ff | extracted |
 | ciestor_array standby (own row of the array alone, bitlines held through resistors) | at most 2.0 uA | 0.00242 uA | ff (the row's corner) | extracted |
 | decoder_rows: word lines that rise unselected or stay low when selected (decoder testbench) | 0 | 0 at all five corners | all equal | schematic |
 | decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.076 ns | ff | schematic |
 | decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.125 ns | ff | schematic |
 | column_errors: one column with 16 bitcells, both writes and reads | 0 | 0 at all five corners | all equal | schematic |
-| datasheet_read: model read access against the model on the committed parameters | at most 10 % | 0.00 % | fs (the row's corner) | model |
-| setup_address, hold_address: A, WE and RE against the clock edges | at most 5 ns | 0 ns at all five corners | all equal | schematic |
-| setup_data, hold_data: DIN and WE against the clock edges, one column | at most 5 ns | 0 ns at all five corners | all equal | schematic |
-| output_hold: CLK falling to DOUT leaving its low level | at least 0 ns | 0.809 ns | ff | schematic |
-| capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.797 ns | ff | schematic |
+| column_we_re: WE and RE high together, the addressed cell written and the other 15 unchanged | 0 | 0 at all five corners | all equal | schematic |
+| setup_address: 5 ns less the signed setup of A, WE and RE | at least 0 ns | 5.065 ns (setup -0.065 ns, A) | ff | schematic |
+| hold_address: 5 ns less the signed hold of A, WE and RE | at least 0 ns | 5.100 ns (hold -0.100 ns, WE and RE) | ff | schematic |
+| setup_data: 5 ns less the signed setup of DIN and WE, one column | at least 0 ns | 5.215 ns (setup -0.215 ns, WE) | ff | schematic |
+| hold_data: 5 ns less the signed hold of DIN and WE, one column | at least 0 ns | 4.863 ns (hold +0.137 ns, DIN) | sf | schematic |
+| output_hold: CLK falling to DOUT leaving its low level | at least 0 ns | 0.812 ns | ff | schematic |
+| capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.800 ns | ff | schematic |
 | standby_model: model I_standby against the whole idle macro | at most 15 % | 0.0008 % | ff (the row's corner) | model against extracted array, schematic periphery |
+| cell_standby: 256 I_cell against the idle macro's array ground current | at most 15 % | 1.63 % | ff (the row's corner) | model against extracted array |
+| datasheet_read: model read access against the model on the committed parameters | at most 10 % | 0.00 % at all five corners | all equal | model |
+| datasheet_standby: model I_standby against the model on the committed parameters | at most 10 % | 0.00 % at all five corners | all equal | model |
+| model_sense: model read access with this run's t_sense against the committed parameters | at most 5 % | 0.00 % at all five corners | all equal | model |
 
 The planted layout fault (in a patched copy of the layout script, the word line stubs of the
-mirrored rows are drawn unmirrored) is caught by LVS in that run. The two circuit faults now aim
-at short rows. The decoder fault (the upper predecoder takes A2 on both inputs) fails decoder_rows
+mirrored rows are drawn unmirrored) is caught by LVS in that run. The two circuit faults aim at
+short rows. The decoder fault (the upper predecoder takes A2 on both inputs) fails decoder_rows
 with 4 wrong lines at every corner, and the read-path fault (the widths of the sense stage's first
-inverter swapped) fails model_sense with 6.8 to 13.8 % against its 5 % (9.7 % at tt), both from
-`signoff sim` on patched copies, not yet from a CI run.
+inverter swapped) fails model_sense with 6.8 to 12.5 % against its 5 % at every corner, both in
+the same CI run.
 The same layout fault also fails DRC, with eight m1.1 errors in the KLayout deck and eight met1.1
 errors in Magic (`signoff run signoff/ciestor_array.toml --only drc` on a patched copy), because
 the misplaced stubs break the width rule of metal 1.
@@ -241,19 +249,31 @@ doc/notes/ci-cuts.md gives each one's measured saving.
 | Decoder fault aimed at decoder_rows, on the decoder testbench, in place of the unique testbench | 3.0 |
 | Model's reference read: one write and the read in place of two writes and the read (71.8 s to 64.0 s at tt) | 0.7 |
 
-The function testbench, five corners of the whole schematic macro, is now the largest item. Its
-step setting is shared with the other macro testbenches and was not changed in this release.
+The function and unique testbenches also step by up to 5 ns with a reltol of 1e-2, which halves
+their CPU time and still reads every bit back with DOUT settled more than 8 ns before each capture
+(note on integration and step). The access testbench holds its fine step through DOUT's return
+after the read, which ends the trapezoidal rule's ringing there for 4 % more CPU time.
 
-After the cuts the model bench took 491 s of CPU time at tt (718 s before) and 594 s at ss,
-run side by side with `signoff sim`, and 619 s at ff with the idle macro, each at 2.91 GB.
-model_sense took 43 s over all five corners at 0.34 GB, and decoder 23 s. Counted the same way as
-above, the release 0.4 testbenches come to about 114 CPU minutes (model bench 43, function 33,
-access 22, power 4, unique 3, mismatch 3, standby 2, the short testbenches and both faults 3),
-against 174 for release 0.3. Scaled by the measured 202 minutes of release 0.3, a whole CI run
-should take about 130 CPU minutes, under the aim of 150, and about 20 to 25 minutes of wall time
-at seven jobs, because the longest single run, the model bench at fs or ss, takes about 10
-minutes.
-The CPU time and wall time of a whole CI run of release 0.4 have not been measured yet.
+The clean-clone CI run of release 0.4 on 2026-12-25 took 22 minutes of wall time and 102 CPU
+minutes (99.4 user, 2.4 system, from `times` at the end of .ci/run) on this machine's eight cores.
+The Makefile chose 5 jobs from 18.2 GB of available memory, because `make datasheet` ran two macro
+runs beside it for its first 20 minutes. signoff's spec check took 1221 s, its faults 26 s, and
+signoff/ciestor_array.toml about a minute. The run time of each testbench in that run, taken from
+its run folder and near its CPU time, because every run has one ngspice thread:
+
+| Testbench | Runs | Run time in CI (s) | Peak memory (GB) |
+|---|---|---|---|
+| model (timing search, block runs, the model and the macro's read; the idle macro at ff) | 5 | 2872 (511 at fs to 630 at ss) | 2.91 |
+| access | 5 | 1335 | 2.91 |
+| function | 5 | 1142 | 2.89 |
+| power | 1 | 176 | 2.91 |
+| unique | 1 | 121 | 2.89 |
+| wmargin, snm | 150 each | 94 and 79 | 0.10 |
+| standby | 1 | 47 | 2.18 |
+| model_sense, decoder, column | 5 each | 33, 21 and 17 | 0.34, 0.31 and 0.21 |
+
+On two cores with two macro runs side by side, the same 102 CPU minutes would take about 55
+minutes, inside CI's 120.
 
 ## Open items
 
