@@ -149,10 +149,9 @@ Cases and their cover
      - The model bench also prints datasheet_error_pct, its read access against the model run on
        the committed parameters of the corner (model/params, written by make model-params). The
        planted read-path fault swaps the widths of the sense stage's first inverter.
-     - Own row datasheet_read (at most 10 % at fs). With the fault the model bench read 18.1 %
-       against the committed parameters at fs, while model_read stayed at 0.17 %
-       (`signoff sim signoff/ciestor.toml model --corner fs` on a patched copy). The fault
-       sense_widths_swapped in signoff/ciestor.toml.
+     - Own row datasheet_read, now at every corner (DR-26). The fault sense_widths_swapped is
+       now aimed at the short model_sense row (DR-35), which it failed with 6.8 to 12.5 %
+       against 5 % at every corner in the CI run of release 0.4.
    * - DR-15
      - risks a row
      - A deck that includes the array while the sign-off also supplies it defines ciestor_array
@@ -187,9 +186,9 @@ Cases and their cover
        pulls a bitline while WCLK and WL are high. Setup and hold taken on the address alone
        would miss it.
      - The timing testbenches move A, WE and RE against both edges on clock_gen and the decoder,
-       and DIN and WE on one column with one bitcell, 50 ps closer each cycle. Every input still
-       worked when it changed at the edge itself, so tSU and tH are 0 at every corner. DIN fails
-       when it changes 0.3 ns (tt) to 0.4 ns (fs) before the falling edge, inside the high phase.
+       and DIN and WE on one column. Release 0.4 judges them by the characteriser's rule of DR-23,
+       which gives DIN a hold of +0.074 to +0.137 ns, the worst input at the falling edge at every
+       corner.
      - Own rows setup_address, hold_address, setup_data, hold_data, output_hold and
        capture_margin at every corner, and the note on the timing testbenches.
    * - DR-19
@@ -288,8 +287,10 @@ Cases and their cover
        was timed on the best case. The extraction is capacitance only.
      - The access bench times the read of 0 at column 15 and at column 8 and reports the worse
        as read_ns.
-     - Row read_access. The run with Magic's resistance extraction of the array is recorded in
-       the note on the resistance extraction.
+     - Row read_access (columns 15 and 8 within 1.4 ps of each other at every corner in the CI
+       run of release 0.4). One access run at tt on Magic's resistance extraction read 2.5 % and
+       wrote 4.9 % slower than on the capacitance-only extraction, recorded in the note on the
+       resistance extraction. The other corners were not run with resistance.
    * - DR-31
      - risks a row
      - The schematic copy's estimated wires assume a 5.0 by 4.0 um cell and coupling to the next
@@ -326,8 +327,10 @@ Cases and their cover
        CPU minutes.
      - The CPU time and peak memory of every bench were measured, the cuts chosen from them, and
        the sign-off runs with jobs read from the cores and the memory.
-     - The README's table of bench costs and its record of the CI run's wall and CPU time. The
-       decoder fault is aimed at decoder_rows, which the bench now fails in place of stopping.
+     - The README's table of bench costs and its record of the CI run: 22 minutes of wall time
+       and 102 CPU minutes at 5 jobs on eight cores for release 0.4, against 202 CPU minutes for
+       release 0.3. The decoder fault is aimed at decoder_rows, which the bench now fails in place
+       of stopping (4 wrong lines at every corner).
    * - DR-37
      - minor
      - An hvt header sized for a 10 ns wake leaks 2.9 nA at ff, and each wake costs about 21 pJ.

@@ -249,8 +249,8 @@ doc/notes/ci-cuts.md gives each one's measured saving.
 | Decoder fault aimed at decoder_rows, on the decoder testbench, in place of the unique testbench | 3.0 |
 | Model's reference read: one write and the read in place of two writes and the read (71.8 s to 64.0 s at tt) | 0.7 |
 
-The function and unique testbenches also step by up to 5 ns with a reltol of 1e-2, which halves
-their CPU time and still reads every bit back with DOUT settled more than 8 ns before each capture
+The function and unique testbenches also step by up to 5 ns with a reltol of 1e-2, which cuts
+their CPU time by 40 to 49 % and still reads every bit back with DOUT settled more than 8 ns before each capture
 (note on integration and step). The access testbench holds its fine step through DOUT's return
 after the read, which ends the trapezoidal rule's ringing there for 4 % more CPU time.
 
