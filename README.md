@@ -175,7 +175,9 @@ with the edge straps, from `signoff run signoff/ciestor_array.toml` in the same 
 
 A, WE, RE and DIN must change only inside the low phase of CLK, because there are no input
 latches. In a cycle with WE and RE both high, both word lines of the addressed row rise, so that
-row takes DIN, the other rows keep their data, and DOUT is undefined, as the datasheet says.
+row takes DIN, the other rows keep their data, and DOUT is undefined, as the datasheet says. The
+column testbench runs two such cycles (DIN 0, then 1) and checks that the addressed cell takes DIN
+and the other 15 cells of the column keep their state (row column_we_re).
 
 ## Running it
 
