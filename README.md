@@ -48,7 +48,7 @@ from tACC after the rising edge. You capture it on the falling edge of CLK.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone on 2026-12-25, which ran
+Every figure below comes from the final run of .ci/run on a clean clone on 2026-12-25 (commit 455fbe1), which ran
 `signoff run` on each configuration in signoff/. The access, standby, power and model testbenches
 simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
 function and unique testbenches simulate the schematic copy of the array with its estimated wires
@@ -256,25 +256,27 @@ their CPU time by 40 to 49 % and still reads every bit back with DOUT settled mo
 (note on integration and step). The access testbench holds its fine step through DOUT's return
 after the read, which ends the trapezoidal rule's ringing there for 4 % more CPU time.
 
-The clean-clone CI run of release 0.4 on 2026-12-25 took 22 minutes of wall time and 102 CPU
-minutes (99.4 user, 2.4 system, from `times` at the end of .ci/run) on this machine's eight cores.
-The Makefile chose 5 jobs from 18.2 GB of available memory, because `make datasheet` ran two macro
-runs beside it for its first 20 minutes. signoff's spec check took 1221 s, its faults 26 s, and
-signoff/ciestor_array.toml about a minute. The run time of each testbench in that run, taken from
-its run folder and near its CPU time, because every run has one ngspice thread:
+The final clean-clone CI run of release 0.4 on 2026-12-25 (commit 455fbe1, with an empty HOME)
+took 18 minutes of wall time and 97 CPU minutes (94.4 user, 2.3 system, from `times` at the end
+of .ci/run) on this machine's eight cores, with 7 jobs chosen from 24.1 GB of available memory.
+signoff's spec check took 982 s, its faults 20 s, and signoff/ciestor_array.toml about a minute.
+An earlier clean-clone run of the same testbenches that day, at 5 jobs beside two runs of `make
+datasheet`, took 22 minutes and 102 CPU minutes and gave the same figures. The run time of each
+testbench in the final run, taken from its run folder and near its CPU time, because every run has
+one ngspice thread:
 
 | Testbench | Runs | Run time in CI (s) | Peak memory (GB) |
 |---|---|---|---|
-| model (timing search, block runs, the model and the macro's read; the idle macro at ff) | 5 | 2872 (511 at fs to 630 at ss) | 2.91 |
-| access | 5 | 1335 | 2.91 |
-| function | 5 | 1142 | 2.89 |
-| power | 1 | 176 | 2.91 |
-| unique | 1 | 121 | 2.89 |
-| wmargin, snm | 150 each | 94 and 79 | 0.10 |
-| standby | 1 | 47 | 2.18 |
-| model_sense, decoder, column | 5 each | 33, 21 and 17 | 0.34, 0.31 and 0.21 |
+| model (timing search, block runs, the model and the macro's read; the idle macro at ff) | 5 | 2757 (494 at fs to 612 at ss) | 2.91 |
+| access | 5 | 1227 | 2.91 |
+| function | 5 | 1105 | 2.89 |
+| power | 1 | 156 | 2.91 |
+| unique | 1 | 117 | 2.89 |
+| wmargin, snm | 150 each | 82 and 66 | 0.10 |
+| standby | 1 | 45 | 2.18 |
+| model_sense, decoder, column | 5 each | 32, 23 and 17 | 0.34, 0.31 and 0.21 |
 
-On two cores with two macro runs side by side, the same 102 CPU minutes would take about 55
+On two cores with two macro runs side by side, the same 97 CPU minutes would take about 50
 minutes, inside CI's 120.
 
 ## Open items
