@@ -109,18 +109,23 @@ module ciestor_tb;
         endcase
     endtask
 
-    // Run the high phase, DOUT checked before the access time and at the falling edge
-    task automatic high_phase(input logic level, input logic [15:0] expected);
-        check("before the rising edge", HIGH);
-        clk = level;
-        cycles++;
-        #(ACCESS_NS - MARGIN_NS);
-        check("before the access time", HIGH);
+    // Finish the high phase from a time after the rising edge, DOUT checked around the access time
+    task automatic finish_high_phase(input real elapsed, input logic [15:0] early, input logic [15:0] expected);
+        #(ACCESS_NS - elapsed - MARGIN_NS);
+        check("before the access time", early);
         #(2 * MARGIN_NS);
         check("after the access time", expected);
         #(HALF_NS - ACCESS_NS - MARGIN_NS);
         check("at the falling edge", expected);
         clk = 1'b0;
+    endtask
+
+    // Run the high phase, DOUT checked before the access time and at the falling edge
+    task automatic high_phase(input logic level, input logic [15:0] expected);
+        check("before the rising edge", HIGH);
+        clk = level;
+        cycles++;
+        finish_high_phase(0.0, HIGH, expected);
     endtask
 
     // Run the low phase up to its middle, DOUT checked on both sides of the output hold time
@@ -163,13 +168,7 @@ module ciestor_tb;
         cycles++;
         #(delay);
         set_inputs(write, read, row, data);
-        #(ACCESS_NS - delay - MARGIN_NS);
-        check("before the access time", early);
-        #(2 * MARGIN_NS);
-        check("after the access time", expected);
-        #(HALF_NS - ACCESS_NS - MARGIN_NS);
-        check("at the falling edge", expected);
-        clk = 1'b0;
+        finish_high_phase(delay, early, expected);
     endtask
 
     // Change one input just inside or just outside the setup time before the rising edge
