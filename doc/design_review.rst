@@ -328,7 +328,7 @@ Cases and their cover
      - The CPU time and peak memory of every bench were measured, the cuts chosen from them, and
        the sign-off runs with jobs read from the cores and the memory.
      - The README's table of bench costs and its record of the CI run: 18 minutes of wall time
-       and 97 CPU minutes at 7 jobs on eight cores for release 0.4, against 202 CPU minutes for
+       and 95 CPU minutes at 7 jobs on eight cores for release 0.4, against 202 CPU minutes for
        release 0.3. The decoder fault is aimed at decoder_rows, which the bench now fails in place
        of stopping (4 wrong lines at every corner).
    * - DR-37

@@ -49,7 +49,7 @@ from tACC after the rising edge. You capture it on the falling edge of CLK.
 ## Results
 
 Every figure below comes from the final run of .ci/run on a clean clone on 2026-12-25 (commit
-455fbe1), which ran `signoff run` on each configuration in signoff/. The access, standby, power and model testbenches
+977d089), which ran `signoff run` on each configuration in signoff/. The access, standby, power and model testbenches
 simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
 function and unique testbenches simulate the schematic copy of the array with its estimated wires
 (marked schematic). The periphery is the schematic in every run, and so are the blocks of the
@@ -256,14 +256,14 @@ their CPU time by 40 to 49 % and still reads every bit back with DOUT settled mo
 (note on integration and step). The access testbench holds its fine step through DOUT's return
 after the read, which ends the trapezoidal rule's ringing there for 4 % more CPU time.
 
-The final clean-clone CI run of release 0.4 on 2026-12-25 (commit 455fbe1, with an empty HOME)
-took 18 minutes of wall time and 97 CPU minutes (94.4 user, 2.3 system, from `times` at the end
+The final clean-clone CI run of release 0.4 on 2026-12-25 (commit 977d089, with an empty HOME)
+took 18 minutes of wall time and 95 CPU minutes (92.5 user, 2.2 system, from `times` at the end
 of .ci/run) on this machine's eight cores, with 7 jobs chosen from 24.1 GB of available memory.
-signoff's spec check took 982 s, its faults 20 s, and signoff/ciestor_array.toml about a minute.
-An earlier clean-clone run of the same testbenches that day, at 5 jobs beside two runs of `make
-datasheet`, took 22 minutes and 102 CPU minutes and gave the same figures. The run time of each
-testbench in the final run, taken from its run folder and near its CPU time, because every run has
-one ngspice thread:
+signoff's spec check took 960 s, its faults 19 s, and signoff/ciestor_array.toml about a minute.
+Two earlier clean-clone runs that day gave the same figures: one at commit 455fbe1 and 7 jobs in
+18 minutes and 97 CPU minutes, and one at 5 jobs beside two runs of `make datasheet` in 22 minutes
+and 102 CPU minutes. The run time of each testbench in the run at commit 455fbe1, taken from its
+run folder and near its CPU time, because every run has one ngspice thread:
 
 | Testbench | Runs | Run time in CI (s) | Peak memory (GB) |
 |---|---|---|---|
@@ -276,7 +276,7 @@ one ngspice thread:
 | standby | 1 | 45 | 2.18 |
 | model_sense, decoder, column | 5 each | 32, 23 and 17 | 0.34, 0.31 and 0.21 |
 
-On two cores with two macro runs side by side, the same 97 CPU minutes would take about 50
+On two cores with two macro runs side by side, the same 95 CPU minutes would take about 50
 minutes, inside CI's 120.
 
 ## Open items
