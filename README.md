@@ -49,8 +49,8 @@ from tACC after the rising edge. You capture it on the falling edge of CLK.
 ## Results
 
 Every figure below comes from the final run of .ci/run on a clean clone on 2026-12-25 (commit
-977d089), which ran `signoff run` on each configuration in signoff/. The access, standby, power and model testbenches
-simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
+977d089), which ran `signoff run` on each configuration in signoff/. The access, standby, power
+and model testbenches simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
 function and unique testbenches simulate the schematic copy of the array with its estimated wires
 (marked schematic). The periphery is the schematic in every run, and so are the blocks of the
 model bench's timing search. signoff's own table labels every row of this models configuration
