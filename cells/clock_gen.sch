@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 470 230 0 1 {name=l13 lab=HOLDB}
 C {devices/lab_pin.sym} 430 260 0 0 {name=l14 lab=REP}
 C {devices/lab_pin.sym} 470 290 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 470 260 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP3 L=0.15 W=16.0 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {120 fF over 16 columns, fast rise} 120 488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 500 0 0 {name=MP3 L=0.15 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off while CLK is low, 1.5x W keeps the 120 fF rise} 120 488 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l17 lab=PCHB}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l18 lab=HOLDB}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l19 lab=VDD}
@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} 1420 1090 0 1 {name=l29 lab=PCHBFB}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l30 lab=PCHBF}
 C {devices/lab_pin.sym} 1420 1150 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=MP5 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {three gate inputs} 2120 988 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 1000 0 0 {name=MP5 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off while CLK is low, 1.5x W} 2120 988 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=l33 lab=PCHBFD}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l34 lab=PCHBFB}
 C {devices/lab_pin.sym} 2020 970 0 1 {name=l35 lab=VDD}
@@ -113,8 +113,8 @@ C {devices/lab_pin.sym} 1420 350 0 1 {name=l61 lab=WCLKS2}
 C {devices/lab_pin.sym} 1380 380 0 0 {name=l62 lab=WE}
 C {devices/lab_pin.sym} 1420 410 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1420 380 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MP9 L=0.15 W=8.0 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {about 125 fF of row and write drivers} 1520 588 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 600 0 0 {name=MP9 L=0.15 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off while CLK is low, 1.5x W for about 125 fF} 1520 588 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l65 lab=WCLK}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l66 lab=WCLKB}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l67 lab=VDD}
@@ -161,8 +161,8 @@ C {devices/lab_pin.sym} 3220 350 0 1 {name=l93 lab=RCLKS2}
 C {devices/lab_pin.sym} 3180 380 0 0 {name=l94 lab=RE}
 C {devices/lab_pin.sym} 3220 410 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 3220 380 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 600 0 0 {name=MP13 L=0.15 W=8.0 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {about 125 fF of row and write drivers} 3320 588 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 600 0 0 {name=MP13 L=0.15 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off while CLK is low, 1.5x W for about 125 fF} 3320 588 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3220 630 0 1 {name=l97 lab=RCLK}
 C {devices/lab_pin.sym} 3180 600 0 0 {name=l98 lab=RCLKB}
 C {devices/lab_pin.sym} 3220 570 0 1 {name=l99 lab=VDD}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 5020 350 0 1 {name=l125 lab=REPCLKS2}
 C {devices/lab_pin.sym} 4980 380 0 0 {name=l126 lab=VDD}
 C {devices/lab_pin.sym} 5020 410 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 5020 380 0 1 {name=l128 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 600 0 0 {name=MP17 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5000 600 0 0 {name=MP17 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 T {an eighth of the clock driver} 5120 588 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 5020 630 0 1 {name=l129 lab=REPCLK}
 C {devices/lab_pin.sym} 4980 600 0 0 {name=l130 lab=REPCLKB}
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 7020 350 0 1 {name=l169 lab=REPS2}
 C {devices/lab_pin.sym} 6980 380 0 0 {name=l170 lab=VDD}
 C {devices/lab_pin.sym} 7020 410 0 1 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} 7020 380 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 7000 600 0 0 {name=MP21 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 7000 600 0 0 {name=MP21 L=0.15 W=4.5 nf=1 mult=1 ad=1.305 pd=9.58 as=1.305 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 T {as in row_driver} 7120 588 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 7020 630 0 1 {name=l173 lab=REP}
 C {devices/lab_pin.sym} 6980 600 0 0 {name=l174 lab=REPB}

@@ -13,8 +13,8 @@ C {devices/opin.sym} -400 -160 0 0 {name=p6 lab=P3}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -80 0 0 {name=p8 lab=VSS}
 T {2-to-4 predecoder} -400 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {twice the NMOS} 120 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off for a high input, drive of twice the NMOS} 120 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=A0B}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A0}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
@@ -25,8 +25,8 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=l5 lab=A0B}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=A0}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {twice the NMOS} 120 388 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MP2 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off for a high input, drive of twice the NMOS} 120 388 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l9 lab=A1B}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=A1}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l11 lab=VDD}
@@ -37,14 +37,14 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l13 lab=A1B}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l14 lab=A1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {not timed, address settles in the low phase} 1120 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MP3 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on the selected output, not timed} 1120 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l17 lab=P0B}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l18 lab=A0B}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 0 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {not timed, address settles in the low phase} 1570 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1450 0 0 0 {name=MP4 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on the selected output, not timed} 1570 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1470 30 0 1 {name=l21 lab=P0B}
 C {devices/lab_pin.sym} 1430 0 0 0 {name=l22 lab=A1B}
 C {devices/lab_pin.sym} 1470 -30 0 1 {name=l23 lab=VDD}
@@ -61,8 +61,8 @@ C {devices/lab_pin.sym} 1020 230 0 1 {name=l29 lab=P0S1}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l30 lab=A1B}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MP5 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {eight NAND3 inputs and 48 fF of wire} 1120 488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 500 0 0 {name=MP5 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on three outputs, 1.5x W for eight NAND3 inputs and 48 fF} 1120 488 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l33 lab=P0}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l34 lab=P0B}
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l35 lab=VDD}
@@ -73,14 +73,14 @@ C {devices/lab_pin.sym} 1020 590 0 1 {name=l37 lab=P0}
 C {devices/lab_pin.sym} 980 620 0 0 {name=l38 lab=P0B}
 C {devices/lab_pin.sym} 1020 650 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1020 620 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP6 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {not timed, address settles in the low phase} 2920 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 0 0 0 {name=MP6 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on the selected output, not timed} 2920 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l41 lab=P1B}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l42 lab=A0}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3250 0 0 0 {name=MP7 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {not timed, address settles in the low phase} 3370 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3250 0 0 0 {name=MP7 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on the selected output, not timed} 3370 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3270 30 0 1 {name=l45 lab=P1B}
 C {devices/lab_pin.sym} 3230 0 0 0 {name=l46 lab=A1B}
 C {devices/lab_pin.sym} 3270 -30 0 1 {name=l47 lab=VDD}
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 2820 230 0 1 {name=l53 lab=P1S1}
 C {devices/lab_pin.sym} 2780 260 0 0 {name=l54 lab=A1B}
 C {devices/lab_pin.sym} 2820 290 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 2820 260 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=MP8 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {eight NAND3 inputs and 48 fF of wire} 2920 488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 500 0 0 {name=MP8 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on three outputs, 1.5x W for eight NAND3 inputs and 48 fF} 2920 488 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 530 0 1 {name=l57 lab=P1}
 C {devices/lab_pin.sym} 2780 500 0 0 {name=l58 lab=P1B}
 C {devices/lab_pin.sym} 2820 470 0 1 {name=l59 lab=VDD}
@@ -109,14 +109,14 @@ C {devices/lab_pin.sym} 2820 590 0 1 {name=l61 lab=P1}
 C {devices/lab_pin.sym} 2780 620 0 0 {name=l62 lab=P1B}
 C {devices/lab_pin.sym} 2820 650 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2820 620 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=MP9 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {not timed, address settles in the low phase} 4720 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4600 0 0 0 {name=MP9 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on the selected output, not timed} 4720 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4620 30 0 1 {name=l65 lab=P2B}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l66 lab=A0B}
 C {devices/lab_pin.sym} 4620 -30 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 4620 0 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 5050 0 0 0 {name=MP10 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {not timed, address settles in the low phase} 5170 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5050 0 0 0 {name=MP10 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on the selected output, not timed} 5170 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 5070 30 0 1 {name=l69 lab=P2B}
 C {devices/lab_pin.sym} 5030 0 0 0 {name=l70 lab=A1}
 C {devices/lab_pin.sym} 5070 -30 0 1 {name=l71 lab=VDD}
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 4620 230 0 1 {name=l77 lab=P2S1}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l78 lab=A1}
 C {devices/lab_pin.sym} 4620 290 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 4620 260 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 500 0 0 {name=MP11 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {eight NAND3 inputs and 48 fF of wire} 4720 488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4600 500 0 0 {name=MP11 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on three outputs, 1.5x W for eight NAND3 inputs and 48 fF} 4720 488 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4620 530 0 1 {name=l81 lab=P2}
 C {devices/lab_pin.sym} 4580 500 0 0 {name=l82 lab=P2B}
 C {devices/lab_pin.sym} 4620 470 0 1 {name=l83 lab=VDD}
@@ -145,14 +145,14 @@ C {devices/lab_pin.sym} 4620 590 0 1 {name=l85 lab=P2}
 C {devices/lab_pin.sym} 4580 620 0 0 {name=l86 lab=P2B}
 C {devices/lab_pin.sym} 4620 650 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 4620 620 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 6400 0 0 0 {name=MP12 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {not timed, address settles in the low phase} 6520 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6400 0 0 0 {name=MP12 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on the selected output, not timed} 6520 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6420 30 0 1 {name=l89 lab=P3B}
 C {devices/lab_pin.sym} 6380 0 0 0 {name=l90 lab=A0}
 C {devices/lab_pin.sym} 6420 -30 0 1 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 6420 0 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 6850 0 0 0 {name=MP13 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 pd=2.26 as=0.244 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {not timed, address settles in the low phase} 6970 -12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6850 0 0 0 {name=MP13 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on the selected output, not timed} 6970 -12 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6870 30 0 1 {name=l93 lab=P3B}
 C {devices/lab_pin.sym} 6830 0 0 0 {name=l94 lab=A1}
 C {devices/lab_pin.sym} 6870 -30 0 1 {name=l95 lab=VDD}
@@ -169,8 +169,8 @@ C {devices/lab_pin.sym} 6420 230 0 1 {name=l101 lab=P3S1}
 C {devices/lab_pin.sym} 6380 260 0 0 {name=l102 lab=A1}
 C {devices/lab_pin.sym} 6420 290 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 6420 260 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 6400 500 0 0 {name=MP14 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {eight NAND3 inputs and 48 fF of wire} 6520 488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6400 500 0 0 {name=MP14 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: off on three outputs, 1.5x W for eight NAND3 inputs and 48 fF} 6520 488 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6420 530 0 1 {name=l105 lab=P3}
 C {devices/lab_pin.sym} 6380 500 0 0 {name=l106 lab=P3B}
 C {devices/lab_pin.sym} 6420 470 0 1 {name=l107 lab=VDD}

@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 20 350 0 1 {name=l21 lab=WLS2}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l22 lab=PA}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP4 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {30 fF line, rise well inside 0.7 ns} 120 588 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=MP4 L=0.15 W=4.5 nf=1 mult=1 ad=1.305 pd=9.58 as=1.305 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: holds VDD while idle, 1.5x W keeps the 30 fF rise} 120 588 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l25 lab=WL}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l26 lab=WLB}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l27 lab=VDD}
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1820 350 0 1 {name=l53 lab=RWLS2}
 C {devices/lab_pin.sym} 1780 380 0 0 {name=l54 lab=PA}
 C {devices/lab_pin.sym} 1820 410 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1820 380 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MP8 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {30 fF line, rise well inside 0.7 ns} 1920 588 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 600 0 0 {name=MP8 L=0.15 W=4.5 nf=1 mult=1 ad=1.305 pd=9.58 as=1.305 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: holds VDD while idle, 1.5x W keeps the 30 fF rise} 1920 588 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l57 lab=RWL}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l58 lab=RWLB}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l59 lab=VDD}
