@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1380 1120 0 0 {name=l30 lab=PCHBF}
 C {devices/lab_pin.sym} 1420 1150 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 1000 0 0 {name=MP5 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {hvt: off while CLK is low, 1.5x W} 2120 988 0 0 0.2 0.2 {}
+T {hvt: off while CLK is low, 1.5x W for three gate inputs} 2120 988 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=l33 lab=PCHBFD}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l34 lab=PCHBFB}
 C {devices/lab_pin.sym} 2020 970 0 1 {name=l35 lab=VDD}
