@@ -90,9 +90,12 @@ def test_separate_timing_and_leakage_benches_are_gone():
     assert rows["standby_model"]["figure"] == "model.standby_error_pct"
 
 
-def test_idle_bench_is_used_by_no_row():
-    figures = {row["figure"].split(".")[0] for row in config()["spec"]}
-    assert "idle" not in figures
+def test_idle_bench_runs_only_at_body_temperature():
+    rows = [row for row in config()["spec"] if row["figure"].startswith("idle.")]
+    print(f"rows on the idle bench: {[row['name'] for row in rows]}")
+    assert rows
+    for row in rows:
+        assert row["corners"] == ["tt"] and row["at"] == {"temp": [37]}, row["name"]
 
 
 def test_datasheet_rows_run_at_every_corner():

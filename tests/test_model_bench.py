@@ -468,8 +468,8 @@ def test_sense_bench_fails_without_committed_parameters(stand_ins, monkeypatch, 
 def test_idle_rows_run_where_the_bench_runs_the_idle_macro():
     with open(ROOT / "signoff" / "ciestor.toml", "rb") as handle:
         rows = tomllib.load(handle)["spec"]
-    idle = {row["name"]: row.get("corners") for row in rows
-            if row["figure"].split(".")[1] in ("standby_error_pct", "cell_standby_error_pct", "macro_na", "array_na")}
-    print(f"rows on the idle macro: {idle}")
-    assert set(idle) == {"standby_model", "cell_standby"}
+    idle = {row["name"]: row.get("corners") for row in rows if row["figure"].startswith("model.")
+            and row["figure"].split(".")[1] in ("standby_error_pct", "cell_standby_error_pct", "macro_na", "array_na")}
+    print(f"rows on the model bench's idle macro: {idle}")
+    assert set(idle) == {"standby_model", "cell_standby", "idle_macro", "idle_macro_goal"}
     assert all(corners == list(model_bench.IDLE_CORNERS) for corners in idle.values())
