@@ -14,13 +14,13 @@ Each column has four leaf cells, joined in the ciestor_column subcircuit: bl_pre
 | write_driver | M4, M6 | nfet_01v8 | 1.0/0.15 | data devices at the foot of each stack |
 | rbl_keeper | M1 | pfet_01v8 | 0.84/0.15 | RBL precharge |
 | rbl_keeper | M2 | pfet_01v8 | 0.42/1.0 | half keeper, a fifth of one read stack at fs and 0 °C |
-| sense | M1 | pfet_01v8 | 1.0/0.15 | strong pull-up of the skewed inverter |
-| sense | M2, M3 | nfet_01v8 | 0.42/0.5, stacked | weak pull-down that lifts the trip point |
-| sense | M4, M5 | pfet_01v8, nfet_01v8 | 0.84/0.15 | DOUT inverter into the flip-flop D pin and wire |
+| sense | M1 | pfet_01v8_hvt | 6.0/0.15 | strong pull-up of the skewed inverter, hvt because it is off while RBL is precharged (release 0.5) |
+| sense | M2 to M7 | nfet_01v8 | 0.42/0.15, six stacked | weak pull-down that lifts the trip point (release 0.5; two of 0.42/0.5 before) |
+| sense | M8, M9 | pfet_01v8, nfet_01v8 | 0.84/0.15 | DOUT inverter into the flip-flop D pin and wire |
 
 ## Keeper and sense margins
 
-These figures come from DC runs of the devices alone, outside the column testbench.
+These figures come from DC runs of the devices alone, outside the column testbench, with the sense stage of release 0.4. The note on the low-leakage sense stage gives the trip of the stage of release 0.5, within 0.013 VDD of these at every corner.
 
 | Corner | Sense trip (V) | Trip / VDD | Keeper current at RBL = 0.9 V (uA) | Read stack current at RBL = 0.9 V (uA) |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ A pfet_01v8_lvt pull-up (2/0.35) would lift the trip to about 0.62 VDD, but it l
 
 ## Testbench results
 
-The column testbench drives PCHB, WCLK, WL, RWL and DIN through kit buffers, loads the bitlines with 16 bitcells and 8 fF of wire each, and captures DOUT in a sky130_fd_sc_hd__dfxtp_1 on the falling clock edge. It runs write 0, read 0, write 1 and read 1 at 50 MHz. Figures are from the schematic.
+The column testbench drives PCHB, WCLK, WL, RWL and DIN through kit buffers, loads the bitlines with 16 bitcells and 8 fF of wire each, and captures DOUT in a sky130_fd_sc_hd__dfxtp_1 on the falling clock edge. It runs write 0, read 0, write 1 and read 1 at 50 MHz. Figures are from the schematic, with the sense stage of release 0.4.
 
 | Corner | read0_ns | rbl_to_dout_ns | write_ns | rbl1_min_v | dout1_min_v | precharge_ns | errors |
 |---|---|---|---|---|---|---|---|
@@ -61,5 +61,5 @@ not judged in these cycles.
 
 ## Open points
 
-- The sense pull-up is off and leaks while RBL is precharged, about 32 nA a column at ff (0.5 uA for 16 columns). It is outside the array's standby figure but adds to the macro's.
+- Release 0.4 left the sense pull-up leaking about 29 nA a column at ff while RBL is precharged. The hvt pull-up of release 0.5 brings the whole column to 0.063 nA at ff (idle testbench).
 - The bitline loads are lumped to ground, so coupling from a neighbouring RBL or from the column's own BL swing onto RBL is not in these figures.
