@@ -105,9 +105,10 @@ rect m1 0 0.455 $width 0.685
 rect m1 0 1.425 $width 1.655
 rect m1 0.125 0.91 0.445 1.20
 rect m1 2.565 0.91 2.885 1.20
-rect m1 4.275 0.91 4.595 1.20
+# Jog the N7 drain west to the RBL track, which VSS keeps clear of the next column's BL
+rect m1 3.87 0.91 4.595 1.20
 
-# Draw the bitlines and the VSS shield beside RBL in metal 2
+# Draw the bitlines and the VSS shield east of RBL in metal 2
 rect m2 0.155 0 0.415 $height
 rect m2 2.595 0 2.855 $height
 rect m2 3.90 0 4.16 $height
@@ -144,17 +145,17 @@ cut mcon 2.425 0.485
 cut mcon 3.95 1.455
 
 # Cut the vias to metal 2
-foreach x {0.21 2.65 4.36} {
+foreach x {0.21 2.65 3.955} {
     via1 $x 0.98
 }
-via1 3.955 0.09
+via1 4.36 0.09
 
 # Label the storage nodes and the ports
 tag Q li 0.63 1.0 0.80 1.2
 tag QB li 2.21 1.0 2.38 1.2
 tag BL m2 0.155 1.5 0.415 1.7
 tag BLB m2 2.595 1.5 2.855 1.7
-tag RBL m2 4.305 1.5 4.565 1.7
+tag RBL m2 3.90 1.5 4.16 1.7
 tag WL m1 0.8 0.455 1.0 0.685
 tag RWL m1 0.8 1.425 1.0 1.655
 tag VDD m1 0.8 $top 1.0 $height
@@ -241,7 +242,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # Label the bitlines on the south edge
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$column * $width}]
-    foreach {name offset} {BL 0.155 BLB 2.595 RBL 4.305} {
+    foreach {name offset} {BL 0.155 BLB 2.595 RBL 3.90} {
         set x1 [expr {$x + $offset}]
         tag $name$column m2 $x1 0 [expr {$x1 + 0.26}] 0.20
     }
