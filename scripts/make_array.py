@@ -22,12 +22,22 @@ def wrap(words, width=100):
     return lines + [line]
 
 
-# Estimated wire loads in fF, for a cell pitch of about 5.0 um across and 4.0 um up
-WORD_LINE_FF = 9.0      # 80 um of metal1 along a row
-BITLINE_FF = 7.0        # 64 um of metal2 up a column, with its vias
-RBL_FF = 6.5            # as a bitline, less the part taken by the couplings below
-RBL_TO_BLB_FF = 1.5     # own column's BLB runs beside the RBL for the whole height
-RBL_TO_RBL_FF = 0.5     # next column's RBL, through the VSS line drawn between them
+# Wire loads in fF from Magic's extraction of the drawn array (4.72 x 3.185 um cell, RBL track at
+# 3.90 um with VSS beside it), inner row 8 and column 8 unless named. Magic's capacitors are wire
+# only: it gives diffusion no area capacitance, and its devices carry the schematic's W, L and
+# junction areas, so the bitcells' own capacitance is already in the schematic and nothing is
+# taken off. Each ground value is the net's total less the couplings written out below it.
+WORD_LINE_FF = 20.45    # WL8, 23.12 in all; the WL pair coupling between rows goes to ground
+READ_WORD_LINE_FF = 15.39   # RWL8, 18.06 in all
+WORD_LINES_FF = 2.68    # WL to RWL of the same row
+BITLINE_FF = 10.03      # BL8, 11.76 in all
+EDGE_BITLINE_FF = 9.72  # BL0, 10.84 in all, with no RBL beside it
+BITLINE_BAR_FF = 6.91   # BLB8, 10.09 in all
+RBL_FF = 12.45          # RBL8, 15.13 in all
+EDGE_RBL_FF = 12.74     # RBL15, 14.80 in all, beside the east VSS strap with no BL
+BITLINES_FF = 1.12      # BL to BLB of the same column
+RBL_TO_BLB_FF = 2.07    # own column's BLB, the RBL's west neighbour
+RBL_TO_NEXT_BL_FF = 0.61    # next column's BL, beyond the VSS track
 
 
 def write_subckt(name, command, notes, body):
@@ -43,16 +53,20 @@ def wires():
     body = []
     for row in range(ROWS):
         body.append(f"cwl{row} WL{row} VSS {WORD_LINE_FF}f")
-        body.append(f"crwl{row} RWL{row} VSS {WORD_LINE_FF}f")
+        body.append(f"crwl{row} RWL{row} VSS {READ_WORD_LINE_FF}f")
+        body.append(f"cwrwl{row} WL{row} RWL{row} {WORD_LINES_FF}f")
     for column in range(COLUMNS):
-        body.append(f"cbl{column} BL{column} VSS {BITLINE_FF}f")
-        body.append(f"cblb{column} BLB{column} VSS {BITLINE_FF}f")
-        body.append(f"crbl{column} RBL{column} VSS {RBL_FF}f")
+        bitline = EDGE_BITLINE_FF if column == 0 else BITLINE_FF
+        rbl = EDGE_RBL_FF if column == COLUMNS - 1 else RBL_FF
+        body.append(f"cbl{column} BL{column} VSS {bitline}f")
+        body.append(f"cblb{column} BLB{column} VSS {BITLINE_BAR_FF}f")
+        body.append(f"crbl{column} RBL{column} VSS {rbl}f")
+        body.append(f"cbb{column} BL{column} BLB{column} {BITLINES_FF}f")
         body.append(f"crblb{column} RBL{column} BLB{column} {RBL_TO_BLB_FF}f")
         if column + 1 < COLUMNS:
-            body.append(f"crr{column} RBL{column} RBL{column + 1} {RBL_TO_RBL_FF}f")
+            body.append(f"cnext{column} RBL{column} BL{column + 1} {RBL_TO_NEXT_BL_FF}f")
     write_subckt("ciestor_array_wires", "scripts/make_array.py wires",
-                 ["* Estimated wire capacitance of the array, dropped once the extracted array is used."], body)
+                 ["* Wire capacitance of the drawn array from its extraction, for the schematic copy only."], body)
 
 
 def array(name, command, notes):
