@@ -22,11 +22,11 @@ def wrap(words, width=100):
     return lines + [line]
 
 
-# Wire loads in fF from Magic's extraction of the drawn array (4.72 x 3.185 um cell, RBL track at
-# 3.90 um with VSS beside it), inner row 8 and column 8 unless named. Magic's capacitors are wire
-# only: it gives diffusion no area capacitance, and its devices carry the schematic's W, L and
-# junction areas, so the bitcells' own capacitance is already in the schematic and nothing is
-# taken off. Each ground value is the net's total less the couplings written out below it.
+# Wire loads in fF, summed from Magic's extraction of the drawn array (signoff extract, which writes
+# build/extracted/ciestor_array.spice), at row 8 and column 8 unless named. Magic's capacitors are
+# wire only: it gives diffusion no area capacitance, and its devices carry the schematic's W, L and
+# junction areas, so the bitcells' own capacitance is already in the schematic and nothing is taken
+# off. Each ground value is the net's total less the couplings written out below it.
 WORD_LINE_FF = 20.45    # WL8, 23.12 in all; the WL pair coupling between rows goes to ground
 READ_WORD_LINE_FF = 15.39   # RWL8, 18.06 in all
 WORD_LINES_FF = 2.68    # WL to RWL of the same row
