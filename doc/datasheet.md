@@ -142,32 +142,33 @@ the CI run of release 0.4 on 2026-12-25).
 ## Standby current
 
 When CLK stays low the macro is idle. The bitlines stay precharged and every word line stays low,
-so the array holds its data on leakage alone. Most of the idle current is drawn by the periphery's
-off PMOS devices, above all the 32 word-line inverters of the row drivers, not by the cells.
+so the array holds its data on leakage alone. Every periphery device that holds the full supply
+across its channel while the macro idles is a high-threshold PMOS (pfet_01v8_hvt) or an NMOS, so
+the whole idle macro draws little more than its 256 cells.
 
-| Block | Count | tt, 1.8 V, 37 °C (nA) | ff, 1.98 V, 70 °C (nA) |
-|---|---|---|---|
-| bitcell | 256 | 0.198 | 2.457 |
-| column periphery (precharge, write driver, keeper, sense) | 16 | 9.34 | 471.2 |
-| row driver | 16 | 32.98 | 2460.9 |
-| predecoder | 2 | 6.54 | 405.6 |
-| clock_gen | 1 | 9.19 | 930.4 |
-| Model I_standby, the sum | | 58.25 | 4270.5 |
-| Whole idle macro | | 58.25 | 4270.4 |
-| of which the array | | 0.197 | 2.42 |
+| Block | Count | tt, 1.8 V, 37 °C (nA) | ff, 1.98 V, 70 °C (nA) | Release 0.4, tt 37 °C (nA) | Release 0.4, ff (nA) |
+|---|---|---|---|---|---|
+| bitcell | 256 | 0.198 | 2.457 | 0.198 | 2.457 |
+| column periphery (precharge, write driver, keeper, sense) | 16 | 0.028 | 1.005 | 9.34 | 471.2 |
+| row driver | 16 | 0.033 | 0.462 | 32.98 | 2460.9 |
+| predecoder | 2 | 0.015 | 0.265 | 6.54 | 405.6 |
+| clock_gen | 1 | 0.012 | 0.267 | 9.19 | 930.4 |
+| Model I_standby, the sum | | 0.286 | 4.457 | 58.25 | 4270.5 |
+| Whole idle macro | | 0.286 | 4.415 | 58.25 | 4270.4 |
+| of which the array | | 0.197 | 2.416 | 0.197 | 2.42 |
 
 Each block's figure is its count times the idle current of one block, taken from a transient with
 its inputs held as an idle clock leaves them, its cell states set and checked, and gmin at
 1e-16 S. The whole idle macro is the schematic periphery with the extracted array, CLK, the enables,
 the address and the data low, and every cell on a checkerboard, checked at both ends of the window.
 Its array share is the current out of the array's own ground, so it includes the bitline leakage
-that reaches the cells through the precharge devices. The figures at 37 °C come from the idle
-testbench (`signoff sim signoff/ciestor.toml idle --corner tt --at temp=37`, run by `make
-datasheet` on 2026-12-25), and those at ff from the model bench in the CI run of release 0.4 on
-2026-12-25, which runs the same block decks and the same idle macro. The specification's array
-standby at ff is 2 µA at most, and the array alone, with its bitlines held, drew 0.00242 µA in the
-standby testbench of the same CI run. The model's I_standby and 256 I_cell are held to the idle
-macro at ff within 15 % (0.0008 % and 1.6 % in that run).
+that reaches the cells through the precharge devices. The figures of this release come from the
+idle testbench (`signoff sim signoff/ciestor.toml idle --corner tt --at temp=37` and `--corner ff
+--at temp=70`, run on 2026-12-25), and those of release 0.4 from the same testbench and the CI run
+of release 0.4, when every off PMOS of the periphery was a pfet_01v8 at L = 0.15. The idle macro is
+held to at most 100 nA at ff and 5 nA at tt 37 °C by rows of the project's own (idle_macro and
+idle_macro_body). The specification's array standby at ff is 2 µA at most, and the array alone,
+with its bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.4.
 
 ![Idle current against temperature](standby_temperature.png)
 
