@@ -202,13 +202,17 @@ Cases and their cover
      - risks the product
      - A whole-macro idle run draws about 61 nA at tt 37 °C and 4.3 µA at ff, set by the
        periphery's off drivers, against a few nA for the array.
-     - The datasheet splits the idle current by block at tt 37 °C and ff 70 °C beside a
-       whole-macro idle run, and plots the array and the periphery against temperature. The 16
-       row drivers draw about 57 % of it, the cells under 0.4 %. The power-gated retention mode
-       beyond the specification is not built.
-     - Own row standby_model (model I_standby within 15 % of the idle macro at ff, 0.0008 % in
-       `signoff sim signoff/ciestor.toml leakage --corner ff`), the datasheet's standby section
-       and the note on the leakage budget.
+     - In release 0.5 every periphery device that holds the full supply while the macro idles
+       is a pfet_01v8_hvt at 1.5 times its old width (the sense pull-up at 6 um over a stack of
+       six minimum NMOS, to keep its trip). The whole idle macro falls to 0.286 nA at tt 37 °C and
+       4.42 nA at ff, of which the array is 0.197 and 2.42 nA. The datasheet splits the idle
+       current by block at tt 37 °C and ff 70 °C, before and after, and plots the array and the
+       periphery against temperature. The power-gated retention mode is not built.
+     - Own rows idle_macro (whole idle macro at ff, at most 100 nA, goal 30 nA) and
+       idle_macro_body (tt 1.8 V 37 °C, at most 5 nA, goal 1 nA), on the extracted array with
+       gmin 1e-16 and every cell preset and checked at both ends of the window; standby_model
+       (model I_standby within 15 % of the idle macro at ff); the datasheet's standby section and
+       the note on the leakage budget.
    * - DR-21
      - risks LVS
      - Rows mirrored in pairs leave separate VDD and VSS rails, so the extracted array would
@@ -276,11 +280,13 @@ Cases and their cover
      - risks a row
      - RBL lies 0.31 um from the next column's BL (4.80 fF of RBL8's 14.76 fF), so a write of 0
        in column 9 pulls the floating RBL8 down by about 0.26 V at fs.
-     - The access bench prints the lowest RBL and DOUT of a column beside one written to 0.
-       Swapping the VSS and RBL tracks is left to release 0.5.
+     - The access bench prints the lowest RBL and DOUT of a column beside one written to 0. In
+       release 0.5 the VSS and RBL tracks are swapped (RBL at 3.90 um, VSS at 4.305 um, one
+       metal 1 jog from the N7 drain), so VSS lies between RBL and the next column's BL, whose
+       coupling to RBL8 falls to 0.61 fF in the extraction.
      - Own rows write_neighbour_rbl (at least 0.15 V above the sense trip) and
-       write_neighbour_dout (at least 0.85 VDD) at every corner, on the extracted array. The
-       track swap is open until release 0.5 and listed in the pending list.
+       write_neighbour_dout (at least 0.85 VDD) at every corner, on the extracted array, with
+       DRC and LVS of the array.
    * - DR-30
      - risks a row
      - Column 15 has no BL16 beside it, so RBL15 is the lightest read bitline and read access
@@ -295,8 +301,11 @@ Cases and their cover
      - risks a row
      - The schematic copy's estimated wires assume a 5.0 by 4.0 um cell and coupling to the next
        RBL, while the extraction gives WL 22.8 fF, RWL 17.8 fF and coupling to the next BL.
-     - Regenerate the estimates from the extraction. Left to release 0.5.
-     - Open until release 0.5, listed in the pending list.
+     - In release 0.5 the wire loads of the schematic copy are taken from the extraction of the
+       drawn array: WL 23.1 fF, RWL 18.1 fF, BL 11.8 fF, BLB 10.1 fF and RBL 15.1 fF in all, with
+       the couplings of RBL to its own BLB and to the next column's BL written out.
+     - Rows function and unique on the schematic copy, and the note on the array's wire loads,
+       in which the loads of the schematic copy match the extracted array within 1 % by charge.
    * - DR-32
      - risks the 64-word organisation
      - With a 4:1 column mux every write half-selects three quarters of the row.
