@@ -1,12 +1,12 @@
 # RBL and VSS track swap
 
-Each column's metal 2 now runs BL, BLB, RBL, VSS (BL at x = 0.155 µm, BLB at 2.595, RBL at 3.90
-and VSS at 4.305 in the 4.72 µm cell), so the VSS line lies between RBL and the next column's BL.
-The N7 drain contact stays where it was, and its metal 1 pad runs west to the via under the RBL
-track. The VSS track takes the old RBL position and its via to the VSS rail. The cell keeps its
-4.72 by 3.185 µm size, so the array is still 4,000.5 µm² (15.63 µm² a bit), and Magic's DRC, the
-kit's KLayout deck and LVS are clean. The swap was asked for by the design review (DR-29), where
-the old order left RBL 0.31 µm from the next column's BL.
+Each column's metal 2 now runs BL, BLB, RBL, VSS (BL at x = 0.155 µm, BLB at 2.595, RBL at 3.90 and
+VSS at 4.305 in the 4.72 µm cell), so the VSS line lies between RBL and the next column's BL. The N7
+drain contact stays where it was, and its metal 1 pad runs west to the via under the RBL track. The
+VSS track takes the old RBL position and its via to the VSS rail. The cell keeps its 4.72 by 3.185
+µm size, so the array is still 4,000.5 µm² (15.63 µm² a bit), and Magic's DRC, the kit's KLayout
+deck and LVS are clean. The swap answers finding DR-29 of the design review, because the old order
+left RBL 0.31 µm from the next column's BL.
 
 ## Extracted couplings
 
@@ -43,15 +43,16 @@ array, before the swap and after it.
 | write_ns | 0.1630 | 0.1643 | 0.1752 | 0.1761 |
 | CPU time (s) | 270 | 262 | not run | 262 |
 
-The ss figures before the swap are those recorded for release 0.4 on the same layout (note on the
-neighbour column and far column), which the fs run before the swap repeated to four digits. At fs
-the lowest RBL beside a column written to 0 is still RBL8 in the write of cycle 3, but it now falls
-by 0.12 V from 1.62 V instead of 0.26 V, so the margin above the sense trip grows by 0.13 V. In that
-cycle column 8 is written to 1, so its own BLB falls with BL9, and judging by the capacitances
-above, about three quarters of the remaining drop comes through BLB8. Read access grows by 2.5 % at
-fs and at ss, with 0.4 fF more on every inner RBL and 1.2 fF more on RBL15. Column 8 now reads 8 ps
-after column 15 at fs (9 ps at ss) and sets read_ns. At ss read_ns is 1.696 ns, inside the 3.5 ns
-stretch limit and the 2.5 ns target.
+The ss figures before the swap are those recorded for release 0.4 on the same layout (note
+"Neighbour column and far column in the access testbench"), which the fs run before the swap
+repeated to four digits. At fs the lowest RBL beside a column written to 0 is still RBL8 in the
+write of cycle 3, but it now falls by 0.12 V from 1.62 V instead of 0.26 V, so the margin above the
+sense trip grows by 0.13 V. In that cycle column 8 is written to 1, so its own BLB falls with BL9,
+and judging by the capacitances above, about three quarters of the remaining drop comes through
+BLB8. Read access grows by 2.5 % at fs and at ss, with 0.4 fF more on every inner RBL and 1.2 fF
+more on RBL15. Column 8 now reads 8 ps after column 15 at fs (9 ps at ss) and sets read_ns. At ss
+read_ns is 1.696 ns, inside the 3.5 ns stretch limit and the 2.5 ns target.
 
-At tt the capacitance-only run for the resistance note gives neighbour_rbl_margin_v 0.6571 V
-against 0.5057 V before the swap, and read_ns 1.0495 ns against 1.0266 ns.
+At tt the capacitance-only run of the note "Resistance extraction of the array" gives
+neighbour_rbl_margin_v 0.6571 V against 0.5057 V before the swap, and read_ns 1.0495 ns against
+1.0266 ns.
