@@ -47,3 +47,6 @@ ramped source over 2 ns, divided by 1.8 V, is the net's whole load, devices incl
 | RBL8 | 20.25 | 20.26 | +0.1 % |
 
 The runs took 177 s (extracted) and 195 s (schematic) of CPU time, and 2.7 GB each.
+
+With these loads the unique testbench (`signoff sim signoff/ciestor.toml unique --corner tt`) read
+all 256 bits back with no error, in 117 s of CPU time.

@@ -3,7 +3,7 @@
 Each column's metal 2 now runs BL, BLB, RBL, VSS (BL at x = 0.155 µm, BLB at 2.595, RBL at 3.90 and
 VSS at 4.305 in the 4.72 µm cell), so the VSS line lies between RBL and the next column's BL. The N7
 drain contact stays where it was, and its metal 1 pad runs west to the via under the RBL track. The
-VSS track takes the old RBL position and its via to the VSS rail. The cell keeps its 4.72 by 3.185
+VSS track moves to the old RBL position, with its via to the VSS rail. The cell keeps its 4.72 by 3.185
 µm size, so the array is still 4,000.5 µm² (15.63 µm² a bit), and Magic's DRC, the kit's KLayout
 deck and LVS are clean. The swap answers finding DR-29 of the design review, because the old order
 left RBL 0.31 µm from the next column's BL.
