@@ -59,7 +59,7 @@ macro the same kind of sweep once took most of a 10 minute run.
 
 t_sense now comes from the sense run, a short deck with one column's periphery, 16 schematic
 bitcells, the row driver of row 15 and the harness's flip-flop on DOUT15. RBL15 and RWL15 carry the
-extracted array's capacitance on those nets (13.65 fF and 17.79 fF), read from the sign-off's cell
+extracted array's capacitance on those nets (13.65 fF and 17.79 fF in release 0.4), read from the sign-off's cell
 netlist. At the same trip its t_sense is 8 to 21 ps shorter than the column run's on the extracted
 array, so the model's read access is about 1.1 to 1.3 % short of the block runs that time the
 whole read.

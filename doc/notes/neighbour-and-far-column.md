@@ -25,8 +25,9 @@ at every corner:
 | write_neighbour_rbl | access.neighbour_rbl_margin_v, lowest RBL less the sense trip | at least 0.15 V |
 | write_neighbour_dout | access.neighbour_dout_min_share, lowest DOUT over VDD | at least 0.85 |
 
-These rows guard the array as it is drawn. The planned swap of the VSS and RBL tracks puts VSS
-between RBL and the next BL, and the rows stay to show its effect.
+These rows guard the array as it is drawn. In release 0.5 the VSS and RBL tracks are swapped, so
+VSS lies between RBL and the next BL, and the rows show its effect (the note on the RBL track swap
+gives the figures).
 
 Every figure of the access testbench except the spare sense stage's trip is printed under its
 row's name only when the run's cell netlist holds Magic's extraction of the array, and with the
