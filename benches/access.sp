@@ -18,9 +18,11 @@ vbench bench_source 0 {vdd}
 rbench bench_source vbench 0.5
 .csparam supply={vdd}
 
-* Spare sense stage for its trip point: its input ramps slowly from 0 to VDD over the run
-* (12 mV/ns at 1.8 V, so the stage's 0.1 ns delay moves the trip by about 1 mV)
-vtrip trip_rbl 0 pwl(0 0 150n {vdd})
+* Spare sense stage for its trip point: its input ramps slowly over the run
+* Near the trip the six-high pull-down stack takes several ns to move SO, so the ramp spans only
+* 0.4 to 0.7 VDD (3.6 mV/ns at 1.8 V), in which every corner's trip lies. The lag still reads the
+* trip a little high, which lowers the margins taken against it.
+vtrip trip_rbl 0 pwl(0 {0.4*vdd} 150n {0.7*vdd})
 xtrip trip_rbl trip_so trip_dout vdd 0 sense
 
 * Name the cells as in the extracted array, which is flat below xarray

@@ -70,7 +70,7 @@ Figures from `signoff sim signoff/ciestor.toml BENCH --corner C` on the extracte
 
 The sense run's trip at the other corners is 0.9835 V at tt, 1.1956 V at ff, 0.8314 V at sf and 0.9379 V at fs. Against the committed model parameters its sense_error_pct is 0 % at tt, 4.24 % at ss, 0.82 % at ff, 0.35 % at sf and 4.61 % at fs, and it falls to 0 once the parameters are regenerated.
 
-Note that the access testbench reads the trip from a spare stage whose input ramps up over 150 ns. The new stage pulls SO down more slowly through its tall stack, so that ramp now reads 1.0105 V at fs and 0.9566 V at ss, 73 and 118 mV above the DC trip (12 mV at fs before). The access margins above the trip are therefore low by that much.
+Note that the access testbench reads the trip from a spare stage whose input ramps up over 150 ns. The new stage pulls SO down more slowly through its tall stack, so that ramp now reads 1.0105 V at fs and 0.9566 V at ss, 73 and 118 mV above the DC trip (12 mV at fs before). The access margins above the trip are therefore low by that much. The spare stage's ramp now spans only 0.4 to 0.7 VDD over the same 150 ns, a third of the old slope, and reads 0.9698 V at fs, 32 mV above the DC trip (`signoff sim signoff/ciestor.toml access --corner fs` with the rows, clock_gen, predecoders, sense stage and track swap of release 0.5: read_ns 1.6075, rbl1_margin_v 0.6498, neighbour_rbl_margin_v 0.5345, 251 s of CPU time).
 
 ## Swapped widths
 
