@@ -172,9 +172,10 @@ with its bitlines held, drew 0.00242 µA in the standby testbench of the CI run 
 
 ![Idle current against temperature](standby_temperature.png)
 
-At tt and 1.8 V the array's share stays between 0.17 and 0.46 nA from 0 to 70 °C, while the
-periphery grows from 4.2 to 350 nA (idle testbench, `make datasheet` on 2026-12-25, extracted array
-inside the schematic periphery).
+At tt and 1.8 V the array's share grows from 0.17 to 0.46 nA from 0 to 70 °C, and the periphery's
+from 0.063 to 0.34 nA, so the array draws more than the periphery across the whole range (idle
+testbench, `make datasheet` on 2026-12-25, extracted array inside the schematic periphery). In
+release 0.4 the periphery drew 4.2 to 350 nA over the same range.
 
 ## Cell stability
 
