@@ -89,7 +89,7 @@ bench at every corner).
 
 ![Read access against VDD](read_access_vdd.png)
 
-Read access falls from 1.27 ns at 1.62 V to 0.87 ns at 1.98 V at tt and 27 °C (access testbench,
+Read access falls from 1.42 ns at 1.62 V to 0.94 ns at 1.98 V at tt and 27 °C (access testbench,
 extracted array, `make datasheet` on 2026-12-25).
 
 ## Behavioural model
@@ -117,11 +117,11 @@ the timing table. The other words keep their data.
 
 | Corner | t_wordline (ns) | t_bitline (ns) | t_sense (ns) | Model tACC (ns) | Extracted macro tACC (ns) | Model error |
 |---|---|---|---|---|---|---|
-| tt | 0.448 | 0.371 | 0.192 | 1.011 | 1.025 | 1.41 % |
-| ss | 0.657 | 0.637 | 0.334 | 1.628 | 1.653 | 1.50 % |
-| ff | 0.353 | 0.243 | 0.137 | 0.732 | 0.743 | 1.52 % |
-| sf | 0.550 | 0.386 | 0.218 | 1.154 | 1.174 | 1.69 % |
-| fs | 0.548 | 0.552 | 0.289 | 1.389 | 1.408 | 1.37 % |
+| tt | 0.485 | 0.420 | 0.196 | 1.101 | 1.120 | 1.67 % |
+| ss | 0.732 | 0.700 | 0.413 | 1.843 | 1.881 | 2.02 % |
+| ff | 0.413 | 0.300 | 0.132 | 0.845 | 0.861 | 1.88 % |
+| sf | 0.612 | 0.442 | 0.218 | 1.272 | 1.296 | 1.82 % |
+| fs | 0.596 | 0.606 | 0.362 | 1.563 | 1.598 | 2.17 % |
 
 t_wordline is CLK at 50 % to RWL15 at 50 %, t_bitline is RWL15 at 50 % to RBL15 at the sense
 stage's trip point, and t_sense is that trip to DOUT15 at 50 %, with the flip-flop on DOUT. The
@@ -130,8 +130,9 @@ extracted array as their load, and the sense run carries the extracted capacitan
 RWL15. The last two columns compare the model's read, timed by its Icarus testbench, with the read
 of 0 at row 15, column 15 of the extracted macro at the same corner, a write followed by the read.
 They come from the model bench (`make model-params`, run on 2026-12-25), which signoff also runs at
-every corner, where the specification allows the model 15 %. The model reads 1 to 2 % fast, because
-the sense run's t_sense is 8 to 21 ps shorter than the same stage inside the extracted column.
+every corner, where the specification allows the model 15 %. The model reads 1.7 to 2.2 % fast,
+because the sense run's t_sense is 11 to 34 ps shorter than the same stage inside the extracted
+column.
 
 ## Supply current and energy
 
