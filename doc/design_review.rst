@@ -294,9 +294,10 @@ Cases and their cover
      - The access bench times the read of 0 at column 15 and at column 8 and reports the worse
        as read_ns.
      - Row read_access (columns 15 and 8 within 1.4 ps of each other at every corner in the CI
-       run of release 0.4). One access run at tt on Magic's resistance extraction read 2.5 % and
-       wrote 4.9 % slower than on the capacitance-only extraction, recorded in the note on the
-       resistance extraction. The other corners were not run with resistance.
+       run of release 0.4; after the track swap of release 0.5 column 8 reads 8 to 9 ps later and
+       sets the figure). One access run at tt on Magic's resistance extraction of the swapped array
+       read 2.6 % and wrote 4.9 % slower than on the capacitance-only extraction, recorded in the
+       note on the resistance extraction. The other corners were not run with resistance.
    * - DR-31
      - risks a row
      - The schematic copy's estimated wires assume a 5.0 by 4.0 um cell and coupling to the next
