@@ -51,8 +51,8 @@ from tACC after the rising edge. You capture it on the falling edge of CLK.
 Every figure below comes from the final run of .ci/run on a clean clone on 2026-12-25 (commit
 977d089), which ran `signoff run` on each configuration in signoff/. The access, standby, power
 and model testbenches simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
-function and unique testbenches simulate the schematic copy of the array with its estimated wires
-(marked schematic). The periphery is the schematic in every run, and so are the blocks of the
+function and unique testbenches simulate the schematic copy of the array with wire loads taken
+from the extraction (marked schematic). The periphery is the schematic in every run, and so are the blocks of the
 model bench's timing search. signoff's own table labels every row of this models configuration
 "met on the schematic". The access, standby, power and model scripts check which array the run's
 cell netlist holds, and give every figure that this README calls extracted a name ending in
@@ -107,11 +107,12 @@ Each block's shortest testbench was also run at the
 six crossings of the supply, temperature and passive corners, outside CI, and signoff found every
 row met at every crossing (Crossings record, made by `make crossings` on 2026-12-25). The passive
 crossings gave the same figures as the ff and ss corners to four digits, because the periphery's
-wire resistors are too small to move an edge and the kit has no model for a wire's capacitance. The extracted array reads about a fifth slower than the
-schematic array (1.025 ns against 0.869 ns at tt, the latter from the schematic run in the note
-on the transient step). Its wiring capacitance is about twice the
-estimates: RWL15 17.8 fF against 9 fF, WL15 22.8 fF against 9 fF and RBL15 13.7 fF against
-8.5 fF, from the extraction of the same run.
+wire resistors are too small to move an edge and the kit has no model for a wire's capacitance.
+The schematic copy of the array carries wire loads summed from Magic's extraction of the drawn
+array (WL 23.1 fF, RWL 18.1 fF, BL 11.8 fF, BLB 10.1 fF and RBL 15.1 fF at row 8 and column 8,
+with RBL's couplings to its own BLB and to the next column's BL written out). Ramped one at a
+time, these nets draw the same charge on the schematic copy as on the extracted array within 1 %
+(note on the array's wire loads).
 
 ## Model and datasheet
 
@@ -143,7 +144,8 @@ The array is drawn under the kit's ordinary logic rules by layout/ciestor_array.
 strip carries both access devices and both stacked pull-downs, the read stack sits beside it, and
 the two high-threshold pull-ups share one VDD contact above. The latch halves are mirror images.
 VSS, WL, RWL and VDD run across each row in metal 1 (poly stays inside the cell), and BL, BLB and
-RBL run up each column in metal 2 with a VSS line between RBL and BLB. Odd rows are mirrored, so
+RBL run up each column in metal 2, in that order, with a VSS line between RBL and the next
+column's BL that shields the floating RBL from a write next door. Odd rows are mirrored, so
 neighbouring rows share their VSS rail or their N-well, and every cell has its own substrate and
 well contacts. The VDD and VSS rails are strapped in metal 2 at the west and east edges.
 
@@ -284,6 +286,5 @@ minutes, inside CI's 120.
 signoff/pending lists every row that is not met yet with its best figure, and every part of the
 specification that is not built yet. CI prints it at the end of each run. Every row of the
 specification is built and met, so it holds no row of signoff's. It lists the findings of the
-design review that later releases cover (DR-29 and DR-31 in release 0.5, DR-33 and DR-37 in
-release 0.6, DR-32 in the 64-word organisation), under keys of the project's own, so that they
-stay in sight until they are built.
+design review that later releases cover (DR-33 and DR-37 in release 0.6, DR-32 in the 64-word
+organisation), under keys of the project's own, so that they stay in sight until they are built.
