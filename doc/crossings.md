@@ -15,87 +15,93 @@ signoff found every row met at every crossing.
 
 `signoff sim signoff/ciestor.toml access --corner ss --at temp=70 -j 1 --out build/crossings/ss_1v62_70c/access`
 
-Exit 0, 330 s.
+Exit 0, 274 s.
 
 ```
-access ss temp=70.0: write_ns=0.1857, precharge_gap_ns=0.3372, read_ns=1.6752, sense_trip_v=0.9155, rbl1_min_v=1.6183, dout1_min_v=1.6193, rbl1_inner_min_v=1.6198, dout1_inner_min_v=1.6193, rbl1_margin_v=0.7028, dout1_min_share=0.9996
-row read_access, met on the schematic: 1.6752 ns (at most 6) at ss temp=70.0
-row read_access_stretch, met on the schematic: 1.6752 ns (at most 3.5) at ss temp=70.0
-row write_time, met on the schematic: 0.1857 ns (at most 4) at ss temp=70.0
-row read1_margin, met on the schematic: 0.7028 V (at least 0.15) at ss temp=70.0
-row read1_dout, met on the schematic: 0.9996 share of VDD (at least 0.85) at ss temp=70.0
-row precharge_after_write, met on the schematic: 0.3372 ns (at least 0) at ss temp=70.0
+access ss temp=70.0: write_ns=0.1749, precharge_gap_ns=0.3662, read_far_ns=1.9004, read_inner_ns=1.9103, read_ns=1.9103, sense_trip_v=0.9315, rbl1_min_v=1.6193, dout1_min_v=1.6194, rbl1_inner_min_v=1.6194, dout1_inner_min_v=1.6194, rbl1_margin_v=0.6878, dout1_min_share=0.9997, neighbour_rbl_min_v=1.5027, neighbour_dout_min_v=1.6177, neighbour_rbl_margin_v=0.5711, neighbour_dout_min_share=0.9986
+row read_access, met on the schematic: 1.9103 ns (at most 6) at ss temp=70.0
+row read_access_stretch, met on the schematic: 1.9103 ns (at most 3.5) at ss temp=70.0
+row write_time, met on the schematic: 0.1749 ns (at most 4) at ss temp=70.0
+row read1_margin, met on the schematic: 0.6878 V (at least 0.15) at ss temp=70.0
+row read1_dout, met on the schematic: 0.9997 share of VDD (at least 0.85) at ss temp=70.0
+row write_neighbour_rbl, met on the schematic: 0.5711 V (at least 0.15) at ss temp=70.0
+row write_neighbour_dout, met on the schematic: 0.9986 share of VDD (at least 0.85) at ss temp=70.0
+row precharge_after_write, met on the schematic: 0.3662 ns (at least 0) at ss temp=70.0
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/ss_1v62_70c/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.6752 | ns | ss temp=70.0 | 1.6752 | 1.6752 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.6752 | ns | ss temp=70.0 | 1.6752 | 1.6752 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1857 | ns | ss temp=70.0 | 0.1857 | 0.1857 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7028 | V | ss temp=70.0 | 0.7028 | 0.7028 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9996 | share of VDD | ss temp=70.0 | 0.9996 | 0.9996 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.3372 | ns | ss temp=70.0 | 0.3372 | 0.3372 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.9103 | ns | ss temp=70.0 | 1.9103 | 1.9103 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.9103 | ns | ss temp=70.0 | 1.9103 | 1.9103 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1749 | ns | ss temp=70.0 | 0.1749 | 0.1749 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.6878 | V | ss temp=70.0 | 0.6878 | 0.6878 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9997 | share of VDD | ss temp=70.0 | 0.9997 | 0.9997 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5711 | V | ss temp=70.0 | 0.5711 | 0.5711 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9986 | share of VDD | ss temp=70.0 | 0.9986 | 0.9986 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.3662 | ns | ss temp=70.0 | 0.3662 | 0.3662 | met on the schematic |
 
 ### standby
 
 `signoff sim signoff/ciestor.toml standby --corner ss --at temp=70 -j 1 --out build/crossings/ss_1v62_70c/standby`
 
-Exit 0, 68 s.
+Exit 0, 54 s.
 
 ```
-standby ss temp=70.0: array_ua=0.00013893
-row standby, met on the schematic: 0.00013893 uA (at most 2) at ss temp=70.0
-row standby_stretch, met on the schematic: 0.00013893 uA (at most 1) at ss temp=70.0
+standby ss temp=70.0: array_ua=0.00013998
+row standby, met on the schematic: 0.00013998 uA (at most 2) at ss temp=70.0
+row standby_stretch, met on the schematic: 0.00013998 uA (at most 1) at ss temp=70.0
 Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/ss_1v62_70c/standby/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.00013893 | uA | ss temp=70.0 | 0.00013893 | 0.00013893 | met on the schematic |
-| stretch: array standby current (extracted array) | at most 1 | 0.00013893 | uA | ss temp=70.0 | 0.00013893 | 0.00013893 | met on the schematic (stretch) |
+| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.00013998 | uA | ss temp=70.0 | 0.00013998 | 0.00013998 | met on the schematic |
+| stretch: array standby current (extracted array) | at most 1 | 0.00013998 | uA | ss temp=70.0 | 0.00013998 | 0.00013998 | met on the schematic (stretch) |
 
 ### decoder
 
 `signoff sim signoff/ciestor.toml decoder --corner ss --at temp=70 -j 1 --out build/crossings/ss_1v62_70c/decoder`
 
-Exit 0, 8 s.
+Exit 0, 6 s.
 
 ```
-decoder ss temp=70.0: clk_wl_ns=0.76876, clk_rwl_ns=0.76875, margin_rise_ns=0.17891, margin_fall_ns=0.31714, wrong_rows=0
+decoder ss temp=70.0: clk_wl_ns=0.83523, clk_rwl_ns=0.83536, margin_rise_ns=0.223, margin_fall_ns=0.3608, wrong_rows=0
 row decoder_rows, met on the schematic: 0 lines (at most 0) at ss temp=70.0
-row decoder_rise_margin, met on the schematic: 0.17891 ns (at least 0) at ss temp=70.0
-row decoder_fall_margin, met on the schematic: 0.31714 ns (at least 0) at ss temp=70.0
+row decoder_rise_margin, met on the schematic: 0.223 ns (at least 0) at ss temp=70.0
+row decoder_fall_margin, met on the schematic: 0.3608 ns (at least 0) at ss temp=70.0
 Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/ss_1v62_70c/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | ss temp=70.0 | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.17891 | ns | ss temp=70.0 | 0.17891 | 0.17891 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.31714 | ns | ss temp=70.0 | 0.31714 | 0.31714 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.223 | ns | ss temp=70.0 | 0.223 | 0.223 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.3608 | ns | ss temp=70.0 | 0.3608 | 0.3608 | met on the schematic |
 
 ### column
 
 `signoff sim signoff/ciestor.toml column --corner ss --at temp=70 -j 1 --out build/crossings/ss_1v62_70c/column`
 
-Exit 0, 6 s.
+Exit 0, 4 s.
 
 ```
-column ss temp=70.0: q_start=1.62, qb_start=1.1781e-08, q_other=1.1781e-08, qb_other=1.62, t_write0=1.7611e-10, t_write1=1.8268e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.6938e-09, t_rwl_dout=8.0794e-10, out0=-3.1599e-05, rbl1_min=1.6043, dout1_min=1.6195, out1=1.62, t_restore=3.6298e-10, read0_ns=1.6938, rbl_to_dout_ns=0.80794, write0_ns=0.17611, write1_ns=0.18268, write_ns=0.18268, rbl1_min_v=1.6043, dout1_min_v=1.6195, precharge_ns=0.36298, errors=0
+column ss temp=70.0: q_start=1.62, qb_start=1.1781e-08, q_other=1.1781e-08, qb_other=1.62, t_write0=1.7611e-10, t_write1=1.8268e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.7826e-09, t_rwl_dout=8.9678e-10, out0=-1.2715e-05, rbl1_min=1.6071, dout1_min=1.6195, out1=1.62, t_restore=3.6298e-10, q_we_re0=-1.62, q_we_re1=1.62, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62, kept6_0=1.62 and 27 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at ss temp=70.0
+row column_we_re, met on the schematic: 0 cells (at most 0) at ss temp=70.0
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/ss_1v62_70c/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one column with 16 bitcells: both writes and both reads captured right (transistors, schematic) | at most 0 | 0 | cycles | ss temp=70.0 | 0 | 0 | met on the schematic |
+| one column with 16 bitcells, WE and RE high together with DIN 0 and then 1: the addressed cell not written, or another cell changed (transistors, schematic) | at most 0 | 0 | cells | ss temp=70.0 | 0 | 0 | met on the schematic |
 
 ### snm
 
 `signoff sim signoff/ciestor.toml snm --corner ss --at temp=70 --samples 30 -j 1 --out build/crossings/ss_1v62_70c/snm`
 
-Exit 0, 22 s.
+Exit 0, 14 s.
 
 ```
 snm ss temp=70.0 mismatch: hold_mv=589.9..683.2(sigma 23.7)
@@ -111,7 +117,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/ss_1v62_70c/snm
 
 `signoff sim signoff/ciestor.toml wmargin --corner ss --at temp=70 --samples 30 -j 1 --out build/crossings/ss_1v62_70c/wmargin`
 
-Exit 0, 32 s.
+Exit 0, 20 s.
 
 ```
 wmargin ss temp=70.0 mismatch: margin_mv=589.5..796.8(sigma 44.4)
@@ -129,87 +135,93 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/ss_1v62_70c/wmargi
 
 `signoff sim signoff/ciestor.toml access --corner ff --at vdd=1.62 -j 1 --out build/crossings/ff_1v62_70c/access`
 
-Exit 0, 306 s.
+Exit 0, 196 s.
 
 ```
-access ff vdd=1.62: write_ns=0.1152, precharge_gap_ns=0.154, read_ns=1.0186, sense_trip_v=0.9705, rbl1_min_v=1.6194, dout1_min_v=1.6191, rbl1_inner_min_v=1.6198, dout1_inner_min_v=1.6191, rbl1_margin_v=0.6489, dout1_min_share=0.9994
-row read_access, met on the schematic: 1.0186 ns (at most 6) at ff vdd=1.62
-row read_access_stretch, met on the schematic: 1.0186 ns (at most 3.5) at ff vdd=1.62
-row write_time, met on the schematic: 0.1152 ns (at most 4) at ff vdd=1.62
-row read1_margin, met on the schematic: 0.6489 V (at least 0.15) at ff vdd=1.62
-row read1_dout, met on the schematic: 0.9994 share of VDD (at least 0.85) at ff vdd=1.62
-row precharge_after_write, met on the schematic: 0.154 ns (at least 0) at ff vdd=1.62
+access ff vdd=1.62: write_ns=0.1345, precharge_gap_ns=0.1718, read_far_ns=1.243, read_inner_ns=1.2483, read_ns=1.2483, sense_trip_v=0.9376, rbl1_min_v=1.6196, dout1_min_v=1.6192, rbl1_inner_min_v=1.6196, dout1_inner_min_v=1.6193, rbl1_margin_v=0.682, dout1_min_share=0.9995, neighbour_rbl_min_v=1.4957, neighbour_dout_min_v=1.6119, neighbour_rbl_margin_v=0.5581, neighbour_dout_min_share=0.995
+row read_access, met on the schematic: 1.2483 ns (at most 6) at ff vdd=1.62
+row read_access_stretch, met on the schematic: 1.2483 ns (at most 3.5) at ff vdd=1.62
+row write_time, met on the schematic: 0.1345 ns (at most 4) at ff vdd=1.62
+row read1_margin, met on the schematic: 0.682 V (at least 0.15) at ff vdd=1.62
+row read1_dout, met on the schematic: 0.9995 share of VDD (at least 0.85) at ff vdd=1.62
+row write_neighbour_rbl, met on the schematic: 0.5581 V (at least 0.15) at ff vdd=1.62
+row write_neighbour_dout, met on the schematic: 0.995 share of VDD (at least 0.85) at ff vdd=1.62
+row precharge_after_write, met on the schematic: 0.1718 ns (at least 0) at ff vdd=1.62
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/ff_1v62_70c/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.0186 | ns | ff vdd=1.62 | 1.0186 | 1.0186 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.0186 | ns | ff vdd=1.62 | 1.0186 | 1.0186 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1152 | ns | ff vdd=1.62 | 0.1152 | 0.1152 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.6489 | V | ff vdd=1.62 | 0.6489 | 0.6489 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9994 | share of VDD | ff vdd=1.62 | 0.9994 | 0.9994 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.154 | ns | ff vdd=1.62 | 0.154 | 0.154 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.2483 | ns | ff vdd=1.62 | 1.2483 | 1.2483 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.2483 | ns | ff vdd=1.62 | 1.2483 | 1.2483 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1345 | ns | ff vdd=1.62 | 0.1345 | 0.1345 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.682 | V | ff vdd=1.62 | 0.682 | 0.682 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9995 | share of VDD | ff vdd=1.62 | 0.9995 | 0.9995 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5581 | V | ff vdd=1.62 | 0.5581 | 0.5581 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.995 | share of VDD | ff vdd=1.62 | 0.995 | 0.995 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1718 | ns | ff vdd=1.62 | 0.1718 | 0.1718 | met on the schematic |
 
 ### standby
 
 `signoff sim signoff/ciestor.toml standby --corner ff --at vdd=1.62 -j 1 --out build/crossings/ff_1v62_70c/standby`
 
-Exit 0, 64 s.
+Exit 0, 50 s.
 
 ```
-standby ff vdd=1.62: array_ua=0.0014957
-row standby, met on the schematic: 0.0014957 uA (at most 2) at ff vdd=1.62
-row standby_stretch, met on the schematic: 0.0014957 uA (at most 1) at ff vdd=1.62
+standby ff vdd=1.62: array_ua=0.0014968
+row standby, met on the schematic: 0.0014968 uA (at most 2) at ff vdd=1.62
+row standby_stretch, met on the schematic: 0.0014968 uA (at most 1) at ff vdd=1.62
 Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/ff_1v62_70c/standby/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.0014957 | uA | ff vdd=1.62 | 0.0014957 | 0.0014957 | met on the schematic |
-| stretch: array standby current (extracted array) | at most 1 | 0.0014957 | uA | ff vdd=1.62 | 0.0014957 | 0.0014957 | met on the schematic (stretch) |
+| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.0014968 | uA | ff vdd=1.62 | 0.0014968 | 0.0014968 | met on the schematic |
+| stretch: array standby current (extracted array) | at most 1 | 0.0014968 | uA | ff vdd=1.62 | 0.0014968 | 0.0014968 | met on the schematic (stretch) |
 
 ### decoder
 
 `signoff sim signoff/ciestor.toml decoder --corner ff --at vdd=1.62 -j 1 --out build/crossings/ff_1v62_70c/decoder`
 
-Exit 0, 8 s.
+Exit 0, 6 s.
 
 ```
-decoder ff vdd=1.62: clk_wl_ns=0.55557, clk_rwl_ns=0.55559, margin_rise_ns=0.1121, margin_fall_ns=0.16134, wrong_rows=0
+decoder ff vdd=1.62: clk_wl_ns=0.66293, clk_rwl_ns=0.66294, margin_rise_ns=0.14015, margin_fall_ns=0.18198, wrong_rows=0
 row decoder_rows, met on the schematic: 0 lines (at most 0) at ff vdd=1.62
-row decoder_rise_margin, met on the schematic: 0.1121 ns (at least 0) at ff vdd=1.62
-row decoder_fall_margin, met on the schematic: 0.16134 ns (at least 0) at ff vdd=1.62
+row decoder_rise_margin, met on the schematic: 0.14015 ns (at least 0) at ff vdd=1.62
+row decoder_fall_margin, met on the schematic: 0.18198 ns (at least 0) at ff vdd=1.62
 Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/ff_1v62_70c/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | ff vdd=1.62 | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.1121 | ns | ff vdd=1.62 | 0.1121 | 0.1121 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.16134 | ns | ff vdd=1.62 | 0.16134 | 0.16134 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.14015 | ns | ff vdd=1.62 | 0.14015 | 0.14015 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.18198 | ns | ff vdd=1.62 | 0.18198 | 0.18198 | met on the schematic |
 
 ### column
 
 `signoff sim signoff/ciestor.toml column --corner ff --at vdd=1.62 -j 1 --out build/crossings/ff_1v62_70c/column`
 
-Exit 0, 6 s.
+Exit 0, 4 s.
 
 ```
-column ff vdd=1.62: q_start=1.62, qb_start=2.4585e-08, q_other=2.4585e-08, qb_other=1.62, t_write0=9.2739e-11, t_write1=9.5285e-11, q_after0=-1.6199, q_after1=1.6199, t_read0=1.2447e-09, t_rwl_dout=4.083e-10, out0=-3.3033e-05, rbl1_min=1.6063, dout1_min=1.6193, out1=1.62, t_restore=2.3519e-10, read0_ns=1.2447, rbl_to_dout_ns=0.4083, write0_ns=0.092739, write1_ns=0.095285, write_ns=0.095285, rbl1_min_v=1.6063, dout1_min_v=1.6193, precharge_ns=0.23519, errors=0
+column ff vdd=1.62: q_start=1.62, qb_start=2.4585e-08, q_other=2.4585e-08, qb_other=1.62, t_write0=9.2739e-11, t_write1=9.5285e-11, q_after0=-1.6199, q_after1=1.6199, t_read0=1.3252e-09, t_rwl_dout=4.8878e-10, out0=-3.6187e-05, rbl1_min=1.6087, dout1_min=1.6193, out1=1.62, t_restore=2.3518e-10, q_we_re0=-1.6199, q_we_re1=1.6199, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62, kept6_0=1.62 and 27 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at ff vdd=1.62
+row column_we_re, met on the schematic: 0 cells (at most 0) at ff vdd=1.62
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/ff_1v62_70c/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one column with 16 bitcells: both writes and both reads captured right (transistors, schematic) | at most 0 | 0 | cycles | ff vdd=1.62 | 0 | 0 | met on the schematic |
+| one column with 16 bitcells, WE and RE high together with DIN 0 and then 1: the addressed cell not written, or another cell changed (transistors, schematic) | at most 0 | 0 | cells | ff vdd=1.62 | 0 | 0 | met on the schematic |
 
 ### snm
 
 `signoff sim signoff/ciestor.toml snm --corner ff --at vdd=1.62 --samples 30 -j 1 --out build/crossings/ff_1v62_70c/snm`
 
-Exit 0, 22 s.
+Exit 0, 14 s.
 
 ```
 snm ff vdd=1.62 mismatch: hold_mv=537.8..637.8(sigma 25.4)
@@ -225,7 +237,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/ff_1v62_70c/snm
 
 `signoff sim signoff/ciestor.toml wmargin --corner ff --at vdd=1.62 --samples 30 -j 1 --out build/crossings/ff_1v62_70c/wmargin`
 
-Exit 0, 32 s.
+Exit 0, 20 s.
 
 ```
 wmargin ff vdd=1.62 mismatch: margin_mv=707.3..914.2(sigma 44.2)
@@ -243,65 +255,69 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/ff_1v62_70c/wmargi
 
 `signoff sim signoff/ciestor.toml access --corner sf --at vdd=1.98 -j 1 --out build/crossings/sf_1v98_70c/access`
 
-Exit 0, 396 s.
+Exit 0, 244 s.
 
 ```
-access sf vdd=1.98: write_ns=0.0916, precharge_gap_ns=0.1704, read_ns=0.8409, sense_trip_v=1.0949, rbl1_min_v=1.9795, dout1_min_v=1.9788, rbl1_inner_min_v=1.9799, dout1_inner_min_v=1.9787, rbl1_margin_v=0.8845, dout1_min_share=0.9994
-row read_access, met on the schematic: 0.8409 ns (at most 6) at sf vdd=1.98
-row read_access_stretch, met on the schematic: 0.8409 ns (at most 3.5) at sf vdd=1.98
-row write_time, met on the schematic: 0.0916 ns (at most 4) at sf vdd=1.98
-row read1_margin, met on the schematic: 0.8845 V (at least 0.15) at sf vdd=1.98
+access sf vdd=1.98: write_ns=0.0868, precharge_gap_ns=0.1878, read_far_ns=0.895, read_inner_ns=0.8987, read_ns=0.8987, sense_trip_v=1.0967, rbl1_min_v=1.9796, dout1_min_v=1.9788, rbl1_inner_min_v=1.9796, dout1_inner_min_v=1.9788, rbl1_margin_v=0.8829, dout1_min_share=0.9994, neighbour_rbl_min_v=1.8311, neighbour_dout_min_v=1.9681, neighbour_rbl_margin_v=0.7344, neighbour_dout_min_share=0.994
+row read_access, met on the schematic: 0.8987 ns (at most 6) at sf vdd=1.98
+row read_access_stretch, met on the schematic: 0.8987 ns (at most 3.5) at sf vdd=1.98
+row write_time, met on the schematic: 0.0868 ns (at most 4) at sf vdd=1.98
+row read1_margin, met on the schematic: 0.8829 V (at least 0.15) at sf vdd=1.98
 row read1_dout, met on the schematic: 0.9994 share of VDD (at least 0.85) at sf vdd=1.98
-row precharge_after_write, met on the schematic: 0.1704 ns (at least 0) at sf vdd=1.98
+row write_neighbour_rbl, met on the schematic: 0.7344 V (at least 0.15) at sf vdd=1.98
+row write_neighbour_dout, met on the schematic: 0.994 share of VDD (at least 0.85) at sf vdd=1.98
+row precharge_after_write, met on the schematic: 0.1878 ns (at least 0) at sf vdd=1.98
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/sf_1v98_70c/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.8409 | ns | sf vdd=1.98 | 0.8409 | 0.8409 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.8409 | ns | sf vdd=1.98 | 0.8409 | 0.8409 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.0916 | ns | sf vdd=1.98 | 0.0916 | 0.0916 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.8845 | V | sf vdd=1.98 | 0.8845 | 0.8845 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.8987 | ns | sf vdd=1.98 | 0.8987 | 0.8987 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.8987 | ns | sf vdd=1.98 | 0.8987 | 0.8987 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.0868 | ns | sf vdd=1.98 | 0.0868 | 0.0868 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.8829 | V | sf vdd=1.98 | 0.8829 | 0.8829 | met on the schematic |
 | lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9994 | share of VDD | sf vdd=1.98 | 0.9994 | 0.9994 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1704 | ns | sf vdd=1.98 | 0.1704 | 0.1704 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.7344 | V | sf vdd=1.98 | 0.7344 | 0.7344 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.994 | share of VDD | sf vdd=1.98 | 0.994 | 0.994 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1878 | ns | sf vdd=1.98 | 0.1878 | 0.1878 | met on the schematic |
 
 ### standby
 
 `signoff sim signoff/ciestor.toml standby --corner sf --at vdd=1.98 -j 1 --out build/crossings/sf_1v98_70c/standby`
 
-Exit 0, 60 s.
+Exit 0, 50 s.
 
 ```
-standby sf vdd=1.98: array_ua=0.0036426
-row standby, met on the schematic: 0.0036426 uA (at most 2) at sf vdd=1.98
-row standby_stretch, met on the schematic: 0.0036426 uA (at most 1) at sf vdd=1.98
+standby sf vdd=1.98: array_ua=0.0036446
+row standby, met on the schematic: 0.0036446 uA (at most 2) at sf vdd=1.98
+row standby_stretch, met on the schematic: 0.0036446 uA (at most 1) at sf vdd=1.98
 Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/sf_1v98_70c/standby/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.0036426 | uA | sf vdd=1.98 | 0.0036426 | 0.0036426 | met on the schematic |
-| stretch: array standby current (extracted array) | at most 1 | 0.0036426 | uA | sf vdd=1.98 | 0.0036426 | 0.0036426 | met on the schematic (stretch) |
+| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.0036446 | uA | sf vdd=1.98 | 0.0036446 | 0.0036446 | met on the schematic |
+| stretch: array standby current (extracted array) | at most 1 | 0.0036446 | uA | sf vdd=1.98 | 0.0036446 | 0.0036446 | met on the schematic (stretch) |
 
 ### decoder
 
 `signoff sim signoff/ciestor.toml decoder --corner sf --at vdd=1.98 -j 1 --out build/crossings/sf_1v98_70c/decoder`
 
-Exit 0, 8 s.
+Exit 0, 6 s.
 
 ```
-decoder sf vdd=1.98: clk_wl_ns=0.46909, clk_rwl_ns=0.46897, margin_rise_ns=0.07806, margin_fall_ns=0.1752, wrong_rows=0
+decoder sf vdd=1.98: clk_wl_ns=0.50358, clk_rwl_ns=0.50538, margin_rise_ns=0.10179, margin_fall_ns=0.18899, wrong_rows=0
 row decoder_rows, met on the schematic: 0 lines (at most 0) at sf vdd=1.98
-row decoder_rise_margin, met on the schematic: 0.07806 ns (at least 0) at sf vdd=1.98
-row decoder_fall_margin, met on the schematic: 0.1752 ns (at least 0) at sf vdd=1.98
+row decoder_rise_margin, met on the schematic: 0.10179 ns (at least 0) at sf vdd=1.98
+row decoder_fall_margin, met on the schematic: 0.18899 ns (at least 0) at sf vdd=1.98
 Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/sf_1v98_70c/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | sf vdd=1.98 | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.07806 | ns | sf vdd=1.98 | 0.07806 | 0.07806 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.1752 | ns | sf vdd=1.98 | 0.1752 | 0.1752 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.10179 | ns | sf vdd=1.98 | 0.10179 | 0.10179 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.18899 | ns | sf vdd=1.98 | 0.18899 | 0.18899 | met on the schematic |
 
 ### column
 
@@ -310,20 +326,22 @@ Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/cr
 Exit 0, 6 s.
 
 ```
-column sf vdd=1.98: q_start=1.98, qb_start=4.9614e-08, q_other=4.9614e-08, qb_other=1.98, t_write0=8.0658e-11, t_write1=8.6036e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.1886e-09, t_rwl_dout=3.6959e-10, out0=3.7635e-05, rbl1_min=1.9694, dout1_min=1.9793, out1=1.98, t_restore=2.2485e-10, read0_ns=1.1886, rbl_to_dout_ns=0.36959, write0_ns=0.080658, write1_ns=0.086036, write_ns=0.086036, rbl1_min_v=1.9694, dout1_min_v=1.9793, precharge_ns=0.22485, errors=0
+column sf vdd=1.98: q_start=1.98, qb_start=4.9614e-08, q_other=4.9614e-08, qb_other=1.98, t_write0=8.0658e-11, t_write1=8.6036e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.1957e-09, t_rwl_dout=3.7661e-10, out0=3.8145e-05, rbl1_min=1.9721, dout1_min=1.9793, out1=1.98, t_restore=2.2485e-10, q_we_re0=-1.98, q_we_re1=1.98, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98, kept6_0=1.98 and 27 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at sf vdd=1.98
+row column_we_re, met on the schematic: 0 cells (at most 0) at sf vdd=1.98
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/sf_1v98_70c/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one column with 16 bitcells: both writes and both reads captured right (transistors, schematic) | at most 0 | 0 | cycles | sf vdd=1.98 | 0 | 0 | met on the schematic |
+| one column with 16 bitcells, WE and RE high together with DIN 0 and then 1: the addressed cell not written, or another cell changed (transistors, schematic) | at most 0 | 0 | cells | sf vdd=1.98 | 0 | 0 | met on the schematic |
 
 ### snm
 
 `signoff sim signoff/ciestor.toml snm --corner sf --at vdd=1.98 --samples 30 -j 1 --out build/crossings/sf_1v98_70c/snm`
 
-Exit 0, 22 s.
+Exit 0, 14 s.
 
 ```
 snm sf vdd=1.98 mismatch: hold_mv=573.3..680.8(sigma 27.6)
@@ -339,7 +357,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/sf_1v98_70c/snm
 
 `signoff sim signoff/ciestor.toml wmargin --corner sf --at vdd=1.98 --samples 30 -j 1 --out build/crossings/sf_1v98_70c/wmargin`
 
-Exit 0, 28 s.
+Exit 0, 20 s.
 
 ```
 wmargin sf vdd=1.98 mismatch: margin_mv=1056.3..1267.8(sigma 45.1)
@@ -357,65 +375,69 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/sf_1v98_70c/wmargi
 
 `signoff sim signoff/ciestor.toml access --corner fs --at vdd=1.98 -j 1 --out build/crossings/fs_1v98_0c/access`
 
-Exit 0, 334 s.
+Exit 0, 242 s.
 
 ```
-access fs vdd=1.98: write_ns=0.1123, precharge_gap_ns=0.1763, read_ns=0.9245, sense_trip_v=1.1664, rbl1_min_v=1.9787, dout1_min_v=1.9788, rbl1_inner_min_v=1.9799, dout1_inner_min_v=1.979, rbl1_margin_v=0.8123, dout1_min_share=0.9994
-row read_access, met on the schematic: 0.9245 ns (at most 6) at fs vdd=1.98
-row read_access_stretch, met on the schematic: 0.9245 ns (at most 3.5) at fs vdd=1.98
-row write_time, met on the schematic: 0.1123 ns (at most 4) at fs vdd=1.98
-row read1_margin, met on the schematic: 0.8123 V (at least 0.15) at fs vdd=1.98
-row read1_dout, met on the schematic: 0.9994 share of VDD (at least 0.85) at fs vdd=1.98
-row precharge_after_write, met on the schematic: 0.1763 ns (at least 0) at fs vdd=1.98
+access fs vdd=1.98: write_ns=0.1053, precharge_gap_ns=0.1927, read_far_ns=0.9962, read_inner_ns=1.0008, read_ns=1.0008, sense_trip_v=1.1738, rbl1_min_v=1.9796, dout1_min_v=1.979, rbl1_inner_min_v=1.9796, dout1_inner_min_v=1.979, rbl1_margin_v=0.8057, dout1_min_share=0.9995, neighbour_rbl_min_v=1.8415, neighbour_dout_min_v=1.9745, neighbour_rbl_margin_v=0.6677, neighbour_dout_min_share=0.9972
+row read_access, met on the schematic: 1.0008 ns (at most 6) at fs vdd=1.98
+row read_access_stretch, met on the schematic: 1.0008 ns (at most 3.5) at fs vdd=1.98
+row write_time, met on the schematic: 0.1053 ns (at most 4) at fs vdd=1.98
+row read1_margin, met on the schematic: 0.8057 V (at least 0.15) at fs vdd=1.98
+row read1_dout, met on the schematic: 0.9995 share of VDD (at least 0.85) at fs vdd=1.98
+row write_neighbour_rbl, met on the schematic: 0.6677 V (at least 0.15) at fs vdd=1.98
+row write_neighbour_dout, met on the schematic: 0.9972 share of VDD (at least 0.85) at fs vdd=1.98
+row precharge_after_write, met on the schematic: 0.1927 ns (at least 0) at fs vdd=1.98
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/fs_1v98_0c/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.9245 | ns | fs vdd=1.98 | 0.9245 | 0.9245 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.9245 | ns | fs vdd=1.98 | 0.9245 | 0.9245 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1123 | ns | fs vdd=1.98 | 0.1123 | 0.1123 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.8123 | V | fs vdd=1.98 | 0.8123 | 0.8123 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9994 | share of VDD | fs vdd=1.98 | 0.9994 | 0.9994 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1763 | ns | fs vdd=1.98 | 0.1763 | 0.1763 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.0008 | ns | fs vdd=1.98 | 1.0008 | 1.0008 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.0008 | ns | fs vdd=1.98 | 1.0008 | 1.0008 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1053 | ns | fs vdd=1.98 | 0.1053 | 0.1053 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.8057 | V | fs vdd=1.98 | 0.8057 | 0.8057 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9995 | share of VDD | fs vdd=1.98 | 0.9995 | 0.9995 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.6677 | V | fs vdd=1.98 | 0.6677 | 0.6677 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9972 | share of VDD | fs vdd=1.98 | 0.9972 | 0.9972 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1927 | ns | fs vdd=1.98 | 0.1927 | 0.1927 | met on the schematic |
 
 ### standby
 
 `signoff sim signoff/ciestor.toml standby --corner fs --at vdd=1.98 -j 1 --out build/crossings/fs_1v98_0c/standby`
 
-Exit 0, 62 s.
+Exit 0, 54 s.
 
 ```
-standby fs vdd=1.98: array_ua=0.00051618
-row standby, met on the schematic: 0.00051618 uA (at most 2) at fs vdd=1.98
-row standby_stretch, met on the schematic: 0.00051618 uA (at most 1) at fs vdd=1.98
+standby fs vdd=1.98: array_ua=0.00051629
+row standby, met on the schematic: 0.00051629 uA (at most 2) at fs vdd=1.98
+row standby_stretch, met on the schematic: 0.00051629 uA (at most 1) at fs vdd=1.98
 Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/fs_1v98_0c/standby/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.00051618 | uA | fs vdd=1.98 | 0.00051618 | 0.00051618 | met on the schematic |
-| stretch: array standby current (extracted array) | at most 1 | 0.00051618 | uA | fs vdd=1.98 | 0.00051618 | 0.00051618 | met on the schematic (stretch) |
+| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.00051629 | uA | fs vdd=1.98 | 0.00051629 | 0.00051629 | met on the schematic |
+| stretch: array standby current (extracted array) | at most 1 | 0.00051629 | uA | fs vdd=1.98 | 0.00051629 | 0.00051629 | met on the schematic (stretch) |
 
 ### decoder
 
 `signoff sim signoff/ciestor.toml decoder --corner fs --at vdd=1.98 -j 1 --out build/crossings/fs_1v98_0c/decoder`
 
-Exit 0, 10 s.
+Exit 0, 6 s.
 
 ```
-decoder fs vdd=1.98: clk_wl_ns=0.4532, clk_rwl_ns=0.45302, margin_rise_ns=0.0944, margin_fall_ns=0.1752, wrong_rows=0
+decoder fs vdd=1.98: clk_wl_ns=0.46541, clk_rwl_ns=0.4654, margin_rise_ns=0.1076, margin_fall_ns=0.20088, wrong_rows=0
 row decoder_rows, met on the schematic: 0 lines (at most 0) at fs vdd=1.98
-row decoder_rise_margin, met on the schematic: 0.0944 ns (at least 0) at fs vdd=1.98
-row decoder_fall_margin, met on the schematic: 0.1752 ns (at least 0) at fs vdd=1.98
+row decoder_rise_margin, met on the schematic: 0.1076 ns (at least 0) at fs vdd=1.98
+row decoder_fall_margin, met on the schematic: 0.20088 ns (at least 0) at fs vdd=1.98
 Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/fs_1v98_0c/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | fs vdd=1.98 | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.0944 | ns | fs vdd=1.98 | 0.0944 | 0.0944 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.1752 | ns | fs vdd=1.98 | 0.1752 | 0.1752 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.1076 | ns | fs vdd=1.98 | 0.1076 | 0.1076 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.20088 | ns | fs vdd=1.98 | 0.20088 | 0.20088 | met on the schematic |
 
 ### column
 
@@ -424,20 +446,22 @@ Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/cr
 Exit 0, 6 s.
 
 ```
-column fs vdd=1.98: q_start=1.98, qb_start=1.4265e-08, q_other=1.4265e-08, qb_other=1.98, t_write0=9.097e-11, t_write1=9.3824e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.2292e-09, t_rwl_dout=4.1795e-10, out0=2.0483e-06, rbl1_min=1.9495, dout1_min=1.9793, out1=1.98, t_restore=2.02e-10, read0_ns=1.2292, rbl_to_dout_ns=0.41795, write0_ns=0.09097, write1_ns=0.093824, write_ns=0.093824, rbl1_min_v=1.9495, dout1_min_v=1.9793, precharge_ns=0.202, errors=0
+column fs vdd=1.98: q_start=1.98, qb_start=1.4265e-08, q_other=1.4265e-08, qb_other=1.98, t_write0=9.097e-11, t_write1=9.3824e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.2301e-09, t_rwl_dout=4.1883e-10, out0=4.6681e-05, rbl1_min=1.9538, dout1_min=1.9793, out1=1.98, t_restore=2.0206e-10, q_we_re0=-1.98, q_we_re1=1.98, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98, kept6_0=1.98 and 27 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at fs vdd=1.98
+row column_we_re, met on the schematic: 0 cells (at most 0) at fs vdd=1.98
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/fs_1v98_0c/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one column with 16 bitcells: both writes and both reads captured right (transistors, schematic) | at most 0 | 0 | cycles | fs vdd=1.98 | 0 | 0 | met on the schematic |
+| one column with 16 bitcells, WE and RE high together with DIN 0 and then 1: the addressed cell not written, or another cell changed (transistors, schematic) | at most 0 | 0 | cells | fs vdd=1.98 | 0 | 0 | met on the schematic |
 
 ### snm
 
 `signoff sim signoff/ciestor.toml snm --corner fs --at vdd=1.98 --samples 30 -j 1 --out build/crossings/fs_1v98_0c/snm`
 
-Exit 0, 22 s.
+Exit 0, 14 s.
 
 ```
 snm fs vdd=1.98 mismatch: hold_mv=776.8..876.5(sigma 25.5)
@@ -453,7 +477,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/fs_1v98_0c/snm/
 
 `signoff sim signoff/ciestor.toml wmargin --corner fs --at vdd=1.98 --samples 30 -j 1 --out build/crossings/fs_1v98_0c/wmargin`
 
-Exit 0, 28 s.
+Exit 0, 20 s.
 
 ```
 wmargin fs vdd=1.98 mismatch: margin_mv=773.7..983.6(sigma 45)
@@ -471,65 +495,69 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/fs_1v98_0c/wmargin
 
 `signoff sim scripts/crossings.toml access --corner ff_rc_high -j 1 --out build/crossings/ff_rc_high/access`
 
-Exit 0, 332 s.
+Exit 0, 250 s.
 
 ```
-access ff_rc_high: write_ns=0.0874, precharge_gap_ns=0.1164, read_ns=0.7434, sense_trip_v=1.2126, rbl1_min_v=1.9794, dout1_min_v=1.979, rbl1_inner_min_v=1.9798, dout1_inner_min_v=1.9792, rbl1_margin_v=0.7668, dout1_min_share=0.9995
-row read_access, met on the schematic: 0.7434 ns (at most 6) at ff_rc_high
-row read_access_stretch, met on the schematic: 0.7434 ns (at most 3.5) at ff_rc_high
-row write_time, met on the schematic: 0.0874 ns (at most 4) at ff_rc_high
-row read1_margin, met on the schematic: 0.7668 V (at least 0.15) at ff_rc_high
-row read1_dout, met on the schematic: 0.9995 share of VDD (at least 0.85) at ff_rc_high
-row precharge_after_write, met on the schematic: 0.1164 ns (at least 0) at ff_rc_high
+access ff_rc_high: write_ns=0.094, precharge_gap_ns=0.1277, read_far_ns=0.8624, read_inner_ns=0.866, read_ns=0.866, sense_trip_v=1.1978, rbl1_min_v=1.9796, dout1_min_v=1.9787, rbl1_inner_min_v=1.9796, dout1_inner_min_v=1.9787, rbl1_margin_v=0.7819, dout1_min_share=0.9993, neighbour_rbl_min_v=1.8299, neighbour_dout_min_v=1.9697, neighbour_rbl_margin_v=0.6322, neighbour_dout_min_share=0.9948
+row read_access, met on the schematic: 0.866 ns (at most 6) at ff_rc_high
+row read_access_stretch, met on the schematic: 0.866 ns (at most 3.5) at ff_rc_high
+row write_time, met on the schematic: 0.094 ns (at most 4) at ff_rc_high
+row read1_margin, met on the schematic: 0.7819 V (at least 0.15) at ff_rc_high
+row read1_dout, met on the schematic: 0.9993 share of VDD (at least 0.85) at ff_rc_high
+row write_neighbour_rbl, met on the schematic: 0.6322 V (at least 0.15) at ff_rc_high
+row write_neighbour_dout, met on the schematic: 0.9948 share of VDD (at least 0.85) at ff_rc_high
+row precharge_after_write, met on the schematic: 0.1277 ns (at least 0) at ff_rc_high
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/ff_rc_high/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.7434 | ns | ff_rc_high | 0.7434 | 0.7434 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.7434 | ns | ff_rc_high | 0.7434 | 0.7434 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.0874 | ns | ff_rc_high | 0.0874 | 0.0874 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7668 | V | ff_rc_high | 0.7668 | 0.7668 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9995 | share of VDD | ff_rc_high | 0.9995 | 0.9995 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1164 | ns | ff_rc_high | 0.1164 | 0.1164 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.866 | ns | ff_rc_high | 0.866 | 0.866 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.866 | ns | ff_rc_high | 0.866 | 0.866 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.094 | ns | ff_rc_high | 0.094 | 0.094 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7819 | V | ff_rc_high | 0.7819 | 0.7819 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9993 | share of VDD | ff_rc_high | 0.9993 | 0.9993 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.6322 | V | ff_rc_high | 0.6322 | 0.6322 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9948 | share of VDD | ff_rc_high | 0.9948 | 0.9948 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1277 | ns | ff_rc_high | 0.1277 | 0.1277 | met on the schematic |
 
 ### standby
 
 `signoff sim scripts/crossings.toml standby --corner ff_rc_high -j 1 --out build/crossings/ff_rc_high/standby`
 
-Exit 0, 68 s.
+Exit 0, 54 s.
 
 ```
-standby ff_rc_high: array_ua=0.0024172
-row standby, met on the schematic: 0.0024172 uA (at most 2) at ff_rc_high
-row standby_stretch, met on the schematic: 0.0024172 uA (at most 1) at ff_rc_high
+standby ff_rc_high: array_ua=0.0024157
+row standby, met on the schematic: 0.0024157 uA (at most 2) at ff_rc_high
+row standby_stretch, met on the schematic: 0.0024157 uA (at most 1) at ff_rc_high
 Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/ff_rc_high/standby/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.0024172 | uA | ff_rc_high | 0.0024172 | 0.0024172 | met on the schematic |
-| stretch: array standby current (extracted array) | at most 1 | 0.0024172 | uA | ff_rc_high | 0.0024172 | 0.0024172 | met on the schematic (stretch) |
+| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 0.0024157 | uA | ff_rc_high | 0.0024157 | 0.0024157 | met on the schematic |
+| stretch: array standby current (extracted array) | at most 1 | 0.0024157 | uA | ff_rc_high | 0.0024157 | 0.0024157 | met on the schematic (stretch) |
 
 ### decoder
 
 `signoff sim scripts/crossings.toml decoder --corner ff_rc_high -j 1 --out build/crossings/ff_rc_high/decoder`
 
-Exit 0, 10 s.
+Exit 0, 6 s.
 
 ```
-decoder ff_rc_high: clk_wl_ns=0.4312, clk_rwl_ns=0.43114, margin_rise_ns=0.07596, margin_fall_ns=0.12456, wrong_rows=0
+decoder ff_rc_high: clk_wl_ns=0.47504, clk_rwl_ns=0.47485, margin_rise_ns=0.0895, margin_fall_ns=0.1357, wrong_rows=0
 row decoder_rows, met on the schematic: 0 lines (at most 0) at ff_rc_high
-row decoder_rise_margin, met on the schematic: 0.07596 ns (at least 0) at ff_rc_high
-row decoder_fall_margin, met on the schematic: 0.12456 ns (at least 0) at ff_rc_high
+row decoder_rise_margin, met on the schematic: 0.0895 ns (at least 0) at ff_rc_high
+row decoder_fall_margin, met on the schematic: 0.1357 ns (at least 0) at ff_rc_high
 Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/ff_rc_high/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | ff_rc_high | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.07596 | ns | ff_rc_high | 0.07596 | 0.07596 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.12456 | ns | ff_rc_high | 0.12456 | 0.12456 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.0895 | ns | ff_rc_high | 0.0895 | 0.0895 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.1357 | ns | ff_rc_high | 0.1357 | 0.1357 | met on the schematic |
 
 ### column
 
@@ -538,20 +566,22 @@ Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/cr
 Exit 0, 6 s.
 
 ```
-column ff_rc_high: q_start=1.98, qb_start=3.3275e-08, q_other=3.3275e-08, qb_other=1.98, t_write0=7.4097e-11, t_write1=7.8079e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.1338e-09, t_rwl_dout=3.2711e-10, out0=-3.7268e-05, rbl1_min=1.965, dout1_min=1.9791, out1=1.98, t_restore=1.7594e-10, read0_ns=1.1338, rbl_to_dout_ns=0.32711, write0_ns=0.074097, write1_ns=0.078079, write_ns=0.078079, rbl1_min_v=1.965, dout1_min_v=1.9791, precharge_ns=0.17594, errors=0
+column ff_rc_high: q_start=1.98, qb_start=3.3275e-08, q_other=3.3275e-08, qb_other=1.98, t_write0=7.4097e-11, t_write1=7.8079e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.1436e-09, t_rwl_dout=3.3693e-10, out0=-6.3164e-06, rbl1_min=1.9679, dout1_min=1.9791, out1=1.98, t_restore=1.7594e-10, q_we_re0=-1.98, q_we_re1=1.98, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98, kept6_0=1.98 and 27 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at ff_rc_high
+row column_we_re, met on the schematic: 0 cells (at most 0) at ff_rc_high
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/ff_rc_high/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one column with 16 bitcells: both writes and both reads captured right (transistors, schematic) | at most 0 | 0 | cycles | ff_rc_high | 0 | 0 | met on the schematic |
+| one column with 16 bitcells, WE and RE high together with DIN 0 and then 1: the addressed cell not written, or another cell changed (transistors, schematic) | at most 0 | 0 | cells | ff_rc_high | 0 | 0 | met on the schematic |
 
 ### snm
 
 `signoff sim scripts/crossings.toml snm --corner ff_rc_high --samples 30 -j 1 --out build/crossings/ff_rc_high/snm`
 
-Exit 0, 24 s.
+Exit 0, 16 s.
 
 ```
 snm ff_rc_high mismatch: hold_mv=634.7..744.7(sigma 28.1)
@@ -567,7 +597,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/ff_rc_high/snm/
 
 `signoff sim scripts/crossings.toml wmargin --corner ff_rc_high --samples 30 -j 1 --out build/crossings/ff_rc_high/wmargin`
 
-Exit 0, 28 s.
+Exit 0, 20 s.
 
 ```
 wmargin ff_rc_high mismatch: margin_mv=991.3..1201.9(sigma 45)
@@ -585,65 +615,69 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/ff_rc_high/wmargin
 
 `signoff sim scripts/crossings.toml access --corner ss_rc_low -j 1 --out build/crossings/ss_rc_low/access`
 
-Exit 0, 264 s.
+Exit 0, 302 s.
 
 ```
-access ss_rc_low: write_ns=0.1748, precharge_gap_ns=0.3444, read_ns=1.6527, sense_trip_v=0.84, rbl1_min_v=1.6188, dout1_min_v=1.6194, rbl1_inner_min_v=1.6198, dout1_inner_min_v=1.6194, rbl1_margin_v=0.7788, dout1_min_share=0.9996
-row read_access, met on the schematic: 1.6527 ns (at most 6) at ss_rc_low
-row read_access_stretch, met on the schematic: 1.6527 ns (at most 3.5) at ss_rc_low
-row write_time, met on the schematic: 0.1748 ns (at most 4) at ss_rc_low
-row read1_margin, met on the schematic: 0.7788 V (at least 0.15) at ss_rc_low
+access ss_rc_low: write_ns=0.1671, precharge_gap_ns=0.3752, read_far_ns=1.8825, read_inner_ns=1.8924, read_ns=1.8924, sense_trip_v=0.8991, rbl1_min_v=1.6193, dout1_min_v=1.6193, rbl1_inner_min_v=1.6193, dout1_inner_min_v=1.6193, rbl1_margin_v=0.7202, dout1_min_share=0.9996, neighbour_rbl_min_v=1.4985, neighbour_dout_min_v=1.617, neighbour_rbl_margin_v=0.5993, neighbour_dout_min_share=0.9981
+row read_access, met on the schematic: 1.8924 ns (at most 6) at ss_rc_low
+row read_access_stretch, met on the schematic: 1.8924 ns (at most 3.5) at ss_rc_low
+row write_time, met on the schematic: 0.1671 ns (at most 4) at ss_rc_low
+row read1_margin, met on the schematic: 0.7202 V (at least 0.15) at ss_rc_low
 row read1_dout, met on the schematic: 0.9996 share of VDD (at least 0.85) at ss_rc_low
-row precharge_after_write, met on the schematic: 0.3444 ns (at least 0) at ss_rc_low
+row write_neighbour_rbl, met on the schematic: 0.5993 V (at least 0.15) at ss_rc_low
+row write_neighbour_dout, met on the schematic: 0.9981 share of VDD (at least 0.85) at ss_rc_low
+row precharge_after_write, met on the schematic: 0.3752 ns (at least 0) at ss_rc_low
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/ss_rc_low/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.6527 | ns | ss_rc_low | 1.6527 | 1.6527 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.6527 | ns | ss_rc_low | 1.6527 | 1.6527 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1748 | ns | ss_rc_low | 0.1748 | 0.1748 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7788 | V | ss_rc_low | 0.7788 | 0.7788 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.8924 | ns | ss_rc_low | 1.8924 | 1.8924 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.8924 | ns | ss_rc_low | 1.8924 | 1.8924 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1671 | ns | ss_rc_low | 0.1671 | 0.1671 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7202 | V | ss_rc_low | 0.7202 | 0.7202 | met on the schematic |
 | lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9996 | share of VDD | ss_rc_low | 0.9996 | 0.9996 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.3444 | ns | ss_rc_low | 0.3444 | 0.3444 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5993 | V | ss_rc_low | 0.5993 | 0.5993 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9981 | share of VDD | ss_rc_low | 0.9981 | 0.9981 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.3752 | ns | ss_rc_low | 0.3752 | 0.3752 | met on the schematic |
 
 ### standby
 
 `signoff sim scripts/crossings.toml standby --corner ss_rc_low -j 1 --out build/crossings/ss_rc_low/standby`
 
-Exit 0, 62 s.
+Exit 0, 48 s.
 
 ```
-standby ss_rc_low: array_ua=4.4921e-05
-row standby, met on the schematic: 4.4921e-05 uA (at most 2) at ss_rc_low
-row standby_stretch, met on the schematic: 4.4921e-05 uA (at most 1) at ss_rc_low
+standby ss_rc_low: array_ua=4.6771e-05
+row standby, met on the schematic: 4.6771e-05 uA (at most 2) at ss_rc_low
+row standby_stretch, met on the schematic: 4.6771e-05 uA (at most 1) at ss_rc_low
 Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/ss_rc_low/standby/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 4.4921e-05 | uA | ss_rc_low | 4.4921e-05 | 4.4921e-05 | met on the schematic |
-| stretch: array standby current (extracted array) | at most 1 | 4.4921e-05 | uA | ss_rc_low | 4.4921e-05 | 4.4921e-05 | met on the schematic (stretch) |
+| array standby current, word lines low and bitlines precharged (extracted array) | at most 2 | 4.6771e-05 | uA | ss_rc_low | 4.6771e-05 | 4.6771e-05 | met on the schematic |
+| stretch: array standby current (extracted array) | at most 1 | 4.6771e-05 | uA | ss_rc_low | 4.6771e-05 | 4.6771e-05 | met on the schematic (stretch) |
 
 ### decoder
 
 `signoff sim scripts/crossings.toml decoder --corner ss_rc_low -j 1 --out build/crossings/ss_rc_low/decoder`
 
-Exit 0, 8 s.
+Exit 0, 6 s.
 
 ```
-decoder ss_rc_low: clk_wl_ns=0.76414, clk_rwl_ns=0.76388, margin_rise_ns=0.1765, margin_fall_ns=0.3251, wrong_rows=0
+decoder ss_rc_low: clk_wl_ns=0.83762, clk_rwl_ns=0.8376, margin_rise_ns=0.2028, margin_fall_ns=0.3555, wrong_rows=0
 row decoder_rows, met on the schematic: 0 lines (at most 0) at ss_rc_low
-row decoder_rise_margin, met on the schematic: 0.1765 ns (at least 0) at ss_rc_low
-row decoder_fall_margin, met on the schematic: 0.3251 ns (at least 0) at ss_rc_low
+row decoder_rise_margin, met on the schematic: 0.2028 ns (at least 0) at ss_rc_low
+row decoder_fall_margin, met on the schematic: 0.3555 ns (at least 0) at ss_rc_low
 Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/ss_rc_low/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | ss_rc_low | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.1765 | ns | ss_rc_low | 0.1765 | 0.1765 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.3251 | ns | ss_rc_low | 0.3251 | 0.3251 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.2028 | ns | ss_rc_low | 0.2028 | 0.2028 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.3555 | ns | ss_rc_low | 0.3555 | 0.3555 | met on the schematic |
 
 ### column
 
@@ -652,20 +686,22 @@ Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/cr
 Exit 0, 4 s.
 
 ```
-column ss_rc_low: q_start=1.62, qb_start=8.9951e-09, q_other=8.9951e-09, qb_other=1.62, t_write0=1.7685e-10, t_write1=1.8259e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.6826e-09, t_rwl_dout=7.8813e-10, out0=-1.0504e-05, rbl1_min=1.6102, dout1_min=1.6195, out1=1.62, t_restore=3.7715e-10, read0_ns=1.6826, rbl_to_dout_ns=0.78813, write0_ns=0.17685, write1_ns=0.18259, write_ns=0.18259, rbl1_min_v=1.6102, dout1_min_v=1.6195, precharge_ns=0.37715, errors=0
+column ss_rc_low: q_start=1.62, qb_start=8.9951e-09, q_other=8.9951e-09, qb_other=1.62, t_write0=1.7685e-10, t_write1=1.8259e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.7806e-09, t_rwl_dout=8.8621e-10, out0=-2.7897e-06, rbl1_min=1.6121, dout1_min=1.6195, out1=1.62, t_restore=3.7715e-10, q_we_re0=-1.62, q_we_re1=1.62, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62, kept6_0=1.62 and 27 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at ss_rc_low
+row column_we_re, met on the schematic: 0 cells (at most 0) at ss_rc_low
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/ss_rc_low/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | one column with 16 bitcells: both writes and both reads captured right (transistors, schematic) | at most 0 | 0 | cycles | ss_rc_low | 0 | 0 | met on the schematic |
+| one column with 16 bitcells, WE and RE high together with DIN 0 and then 1: the addressed cell not written, or another cell changed (transistors, schematic) | at most 0 | 0 | cells | ss_rc_low | 0 | 0 | met on the schematic |
 
 ### snm
 
 `signoff sim scripts/crossings.toml snm --corner ss_rc_low --samples 30 -j 1 --out build/crossings/ss_rc_low/snm`
 
-Exit 0, 24 s.
+Exit 0, 14 s.
 
 ```
 snm ss_rc_low mismatch: hold_mv=586..679.4(sigma 23.7)
@@ -681,7 +717,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/ss_rc_low/snm/s
 
 `signoff sim scripts/crossings.toml wmargin --corner ss_rc_low --samples 30 -j 1 --out build/crossings/ss_rc_low/wmargin`
 
-Exit 0, 26 s.
+Exit 0, 22 s.
 
 ```
 wmargin ss_rc_low mismatch: margin_mv=558.3..764.1(sigma 44.1)
