@@ -28,12 +28,14 @@ FINE_WINDOW_NS = 3.0
 class Transient:
     max_step_ns: float = MAX_STEP_NS
     reltol: float = 0.0          # 0 keeps ngspice's own
+    gear: bool = False           # second-order gear in place of the trapezoidal rule
 
 
 # The function and unique benches judge only the flip-flops' readback, which DOUT reaches 8 ns or
 # more before the capture at ss, so they take a looser tolerance and a longer step between edges.
-# Their settings were checked against the default ones at tt and ss.
-READBACK = Transient(max_step_ns=5.0, reltol=1e-2)
+# At that tolerance the trapezoidal rule can ring the flip-flops' outputs after a capture, which
+# lost every read of 0 at tt once the periphery changed, so these two benches integrate by gear.
+READBACK = Transient(max_step_ns=5.0, reltol=1e-2, gear=True)
 TRANSIENT = {"function": READBACK, "unique": READBACK, "access": Transient(), "power": Transient(),
              "model": Transient()}
 
@@ -224,6 +226,8 @@ def stimulus(name):
              f".tran {STEP_NS * 1000:g}p {stop_ns(cycles):g}n 0 {TRANSIENT[name].max_step_ns:g}n"]
     if TRANSIENT[name].reltol:
         lines.append(f".option reltol={TRANSIENT[name].reltol:g}")
+    if TRANSIENT[name].gear:
+        lines.append(".option method=gear maxord=2")
     edges = timed_edges(name)
     if edges:
         lines += [f"* Breakpoints every {FINE_GRID_NS * 1000:g} ps for {FINE_WINDOW_NS:g} ns after each timed edge"] + fine_grid(edges)

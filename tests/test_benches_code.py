@@ -63,11 +63,15 @@ def test_every_macro_bench_lifts_the_step_cap():
         assert march.TRANSIENT[name].max_step_ns >= march.MAX_STEP_NS
 
 
-@pytest.mark.parametrize("name, option", [("function", ".option reltol=0.01"), ("unique", ".option reltol=0.01"),
-                                          ("access", None), ("power", None)])
-def test_readback_benches_alone_loosen_the_tolerance(name, option):
-    options = [line for line in march.stimulus(name).splitlines() if line.startswith(".option")]
-    assert options == ([option] if option else [])
+READBACK_OPTIONS = [".option reltol=0.01", ".option method=gear maxord=2"]
+
+
+@pytest.mark.parametrize("name, options", [("function", READBACK_OPTIONS), ("unique", READBACK_OPTIONS),
+                                           ("access", []), ("power", [])])
+def test_readback_benches_alone_loosen_the_tolerance_and_integrate_by_gear(name, options):
+    found = [line for line in march.stimulus(name).splitlines() if line.startswith(".option")]
+    print(f"{name}: {found}")
+    assert found == options
 
 
 def test_access_holds_the_fine_step_through_the_return_of_dout():

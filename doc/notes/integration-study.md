@@ -88,7 +88,7 @@ falls 0.32 ns later than with the old setting (about 1.76 ns against 1.44 ns aft
 edge), so this setting must not be used for a timed figure. ss is the slowest corner for a read,
 so tt and ss bound the readback that this setting must get right.
 
-The unique testbench is the same macro with 32 cycles, and takes the same setting.
+The unique testbench is the same macro with 32 cycles, and takes the same setting. In release 0.5 both testbenches moved to gear of order 2 at the same step cap and tolerance, because the trapezoidal rule rang the flip-flops after a capture (note on the readback lost to trapezoidal ringing).
 
 | Corner | Setting | Points | CPU (s) | Errors of 256 | DOUT slack (ns) | Lowest DOUT of a 1 |
 |---|---|---|---|---|---|---|
