@@ -151,7 +151,8 @@ Cases and their cover
        planted read-path fault swaps the widths of the sense stage's first inverter.
      - Own row datasheet_read, now at every corner (DR-26). The fault sense_widths_swapped is
        now aimed at the short model_sense row (DR-35), which it failed with 6.8 to 12.5 %
-       against 5 % at every corner in the CI run of release 0.4.
+       against 5 % at every corner in the CI run of release 0.4, and with 30.9 to 49.7 % on the
+       low-leakage sense stage of release 0.5.
    * - DR-15
      - risks a row
      - A deck that includes the array while the sign-off also supplies it defines ciestor_array

@@ -45,8 +45,8 @@ Because there are no input latches, A, WE, RE and DIN must be stable from tSU be
 edge until tH after the falling edge. Change them in the middle of the low phase. tSU and tH are
 signed. A negative tSU means that an input may still change that long after the rising edge, and a
 negative tH that it may change that long before the falling edge. Over every corner the worst tSU
-is -0.065 ns (A at ff) and the worst tH is +0.137 ns (DIN at sf), so an input may change at the
-rising edge itself, but DIN must be held at least 0.14 ns past the falling edge, because DIN
+is -0.077 ns (A at ff) and the worst tH is +0.168 ns (DIN at sf), so an input may change at the
+rising edge itself, but DIN must be held at least 0.17 ns past the falling edge, because DIN
 drives the write stacks directly while the word line is still falling.
 
 Capture DOUT with a flip-flop clocked on the falling edge of CLK (in the testbenches, a
@@ -62,16 +62,15 @@ word and DOUT unknown.
 
 | Corner | VDD, temperature | tACC (ns) | Write time (ns) | tSU (ns) | tH (ns) | tOH (ns) | Capture margin (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.8 V, 27 °C | 1.027 | 0.115 | -0.077 | +0.105 | 1.064 | 1.015 |
-| ss | 1.62 V, 0 °C | 1.655 | 0.175 | -0.091 | +0.106 | 1.587 | 1.509 |
-| ff | 1.98 V, 70 °C | 0.744 | 0.088 | -0.065 | +0.105 | 0.812 | 0.800 |
-| sf | 1.62 V, 70 °C | 1.175 | 0.121 | -0.067 | +0.137 | 1.310 | 1.249 |
-| fs | 1.62 V, 0 °C | 1.410 | 0.163 | -0.119 | +0.074 | 1.256 | 1.197 |
+| tt | 1.8 V, 27 °C | 1.126 | 0.108 | -0.099 | +0.121 | 1.299 | 1.249 |
+| ss | 1.62 V, 0 °C | 1.892 | 0.167 | -0.126 | +0.137 | 2.000 | 1.922 |
+| ff | 1.98 V, 70 °C | 0.866 | 0.094 | -0.077 | +0.121 | 0.975 | 0.963 |
+| sf | 1.62 V, 70 °C | 1.302 | 0.115 | -0.095 | +0.168 | 1.566 | 1.505 |
+| fs | 1.62 V, 0 °C | 1.608 | 0.152 | -0.151 | +0.090 | 1.584 | 1.526 |
 
 tACC is CLK at 50 % rising to DOUT at 50 % falling, for a read of 0 at row 15, the row farthest
-from the sense stages, timed at column 15, the column farthest from the decoder and the lightest
-read bitline, and at the inner column 8, and the table gives the slower of the two (they differ by
-at most 1.4 ps). The write time is WL at 50 % to the crossing of Q and QB at row 15, column 15.
+from the sense stages, timed at column 15, the column farthest from the decoder, and at the inner
+column 8, and the table gives the slower of the two (column 8, by 4 to 10 ps). The write time is WL at 50 % to the crossing of Q and QB at row 15, column 15.
 Both come from the access testbench on the extracted array inside the schematic periphery.
 
 tSU and tH are found as a memory characteriser finds them, on the schematic blocks: clock_gen, the
@@ -84,7 +83,7 @@ is bracketed by a passing and a failing point at most 20 ps apart and given sign
 gives the worst input of each corner (A for tSU, DIN for tH at every corner). tOH is CLK at 50 %
 falling to DOUT at 10 % rising after a read of 0, and the capture margin is the time that DOUT
 stays low after the flip-flop's clock edge, less the flip-flop's own hold. Every figure in the
-table comes from the clean-clone CI run of release 0.4 on 2026-12-25 (access testbench and model
+table comes from the clean-clone CI run of release 0.5 on 2026-12-26 (access testbench and model
 bench at every corner).
 
 ![Read access against VDD](read_access_vdd.png)
@@ -136,9 +135,10 @@ column.
 
 ## Supply current and energy
 
-At tt, 1.8 V and 27 °C, with writes and reads alternating at 50 MHz, the macro draws 73.6 µA, so
-a cycle takes about 2.65 pJ (power testbench, extracted array inside the schematic periphery, from
-the CI run of release 0.4 on 2026-12-25).
+At tt, 1.8 V and 27 °C, with writes and reads alternating at 50 MHz, the macro draws 79.6 µA, so
+a cycle takes about 2.87 pJ (power testbench, extracted array inside the schematic periphery, from
+the CI run of release 0.5 on 2026-12-26). The wider high-threshold drivers of the low-leakage
+periphery add about 6 µA to the 73.6 µA of release 0.4.
 
 ## Standby current
 
@@ -169,7 +169,7 @@ idle testbench (`signoff sim signoff/ciestor.toml idle --corner tt --at temp=37`
 of release 0.4, when every off PMOS of the periphery was a pfet_01v8 at L = 0.15. The idle macro is
 held to at most 100 nA at ff and 5 nA at tt 37 °C by rows of the project's own (idle_macro and
 idle_macro_body). The specification's array standby at ff is 2 µA at most, and the array alone,
-with its bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.4.
+with its bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.5.
 
 ![Idle current against temperature](standby_temperature.png)
 
@@ -185,8 +185,8 @@ release 0.4 the periphery drew 4.2 to 350 nA over the same range.
 | Hold SNM | at least 150 mV | 469.4 mV | sf |
 | Write margin, VDD minus the WL flip voltage | at least 300 mV | 495.9 mV | fs |
 
-Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.4 on
-2026-12-25). The hold SNM of the nominal cell at tt is 694 mV.
+Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.5 on
+2026-12-26). The hold SNM of the nominal cell at tt is 694 mV.
 
 ![Hold butterfly curve](butterfly.png)
 
