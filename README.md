@@ -5,7 +5,10 @@ always-on data buffer of a wearable biosignal chip. It works from 1.62 to 1.98 V
 at 50 MHz, and its main figure is standby leakage. The bitcell is the data-aware read-write assist
 (DARWA) 11T cell: a cross-coupled latch with a tail NMOS under each pull-down, differential write
 access on BL and BLB, and a three-NMOS read stack onto a precharged RBL. The periphery is plain
-static CMOS with no control logic, so the clock alone sequences precharge and access.
+static CMOS with no control logic, so the clock alone sequences precharge and access. Every
+periphery device that holds the full supply while the macro idles is a high-threshold PMOS, so the
+whole idle macro draws 0.29 nA at 1.8 V and 37 °C and 4.4 nA at 1.98 V and 70 °C, more than half
+of it in the cells.
 
 Leaf cells are xschem schematics in cells/, the levels above them are hand-written SPICE in
 spice/, the testbenches are ngspice decks in benches/, and the measurement code is Python in
@@ -48,8 +51,8 @@ from tACC after the rising edge. You capture it on the falling edge of CLK.
 
 ## Results
 
-Every figure below comes from the final run of .ci/run on a clean clone on 2026-12-25 (commit
-977d089), which ran `signoff run` on each configuration in signoff/. The access, standby, power
+Every figure below comes from the final run of .ci/run on a clean clone on 2026-12-26 (commit
+07da2e1), which ran `signoff run` on each configuration in signoff/. The access, standby, power
 and model testbenches simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
 function and unique testbenches simulate the schematic copy of the array with wire loads taken
 from the extraction (marked schematic). The periphery is the schematic in every run, and so are the blocks of the
@@ -63,33 +66,35 @@ found the extraction at every corner. The worst corner is given where a row runs
 |---|---|---|---|---|
 | function_tt: both patterns, 256 bits each, read back at 50 MHz | 0 errors | 0 errors, 512 bits | tt | schematic |
 | function: the same at every corner | 0 errors | 0 errors at all five corners | all equal | schematic |
-| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, slower of columns 15 and 8 | at most 6.0 ns (stretch 3.5) | 1.655 ns (tt 1.027, ff 0.744, sf 1.175, fs 1.410) | ss | extracted |
-| write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | 0.175 ns | ss | extracted |
+| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, slower of columns 15 and 8 | at most 6.0 ns (stretch 3.5) | 1.892 ns (tt 1.126, ff 0.866, sf 1.302, fs 1.608) | ss | extracted |
+| write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | 0.167 ns | ss | extracted |
 | hold_snm: hold SNM, worst of 30 mismatch samples at each corner | at least 150 mV | 469.4 mV | sf, sample 2 | schematic |
 | write_margin: VDD minus the WL flip voltage, worst of 30 samples at each corner | at least 300 mV | 495.9 mV | fs, sample 15 | schematic |
-| standby: array current, word lines low, bitlines precharged, gmin 1e-16 | at most 2.0 uA (stretch 1.0) | 0.00242 uA; the whole idle macro draws 4.27 uA at ff and 58.3 nA at tt 37 °C | ff (the row's corner) | extracted |
-| supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 73.6 uA | tt (the row's corner) | extracted array, schematic periphery |
-| model_read: model read access against the extracted macro at the same corner | at most 15 % | 1.69 % (tt 1.41, ss 1.50, ff 1.52, fs 1.37) | sf | model against extracted |
+| standby: array current, word lines low, bitlines precharged, gmin 1e-16 | at most 2.0 uA (stretch 1.0) | 0.00242 uA | ff (the row's corner) | extracted |
+| idle_macro: whole idle macro, CLK low, cells preset and checked, gmin 1e-16 | at most 100 nA (goal 30) | 4.42 nA, of which the array 2.42 nA | ff (the row's corner) | extracted array, schematic periphery |
+| idle_macro_body: the same at tt, 1.8 V, 37 °C | at most 5 nA (goal 1) | 0.286 nA, of which the array 0.197 nA | tt 37 °C (the row's corner) | extracted array, schematic periphery |
+| supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 79.6 uA | tt (the row's corner) | extracted array, schematic periphery |
+| model_read: model read access against the extracted macro at the same corner | at most 15 % | 2.17 % (tt 1.67, ss 2.02, ff 1.88, sf 1.82) | fs | model against extracted |
 | unique: sixteen address-unique words written and read back | 0 errors | 0 errors, 256 bits | tt | schematic |
-| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.679 V | fs | extracted |
-| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9994 | tt | extracted |
-| write_neighbour_rbl: lowest RBL8 above the sense trip while column 9 is written to 0 | at least 0.15 V | 0.427 V | fs | extracted |
-| write_neighbour_dout: lowest DOUT8 as a share of VDD in the same writes | at least 0.85 | 0.9963 | tt | extracted |
-| precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.116 ns | ff | extracted |
+| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.650 V | fs | extracted |
+| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9993 | ff | extracted |
+| write_neighbour_rbl: lowest RBL above the sense trip of a column beside one written to 0 | at least 0.15 V | 0.535 V | fs | extracted |
+| write_neighbour_dout: lowest DOUT as a share of VDD in the same writes | at least 0.85 | 0.9948 | ff | extracted |
+| precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.128 ns | ff | extracted |
 | ciestor_array standby (own row of the array alone, bitlines held through resistors) | at most 2.0 uA | 0.00242 uA | ff (the row's corner) | extracted |
 | decoder_rows: word lines that rise unselected or stay low when selected (decoder testbench) | 0 | 0 at all five corners | all equal | schematic |
-| decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.076 ns | ff | schematic |
-| decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.125 ns | ff | schematic |
+| decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.090 ns | ff | schematic |
+| decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.136 ns | ff | schematic |
 | column_errors: one column with 16 bitcells, both writes and reads | 0 | 0 at all five corners | all equal | schematic |
 | column_we_re: WE and RE high together, the addressed cell written and the other 15 unchanged | 0 | 0 at all five corners | all equal | schematic |
-| setup_address: 5 ns less the signed setup of A, WE and RE | at least 0 ns | 5.065 ns (setup -0.065 ns, A) | ff | schematic |
-| hold_address: 5 ns less the signed hold of A, WE and RE | at least 0 ns | 5.100 ns (hold -0.100 ns, WE and RE) | ff | schematic |
-| setup_data: 5 ns less the signed setup of DIN and WE, one column | at least 0 ns | 5.215 ns (setup -0.215 ns, WE) | ff | schematic |
-| hold_data: 5 ns less the signed hold of DIN and WE, one column | at least 0 ns | 4.863 ns (hold +0.137 ns, DIN) | sf | schematic |
-| output_hold: CLK falling to DOUT leaving its low level | at least 0 ns | 0.812 ns | ff | schematic |
-| capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.800 ns | ff | schematic |
-| standby_model: model I_standby against the whole idle macro | at most 15 % | 0.0008 % | ff (the row's corner) | model against extracted array, schematic periphery |
-| cell_standby: 256 I_cell against the idle macro's array ground current | at most 15 % | 1.63 % | ff (the row's corner) | model against extracted array |
+| setup_address: 5 ns less the signed setup of A, WE and RE | at least 0 ns | 5.077 ns (setup -0.077 ns, A) | ff | schematic |
+| hold_address: 5 ns less the signed hold of A, WE and RE | at least 0 ns | 5.116 ns (hold -0.116 ns, WE and RE) | ff | schematic |
+| setup_data: 5 ns less the signed setup of DIN and WE, one column | at least 0 ns | 5.223 ns (setup -0.223 ns, WE) | ff | schematic |
+| hold_data: 5 ns less the signed hold of DIN and WE, one column | at least 0 ns | 4.832 ns (hold +0.168 ns, DIN) | sf | schematic |
+| output_hold: CLK falling to DOUT leaving its low level | at least 0 ns | 0.975 ns | ff | schematic |
+| capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.963 ns | ff | schematic |
+| standby_model: model I_standby against the whole idle macro | at most 15 % | 0.93 % | ff (the row's corner) | model against extracted array, schematic periphery |
+| cell_standby: 256 I_cell against the idle macro's array ground current | at most 15 % | 1.69 % | ff (the row's corner) | model against extracted array |
 | datasheet_read: model read access against the model on the committed parameters | at most 10 % | 0.00 % at all five corners | all equal | model |
 | datasheet_standby: model I_standby against the model on the committed parameters | at most 10 % | 0.00 % at all five corners | all equal | model |
 | model_sense: model read access with this run's t_sense against the committed parameters | at most 5 % | 0.00 % at all five corners | all equal | model |
@@ -98,11 +103,11 @@ The planted layout fault (in a patched copy of the layout script, the word line 
 mirrored rows are drawn unmirrored) is caught by LVS in that run. The two circuit faults aim at
 short rows. The decoder fault (the upper predecoder takes A2 on both inputs) fails decoder_rows
 with 4 wrong lines at every corner, and the read-path fault (the widths of the sense stage's first
-inverter swapped) fails model_sense with 6.8 to 12.5 % against its 5 % at every corner, both in
+inverter swapped) fails model_sense with 30.9 to 49.7 % against its 5 % at every corner, both in
 the same CI run.
 The same layout fault also fails DRC, with eight m1.1 errors in the KLayout deck and eight met1.1
-errors in Magic (`signoff run signoff/ciestor_array.toml --only drc` on a patched copy), because
-the misplaced stubs break the width rule of metal 1.
+errors in Magic (`signoff run signoff/ciestor_array.toml --only drc` on a patched copy of the
+layout with the swapped RBL track), because the misplaced stubs break the width rule of metal 1.
 Each block's shortest testbench was also run at the
 six crossings of the supply, temperature and passive corners, outside CI, and signoff found every
 row met at every crossing (Crossings record, made by `make crossings` on 2026-12-25). The passive
@@ -258,28 +263,32 @@ their CPU time by 40 to 49 % and still reads every bit back with DOUT settled mo
 (note on integration and step). The access testbench holds its fine step through DOUT's return
 after the read, which ends the trapezoidal rule's ringing there for 4 % more CPU time.
 
-The final clean-clone CI run of release 0.4 on 2026-12-25 (commit 977d089, with an empty HOME)
-took 18 minutes of wall time and 95 CPU minutes (92.5 user, 2.2 system, from `times` at the end
+The final clean-clone CI run of release 0.5 on 2026-12-26 (commit 07da2e1, with an empty HOME)
+took 19 minutes of wall time and 110 CPU minutes (107.1 user, 2.7 system, from `times` at the end
 of .ci/run) on this machine's eight cores, with 7 jobs chosen from 24.1 GB of available memory.
-signoff's spec check took 960 s, its faults 19 s, and signoff/ciestor_array.toml about a minute.
-Two earlier clean-clone runs that day gave the same figures: one at commit 455fbe1 and 7 jobs in
-18 minutes and 97 CPU minutes, and one at 5 jobs beside two runs of `make datasheet` in 22 minutes
-and 102 CPU minutes. The run time of each testbench in the run at commit 455fbe1, taken from its
-run folder and near its CPU time, because every run has one ngspice thread:
+signoff's spec check took 1037 s, its faults 22 s, and signoff/ciestor_array.toml about a minute.
+The final run of release 0.4 (commit 977d089) took 18 minutes and 95 CPU minutes. The run time of
+each testbench, taken from its run folders and near its CPU time, because every run has one
+ngspice thread, is given for both:
 
-| Testbench | Runs | Run time in CI (s) | Peak memory (GB) |
-|---|---|---|---|
-| model (timing search, block runs, the model and the macro's read; the idle macro at ff) | 5 | 2757 (494 at fs to 612 at ss) | 2.91 |
-| access | 5 | 1227 | 2.91 |
-| function | 5 | 1105 | 2.89 |
-| power | 1 | 156 | 2.91 |
-| unique | 1 | 117 | 2.89 |
-| wmargin, snm | 150 each | 82 and 66 | 0.10 |
-| standby | 1 | 45 | 2.18 |
-| model_sense, decoder, column | 5 each | 32, 23 and 17 | 0.34, 0.31 and 0.21 |
+| Testbench | Runs | Release 0.4 (s) | Release 0.5 (s) | Peak memory (GB) |
+|---|---|---|---|---|
+| model (timing search, block runs, the model and the macro's read; the idle macro at ff) | 5 | 2757 | 3031 | 2.91 |
+| function | 5 | 1105 | 1331 | 2.92 |
+| access | 5 | 1227 | 1172 | 2.91 |
+| idle (leakage blocks and the idle macro at tt 37 °C) | 1 | not in CI | 265 | 2.62 |
+| power | 1 | 156 | 168 | 2.91 |
+| unique | 1 | 117 | 137 | 2.92 |
+| wmargin, snm | 150 each | 82 and 66 | 98 and 70 | 0.10 |
+| standby | 1 | 45 | 45 | 2.18 |
+| model_sense, decoder, column | 5 each | 32, 23 and 17 | 36, 22 and 17 | 0.34, 0.31 and 0.21 |
 
-On two cores with two macro runs side by side, the same 95 CPU minutes would take about 50
-minutes, inside CI's 120.
+The release 0.4 figures are from its run at commit 455fbe1, which gave the same totals as its final
+run. Release 0.5 adds the idle testbench at body temperature for the row idle_macro_body, and
+integrates the function and unique testbenches by gear, which takes about 13 % more points (note on
+the readback lost to trapezoidal ringing). Together they add about 15 CPU minutes, inside the 150
+that release 0.4 set aside for releases 0.5 and 0.6. On two cores with two macro runs side by side,
+the 110 CPU minutes would take about 55 minutes, inside CI's 120.
 
 ## Open items
 

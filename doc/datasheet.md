@@ -3,7 +3,8 @@
 Ciestor is a 16-word by 16-bit single-port SRAM macro on SKY130 1.8 V devices, for always-on
 buffers whose data must survive long idle periods on very little current. It works from 1.62 to
 1.98 V and 0 to 70 °C at clock rates up to 50 MHz. The bitcell is the data-aware read-write assist
-(DARWA) 11T cell, so the array itself leaks about 0.2 nA at 1.8 V and 37 °C. The periphery is
+(DARWA) 11T cell, so the array itself leaks about 0.2 nA at 1.8 V and 37 °C, and the whole idle
+macro about 0.3 nA. The periphery is
 static CMOS with no control logic and no input latches. The clock alone sequences precharge and
 access, so you drive the address, enables and data directly and capture DOUT on the falling edge.
 
