@@ -284,10 +284,11 @@ ngspice thread, is given for both:
 | model_sense, decoder, column | 5 each | 32, 23 and 17 | 36, 22 and 17 | 0.34, 0.31 and 0.21 |
 
 The release 0.4 figures are from its run at commit 455fbe1, which gave the same totals as its final
-run. Release 0.5 adds the idle testbench at body temperature for the row idle_macro_body, and
-integrates the function and unique testbenches by gear, which takes about 13 % more points (note on
-the readback lost to trapezoidal ringing). Together they add about 15 CPU minutes, inside the 150
-that release 0.4 set aside for releases 0.5 and 0.6. On two cores with two macro runs side by side,
+run. Release 0.5 takes 15 CPU minutes more. Most of it is the idle testbench at body temperature
+for the row idle_macro_body, the function and unique testbenches, which now integrate by gear and
+take about 13 % more points (note on the readback lost to trapezoidal ringing), and a model bench
+about a tenth slower on the new blocks. The total stays inside the 150 CPU minutes that release 0.4
+set aside for releases 0.5 and 0.6. On two cores with two macro runs side by side,
 the 110 CPU minutes would take about 55 minutes, inside CI's 120.
 
 ## Open items
