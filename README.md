@@ -132,7 +132,9 @@ word-line and column block runs on the extracted array, the sense-stage run, the
 the leakage blocks, writes the parameters into its run folder, times the model's read of 0 at row
 15, column 15 in Icarus, and compares it with the extracted macro's read (model_read) and with the
 model on the committed parameters (datasheet_read, and datasheet_standby for I_standby). At ff it
-also runs the whole idle macro for standby_model and cell_standby. The model bench checks which
+also runs the whole idle macro for idle_macro, standby_model and cell_standby, and the idle
+testbench (ciestor/leakage.py) runs the same blocks and idle macro at tt and 37 °C for
+idle_macro_body. The model bench checks which
 array its cell netlist holds and prints the figures that this README calls extracted with the
 suffix _schematic when it was not the extraction, so that their rows fail. The short model_sense
 testbench reruns only the sense stage, puts its t_sense into a copy of the committed parameters
