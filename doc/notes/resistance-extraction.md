@@ -3,8 +3,9 @@
 The sign-off extracts the array with capacitance only, so the resistance of its metal wires is in
 no figure. To size that gap, the access testbench was run once at tt (1.8 V, 27 °C) on the array
 extracted with resistance and once on the usual capacitance-only extraction. Both runs use the
-array with the RBL and VSS tracks swapped, and the access testbench that times the read of 0 at
-columns 15 and 8 and prints the neighbour figures.
+array with the RBL and VSS tracks swapped, the periphery of release 0.4 (before its low-leakage
+devices), and the access testbench that times the read of 0 at columns 15 and 8 and prints the
+neighbour figures.
 
 The resistance run used a scratch copy of signoff/ciestor.toml outside signoff/, with
 `parasitics = "rc"` on ciestor_array and `minutes = 150` on the access testbench, run as
