@@ -48,5 +48,8 @@ ramped source over 2 ns, divided by 1.8 V, is the net's whole load, devices incl
 
 The runs took 177 s (extracted) and 195 s (schematic) of CPU time, and 2.7 GB each.
 
-With these loads the unique testbench (`signoff sim signoff/ciestor.toml unique --corner tt`) read
-all 256 bits back with no error, in 117 s of CPU time.
+With these loads and the periphery of release 0.4 the unique testbench (`signoff sim
+signoff/ciestor.toml unique --corner tt`) read all 256 bits back with no error, in 117 s of CPU
+time. With the low-leakage periphery the same testbench first lost every read of 0 at tt to the
+trapezoidal rule's ringing, and reads back clean with gear integration (note on the readback lost
+to trapezoidal ringing).

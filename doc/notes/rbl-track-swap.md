@@ -29,7 +29,8 @@ lighter than RBL8, against 1.1 fF before the swap.
 ## Access testbench at fs and ss
 
 Each column is one `signoff sim signoff/ciestor.toml access --corner CORNER` run on the extracted
-array, before the swap and after it.
+array, before the swap and after it. Both sides use the periphery of release 0.4, so that only the layout differs. The CI run of
+release 0.5, with the low-leakage periphery as well, gives neighbour_rbl_margin_v 0.535 V at fs.
 
 | Figure | fs, before | fs, after | ss, before | ss, after |
 |---|---|---|---|---|
