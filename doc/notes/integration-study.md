@@ -76,9 +76,9 @@ of VDD.
 | tt | gear order 2, cap 1 ns | 7,472 | 593 | 0 | 9.133 | 0.9973 |
 | tt | trapezoidal, cap 5 ns | 5,366 | 417 | 0 | 9.040 | 0.9963 |
 | tt | trapezoidal, cap 1 ns, reltol 3e-3 | 4,533 | 298 | 0 | 9.052 | 0.9971 |
-| tt | trapezoidal, cap 5 ns, reltol 1e-2 (kept) | 3,338 | 257 | 0 | 9.118 | 0.9987 |
+| tt | trapezoidal, cap 5 ns, reltol 1e-2 (kept in release 0.4) | 3,338 | 257 | 0 | 9.118 | 0.9987 |
 | ss | trapezoidal, cap 1 ns (old) | 5,942 | 458 | 0 | 8.555 | 0.9965 |
-| ss | trapezoidal, cap 5 ns, reltol 1e-2 (kept) | 3,229 | 235 | 0 | 8.240 | 0.9996 |
+| ss | trapezoidal, cap 5 ns, reltol 1e-2 (kept in release 0.4) | 3,229 | 235 | 0 | 8.240 | 0.9996 |
 
 Gear takes more points and more time than the trapezoidal rule, so it was not tried further. A cap
 of 5 ns alone saves little, because most points fall on the edges of each cycle, not between them.
@@ -93,7 +93,7 @@ The unique testbench is the same macro with 32 cycles, and takes the same settin
 | Corner | Setting | Points | CPU (s) | Errors of 256 | DOUT slack (ns) | Lowest DOUT of a 1 |
 |---|---|---|---|---|---|---|
 | tt | trapezoidal, cap 1 ns (old) | 2,963 | 243 | 0 | 9.040 | 0.9963 |
-| tt | trapezoidal, cap 5 ns, reltol 1e-2 (kept) | 1,689 | 137 | 0 | 9.118 | 0.9987 |
+| tt | trapezoidal, cap 5 ns, reltol 1e-2 (kept in release 0.4) | 1,689 | 137 | 0 | 9.118 | 0.9987 |
 
 ## Power testbench
 

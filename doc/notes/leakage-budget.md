@@ -39,7 +39,7 @@ The results above are those of release 0.4, in which every off PMOS of the perip
 | Macro, the rest | 0.089 | 2.000 |
 | Macro, total | 0.286 | 4.415 |
 
-The whole idle macro falls from 58.25 to 0.286 nA at tt 37 C and from 4270 to 4.42 nA at ff, so the 256 cells now draw more than half of it (69 % at tt 37 C and 55 % at ff). Of the periphery, the 16 columns and the 16 row drivers take 1.0 and 0.46 nA at ff and clock_gen with both predecoders 0.53 nA. What is left in each block is the off NMOS and the hvt PMOS, tens of picoamps a device. The model's sum is 0.9 % above the macro at ff, inside the 15 % that the row standby_model allows. Its cause was not looked into.
+The whole idle macro falls from 58.25 to 0.286 nA at tt 37 C and from 4270 to 4.42 nA at ff, so the 256 cells now draw more than half of it (69 % at tt 37 C and 55 % at ff). Of the periphery, the 16 columns and the 16 row drivers take 1.0 and 0.46 nA at ff and clock_gen with both predecoders 0.53 nA. What is left in each block is the off NMOS and the hvt PMOS, tens of picoamps a device. The model's sum is 0.9 % (0.042 nA) above the macro at ff, inside the 15 % that the row standby_model allows. Nearly all of it is the cells' term: 256 I_cell is 2.457 nA against 2.416 nA out of the array's ground in the macro (cell_standby, 1.69 %), while the periphery's blocks add up to 2.000 nA against the macro's 2.000 nA.
 
 ## Solver
 
