@@ -291,7 +291,7 @@ for the row idle_macro_body, the function and unique testbenches, which now inte
 take about 13 % more points (note on the readback lost to trapezoidal ringing), and a model bench
 about a tenth slower on the new blocks. The total stays inside the 150 CPU minutes that release 0.4
 set aside for releases 0.5 and 0.6. Two later clean-clone runs on text-only changes gave the same
-rows and verdicts: at commit 012ac43 in 19 minutes and 112.5 CPU minutes, and at commit c0f6a35 in
+verdicts, with every row met: at commit 012ac43 in 19 minutes and 112.5 CPU minutes, and at commit c0f6a35 in
 21 minutes and 123 CPU minutes (120.5 user, 2.7 system, from GNU time around .ci/run), so the CPU
 time varies by about a tenth from run to run on this machine. On two cores with two macro runs side
 by side, 123 CPU minutes would take about 62 minutes, inside CI's 120.
