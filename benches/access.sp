@@ -7,7 +7,10 @@ Ciestor access at row 15, columns 15 and 8
 xdut clk we re a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdd 0 ciestor
++ vdd 0 sleep ciestor
+
+* Awake throughout: SLEEP held low
+vsleep sleep 0 0
 .include access_stimulus.sp
 .include access_state.sp
 
@@ -23,7 +26,7 @@ rbench bench_source vbench 0.5
 * 0.4 to 0.7 VDD (3.6 mV/ns at 1.8 V), in which every corner's trip lies. The lag still reads the
 * trip a little high, which lowers the margins taken against it.
 vtrip trip_rbl 0 pwl(0 {0.4*vdd} 150n {0.7*vdd})
-xtrip trip_rbl trip_so trip_dout vdd 0 sense
+xtrip trip_rbl 0 trip_so trip_dout vdd vdd 0 sense
 
 * Name the cells as in the extracted array, which is flat below xarray
 * Keep every RBL and DOUT, because a write of 0 pulls down the floating RBL of the column beside it

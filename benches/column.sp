@@ -36,7 +36,8 @@ cdin DIN VSS 5f
 
 * place the column periphery
 .include spice/ciestor_column.sp
-xcolumn PCHB WCLK DIN BL BLB RBL DOUT VDD VSS ciestor_column
+* awake (SLEEP low), the gates' supply and n-wells both on VDD
+xcolumn PCHB WCLK DIN VSS BL BLB RBL DOUT VDD VDD VSS ciestor_column
 
 * place the selected cell and 15 unselected cells
 xsel BL BLB RBL WL RWL VDD VSS bitcell

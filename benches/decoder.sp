@@ -23,11 +23,12 @@ vre re_source 0 PWL(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0 65n 0 65.1n {vdd} 85
 rre re_source re 300
 
 * place the clock generator and the decoder
-xclock clk we re pchbf pchb wclk rclk vdd vss clock_gen
-xdecoder a0 a1 a2 a3 wclk rclk
+* awake (SLEEP low), the gates' supply and n-wells both on vdd
+xclock clk we re pchbf vss pchb wclk rclk vdd vdd vss clock_gen
+xdecoder a0 a1 a2 a3 wclk rclk vss
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd vss ciestor_decoder
++ vdd vdd vss ciestor_decoder
 
 * carry PCHB across 16 columns to column 15
 * Four segments of about 50 ohm and 30 fF of precharge gates and metal each.

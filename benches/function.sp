@@ -7,7 +7,10 @@ Ciestor function, checkerboard march at 50 MHz
 xdut clk we re a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdd 0 ciestor_schematic
++ vdd 0 sleep ciestor_schematic
+
+* Awake throughout: SLEEP held low
+vsleep sleep 0 0
 
 * Supplies ramp up together, each through its source resistance
 vmacro macro_source 0 pwl(0 0 10n {vdd})

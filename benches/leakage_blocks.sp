@@ -38,14 +38,14 @@ xcell1 vdd_cell1 vdd_cell1 vdd_cell1 cell_wl cell_rwl vdd_cell1 vss bitcell
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0
 
 * one column periphery, precharge on and write drivers off
-xcolumn column_pchb column_wclk column_din column_bl column_blb column_rbl column_dout vdd_column vss ciestor_column
+xcolumn column_pchb column_wclk column_din vss column_bl column_blb column_rbl column_dout vdd_column vdd_column vss ciestor_column
 cbl column_bl 0 8f
 cblb column_blb 0 8f
 crbl column_rbl 0 8f
 cdout column_dout 0 5f
 
 * one row driver, unselected, clocks low
-xrow row_pa row_pb row_wclk row_rclk row_wl row_rwl vdd_row vss row_driver
+xrow row_pa row_pb row_wclk row_rclk vss row_wl row_rwl vdd_row vdd_row vss row_driver
 cwl row_wl 0 30f
 crwl row_rwl 0 30f
 
@@ -53,9 +53,9 @@ crwl row_rwl 0 30f
 * The budget weighs the four states as they stand in the idle macro.
 rpahigh high row_pa_high 300
 rpbhigh high row_pb_high 300
-xrowa row_pa_high row_pb row_wclk row_rclk row_wl_a row_rwl_a vdd_rowa vss row_driver
-xrowb row_pa row_pb_high row_wclk row_rclk row_wl_b row_rwl_b vdd_rowb vss row_driver
-xrowab row_pa_high row_pb_high row_wclk row_rclk row_wl_ab row_rwl_ab vdd_rowab vss row_driver
+xrowa row_pa_high row_pb row_wclk row_rclk vss row_wl_a row_rwl_a vdd_rowa vdd_rowa vss row_driver
+xrowb row_pa row_pb_high row_wclk row_rclk vss row_wl_b row_rwl_b vdd_rowb vdd_rowb vss row_driver
+xrowab row_pa_high row_pb_high row_wclk row_rclk vss row_wl_ab row_rwl_ab vdd_rowab vdd_rowab vss row_driver
 cwla row_wl_a 0 30f
 crwla row_rwl_a 0 30f
 cwlb row_wl_b 0 30f
@@ -64,14 +64,14 @@ cwlab row_wl_ab 0 30f
 crwlab row_rwl_ab 0 30f
 
 * one predecoder at address 0
-xpredecoder predecoder_a0 predecoder_a1 predecoder_p0 predecoder_p1 predecoder_p2 predecoder_p3 vdd_predecoder vss predecoder
+xpredecoder predecoder_a0 predecoder_a1 predecoder_p0 predecoder_p1 predecoder_p2 predecoder_p3 vdd_predecoder vdd_predecoder vss predecoder
 cp0 predecoder_p0 0 48f
 cp1 predecoder_p1 0 48f
 cp2 predecoder_p2 0 48f
 cp3 predecoder_p3 0 48f
 
 * the clock generator with its PCHB wire back to PCHBF
-xclock clock_clk clock_we clock_re clock_pchbf clock_pchb clock_wclk clock_rclk vdd_clock vss clock_gen
+xclock clock_clk clock_we clock_re clock_pchbf vss clock_pchb clock_wclk clock_rclk vdd_clock vdd_clock vss clock_gen
 rpchbwire clock_pchb clock_pchbf 200
 cpchb clock_pchb 0 60f
 cpchbf clock_pchbf 0 60f

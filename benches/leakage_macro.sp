@@ -13,6 +13,7 @@ vground_array vss_array 0 0
 * hold every input low through 300 ohm, clock low so the precharge is on
 vlow low 0 0
 rclk low clk 300
+rsleep low sleep 300
 rwe low we 300
 rre low re 300
 ra0 low a0 300
@@ -37,7 +38,7 @@ rdin14 low din14 300
 rdin15 low din15 300
 
 * place the periphery and the array as the macro joins them
-xperiphery vdd_periphery vss clk we re a0 a1 a2 a3
+xperiphery vdd_periphery vss sleep clk we re a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -136,25 +136,27 @@ rrclkrows rclk rclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 crclkrows rclkrows 0 7f
 
 * Place the row driver of row 15, selected
-xrow vdd vdd wclkrows rclkrows wl15 rwl15 vdd 0 row_driver
+* Feed the periphery's gates from VDDP through the macro's sleep header, awake, as in the macro
+xheader 0 vdd vddp 0 sleep_header
+xrow vdd vdd wclkrows rclkrows 0 wl15 rwl15 vddp vdd 0 row_driver
 
 * Place the column periphery
-xcolumn0 pchb0 wclk0 din0 bl0 blb0 rbl0 dout0 vdd 0 ciestor_column
-xcolumn1 pchb1 wclk1 din1 bl1 blb1 rbl1 dout1 vdd 0 ciestor_column
-xcolumn2 pchb2 wclk2 din2 bl2 blb2 rbl2 dout2 vdd 0 ciestor_column
-xcolumn3 pchb3 wclk3 din3 bl3 blb3 rbl3 dout3 vdd 0 ciestor_column
-xcolumn4 pchb4 wclk4 din4 bl4 blb4 rbl4 dout4 vdd 0 ciestor_column
-xcolumn5 pchb5 wclk5 din5 bl5 blb5 rbl5 dout5 vdd 0 ciestor_column
-xcolumn6 pchb6 wclk6 din6 bl6 blb6 rbl6 dout6 vdd 0 ciestor_column
-xcolumn7 pchb7 wclk7 din7 bl7 blb7 rbl7 dout7 vdd 0 ciestor_column
-xcolumn8 pchb8 wclk8 din8 bl8 blb8 rbl8 dout8 vdd 0 ciestor_column
-xcolumn9 pchb9 wclk9 din9 bl9 blb9 rbl9 dout9 vdd 0 ciestor_column
-xcolumn10 pchb10 wclk10 din10 bl10 blb10 rbl10 dout10 vdd 0 ciestor_column
-xcolumn11 pchb11 wclk11 din11 bl11 blb11 rbl11 dout11 vdd 0 ciestor_column
-xcolumn12 pchb12 wclk12 din12 bl12 blb12 rbl12 dout12 vdd 0 ciestor_column
-xcolumn13 pchb13 wclk13 din13 bl13 blb13 rbl13 dout13 vdd 0 ciestor_column
-xcolumn14 pchb14 wclk14 din14 bl14 blb14 rbl14 dout14 vdd 0 ciestor_column
-xcolumn15 pchb15 wclk15 din15 bl15 blb15 rbl15 dout15 vdd 0 ciestor_column
+xcolumn0 pchb0 wclk0 din0 0 bl0 blb0 rbl0 dout0 vddp vdd 0 ciestor_column
+xcolumn1 pchb1 wclk1 din1 0 bl1 blb1 rbl1 dout1 vddp vdd 0 ciestor_column
+xcolumn2 pchb2 wclk2 din2 0 bl2 blb2 rbl2 dout2 vddp vdd 0 ciestor_column
+xcolumn3 pchb3 wclk3 din3 0 bl3 blb3 rbl3 dout3 vddp vdd 0 ciestor_column
+xcolumn4 pchb4 wclk4 din4 0 bl4 blb4 rbl4 dout4 vddp vdd 0 ciestor_column
+xcolumn5 pchb5 wclk5 din5 0 bl5 blb5 rbl5 dout5 vddp vdd 0 ciestor_column
+xcolumn6 pchb6 wclk6 din6 0 bl6 blb6 rbl6 dout6 vddp vdd 0 ciestor_column
+xcolumn7 pchb7 wclk7 din7 0 bl7 blb7 rbl7 dout7 vddp vdd 0 ciestor_column
+xcolumn8 pchb8 wclk8 din8 0 bl8 blb8 rbl8 dout8 vddp vdd 0 ciestor_column
+xcolumn9 pchb9 wclk9 din9 0 bl9 blb9 rbl9 dout9 vddp vdd 0 ciestor_column
+xcolumn10 pchb10 wclk10 din10 0 bl10 blb10 rbl10 dout10 vddp vdd 0 ciestor_column
+xcolumn11 pchb11 wclk11 din11 0 bl11 blb11 rbl11 dout11 vddp vdd 0 ciestor_column
+xcolumn12 pchb12 wclk12 din12 0 bl12 blb12 rbl12 dout12 vddp vdd 0 ciestor_column
+xcolumn13 pchb13 wclk13 din13 0 bl13 blb13 rbl13 dout13 vddp vdd 0 ciestor_column
+xcolumn14 pchb14 wclk14 din14 0 bl14 blb14 rbl14 dout14 vddp vdd 0 ciestor_column
+xcolumn15 pchb15 wclk15 din15 0 bl15 blb15 rbl15 dout15 vddp vdd 0 ciestor_column
 
 * Place the extracted array, the other rows' word lines held low
 xarray

@@ -23,7 +23,9 @@ rrclkrows rclk rclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 crclkrows rclkrows 0 7f
 
 * Place the row driver of row 15, selected, in a read
-xrow vdd vdd 0 rclkrows wl15 rwl15 vdd 0 row_driver
+* Feed the periphery's gates from VDDP through the macro's sleep header, awake, as in the macro
+xheader 0 vdd vddp 0 sleep_header
+xrow vdd vdd 0 rclkrows 0 wl15 rwl15 vddp vdd 0 row_driver
 
 * Load RWL15 with the rest of row 15, each cell holding 1 on a precharged RBL
 * rwl_wire and rbl_wire are the extracted array's capacitance on RWL15 and RBL15, which the model
@@ -46,7 +48,7 @@ xr15c14 vdd vdd vdd wl15 rwl15 vdd 0 bitcell
 crwl rwl15 0 {rwl_wire}
 
 * Place column 15: its periphery, the read cell at row 15 and 15 unselected cells
-xcolumn15 pchb 0 0 bl15 blb15 rbl15 dout15 vdd 0 ciestor_column
+xcolumn15 pchb 0 0 0 bl15 blb15 rbl15 dout15 vddp vdd 0 ciestor_column
 xr15c15 bl15 blb15 rbl15 wl15 rwl15 vdd 0 bitcell
 xr0c15 bl15 blb15 rbl15 0 0 vdd 0 bitcell
 xr1c15 bl15 blb15 rbl15 0 0 vdd 0 bitcell
@@ -107,7 +109,7 @@ xff15 clkb dout15 0 0 vbench vbench q15 sky130_fd_sc_hd__dfxtp_1
 * The model bench splits the column run's read at this trip too, so t_bitline and t_sense meet.
 * A ramp in the transient read the trip 30 mV high at 0.1 V/ns, because SO lags its input.
 vtrip trip_rbl 0 0
-xtrip trip_rbl trip_so trip_dout vdd 0 sense
+xtrip trip_rbl 0 trip_so trip_dout vdd vdd 0 sense
 
 * Cap the step at 1 ns, with breakpoints every 25 ps for 3 ns after the read's rising edge
 .tran 100p 18n 0 1n

@@ -35,7 +35,9 @@ xff14 clkb vbench 0 0 vbench vbench q14 sky130_fd_sc_hd__dfxtp_1
 xff15 clkb vbench 0 0 vbench vbench q15 sky130_fd_sc_hd__dfxtp_1
 
 * Place the clock generator, held in a read
-xclock clk 0 vdd pchbf pchb wclk rclk vdd 0 clock_gen
+* Feed the periphery's gates from VDDP through the macro's sleep header, awake, as in the macro
+xheader 0 vdd vddp 0 sleep_header
+xclock clk 0 vdd pchbf 0 pchb wclk rclk vddp vdd 0 clock_gen
 
 * Carry PCHB across the columns and back from column 15 as in the macro
 rpchb0 pchb pchb0 sky130_fd_pr__res_generic_m2 w=0.14u l=5u
@@ -114,28 +116,28 @@ rrclkrows rclk rclkrows sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 crclkrows rclkrows 0 7f
 
 * Place the decoder at address 15
-xdecoder vdd vdd vdd vdd wclkrows rclkrows
+xdecoder vdd vdd vdd vdd wclkrows rclkrows 0
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd 0 ciestor_decoder
++ vddp vdd 0 ciestor_decoder
 
 * Load the precharge and write clock wires with the column periphery
-xcolumn0 pchb0 wclk0 0 vdd vdd vdd dout0 vdd 0 ciestor_column
-xcolumn1 pchb1 wclk1 0 vdd vdd vdd dout1 vdd 0 ciestor_column
-xcolumn2 pchb2 wclk2 0 vdd vdd vdd dout2 vdd 0 ciestor_column
-xcolumn3 pchb3 wclk3 0 vdd vdd vdd dout3 vdd 0 ciestor_column
-xcolumn4 pchb4 wclk4 0 vdd vdd vdd dout4 vdd 0 ciestor_column
-xcolumn5 pchb5 wclk5 0 vdd vdd vdd dout5 vdd 0 ciestor_column
-xcolumn6 pchb6 wclk6 0 vdd vdd vdd dout6 vdd 0 ciestor_column
-xcolumn7 pchb7 wclk7 0 vdd vdd vdd dout7 vdd 0 ciestor_column
-xcolumn8 pchb8 wclk8 0 vdd vdd vdd dout8 vdd 0 ciestor_column
-xcolumn9 pchb9 wclk9 0 vdd vdd vdd dout9 vdd 0 ciestor_column
-xcolumn10 pchb10 wclk10 0 vdd vdd vdd dout10 vdd 0 ciestor_column
-xcolumn11 pchb11 wclk11 0 vdd vdd vdd dout11 vdd 0 ciestor_column
-xcolumn12 pchb12 wclk12 0 vdd vdd vdd dout12 vdd 0 ciestor_column
-xcolumn13 pchb13 wclk13 0 vdd vdd vdd dout13 vdd 0 ciestor_column
-xcolumn14 pchb14 wclk14 0 vdd vdd vdd dout14 vdd 0 ciestor_column
-xcolumn15 pchb15 wclk15 0 vdd vdd vdd dout15 vdd 0 ciestor_column
+xcolumn0 pchb0 wclk0 0 0 vdd vdd vdd dout0 vddp vdd 0 ciestor_column
+xcolumn1 pchb1 wclk1 0 0 vdd vdd vdd dout1 vddp vdd 0 ciestor_column
+xcolumn2 pchb2 wclk2 0 0 vdd vdd vdd dout2 vddp vdd 0 ciestor_column
+xcolumn3 pchb3 wclk3 0 0 vdd vdd vdd dout3 vddp vdd 0 ciestor_column
+xcolumn4 pchb4 wclk4 0 0 vdd vdd vdd dout4 vddp vdd 0 ciestor_column
+xcolumn5 pchb5 wclk5 0 0 vdd vdd vdd dout5 vddp vdd 0 ciestor_column
+xcolumn6 pchb6 wclk6 0 0 vdd vdd vdd dout6 vddp vdd 0 ciestor_column
+xcolumn7 pchb7 wclk7 0 0 vdd vdd vdd dout7 vddp vdd 0 ciestor_column
+xcolumn8 pchb8 wclk8 0 0 vdd vdd vdd dout8 vddp vdd 0 ciestor_column
+xcolumn9 pchb9 wclk9 0 0 vdd vdd vdd dout9 vddp vdd 0 ciestor_column
+xcolumn10 pchb10 wclk10 0 0 vdd vdd vdd dout10 vddp vdd 0 ciestor_column
+xcolumn11 pchb11 wclk11 0 0 vdd vdd vdd dout11 vddp vdd 0 ciestor_column
+xcolumn12 pchb12 wclk12 0 0 vdd vdd vdd dout12 vddp vdd 0 ciestor_column
+xcolumn13 pchb13 wclk13 0 0 vdd vdd vdd dout13 vddp vdd 0 ciestor_column
+xcolumn14 pchb14 wclk14 0 0 vdd vdd vdd dout14 vddp vdd 0 ciestor_column
+xcolumn15 pchb15 wclk15 0 0 vdd vdd vdd dout15 vddp vdd 0 ciestor_column
 
 * Load the word lines with the extracted array
 * Its bitlines are held at VDD, so that row 15 loads RWL15 with its own gates and wire.

@@ -23,11 +23,13 @@ rdin din_source din 300
 xflopdata flop_d_source vss vss vdd vdd flop_d sky130_fd_sc_hd__buf_1
 
 * place the clock generator and the decoder, row 15 selected throughout
-xclock clk we re pchbf pchb wclk rclk vdd vss clock_gen
-xdecoder a0 a1 a2 a3 wclk rclk
+* Feed the periphery's gates from VDDP through the macro's sleep header, awake, as in the macro
+xheader vss vdd vddp vss sleep_header
+xclock clk we re pchbf vss pchb wclk rclk vddp vdd vss clock_gen
+xdecoder a0 a1 a2 a3 wclk rclk vss
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd vss ciestor_decoder
++ vddp vdd vss ciestor_decoder
 
 * carry PCHB across 16 columns to column 15
 rpchb1 pchb pchb1 50
@@ -78,7 +80,7 @@ crwl14 rwl14 0 30f
 crwl15 rwl15 0 30f
 
 * place column 15 with the cell at row 15 and the other rows' cells
-xcolumn pchbf wclk din bl blb rbl dout vdd vss ciestor_column
+xcolumn pchbf wclk din vss bl blb rbl dout vddp vdd vss ciestor_column
 xcell bl blb rbl wl15 rwl15 vdd vss bitcell
 xload0 bl blb rbl vss vss vdd vss bitcell
 xload1 bl blb rbl vss vss vdd vss bitcell

@@ -19,7 +19,7 @@ T {as M4} 840 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=DINB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=DIN}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VNW}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=DINB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=DIN}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
@@ -45,4 +45,5 @@ C {devices/ipin.sym} -300 -340 0 0 {name=p2 lab=DIN}
 C {devices/iopin.sym} -300 -310 0 0 {name=p3 lab=BL}
 C {devices/iopin.sym} -300 -280 0 0 {name=p4 lab=BLB}
 C {devices/iopin.sym} -300 -250 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -300 -220 0 0 {name=p6 lab=VSS}
+C {devices/iopin.sym} -300 -220 0 0 {name=p6 lab=VNW}
+C {devices/iopin.sym} -300 -190 0 0 {name=p7 lab=VSS}

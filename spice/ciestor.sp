@@ -9,7 +9,7 @@
 
 * Keep the supplies first. ngspice loses a port past the hundredth that is named like a
 * .param, and the sign-off sets vdd.
-.subckt ciestor_periphery VDD VSS CLK WE RE A0 A1 A2 A3
+.subckt ciestor_periphery VDD VSS SLEEP CLK WE RE A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -18,8 +18,13 @@
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 
+* Sleep header: the predecoders, row drivers, clock_gen, write drivers and sense stages run from
+* VDDP, which SLEEP high turns off. The array, the precharge devices and keepers, and every n-well of
+* the periphery stay on VDD.
+xheader SLEEP VDD VDDP VSS sleep_header
+
 * Clocks, in the corner between decoder and columns
-xclock CLK WE RE PCHBF PCHB WCLK RCLK VDD VSS clock_gen
+xclock CLK WE RE PCHBF SLEEP PCHB WCLK RCLK VDDP VDD VSS clock_gen
 
 * PCHB across the columns, 5 um of metal2 a column, and back from column 15
 * Wire resistors are the kit's metal resistors, so that they follow its res corner
@@ -102,36 +107,36 @@ rrclkrows RCLK RCLKROWS sky130_fd_pr__res_generic_m1 w=0.14u l=64u
 crclkrows RCLKROWS VSS 7f
 
 * Row decoder, west of the array
-xdecoder A0 A1 A2 A3 WCLKROWS RCLKROWS
+xdecoder A0 A1 A2 A3 WCLKROWS RCLKROWS SLEEP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ VDD VSS ciestor_decoder
++ VDDP VDD VSS ciestor_decoder
 
 * Column periphery, south of the array
-xcolumn0 PCHB0 WCLK0 DIN0 BL0 BLB0 RBL0 DOUT0 VDD VSS ciestor_column
-xcolumn1 PCHB1 WCLK1 DIN1 BL1 BLB1 RBL1 DOUT1 VDD VSS ciestor_column
-xcolumn2 PCHB2 WCLK2 DIN2 BL2 BLB2 RBL2 DOUT2 VDD VSS ciestor_column
-xcolumn3 PCHB3 WCLK3 DIN3 BL3 BLB3 RBL3 DOUT3 VDD VSS ciestor_column
-xcolumn4 PCHB4 WCLK4 DIN4 BL4 BLB4 RBL4 DOUT4 VDD VSS ciestor_column
-xcolumn5 PCHB5 WCLK5 DIN5 BL5 BLB5 RBL5 DOUT5 VDD VSS ciestor_column
-xcolumn6 PCHB6 WCLK6 DIN6 BL6 BLB6 RBL6 DOUT6 VDD VSS ciestor_column
-xcolumn7 PCHB7 WCLK7 DIN7 BL7 BLB7 RBL7 DOUT7 VDD VSS ciestor_column
-xcolumn8 PCHB8 WCLK8 DIN8 BL8 BLB8 RBL8 DOUT8 VDD VSS ciestor_column
-xcolumn9 PCHB9 WCLK9 DIN9 BL9 BLB9 RBL9 DOUT9 VDD VSS ciestor_column
-xcolumn10 PCHB10 WCLK10 DIN10 BL10 BLB10 RBL10 DOUT10 VDD VSS ciestor_column
-xcolumn11 PCHB11 WCLK11 DIN11 BL11 BLB11 RBL11 DOUT11 VDD VSS ciestor_column
-xcolumn12 PCHB12 WCLK12 DIN12 BL12 BLB12 RBL12 DOUT12 VDD VSS ciestor_column
-xcolumn13 PCHB13 WCLK13 DIN13 BL13 BLB13 RBL13 DOUT13 VDD VSS ciestor_column
-xcolumn14 PCHB14 WCLK14 DIN14 BL14 BLB14 RBL14 DOUT14 VDD VSS ciestor_column
-xcolumn15 PCHB15 WCLK15 DIN15 BL15 BLB15 RBL15 DOUT15 VDD VSS ciestor_column
+xcolumn0 PCHB0 WCLK0 DIN0 SLEEP BL0 BLB0 RBL0 DOUT0 VDDP VDD VSS ciestor_column
+xcolumn1 PCHB1 WCLK1 DIN1 SLEEP BL1 BLB1 RBL1 DOUT1 VDDP VDD VSS ciestor_column
+xcolumn2 PCHB2 WCLK2 DIN2 SLEEP BL2 BLB2 RBL2 DOUT2 VDDP VDD VSS ciestor_column
+xcolumn3 PCHB3 WCLK3 DIN3 SLEEP BL3 BLB3 RBL3 DOUT3 VDDP VDD VSS ciestor_column
+xcolumn4 PCHB4 WCLK4 DIN4 SLEEP BL4 BLB4 RBL4 DOUT4 VDDP VDD VSS ciestor_column
+xcolumn5 PCHB5 WCLK5 DIN5 SLEEP BL5 BLB5 RBL5 DOUT5 VDDP VDD VSS ciestor_column
+xcolumn6 PCHB6 WCLK6 DIN6 SLEEP BL6 BLB6 RBL6 DOUT6 VDDP VDD VSS ciestor_column
+xcolumn7 PCHB7 WCLK7 DIN7 SLEEP BL7 BLB7 RBL7 DOUT7 VDDP VDD VSS ciestor_column
+xcolumn8 PCHB8 WCLK8 DIN8 SLEEP BL8 BLB8 RBL8 DOUT8 VDDP VDD VSS ciestor_column
+xcolumn9 PCHB9 WCLK9 DIN9 SLEEP BL9 BLB9 RBL9 DOUT9 VDDP VDD VSS ciestor_column
+xcolumn10 PCHB10 WCLK10 DIN10 SLEEP BL10 BLB10 RBL10 DOUT10 VDDP VDD VSS ciestor_column
+xcolumn11 PCHB11 WCLK11 DIN11 SLEEP BL11 BLB11 RBL11 DOUT11 VDDP VDD VSS ciestor_column
+xcolumn12 PCHB12 WCLK12 DIN12 SLEEP BL12 BLB12 RBL12 DOUT12 VDDP VDD VSS ciestor_column
+xcolumn13 PCHB13 WCLK13 DIN13 SLEEP BL13 BLB13 RBL13 DOUT13 VDDP VDD VSS ciestor_column
+xcolumn14 PCHB14 WCLK14 DIN14 SLEEP BL14 BLB14 RBL14 DOUT14 VDDP VDD VSS ciestor_column
+xcolumn15 PCHB15 WCLK15 DIN15 SLEEP BL15 BLB15 RBL15 DOUT15 VDDP VDD VSS ciestor_column
 
 .ends ciestor_periphery
 
 .subckt ciestor CLK WE RE A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ VDD VSS
-xperiphery VDD VSS CLK WE RE A0 A1 A2 A3
++ VDD VSS SLEEP
+xperiphery VDD VSS SLEEP CLK WE RE A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
