@@ -19,12 +19,12 @@ power) simulate that array as Magic extracts it, inside the schematic periphery.
 ## Block diagram
 
 ```
-          A[3:0]       CLK WE RE                          DIN[15:0]
-             |           |  |  |                              |
-     +-------v-----+   +-v--v--v---+                          |
-     | predecoder  |   | clock_gen |---- PCHB, WCLK ------+   |
-     |   x2        |   +-----+-----+                      |   |
-     +------+------+         | WCLK, RCLK                 |   |
+          A[3:0]       CLK WE RE                          DIN[15:0]     SLEEP
+             |           |  |  |                              |           |
+     +-------v-----+   +-v--v--v---+                          |    +------v-------+
+     | predecoder  |   | clock_gen |---- PCHB, WCLK ------+   |    | sleep_header |
+     |   x2        |   +-----+-----+                      |   |    | VDD -> VDDP  |
+     +------+------+         | WCLK, RCLK                 |   |    +--------------+
        PA, PB|               |                            |   |
      +------v----------------v--+  WL[15:0]   +-----------v---v--------+
      | row_driver x16           |------------>| ciestor_array 16 x 16  |
@@ -38,8 +38,10 @@ power) simulate that array as Magic extracts it, inside the schematic periphery.
                                    +-----------------+ +-------+-------+
                                                                |
                                                           DOUT[15:0]
-```
 
+  On VDDP: predecoder, row_driver, clock_gen, write_driver, sense
+  On VDD:  ciestor_array, bl_precharge, rbl_keeper, every n-well
+```
 While CLK is low, BL, BLB and RBL are precharged to VDD. While CLK is high the precharge is off
 and the selected row's WL (write) or RWL (read) is high. clock_gen makes WCLK = CLK and PCHBF and WE
 and RCLK = CLK and PCHBF and RE, where PCHBF is the precharge gate after it has crossed column
@@ -48,6 +50,13 @@ gates directly, WCLK and RCLK start to fall as soon as CLK falls, and PCHB falls
 replica of the row driver path, also driven from CLK, has fallen, so the precharge waits for
 every word line and write driver to turn off. DOUT is high while CLK is low and follows the stored bit
 from tACC after the rising edge. You capture it on the falling edge of CLK.
+
+SLEEP high puts the macro in its retention mode. The header switches of sleep_header, whose gates
+are SLEEP, cut VDDP, the supply of the predecoders, row drivers, clock_gen, write drivers and sense
+stages, while the array, the precharge devices and the keepers stay on VDD and keep the data.
+NMOS clamps gated by SLEEP hold every WL, RWL and PCHB at VSS, so the bitlines stay precharged, and
+the DOUT stage is a NOR2 of the sense output and SLEEP, so DOUT reads 0 in sleep. After SLEEP
+falls, the first rising edge of CLK must wait t_wake, while the headers recharge VDDP.
 
 ## Results
 
@@ -179,7 +188,8 @@ with the edge straps, from `signoff run signoff/ciestor_array.toml` in the same 
 | WE | input | write enable, same timing as A |
 | RE | input | read enable, same timing as A, never high together with WE |
 | DIN[15:0] | input | write data, same timing as A |
-| DOUT[15:0] | output | read data, valid tACC after the rising edge until tOH after the falling edge, high otherwise |
+| DOUT[15:0] | output | read data, valid tACC after the rising edge until tOH after the falling edge, high otherwise, 0 in sleep |
+| SLEEP | input | retention mode while high: the periphery is off and the array keeps its data; change only while CLK is low |
 | VDD, VSS | supply | 1.62 to 1.98 V, NMOS bodies on VSS and PMOS bodies on VDD |
 
 A, WE, RE and DIN must change only inside the low phase of CLK, because there are no input

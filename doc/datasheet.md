@@ -17,7 +17,8 @@ access, so you drive the address, enables and data directly and capture DOUT on 
 | WE | input | write enable |
 | RE | input | read enable, never high together with WE |
 | DIN[15:0] | input | write data |
-| DOUT[15:0] | output | read data, high while CLK is low and in cycles without a read |
+| DOUT[15:0] | output | read data, high while CLK is low and in cycles without a read, 0 in sleep |
+| SLEEP | input | retention mode while high, see Retention mode; change only while CLK is low |
 | VDD, VSS | supply | 1.62 to 1.98 V, NMOS bodies on VSS and PMOS bodies on VDD |
 
 ## Operation
