@@ -1,4 +1,4 @@
-Ciestor idle current of each block, clock low
+Ciestor idle and sleep current of each block, clock low
 
 .include spice/ciestor_column.sp
 
@@ -78,12 +78,73 @@ cpchbf clock_pchbf 0 60f
 cwclk clock_wclk 0 80f
 crclk clock_rclk 0 80f
 
+* Sleep state: SLEEP high, VDDP collapsed to 0 V, each block's VDD and n-wells on a source of its own
+* VDDP is held at 0 V because the headers leak less as VDDP rises, so this bounds the settled sleep current.
+vsleepvddp vddp_sleep 0 0
+vcolumnsleep vdd_column_sleep 0 {vdd}
+vrowsleep vdd_row_sleep 0 {vdd}
+vpredecodersleep vdd_predecoder_sleep 0 {vdd}
+vclocksleep vdd_clock_sleep 0 {vdd}
+vheader vdd_header 0 {vdd}
+rsleep high sleep 300
+
+* hold the sleeping blocks' inputs low, as the clamps and the collapsed VDDP leave them
+rsleeppchb low column_sleep_pchb 300
+rsleepwclk low column_sleep_wclk 300
+rsleepdin low column_sleep_din 300
+rsleeppa low row_sleep_pa 300
+rsleeppb low row_sleep_pb 300
+rsleeprowwclk low row_sleep_wclk 300
+rsleeprowrclk low row_sleep_rclk 300
+rsleepa0 low predecoder_sleep_a0 300
+rsleepa1 low predecoder_sleep_a1 300
+rsleepclk low clock_sleep_clk 300
+rsleepwe low clock_sleep_we 300
+rsleepre low clock_sleep_re 300
+
+* one column in sleep, precharge on so that the write stacks and the DOUT hold device see the bitlines at VDD
+xcolumnsleep column_sleep_pchb column_sleep_wclk column_sleep_din sleep column_sleep_bl column_sleep_blb
++ column_sleep_rbl column_sleep_dout vddp_sleep vdd_column_sleep vss ciestor_column
+cblsleep column_sleep_bl 0 8f
+cblbsleep column_sleep_blb 0 8f
+crblsleep column_sleep_rbl 0 8f
+cdoutsleep column_sleep_dout 0 5f
+
+* one row driver in sleep, word lines clamped
+xrowsleep row_sleep_pa row_sleep_pb row_sleep_wclk row_sleep_rclk sleep row_sleep_wl row_sleep_rwl
++ vddp_sleep vdd_row_sleep vss row_driver
+cwlsleep row_sleep_wl 0 30f
+crwlsleep row_sleep_rwl 0 30f
+
+* one predecoder in sleep
+xpredecodersleep predecoder_sleep_a0 predecoder_sleep_a1 predecoder_sleep_p0 predecoder_sleep_p1 predecoder_sleep_p2
++ predecoder_sleep_p3 vddp_sleep vdd_predecoder_sleep vss predecoder
+cp0sleep predecoder_sleep_p0 0 48f
+cp1sleep predecoder_sleep_p1 0 48f
+cp2sleep predecoder_sleep_p2 0 48f
+cp3sleep predecoder_sleep_p3 0 48f
+
+* the clock generator in sleep, PCHB clamped
+xclocksleep clock_sleep_clk clock_sleep_we clock_sleep_re clock_sleep_pchbf sleep clock_sleep_pchb clock_sleep_wclk
++ clock_sleep_rclk vddp_sleep vdd_clock_sleep vss clock_gen
+rpchbwiresleep clock_sleep_pchb clock_sleep_pchbf 200
+cpchbsleep clock_sleep_pchb 0 60f
+cpchbfsleep clock_sleep_pchbf 0 60f
+cwclksleep clock_sleep_wclk 0 80f
+crclksleep clock_sleep_rclk 0 80f
+
+* the sleep header, off, with VDDP at 0 V
+xheadersleep sleep vdd_header vddp_sleep vss sleep_header
+
 * Lower gmin, because the default 1e-12 S puts about 2 pA across every junction, as much as a cell leaks
 .option gmin=1e-16
 
 .save v(vdd_cell0) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)
 + i(vcell0) i(vcell1) i(vcolumn) i(vrow) i(vrowa) i(vrowb) i(vrowab) i(vpredecoder) i(vclock)
 + v(column_rbl) v(column_dout) v(row_wl) v(row_rwl) v(predecoder_p0) v(clock_pchb) v(clock_wclk) v(clock_rclk)
++ i(vcolumnsleep) i(vrowsleep) i(vpredecodersleep) i(vclocksleep) i(vheader)
++ v(column_sleep_bl) v(column_sleep_blb) v(column_sleep_rbl) v(column_sleep_dout) v(row_sleep_wl) v(row_sleep_rwl)
++ v(clock_sleep_pchb)
 
 .tran 100p 40n
 
@@ -118,6 +179,18 @@ if (rbl < 0.9 * level) | (dout < 0.9 * level) | (wl > 0.1 * level) | (rwl > 0.1 
   echo "ERROR: a block is not in its idle state"
 end
 
+* check the sleep state: bitlines precharged, DOUT, word lines and PCHB at 0
+meas tran sleep_bl find v(column_sleep_bl) at=40n
+meas tran sleep_blb find v(column_sleep_blb) at=40n
+meas tran sleep_rbl find v(column_sleep_rbl) at=40n
+meas tran sleep_dout find v(column_sleep_dout) at=40n
+meas tran sleep_wl find v(row_sleep_wl) at=40n
+meas tran sleep_rwl find v(row_sleep_rwl) at=40n
+meas tran sleep_pchb find v(clock_sleep_pchb) at=40n
+if (sleep_bl < 0.9 * level) | (sleep_blb < 0.9 * level) | (sleep_rbl < 0.9 * level) | (sleep_dout > 0.1 * level) | (sleep_wl > 0.1 * level) | (sleep_rwl > 0.1 * level) | (sleep_pchb > 0.1 * level)
+  echo "ERROR: a block is not in its sleep state"
+end
+
 * average each supply's current over the window
 meas tran cell0 avg i(vcell0) from=20n to=40n
 meas tran cell1 avg i(vcell1) from=20n to=40n
@@ -143,6 +216,19 @@ let i_predecoder_na = -predecoder * 1e9
 let i_clock_gen_na = -clock * 1e9
 print i_cell0_na i_cell1_na i_cell_na i_column_na i_row_idle_na i_row_pa_na i_row_pb_na i_row_pa_pb_na i_row_na
 print i_predecoder_na i_clock_gen_na
+
+* average each sleeping block's current from VDD
+meas tran column_sleep avg i(vcolumnsleep) from=20n to=40n
+meas tran row_sleep avg i(vrowsleep) from=20n to=40n
+meas tran predecoder_sleep avg i(vpredecodersleep) from=20n to=40n
+meas tran clock_sleep avg i(vclocksleep) from=20n to=40n
+meas tran header avg i(vheader) from=20n to=40n
+let i_column_sleep_na = -column_sleep * 1e9
+let i_row_sleep_na = -row_sleep * 1e9
+let i_predecoder_sleep_na = -predecoder_sleep * 1e9
+let i_clock_gen_sleep_na = -clock_sleep * 1e9
+let i_header_na = -header * 1e9
+print i_column_sleep_na i_row_sleep_na i_predecoder_sleep_na i_clock_gen_sleep_na i_header_na
 .endc
 
 .end

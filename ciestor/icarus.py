@@ -9,7 +9,7 @@ from ciestor import blockrun
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "ciestor.sv"
 READ_BENCH = ROOT / "model" / "ciestor_read_tb.sv"
-READ_FIGURES = ("read_ns", "standby_na")
+READ_FIGURES = ("read_ns", "standby_na", "sleep_na", "wake_ns")
 
 
 class IcarusError(RuntimeError):
@@ -69,7 +69,7 @@ def first_line(text):
 
 
 def run_read(params_path, folder):
-    """Time the model's read of row 15 with a corner's parameters and return its figures."""
+    """Time the model's read of row 15 and its wake with a corner's parameters, and return its figures."""
     folder = Path(folder)
     image = compile_bench([READ_BENCH, MODEL], params_path, folder, "ciestor_read")
     text = simulate(image, folder, "ciestor_read")
@@ -78,5 +78,6 @@ def run_read(params_path, folder):
     if missing:
         raise IcarusError(f"the read bench printed no {missing[0]} (see {folder / 'ciestor_read.log'})")
     figures = {name: found[name] for name in READ_FIGURES}
-    print(f"model read {figures['read_ns']:g} ns, standby {figures['standby_na']:g} nA", flush=True)
+    print(f"model read {figures['read_ns']:g} ns, standby {figures['standby_na']:g} nA, "
+          f"sleep {figures['sleep_na']:g} nA, wake {figures['wake_ns']:g} ns", flush=True)
     return figures

@@ -9,9 +9,14 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
 BLOCK_FIGURES = ("i_cell_na", "i_column_na", "i_row_idle_na", "i_row_na", "i_predecoder_na", "i_clock_gen_na")
+SLEEP_FIGURES = ("i_column_sleep_na", "i_row_sleep_na", "i_predecoder_sleep_na", "i_clock_gen_sleep_na", "i_header_na")
 MACRO_FIGURES = ("array_na", "periphery_na", "macro_na")
-PARAMETERS = ("i_cell_na", "i_column_na", "i_row_na", "i_clock_na")
+PARAMETERS = ("i_cell_na", "i_column_na", "i_row_na", "i_clock_na", "i_column_sleep_na", "i_row_sleep_na",
+              "i_clock_sleep_na", "i_header_na")
+SUMS = ("i_clock_na", "i_clock_sleep_na", "i_sleep_na")
 CELLS = 256
+COLUMNS = 16
+ROWS = 16
 
 # Cell checks, from the start of the run, at both ends of the averaging window
 WINDOW_NS = (20.0, 40.0)
@@ -40,13 +45,21 @@ def error_pct(model, measured):
     return 100.0 * abs(model - measured) / measured
 
 
+def sleep_sum(blocks):
+    """The macro's sleep current from its block terms, in nA: the array stays on VDD beside the headers."""
+    return (CELLS * blocks["i_cell_na"] + COLUMNS * blocks["i_column_sleep_na"] + ROWS * blocks["i_row_sleep_na"]
+            + blocks["i_clock_sleep_na"] + blocks["i_header_na"])
+
+
 def run_blocks(header, cells, folder):
     place = Path(folder) / "leakage_blocks"
     deck = blockrun.compose(BENCHES / "leakage_blocks.sp", header, cells, place / "leakage_blocks.sp")
-    found = blockrun.require(blockrun.run(deck, place), BLOCK_FIGURES, deck.name)
+    found = blockrun.require(blockrun.run(deck, place), BLOCK_FIGURES + SLEEP_FIGURES, deck.name)
 
-    # Count clock_gen and both predecoders as the clock's share
+    # Count clock_gen and both predecoders as the clock's share, awake and asleep
     found["i_clock_na"] = found["i_clock_gen_na"] + 2 * found["i_predecoder_na"]
+    found["i_clock_sleep_na"] = found["i_clock_gen_sleep_na"] + 2 * found["i_predecoder_sleep_na"]
+    found["i_sleep_na"] = sleep_sum(found)
     return found
 
 
@@ -77,7 +90,7 @@ def main():
     try:
         header, cells, folder = blockrun.signoff_files()
         blocks = run_blocks(header, cells, folder)
-        report({name: blocks[name] for name in (*BLOCK_FIGURES, "i_clock_na")})
+        report({name: blocks[name] for name in (*BLOCK_FIGURES, *SLEEP_FIGURES, *SUMS)})
         report(run_macro(header, cells, folder))
     except (LeakageError, blockrun.BlockRunError, waves.WaveError, ValueError, RuntimeError) as problem:
         print(f"ERROR: {problem}")

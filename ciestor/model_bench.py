@@ -5,6 +5,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import blockrun, edges, march, modelparams, netlist, waves
 
 BENCHES = blockrun.ROOT / "benches"
@@ -12,7 +14,7 @@ COMMITTED = blockrun.ROOT / "model" / "params"
 
 # Block decks, each with the waveform file it writes
 DECKS = {"wordline": "model_wordline.sp", "column": "model_column.sp", "sense": "model_sense.sp",
-         "macro": "model_macro.sp"}
+         "macro": "model_macro.sp", "wake": "model_wake.sp"}
 WAVES = {name: Path(deck).with_suffix(".txt").name for name, deck in DECKS.items()}
 
 # Figures that the documents call extracted, withheld when the run's array is the schematic
@@ -26,6 +28,11 @@ IDLE_CORNERS = ("ff",)
 WORDLINE_EDGE_NS = 2.0
 COLUMN_READ_NS = 10.0
 COLUMN_CHECK_NS = 13.8
+WAKE_EDGE_NS = 2.0
+
+# VDDP counts as back at this share of VDD, and as collapsed under the lower one when SLEEP falls
+AWAKE = 0.95
+COLLAPSED = 0.1
 
 # DOUT is judged this long before the falling edge that captures it
 BEFORE_CAPTURE_NS = 0.2
@@ -67,6 +74,23 @@ def column_times(columns, trip, vdd):
     tripped = edges.crossing(time, waves.column(columns, "rbl15"), trip, -1, rise, stop)
     out = edges.crossing(time, waves.column(columns, "dout15"), vdd / 2, -1, tripped, stop)
     return (tripped - rise) * 1e9, (out - tripped) * 1e9
+
+
+def wake_time(columns, vdd):
+    """(t_wake_ns, peak_ma): SLEEP at 50 % falling to VDDP at 95 % of VDD, and the highest current from VDD."""
+    time = waves.column(columns, "time")
+    vddp = waves.column(columns, "vddp")
+    start = (WAKE_EDGE_NS - 1.0) * 1e-9
+    fall = edges.crossing(time, waves.column(columns, "sleep"), vdd / 2, -1, start)
+
+    # Check that the run started from a collapsed VDDP
+    level = edges.level_at(time, vddp, fall)
+    if level > COLLAPSED * vdd:
+        raise ModelBenchError(f"VDDP was at {level:.3f} V when SLEEP fell, not collapsed")
+
+    awake = edges.crossing(time, vddp, AWAKE * vdd, 1, fall)
+    current = waves.column(columns, "vdd_current")[time >= start]
+    return (awake - fall) * 1e9, float(np.max(current)) * 1e3
 
 
 def word_at(columns, prefix, when, vdd):
@@ -174,9 +198,15 @@ def bench():
     # Take the leakage parameters from the block runs
     print("running the leakage blocks", flush=True)
     blocks = leakage.run_blocks(header, cells, folder)
-    for figure in (*leakage.BLOCK_FIGURES, "i_clock_na"):
+    for figure in (*leakage.BLOCK_FIGURES, *leakage.SLEEP_FIGURES, *leakage.SUMS):
         report(figure, blocks[figure], ".6g")
     values.update({figure: blocks[figure] for figure in leakage.PARAMETERS})
+
+    # Time the wake from a collapsed VDDP
+    wake, peak = wake_time(block_run("wake", header, cells, folder), vdd)
+    values["t_wake_ns"] = wake
+    report("t_wake_ns", wake)
+    report("wake_peak_ma", peak)
 
     # Write the corner's file and run the model on it
     origin = f"written by the model bench (ciestor.model_bench) from its block runs at {name}: {process}, {vdd:g} V, {temp:g} C"
@@ -186,6 +216,8 @@ def bench():
     model = icarus.run_read(params, folder / "model")
     report("model_read_ns", model["read_ns"])
     report("model_standby_na", model["standby_na"], ".6g")
+    report("model_sleep_na", model["sleep_na"], ".6g")
+    report("model_wake_ns", model["wake_ns"])
 
     # Run the extracted macro's read
     reference = macro_read(block_run("macro", header, cells, folder), vdd)
@@ -214,6 +246,10 @@ def bench():
     report("datasheet_error_pct", error_pct(model["read_ns"], datasheet["read_ns"]))
     report("datasheet_standby_na", datasheet["standby_na"], ".6g")
     report("datasheet_standby_error_pct", error_pct(model["standby_na"], datasheet["standby_na"], "nA"))
+    report("datasheet_sleep_na", datasheet["sleep_na"], ".6g")
+    report("datasheet_sleep_error_pct", error_pct(model["sleep_na"], datasheet["sleep_na"], "nA"))
+    report("datasheet_wake_ns", datasheet["wake_ns"])
+    report("datasheet_wake_error_pct", error_pct(model["wake_ns"], datasheet["wake_ns"]))
 
 
 def main():

@@ -11,10 +11,15 @@ PARAMETERS = (
     ("t_su_ns", "ns", "setup of A, WE, RE and DIN before the rising edge, worst input"),
     ("t_h_ns", "ns", "hold of A, WE, RE and DIN after the falling edge, worst input"),
     ("t_oh_ns", "ns", "DOUT of a read of 0 held low after the falling edge"),
+    ("t_wake_ns", "ns", "SLEEP at 50 % falling to VDDP at 95 % of VDD"),
     ("i_cell_na", "nA", "idle current of one bitcell, mean of its two states"),
     ("i_column_na", "nA", "idle current of one column's periphery"),
     ("i_row_na", "nA", "idle current of one row driver"),
     ("i_clock_na", "nA", "idle current of clock_gen and the two predecoders"),
+    ("i_column_sleep_na", "nA", "sleep current of one column from VDD, VDDP at 0 V"),
+    ("i_row_sleep_na", "nA", "sleep current of one row driver's n-well from VDD, VDDP at 0 V"),
+    ("i_clock_sleep_na", "nA", "sleep current of the n-wells of clock_gen and the two predecoders, VDDP at 0 V"),
+    ("i_header_na", "nA", "leakage of the sleep header from VDD, VDDP at 0 V"),
 )
 NAMES = tuple(name for name, _, _ in PARAMETERS)
 

@@ -9,10 +9,15 @@ module ciestor #(
     parameter real T_SU_NS = 0.0,
     parameter real T_H_NS = 0.0,
     parameter real T_OH_NS = 0.0,
+    parameter real T_WAKE_NS = 0.0,
     parameter real I_CELL_NA = 0.0,
     parameter real I_COLUMN_NA = 0.0,
     parameter real I_ROW_NA = 0.0,
-    parameter real I_CLOCK_NA = 0.0
+    parameter real I_CLOCK_NA = 0.0,
+    parameter real I_COLUMN_SLEEP_NA = 0.0,
+    parameter real I_ROW_SLEEP_NA = 0.0,
+    parameter real I_CLOCK_SLEEP_NA = 0.0,
+    parameter real I_HEADER_NA = 0.0
 ) (
 `ifdef USE_POWER_PINS
     inout wire VDD,
@@ -23,11 +28,14 @@ module ciestor #(
     input wire RE,
     input wire [3:0] A,
     input wire [15:0] DIN,
-    output wire [15:0] DOUT
+    output wire [15:0] DOUT,
+    input wire SLEEP
 );
 
     localparam real T_ACCESS_NS = T_WORDLINE_NS + T_BITLINE_NS + T_SENSE_NS;
     localparam real I_STANDBY_NA = 256 * I_CELL_NA + 16 * I_COLUMN_NA + 16 * I_ROW_NA + I_CLOCK_NA;
+    localparam real I_SLEEP_NA = 256 * I_CELL_NA + 16 * I_COLUMN_SLEEP_NA + 16 * I_ROW_SLEEP_NA + I_CLOCK_SLEEP_NA
+        + I_HEADER_NA;
 
     logic [15:0] memory [0:15];
     logic [15:0] out = '1;
@@ -46,6 +54,13 @@ module ciestor #(
     realtime last_high = -1.0;
     realtime early_change = -1.0;
 
+    // Retention state
+    // The macro starts awake, so SLEEP's first settling at 0 starts no wake.
+    logic sleep_level = 1'b0;
+    bit waking = 0;
+    bit sleep_fault = 0;
+    bit sleep_changed = 0;
+
     // Addresses the cycle can select, as a value and a mask of its known bits
     logic [3:0] span_value;
     logic [3:0] span_known;
@@ -63,6 +78,8 @@ module ciestor #(
     int sample_request = 0;
     int release_request = 0;
     int release_token = 0;
+    int wake_token = 0;
+    int wake_request = 0;
 
     // Check the corner's parameters
     initial begin
@@ -70,9 +87,12 @@ module ciestor #(
             $fatal(1, "ciestor: a read path delay is not above 0; is the corner's parameter file included?");
         if (!(T_OH_NS > 0))
             $fatal(1, "ciestor: the output hold is not above 0");
+        if (!(T_WAKE_NS > 0))
+            $fatal(1, "ciestor: the wake time is not above 0");
         if (!(T_SU_NS + T_H_NS > -10.0))
             $fatal(1, "ciestor: the setup and hold leave no window in a 10 ns high phase");
-        if (I_CELL_NA < 0 || I_COLUMN_NA < 0 || I_ROW_NA < 0 || I_CLOCK_NA < 0)
+        if (I_CELL_NA < 0 || I_COLUMN_NA < 0 || I_ROW_NA < 0 || I_CLOCK_NA < 0 || I_COLUMN_SLEEP_NA < 0
+                || I_ROW_SLEEP_NA < 0 || I_CLOCK_SLEEP_NA < 0 || I_HEADER_NA < 0)
             $fatal(1, "ciestor: a current is below 0");
         for (int row = 0; row < 16; row++)
             memory[row] = 'x;
@@ -84,7 +104,16 @@ module ciestor #(
 `else
     wire powered = 1'b1;
 `endif
-    assign DOUT = powered ? out : 'x;
+
+    // The NOR2 holds DOUT at 0 in sleep, unless an access or a late entry leaves the stage undriven.
+    // DOUT follows VDDP up after SLEEP falls, so it is unknown until t_wake has passed.
+    // The level is taken from sleep_level, which changes together with waking, so that DOUT never
+    // shows the awake value for a delta cycle as SLEEP falls.
+    wire [15:0] asleep_out = out === '1 ? '0 : 'x;
+    wire [15:0] awake_out = waking ? 'x : out;
+    wire sleep_known = SLEEP === 1'b0 || SLEEP === 1'b1;
+    assign DOUT = !powered || !sleep_known ? 'x : sleep_level === 1'b1 ? asleep_out
+        : sleep_level === 1'b0 ? awake_out : 'x;
 
     // Times are compared to half the 1 ps resolution because every delay is rounded to it.
     function automatic bit in_window(input realtime elapsed, input real window);
@@ -121,6 +150,15 @@ module ciestor #(
         sampled = 0;
         rise_time = $realtime;
         early_change = -1.0;
+
+        // An access in sleep or before VDDP is back leaves the periphery unpowered
+        sleep_fault = SLEEP !== 1'b0 || waking;
+        sleep_changed = 0;
+        if (sleep_fault) begin
+            out = 'x;
+            release_token++;
+        end
+
         if (T_SU_NS >= 0)
             sample_inputs();
         else
@@ -145,12 +183,13 @@ module ciestor #(
             end
 
         write_possible = WE !== 1'b0 || in_window($realtime - we_change, T_SU_NS);
-        bad = CLK !== 1'b1 || ^{A, WE, RE, DIN} === 1'bx || WE === 1'b1 && RE === 1'b1 || setup_violation;
+        bad = CLK !== 1'b1 || ^{A, WE, RE, DIN} === 1'bx || WE === 1'b1 && RE === 1'b1 || setup_violation
+            || sleep_fault;
         reading = !bad && RE === 1'b1;
 
         // Store or spoil the word
         if (bad) begin
-            if (write_possible)
+            if (write_possible || sleep_changed)
                 corrupt();
         end else if (WE === 1'b1) begin
             memory[A] = DIN;
@@ -243,6 +282,37 @@ module ciestor #(
         din_change = $realtime;
         input_changed();
     end
+
+    // Follow SLEEP
+    // A change in the high phase collapses or restores VDDP under the access, so the addressed word
+    // is spoiled whatever the cycle. A cycle that has not sampled yet spoils it when it does.
+    always @(SLEEP) begin
+        if (high) begin
+            sleep_fault = 1;
+            sleep_changed = 1;
+            if (sampled) begin
+                write_possible = 1;
+                disturb();
+            end else begin
+                out = 'x;
+                release_token++;
+            end
+        end
+        if (SLEEP === 1'b0 && sleep_level !== 1'b0) begin
+            waking = 1;
+            wake_token++;
+            wake_request <= #(T_WAKE_NS) wake_token;
+        end else if (SLEEP !== 1'b0) begin
+            waking = 0;
+            wake_token++;
+        end
+        sleep_level = SLEEP;
+    end
+
+    // End the wake once VDDP is back
+    always @(wake_request)
+        if (wake_request == wake_token)
+            waking = 0;
 
     // Take the inputs late for a negative setup
     always @(sample_request)

@@ -15,11 +15,13 @@ module ciestor_read_tb;
     logic re = 1'b0;
     logic [3:0] address = 4'd0;
     logic [15:0] din = 16'h0000;
+    logic sleep = 1'b0;
     wire [15:0] dout;
     realtime rise_time;
     realtime fall_time;
     logic [15:0] captured;
     realtime fall_of_dout = -1.0;
+    realtime wake_start;
 `ifdef USE_POWER_PINS
     wire vdd = 1'b1;
     wire vss = 1'b0;
@@ -32,10 +34,15 @@ module ciestor_read_tb;
         .T_SU_NS(T_SU_NS),
         .T_H_NS(T_H_NS),
         .T_OH_NS(T_OH_NS),
+        .T_WAKE_NS(T_WAKE_NS),
         .I_CELL_NA(I_CELL_NA),
         .I_COLUMN_NA(I_COLUMN_NA),
         .I_ROW_NA(I_ROW_NA),
-        .I_CLOCK_NA(I_CLOCK_NA)
+        .I_CLOCK_NA(I_CLOCK_NA),
+        .I_COLUMN_SLEEP_NA(I_COLUMN_SLEEP_NA),
+        .I_ROW_SLEEP_NA(I_ROW_SLEEP_NA),
+        .I_CLOCK_SLEEP_NA(I_CLOCK_SLEEP_NA),
+        .I_HEADER_NA(I_HEADER_NA)
     ) dut (
 `ifdef USE_POWER_PINS
         .VDD(vdd),
@@ -46,7 +53,8 @@ module ciestor_read_tb;
         .RE(re),
         .A(address),
         .DIN(din),
-        .DOUT(dout)
+        .DOUT(dout),
+        .SLEEP(sleep)
     );
 
     task automatic fail(input string message);
@@ -91,12 +99,23 @@ module ciestor_read_tb;
             fail("DOUT[15] did not fall in the read cycle's high phase");
         $display("read_ns = %.4f", fall_of_dout - rise_time);
         $display("standby_na = %.6g", dut.I_STANDBY_NA);
+        $display("sleep_na = %.6g", dut.I_SLEEP_NA);
 
         if (captured !== WORD)
             fail($sformatf("read %h from row %0d, wrote %h", captured, ROW, WORD));
         #(PERIOD_NS / 2);
         if (dout !== 16'hffff)
             fail($sformatf("DOUT is %h, not high, in the low phase after the read", dout));
+
+        // Time DOUT's return to high after a sleep
+        sleep = 1'b1;
+        #(PERIOD_NS / 2);
+        if (dout !== 16'h0000)
+            fail($sformatf("DOUT is %h, not low, in sleep", dout));
+        sleep = 1'b0;
+        wake_start = $realtime;
+        wait (dout === 16'hffff);
+        $display("wake_ns = %.4f", $realtime - wake_start);
         $finish;
     end
 

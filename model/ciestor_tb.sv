@@ -19,6 +19,7 @@ module ciestor_tb;
     localparam int SIGNAL_RE = 2;
     localparam int SIGNAL_DIN = 3;
     localparam logic [15:0] HIGH = 16'hffff;
+    localparam logic [15:0] LOW = 16'h0000;
     localparam logic [15:0] UNKNOWN = 16'hxxxx;
     localparam int SHOWN_ERRORS = 20;
 
@@ -27,6 +28,7 @@ module ciestor_tb;
     logic re = 1'b0;
     logic [3:0] address = 4'd0;
     logic [15:0] din = 16'h0000;
+    logic sleep = 1'b0;
     wire [15:0] dout;
 
 `ifdef USE_POWER_PINS
@@ -54,10 +56,15 @@ module ciestor_tb;
         .T_SU_NS(T_SU_NS),
         .T_H_NS(T_H_NS),
         .T_OH_NS(T_OH_NS),
+        .T_WAKE_NS(T_WAKE_NS),
         .I_CELL_NA(I_CELL_NA),
         .I_COLUMN_NA(I_COLUMN_NA),
         .I_ROW_NA(I_ROW_NA),
-        .I_CLOCK_NA(I_CLOCK_NA)
+        .I_CLOCK_NA(I_CLOCK_NA),
+        .I_COLUMN_SLEEP_NA(I_COLUMN_SLEEP_NA),
+        .I_ROW_SLEEP_NA(I_ROW_SLEEP_NA),
+        .I_CLOCK_SLEEP_NA(I_CLOCK_SLEEP_NA),
+        .I_HEADER_NA(I_HEADER_NA)
     ) dut (
 `ifdef USE_POWER_PINS
         .VDD(vdd),
@@ -68,7 +75,8 @@ module ciestor_tb;
         .RE(re),
         .A(address),
         .DIN(din),
-        .DOUT(dout)
+        .DOUT(dout),
+        .SLEEP(sleep)
     );
 
     // Report a mismatch
@@ -497,6 +505,225 @@ module ciestor_tb;
         end_case();
     endtask
 
+    // Enter sleep in the middle of the low phase, well after the output hold time
+    task automatic enter_sleep();
+        check("before SLEEP rises", HIGH);
+        sleep = 1'b1;
+        #(PROBE_NS);
+        check("after SLEEP rises", LOW);
+    endtask
+
+    // Leave sleep, DOUT unknown until VDDP is back
+    task automatic leave_sleep();
+        sleep = 1'b0;
+        #(PROBE_NS);
+        check("after SLEEP falls", UNKNOWN);
+        #(T_WAKE_NS - PROBE_NS - MARGIN_NS);
+        check("just before the wake time", UNKNOWN);
+        #(2 * MARGIN_NS);
+        check("just after the wake time", HIGH);
+    endtask
+
+    // Stay asleep with CLK low and the other inputs changing at random
+    task automatic doze(input int periods);
+        for (int count = 0; count < periods; count++) begin
+            set_inputs(1'($unsigned($random(seed))), 1'($unsigned($random(seed))), random_row(), random_word());
+            #(HALF_NS);
+            check("in sleep", LOW);
+        end
+    endtask
+
+    // Clock a cycle while asleep, DOUT unknown from the rising edge to the output hold time
+    task automatic sleep_access(input logic write, input logic read, input logic [3:0] row, input logic [15:0] data);
+        enter_sleep();
+        set_inputs(write, read, row, data);
+        #(HALF_NS / 2 - PROBE_NS);
+        check("before the rising edge in sleep", LOW);
+        clk = 1'b1;
+        cycles++;
+        #(PROBE_NS);
+        check("after the rising edge in sleep", UNKNOWN);
+        #(HALF_NS - PROBE_NS);
+        check("at the falling edge in sleep", UNKNOWN);
+        clk = 1'b0;
+        #(T_OH_NS - MARGIN_NS);
+        check("before the output hold time in sleep", UNKNOWN);
+        #(2 * MARGIN_NS);
+        check("after the output hold time in sleep", LOW);
+        #(HALF_NS / 2 - T_OH_NS - MARGIN_NS);
+        leave_sleep();
+    endtask
+
+    // Clock a cycle just inside or just outside the wake time after SLEEP falls
+    task automatic wake_access(input logic write, input logic read, input logic [3:0] row, input logic [15:0] data,
+                               input bit early, input logic [15:0] expected);
+        real lead;
+
+        lead = early ? T_WAKE_NS - MARGIN_NS : T_WAKE_NS + MARGIN_NS;
+        enter_sleep();
+        set_inputs(write, read, row, data);
+        #(HALF_NS / 2);
+        sleep = 1'b0;
+        #(lead - PROBE_NS);
+        check("before the rising edge after the wake", early ? UNKNOWN : HIGH);
+        #(PROBE_NS);
+        clk = 1'b1;
+        cycles++;
+        finish_high_phase(0.0, early ? UNKNOWN : HIGH, expected);
+        low_phase(expected);
+    endtask
+
+    // Raise SLEEP in the high phase of a cycle that started awake
+    // With a negative setup SLEEP rises before the inputs are sampled, which the model handles apart.
+    task automatic sleep_rise_in_high_phase(input logic write, input logic read, input logic [3:0] row,
+                                            input logic [15:0] data);
+        real delay;
+
+        delay = T_SU_NS < 0 ? -T_SU_NS / 2 : HALF_NS / 2;
+        set_inputs(write, read, row, data);
+        #(HALF_NS / 2);
+        check("before the rising edge", HIGH);
+        clk = 1'b1;
+        cycles++;
+        #(delay);
+        sleep = 1'b1;
+        #(PROBE_NS);
+        check("after SLEEP rises in the high phase", UNKNOWN);
+        #(HALF_NS - delay - PROBE_NS);
+        check("at the falling edge", UNKNOWN);
+        clk = 1'b0;
+        #(T_OH_NS - MARGIN_NS);
+        check("before the output hold time in sleep", UNKNOWN);
+        #(2 * MARGIN_NS);
+        check("after the output hold time in sleep", LOW);
+        #(HALF_NS / 2 - T_OH_NS - MARGIN_NS);
+        leave_sleep();
+    endtask
+
+    // Drop SLEEP in the high phase of a cycle that started asleep
+    task automatic sleep_fall_in_high_phase(input logic write, input logic read, input logic [3:0] row,
+                                            input logic [15:0] data);
+        real settle;
+
+        settle = T_WAKE_NS - HALF_NS / 2 > T_OH_NS ? T_WAKE_NS - HALF_NS / 2 : T_OH_NS;
+        enter_sleep();
+        set_inputs(write, read, row, data);
+        #(HALF_NS / 2);
+        clk = 1'b1;
+        cycles++;
+        #(HALF_NS / 2);
+        sleep = 1'b0;
+        #(PROBE_NS);
+        check("after SLEEP falls in the high phase", UNKNOWN);
+        #(HALF_NS / 2 - PROBE_NS);
+        check("at the falling edge", UNKNOWN);
+        clk = 1'b0;
+
+        // DOUT is unknown until both the output hold and the wake have passed
+        #(settle - MARGIN_NS);
+        check("before the output hold and the wake time", UNKNOWN);
+        #(2 * MARGIN_NS);
+        check("after the output hold and the wake time", HIGH);
+        if (settle + MARGIN_NS < HALF_NS / 2)
+            #(HALF_NS / 2 - settle - MARGIN_NS);
+    endtask
+
+    // Run the retention cases
+    task automatic sleep_cases();
+        string side;
+        logic [3:0] row;
+        logic [15:0] data;
+
+        begin_case("sleep_data_kept");
+        enter_sleep();
+        doze(6);
+        leave_sleep();
+        end_case();
+
+        begin_case("sleep_dout_low");
+        read_word(random_row());
+        enter_sleep();
+        doze(3);
+        leave_sleep();
+        end_case();
+
+        begin_case("sleep_entry_inside_output_hold");
+        row = random_row();
+        write_word(row, random_word() & 16'hfeff);
+        set_inputs(1'b0, 1'b1, row, random_word());
+        #(HALF_NS / 2);
+        high_phase(1'b1, reference[row]);
+        #(T_OH_NS - MARGIN_NS);
+        sleep = 1'b1;
+        #(PROBE_NS);
+        check("after SLEEP rises inside the output hold time", UNKNOWN);
+        #(2 * MARGIN_NS - PROBE_NS);
+        check("after the output hold time in sleep", LOW);
+        #(HALF_NS / 2 - T_OH_NS - MARGIN_NS);
+        doze(1);
+        leave_sleep();
+        end_case();
+
+        begin_case("sleep_unknown");
+        sleep = 1'bx;
+        #(PROBE_NS);
+        check("with SLEEP unknown", UNKNOWN);
+        #(HALF_NS);
+        check("with SLEEP unknown", UNKNOWN);
+        leave_sleep();
+        end_case();
+
+        begin_case("sleep_read");
+        sleep_access(1'b0, 1'b1, random_row(), random_word());
+        end_case();
+
+        begin_case("sleep_write");
+        row = random_row();
+        sleep_access(1'b1, 1'b0, row, random_word());
+        reference[row] = UNKNOWN;
+        end_case();
+
+        for (int early = 1; early >= 0; early--) begin
+            side = early ? "inside" : "outside";
+
+            begin_case({"wake_read_", side});
+            row = random_row();
+            wake_access(1'b0, 1'b1, row, random_word(), early, early ? UNKNOWN : reference[row]);
+            end_case();
+
+            begin_case({"wake_write_", side});
+            row = random_row();
+            data = random_word();
+            wake_access(1'b1, 1'b0, row, data, early, early ? UNKNOWN : HIGH);
+            reference[row] = early ? UNKNOWN : data;
+            end_case();
+        end
+
+        begin_case("sleep_rise_high_read");
+        row = random_row();
+        sleep_rise_in_high_phase(1'b0, 1'b1, row, random_word());
+        reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case("sleep_rise_high_write");
+        row = random_row();
+        sleep_rise_in_high_phase(1'b1, 1'b0, row, random_word());
+        reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case("sleep_fall_high_read");
+        row = random_row();
+        sleep_fall_in_high_phase(1'b0, 1'b1, row, random_word());
+        reference[row] = UNKNOWN;
+        end_case();
+
+        begin_case("sleep_fall_high_idle");
+        row = random_row();
+        sleep_fall_in_high_phase(1'b0, 1'b0, row, random_word());
+        reference[row] = UNKNOWN;
+        end_case();
+    endtask
+
 `ifdef USE_POWER_PINS
     // Take each supply away in the low phase
     task automatic power_case();
@@ -525,7 +752,8 @@ module ciestor_tb;
         if (!(ACCESS_NS + MARGIN_NS < HALF_NS && T_SU_NS + MARGIN_NS < HALF_NS / 2
                 && T_H_NS + T_OH_NS + 2 * MARGIN_NS < HALF_NS / 2 && T_OH_NS + MARGIN_NS < HALF_NS / 2
                 && -T_SU_NS + 2 * MARGIN_NS < ACCESS_NS
-                && -T_H_NS + MARGIN_NS + PROBE_NS < HALF_NS - ACCESS_NS - MARGIN_NS)) begin
+                && -T_H_NS + MARGIN_NS + PROBE_NS < HALF_NS - ACCESS_NS - MARGIN_NS
+                && T_WAKE_NS > MARGIN_NS + PROBE_NS)) begin
             $display("ERROR: the parameters do not fit a %0.1f ns cycle", PERIOD_NS);
             $fatal(1, "model testbench stopped");
         end
@@ -557,6 +785,7 @@ module ciestor_tb;
         unknown_cases();
         window_cases(1'b1);
         window_cases(1'b0);
+        sleep_cases();
 `ifdef USE_POWER_PINS
         power_case();
 `endif

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciestor import leakage, march, waves
+from ciestor import blockrun, leakage, march, waves
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.98
@@ -109,3 +109,57 @@ def test_idle_bench_fails_outside_the_signoff(monkeypatch, capsys):
 def test_idle_macro_refuses_the_schematic_array(tmp_path):
     with pytest.raises(leakage.LeakageError, match="no extracted"):
         leakage.run_macro(tmp_path / "header.spice", CASES / "cells_schematic.spice", tmp_path)
+
+
+# Sleep terms
+SLEEP_BLOCKS = {"i_cell_na": 0.002, "i_column_na": 0.003, "i_row_idle_na": 0.004, "i_row_na": 0.005,
+                "i_predecoder_na": 0.006, "i_clock_gen_na": 0.007, "i_column_sleep_na": 0.05, "i_row_sleep_na": 0.0001,
+                "i_predecoder_sleep_na": 0.0003, "i_clock_gen_sleep_na": 0.0011, "i_header_na": 0.04}
+
+
+def test_sleep_sum_known_answer():
+    blocks = {"i_cell_na": 0.001, "i_column_sleep_na": 0.01, "i_row_sleep_na": 0.0001, "i_clock_sleep_na": 0.002,
+              "i_header_na": 0.03}
+    print("256 cells of 1 pA, 16 columns of 10 pA, 16 row drivers of 0.1 pA, 2 pA of clock and 30 pA of header")
+    assert leakage.sleep_sum(blocks) == pytest.approx(0.256 + 0.16 + 0.0016 + 0.002 + 0.03)
+
+
+def test_sleep_sum_leaves_out_the_awake_terms():
+    blocks = {**SLEEP_BLOCKS, "i_clock_sleep_na": 0.0017}
+    awake = {**blocks, "i_column_na": 100.0, "i_row_na": 100.0, "i_clock_na": 100.0}
+    assert leakage.sleep_sum(awake) == pytest.approx(leakage.sleep_sum(blocks))
+
+
+def test_sleep_sum_without_a_term_fails():
+    blocks = {**SLEEP_BLOCKS, "i_clock_sleep_na": 0.0017}
+    del blocks["i_header_na"]
+    with pytest.raises(KeyError):
+        leakage.sleep_sum(blocks)
+
+
+def test_blocks_count_the_clock_and_the_sleep_current(tmp_path, monkeypatch):
+    print("checking the sums that the block run adds to the deck's figures")
+    monkeypatch.setattr(blockrun, "run", lambda deck, place: dict(SLEEP_BLOCKS))
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    found = leakage.run_blocks(header, CASES / "cells_extracted.spice", tmp_path)
+    assert found["i_clock_na"] == pytest.approx(0.007 + 2 * 0.006)
+    assert found["i_clock_sleep_na"] == pytest.approx(0.0011 + 2 * 0.0003)
+    assert found["i_sleep_na"] == pytest.approx(256 * 0.002 + 16 * 0.05 + 16 * 0.0001 + 0.0017 + 0.04)
+    assert set(leakage.PARAMETERS) <= set(found)
+
+
+@pytest.mark.parametrize("figure", leakage.SLEEP_FIGURES)
+def test_blocks_without_a_sleep_figure_fail(tmp_path, monkeypatch, figure):
+    blocks = {name: value for name, value in SLEEP_BLOCKS.items() if name != figure}
+    monkeypatch.setattr(blockrun, "run", lambda deck, place: blocks)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(blockrun.BlockRunError, match=figure):
+        leakage.run_blocks(header, CASES / "cells_extracted.spice", tmp_path)
+
+
+def test_block_deck_prints_every_sleep_figure():
+    printed = " ".join(line for line in (leakage.BENCHES / "leakage_blocks.sp").read_text().splitlines()
+                       if line.startswith("print "))
+    assert all(f" {figure}" in printed for figure in leakage.SLEEP_FIGURES + leakage.BLOCK_FIGURES)

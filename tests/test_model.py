@@ -18,8 +18,11 @@ HOLD_CHECK = "if (high || in_window($realtime - fall_time, T_H_NS))"
 WINDOW_CASES = ("address_read", "address_write", "we_write", "we_read", "re", "din_write", "din_read")
 UNKNOWN_CASES = ("we_with_re", "unknown_address_read", "unknown_address_write", "unknown_we", "unknown_re",
                  "unknown_din", "unknown_clk_read", "unknown_clk_write", "high_address_read", "high_din_write")
+SLEEP_CASES = ("sleep_data_kept", "sleep_dout_low", "sleep_entry_inside_output_hold", "sleep_unknown", "sleep_read",
+               "sleep_write", "wake_read_inside", "wake_write_inside", "wake_read_outside", "wake_write_outside",
+               "sleep_rise_high_read", "sleep_rise_high_write", "sleep_fall_high_read", "sleep_fall_high_idle")
 EXPECTED_CASES = UNKNOWN_CASES + tuple(f"{edge}_{name}_{side}" for edge in ("setup", "hold")
-                                       for name in WINDOW_CASES for side in ("inside", "outside"))
+                                       for name in WINDOW_CASES for side in ("inside", "outside")) + SLEEP_CASES
 
 
 def summary(text):
@@ -97,12 +100,17 @@ def test_read_known_answer(tmp_path):
     figures = icarus.run_read(PARAMS, tmp_path)
     access = values["t_wordline_ns"] + values["t_bitline_ns"] + values["t_sense_ns"]
     standby = 256 * values["i_cell_na"] + 16 * values["i_column_na"] + 16 * values["i_row_na"] + values["i_clock_na"]
+    sleep = (256 * values["i_cell_na"] + 16 * values["i_column_sleep_na"] + 16 * values["i_row_sleep_na"]
+             + values["i_clock_sleep_na"] + values["i_header_na"])
+    print(f"sleep current {sleep:.5g} nA, wake {values['t_wake_ns']} ns")
     assert figures["read_ns"] == pytest.approx(access, abs=0.001)
     assert figures["standby_na"] == pytest.approx(standby, rel=1e-5)
+    assert figures["sleep_na"] == pytest.approx(sleep, rel=1e-5)
+    assert figures["wake_ns"] == pytest.approx(values["t_wake_ns"], abs=0.001)
     assert (tmp_path / "ciestor_read.vvp").is_file()
 
 
-@pytest.mark.parametrize("name", ["T_SU_NS", "I_CLOCK_NA"])
+@pytest.mark.parametrize("name", ["T_SU_NS", "I_CLOCK_NA", "T_WAKE_NS", "I_HEADER_NA"])
 def test_read_fails_on_a_missing_parameter(tmp_path, name):
     with pytest.raises(icarus.IcarusError, match="iverilog failed"):
         icarus.run_read(without(PARAMS, name, tmp_path), tmp_path / "run")
@@ -163,6 +171,87 @@ def test_bench_catches_a_model_without_hold_check(tmp_path):
     failed = sorted(name for name, result in results.items() if result != "ok")
     print(f"failed with the hold check taken out: {failed}")
     assert failed and all(name.startswith("hold_") and name.endswith("_inside") for name in failed)
+
+
+def test_read_fails_on_a_zero_wake_time(tmp_path):
+    text = PARAMS.read_text().replace("T_WAKE_NS = 6.93", "T_WAKE_NS = 0")
+    assert "T_WAKE_NS = 0;" in text
+    params = tmp_path / "zero_wake.svh"
+    params.write_text(text)
+    with pytest.raises(icarus.IcarusError, match="vvp failed"):
+        icarus.run_read(params, tmp_path / "run")
+
+
+def planted_model(folder, planted, replacement, what):
+    """A copy of the model with one line changed, marked as a deliberate test bug."""
+    source = icarus.MODEL.read_text()
+    assert source.count(planted) == 1
+    model = Path(folder) / "ciestor_planted.sv"
+    model.write_text(f"// Deliberate test bug: {what}\n" + source.replace(planted, replacement))
+    return model
+
+
+def failed_cases(folder, model, params=PARAMS):
+    image = icarus.compile_bench([BENCH, model], params, folder, "ciestor_tb")
+    with pytest.raises(icarus.IcarusError, match="vvp failed"):
+        icarus.simulate(image, folder, "ciestor_tb", ["+seed=1", "+cycles=200"])
+    results = case_results((Path(folder) / "ciestor_tb.log").read_text())
+    return sorted(name for name, result in results.items() if result != "ok")
+
+
+def test_bench_catches_a_model_without_the_wake_time(tmp_path):
+    print("checking that a model which is awake as soon as SLEEP falls fails the bench")
+    model = planted_model(tmp_path, "sleep_fault = SLEEP !== 1'b0 || waking;", "sleep_fault = SLEEP !== 1'b0;",
+                          "this copy of the model takes an access inside the wake time as a good one.")
+    failed = failed_cases(tmp_path, model)
+    print(f"failed: {failed}")
+    assert failed == ["wake_read_inside", "wake_write_inside"]
+
+
+def test_bench_catches_a_model_that_takes_an_access_in_sleep(tmp_path):
+    model = planted_model(tmp_path, "sleep_fault = SLEEP !== 1'b0 || waking;", "sleep_fault = waking;",
+                          "this copy of the model reads and writes while SLEEP is high.")
+    failed = failed_cases(tmp_path, model)
+    print(f"failed: {failed}")
+    assert failed == ["sleep_read", "sleep_write"]
+
+
+def test_bench_catches_a_model_that_drives_dout_high_in_sleep(tmp_path):
+    model = planted_model(tmp_path, "wire [15:0] asleep_out = out === '1 ? '0 : 'x;", "wire [15:0] asleep_out = out;",
+                          "this copy of the model leaves DOUT high in sleep.")
+    failed = failed_cases(tmp_path, model)
+    print(f"failed: {failed}")
+    assert {"sleep_data_kept", "sleep_dout_low", "sleep_read"} <= set(failed)
+
+
+@pytest.mark.parametrize("setup, hold", [(0.352, 0.418), (-0.243, -0.317)])
+def test_bench_catches_a_model_that_ignores_sleep_in_the_high_phase(tmp_path, setup, hold):
+    print(f"checking a model that ignores a SLEEP change in the high phase, setup {setup} ns, hold {hold} ns")
+    model = planted_model(tmp_path, "        if (high) begin\n            sleep_fault = 1;",
+                          "        if (0) begin\n            sleep_fault = 1;",
+                          "this copy of the model ignores a SLEEP change in the high phase.")
+    failed = failed_cases(tmp_path, model, signed_window(tmp_path, setup, hold))
+    print(f"failed: {failed}")
+    assert failed == ["sleep_fall_high_idle", "sleep_fall_high_read", "sleep_rise_high_read", "sleep_rise_high_write"]
+
+
+def test_bench_catches_a_model_that_spoils_other_words_in_the_high_phase(tmp_path):
+    model = planted_model(tmp_path, "            if (write_possible || sleep_changed)\n                corrupt();",
+                          "            if (write_possible || sleep_changed)\n                corrupt();\n"
+                          "            if (sleep_changed) for (int row = 0; row < 16; row++) memory[row] = 'x;",
+                          "this copy of the model spoils every word when SLEEP changes before the inputs are sampled.")
+    failed = failed_cases(tmp_path, model, signed_window(tmp_path, -0.243, -0.317))
+    print(f"failed: {failed}")
+    assert failed and all(name.startswith("sleep_rise_high") for name in failed)
+
+
+def test_bench_catches_a_model_that_loses_data_in_sleep(tmp_path):
+    model = planted_model(tmp_path, "        sleep_level = SLEEP;",
+                          "        if (SLEEP === 1'b1) for (int row = 0; row < 16; row++) memory[row] = 'x;\n"
+                          "        sleep_level = SLEEP;", "this copy of the model forgets every word in sleep.")
+    failed = failed_cases(tmp_path, model)
+    print(f"failed: {failed}")
+    assert "sleep_data_kept" in failed
 
 
 def test_read_runs_with_zero_setup_and_hold(tmp_path):

@@ -52,7 +52,7 @@ def composed(tmp_path):
 # Composed decks
 def test_every_deck_is_composed(composed):
     print(f"composed {', '.join(composed)}")
-    assert sorted(composed) == ["column", "macro", "sense", "wordline"]
+    assert sorted(composed) == ["column", "macro", "sense", "wake", "wordline"]
     for path in composed.values():
         lines = path.read_text().splitlines()
         assert lines[0].startswith("Ciestor model")
@@ -115,6 +115,62 @@ def test_wordline_missing_line_fails():
     del columns["rwl15"]
     with pytest.raises(waves.WaveError):
         model_bench.wordline_time(columns, VDD)
+
+
+def wake_waves(start=0.0, wake_ns=4.0, peak_ma=2.5):
+    """SLEEP falls at 2 ns and VDDP rises from `start` to VDD in a line, reaching 95 % of VDD wake_ns after SLEEP's 50 %.
+
+    The current from VDD is a triangle that peaks at 3 ns.
+    """
+    time = np.linspace(0, 30e-9, 3001)
+    sleep = ramp(time, 1.95, 2.05, rising=False)
+    span = (wake_ns - 0.1) / (0.95 - start / VDD)
+    vddp = np.clip(start + (VDD - start) * np.clip((time - 2.1e-9) / (span * (1 - start / VDD) * 1e-9), 0, 1), 0, VDD)
+    current = peak_ma * 1e-3 * np.clip(1 - np.abs(time - 3e-9) / 1e-9, 0, 1) + 1e-12
+    return {"time": time, "sleep": sleep, "vddp": vddp, "vdd_current": current}
+
+
+def test_wake_known_answer():
+    wake, peak = model_bench.wake_time(wake_waves(), VDD)
+    print(f"t_wake {wake:.4f} ns, peak {peak:.4f} mA")
+    assert wake == pytest.approx(4.0, abs=2e-3)
+    assert peak == pytest.approx(2.5, rel=1e-3)
+
+
+def test_wake_follows_the_ramp():
+    assert model_bench.wake_time(wake_waves(wake_ns=9.0, peak_ma=0.7), VDD) == pytest.approx((9.0, 0.7), abs=2e-3)
+
+
+def test_wake_from_a_vddp_already_up_fails():
+    with pytest.raises(model_bench.ModelBenchError, match="not collapsed"):
+        model_bench.wake_time(wake_waves(start=0.5), VDD)
+
+
+def test_wake_that_never_reaches_vdd_fails():
+    columns = wake_waves()
+    columns["vddp"] = np.minimum(columns["vddp"], 0.9 * VDD)
+    with pytest.raises(edges.EdgeError):
+        model_bench.wake_time(columns, VDD)
+
+
+def test_wake_without_sleep_falling_fails():
+    columns = wake_waves()
+    columns["sleep"] = np.full(columns["time"].size, VDD)
+    with pytest.raises(edges.EdgeError):
+        model_bench.wake_time(columns, VDD)
+
+
+def test_wake_missing_current_fails():
+    columns = wake_waves()
+    del columns["vdd_current"]
+    with pytest.raises(waves.WaveError):
+        model_bench.wake_time(columns, VDD)
+
+
+def test_wake_run_saves_what_the_measure_reads():
+    text = (model_bench.BENCHES / model_bench.DECKS["wake"]).read_text()
+    assert "wrdata model_wake.txt v(sleep) v(vddp) vdd_current" in text
+    assert ".ic v(vddp)=0" in text and "set num_threads=1" in text
 
 
 def column_waves(dout_low=True, rbl_falls=True):
@@ -359,15 +415,20 @@ def test_netlist_without_the_array_fails():
 
 # Whole benches on stand-in runs
 BLOCKS = {"i_cell_na": 0.01, "i_column_na": 0.3, "i_row_idle_na": 1.0, "i_row_na": 1.1, "i_predecoder_na": 1.5,
-          "i_clock_gen_na": 5.0, "i_clock_na": 8.0}
+          "i_clock_gen_na": 5.0, "i_clock_na": 8.0, "i_column_sleep_na": 0.05, "i_row_sleep_na": 0.001,
+          "i_predecoder_sleep_na": 0.002, "i_clock_gen_sleep_na": 0.004, "i_clock_sleep_na": 0.008, "i_header_na": 0.04,
+          "i_sleep_na": 3.4}
 
 
 def model_read(params, folder):
-    """The model's read access and standby from a parameter file, as the read bench gives them."""
+    """The model's read access, standby, sleep and wake from a parameter file, as the read bench gives them."""
     values = modelparams.read(params)
     return {"read_ns": values["t_wordline_ns"] + values["t_bitline_ns"] + values["t_sense_ns"],
             "standby_na": 256 * values["i_cell_na"] + 16 * values["i_column_na"] + 16 * values["i_row_na"]
-            + values["i_clock_na"]}
+            + values["i_clock_na"],
+            "sleep_na": 256 * values["i_cell_na"] + 16 * values["i_column_sleep_na"] + 16 * values["i_row_sleep_na"]
+            + values["i_clock_sleep_na"] + values["i_header_na"],
+            "wake_ns": values["t_wake_ns"]}
 
 
 @pytest.fixture
@@ -379,6 +440,7 @@ def stand_ins(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "wordline_time", lambda columns, vdd: 0.45)
     monkeypatch.setattr(model_bench, "column_times", lambda columns, trip, vdd: (0.36, 0.22))
     monkeypatch.setattr(model_bench, "macro_read", lambda columns, vdd: 1.0)
+    monkeypatch.setattr(model_bench, "wake_time", lambda columns, vdd: (5.0, 2.2))
     monkeypatch.setattr(model_sense, "run", lambda header, cells, folder, vdd: (0.2, 1.0))
     monkeypatch.setattr(timing, "model_parameters", lambda header, cells, folder: {"t_su_ns": 0.0, "t_h_ns": 0.0, "t_oh_ns": 1.0})
     monkeypatch.setattr(leakage, "run_blocks", lambda header, cells, folder: dict(BLOCKS))
@@ -421,6 +483,19 @@ def test_idle_macro_runs_only_at_its_corner(stand_ins):
     found = stand_ins("cells_extracted.spice", "tt")
     assert "read_error_pct" in found and "datasheet_standby_error_pct" in found
     assert not {"standby_error_pct", "cell_standby_error_pct", "macro_na"} & set(found)
+
+
+def test_run_prints_and_writes_the_sleep_parameters(stand_ins, tmp_path):
+    found = stand_ins("cells_extracted.spice", "tt")
+    written = modelparams.read(tmp_path / "tt" / "params.svh")
+    print(f"written: t_wake {written['t_wake_ns']} ns, header {written['i_header_na']} nA")
+    assert found["t_wake_ns"] == pytest.approx(5.0) and found["wake_peak_ma"] == pytest.approx(2.2)
+    assert written["t_wake_ns"] == pytest.approx(5.0)
+    assert {name: written[name] for name in leakage.PARAMETERS} == pytest.approx(
+        {name: BLOCKS[name] for name in leakage.PARAMETERS})
+    assert found["model_sleep_na"] == pytest.approx(256 * 0.01 + 16 * 0.05 + 16 * 0.001 + 0.008 + 0.04)
+    assert found["model_wake_ns"] == pytest.approx(5.0)
+    assert {"i_sleep_na", "i_header_na", "datasheet_sleep_error_pct", "datasheet_wake_error_pct"} <= set(found)
 
 
 def test_schematic_run_withholds_the_extracted_figures(stand_ins):

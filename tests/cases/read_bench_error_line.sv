@@ -14,14 +14,16 @@ module ciestor_read_tb;
         .T_SENSE_NS(T_SENSE_NS),
         .T_SU_NS(T_SU_NS),
         .T_H_NS(T_H_NS),
-        .T_OH_NS(T_OH_NS)
+        .T_OH_NS(T_OH_NS),
+        .T_WAKE_NS(T_WAKE_NS)
     ) dut (
         .CLK(1'b0),
         .WE(1'b0),
         .RE(1'b0),
         .A(4'd0),
         .DIN(16'h0000),
-        .DOUT(dout)
+        .DOUT(dout),
+        .SLEEP(1'b0)
     );
 
     initial begin
