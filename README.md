@@ -125,13 +125,17 @@ doc/datasheet.md is the user guide to the macro: its pins and timing diagram, th
 corner, the behavioural model, the supply and standby current with the leakage budget by block,
 the cell's stability, the area and its main curves. The behavioural model, model/ciestor.sv, has
 the macro's pins and a 16 x 16 memory. Its read access is t_wordline + t_bitline + t_sense and its
-standby current 256 I_cell + 16 I_column + 16 I_row + I_clock, with one parameter file a corner in
-model/params/, which `make model-params` writes from the model bench's block runs. The model bench
+standby current 256 I_cell + 16 I_column + 16 I_row + I_clock. In sleep its current is
+256 I_cell + 16 I_column,sleep + 16 I_row,sleep + I_clock,sleep + I_header, and an access is good
+only t_wake after SLEEP falls. There is one parameter file a corner in model/params/, which `make
+model-params` writes from the model bench's block runs (`python3 scripts/model_params.py --from
+DIR tt` copies them from a finished run instead). The model bench
 (ciestor/model_bench.py) is a command testbench of signoff/ciestor.toml. At each corner it runs the
 word-line and column block runs on the extracted array, the sense-stage run, the timing decks and
 the leakage blocks, writes the parameters into its run folder, times the model's read of 0 at row
 15, column 15 in Icarus, and compares it with the extracted macro's read (model_read) and with the
-model on the committed parameters (datasheet_read, and datasheet_standby for I_standby). At ff it
+model on the committed parameters (datasheet_read, and datasheet_standby for I_standby). It also
+runs the periphery's wake from a collapsed VDDP for t_wake. At ff it
 also runs the whole idle macro for idle_macro, standby_model and cell_standby, and the idle
 testbench (ciestor/leakage.py) runs the same blocks and idle macro at tt and 37 °C for
 idle_macro_body. The model bench checks which
@@ -140,8 +144,9 @@ suffix _schematic when it was not the extraction, so that their rows fail. The s
 testbench reruns only the sense stage, puts its t_sense into a copy of the committed parameters
 and compares the model's read access with the committed one. The model's own testbench, model/ciestor_tb.sv, runs in
 pytest: more than 10,000 seeded random cycles and a March C- test over every address with seven
-data backgrounds against a reference memory, and the cases that must make DOUT unknown while the
-other words keep their data.
+data backgrounds against a reference memory, the cases that must make DOUT unknown while the
+other words keep their data, and the retention cases (data kept and DOUT at 0 in sleep, accesses
+in sleep and on either side of t_wake, SLEEP changing while CLK is high).
 
 ## Layout
 

@@ -8,8 +8,9 @@ The model bench splits the read of 0 at row 15, column 15 into three block runs,
 | word line | benches/model_wordline.sp | CLK buffer and the harness's clock inverter and flip-flops, clock_gen, the PCHB, WCLK and RCLK wires of the macro, 16 columns on PCHB and WCLK, ciestor_decoder at address 15 in a read, the extracted array with its bitlines held at VDD | t_wordline_ns, CLK at 50 % to RWL15 at 50 % |
 | column | benches/model_column.sp | row driver of row 15 on buffered RCLK and WCLK through the macro's wires, the extracted array, 16 columns on the PCHB and WCLK wires, DOUT15 into a dfxtp_1 | t_bitline_ns, RWL15 at 50 % to RBL15 at the sense run's trip |
 | macro | benches/model_macro.sp | the macro with the harness of the macro benches | macro_read_ns, CLK at 50 % to DOUT15 at 50 % |
+| wake | benches/model_wake.sp | the word line run's periphery behind sleep_header with CLK held low, 16 columns with their bitlines at VDD, DOUT into the harness's dfxtp_1, 30 fF on each word line in place of the array, VDDP from 0 V by .ic and SLEEP falling at 2 ns through a buf_2 | t_wake_ns, SLEEP at 50 % falling to VDDP at 95 % of VDD, and wake_peak_ma, the highest current from VDD |
 
-The column run presets row 15 to 0x0100 by the extracted array's flat node names (xarray.xr15c15_q), which a command bench must use because the sign-off renames nothing there, and reads it once. It fails unless DOUT15 is low at the end of the run. It also prints t_sense_column_ns, its own RBL15-to-DOUT15 time at the same trip, beside the sense run's. The macro run writes 0x0100 at row 15 and reads it back, and fails unless DOUT and the flip-flops give the whole word. The sense run presets its schematic bitcells by their hierarchical names and checks DOUT15 and its flip-flop. The model bench also runs the timing decks and the leakage blocks, and at ff the whole idle macro. The note on the CI cuts gives the costs and the reasons for these choices.
+The column run presets row 15 to 0x0100 by the extracted array's flat node names (xarray.xr15c15_q), which a command bench must use because the sign-off renames nothing there, and reads it once. It fails unless DOUT15 is low at the end of the run. It also prints t_sense_column_ns, its own RBL15-to-DOUT15 time at the same trip, beside the sense run's. The macro run writes 0x0100 at row 15 and reads it back, and fails unless DOUT and the flip-flops give the whole word. The sense run presets its schematic bitcells by their hierarchical names and checks DOUT15 and its flip-flop. The model bench also runs the timing decks and the leakage blocks, awake and asleep, and at ff the whole idle macro. The note on the model's retention mode gives the sleep blocks and the wake run. The note on the CI cuts gives the costs and the reasons for these choices.
 
 ## Loads and edges
 
