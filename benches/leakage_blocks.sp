@@ -78,7 +78,7 @@ cpchbf clock_pchbf 0 60f
 cwclk clock_wclk 0 80f
 crclk clock_rclk 0 80f
 
-* Sleep state: SLEEP high, VDDP collapsed to 0 V, each block's VDD and n-wells on a source of its own
+* feed each sleeping block's VDD and n-wells from its own supply, with VDDP at 0 V and SLEEP high
 * VDDP is held at 0 V because the headers leak less as VDDP rises, so this bounds the settled sleep current.
 vsleepvddp vddp_sleep 0 0
 vcolumnsleep vdd_column_sleep 0 {vdd}

@@ -124,7 +124,7 @@ xdecoder vdd vdd vdd vdd wclkrows rclkrows sleep
 + vddp vdd 0 ciestor_decoder
 
 * Load the word lines as the idle blocks do
-* The array is left out: the lines stay low through the wake, and it would triple the run's memory.
+* The array is left out, because the lines stay low through the wake and it would triple the run's memory.
 cwl0 wl0 0 30f
 crwl0 rwl0 0 30f
 cwl1 wl1 0 30f

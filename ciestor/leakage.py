@@ -46,7 +46,7 @@ def error_pct(model, measured):
 
 
 def sleep_sum(blocks):
-    """The macro's sleep current from its block terms, in nA: the array stays on VDD beside the headers."""
+    """The macro's sleep current in nA, summed from its block terms."""
     return (CELLS * blocks["i_cell_na"] + COLUMNS * blocks["i_column_sleep_na"] + ROWS * blocks["i_row_sleep_na"]
             + blocks["i_clock_sleep_na"] + blocks["i_header_na"])
 

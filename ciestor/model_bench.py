@@ -77,7 +77,7 @@ def column_times(columns, trip, vdd):
 
 
 def wake_time(columns, vdd):
-    """(t_wake_ns, peak_ma): SLEEP at 50 % falling to VDDP at 95 % of VDD, and the highest current from VDD."""
+    """(t_wake_ns, peak_ma) of the wake run, SLEEP at 50 % falling to VDDP at 95 % of VDD and the highest current from VDD."""
     time = waves.column(columns, "time")
     vddp = waves.column(columns, "vddp")
     start = (WAKE_EDGE_NS - 1.0) * 1e-9

@@ -649,6 +649,8 @@ module ciestor_tb;
 
         begin_case("sleep_entry_inside_output_hold");
         row = random_row();
+
+        // Clear bit 8, so that the read leaves a 0 on DOUT for SLEEP to cut short
         write_word(row, random_word() & 16'hfeff);
         set_inputs(1'b0, 1'b1, row, random_word());
         #(HALF_NS / 2);

@@ -59,6 +59,11 @@ def test_test_parameters_are_complete():
     assert set(modelparams.read(PARAMS)) == set(modelparams.NAMES)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
+def test_committed_parameters_are_complete(corner):
+    assert set(modelparams.read(icarus.ROOT / "model" / "params" / f"{corner}.svh")) == set(modelparams.NAMES)
+
+
 def test_model_and_benches_compile_without_warnings(tmp_path):
     for bench in (BENCH, icarus.READ_BENCH):
         for defines in ((), ("USE_POWER_PINS",)):
