@@ -5,28 +5,32 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 .csparam vsupply={vdd}
 
+* feed the column's gates from VDDP through the macro's sleep header, awake, with the n-wells on VDD
+xheader VSS VDD VDDP VSS sleep_header
+
 * make the bench clock, 50 MHz, low phase first
 * Cycles 1 to 4 are write 0, read 0, write 1 and read 1, after an idle cycle 0. Cycles 5 and 6
 * have WE and RE high together, which raises WL and RWL of the addressed row, with DIN 0 and then 1.
 vclk CLK 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
 * drive PCHB, falling 0.6 ns after the clock as it will behind the row driver replica
-* The 110 fF stands for the other 15 columns and the PCHB wire.
+* The 110 fF stands for the other 15 columns and the PCHB wire. The buffers that stand for
+* clock_gen and the row drivers run from VDDP, so PCHB, WCLK, WL and RWL swing to VDDP as in the macro.
 vpchb PCHB_IN 0 pulse(0 {vdd} 10n 100p 100p 10.5n 20n)
-xpchb PCHB_IN VSS VSS VDD VDD PCHB sky130_fd_sc_hd__buf_4
+xpchb PCHB_IN VSS VSS VDD VDDP PCHB sky130_fd_sc_hd__buf_4
 cpchb PCHB VSS 110f
 
 * drive WCLK in the write cycles, 0.3 ns after PCHB, with the row drivers as load
 vwclk WCLK_IN 0 pwl(0 0 30.3n 0 30.4n {vdd} 40n {vdd} 40.1n 0 70.3n 0 70.4n {vdd} 80n {vdd} 80.1n 0 110.3n 0 110.4n {vdd} 120n {vdd} 120.1n 0 130.3n 0 130.4n {vdd} 140n {vdd} 140.1n 0)
-xwclk WCLK_IN VSS VSS VDD VDD WCLK sky130_fd_sc_hd__buf_4
+xwclk WCLK_IN VSS VSS VDD VDDP WCLK sky130_fd_sc_hd__buf_4
 cwclk WCLK VSS 75f
 
 * drive WL in the write cycles and RWL in the read cycles, both in cycles 5 and 6, loaded as a whole row
 vwl WL_IN 0 pwl(0 0 30.7n 0 30.8n {vdd} 40n {vdd} 40.1n 0 70.7n 0 70.8n {vdd} 80n {vdd} 80.1n 0 110.7n 0 110.8n {vdd} 120n {vdd} 120.1n 0 130.7n 0 130.8n {vdd} 140n {vdd} 140.1n 0)
-xwl WL_IN VSS VSS VDD VDD WL sky130_fd_sc_hd__buf_4
+xwl WL_IN VSS VSS VDD VDDP WL sky130_fd_sc_hd__buf_4
 cwl WL VSS 28f
 vrwl RWL_IN 0 pwl(0 0 50.7n 0 50.8n {vdd} 60n {vdd} 60.1n 0 90.7n 0 90.8n {vdd} 100n {vdd} 100.1n 0 110.7n 0 110.8n {vdd} 120n {vdd} 120.1n 0 130.7n 0 130.8n {vdd} 140n {vdd} 140.1n 0)
-xrwl RWL_IN VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_4
+xrwl RWL_IN VSS VSS VDD VDDP RWL sky130_fd_sc_hd__buf_4
 crwl RWL VSS 28f
 
 * change the write data in the middle of the low phase
@@ -36,8 +40,7 @@ cdin DIN VSS 5f
 
 * place the column periphery
 .include spice/ciestor_column.sp
-* awake (SLEEP low), the gates' supply and n-wells both on VDD
-xcolumn PCHB WCLK DIN VSS BL BLB RBL DOUT VDD VDD VSS ciestor_column
+xcolumn PCHB WCLK DIN VSS BL BLB RBL DOUT VDDP VDD VSS ciestor_column
 
 * place the selected cell and 15 unselected cells
 xsel BL BLB RBL WL RWL VDD VSS bitcell
@@ -88,7 +91,7 @@ xcapture CLKB DOUT VSS VSS VDD VDD QOUT sky130_fd_sc_hd__dfxtp_1
 .tran 100p 144n
 
 .control
-save v(CLK) v(PCHB) v(WL) v(RWL) v(BL) v(RBL) v(DOUT) v(QOUT) v(xsel.Q) v(xsel.QB) v(xcell0.Q) v(xcell0.QB)
+save v(CLK) v(VDDP) v(PCHB) v(WL) v(RWL) v(BL) v(RBL) v(DOUT) v(QOUT) v(xsel.Q) v(xsel.QB) v(xcell0.Q) v(xcell0.QB)
 save v(xcell1.Q) v(xcell1.QB) v(xcell2.Q) v(xcell2.QB) v(xcell3.Q) v(xcell3.QB) v(xcell4.Q) v(xcell4.QB) v(xcell5.Q) v(xcell5.QB) v(xcell6.Q) v(xcell6.QB) v(xcell7.Q) v(xcell7.QB) v(xcell8.Q) v(xcell8.QB) v(xcell9.Q) v(xcell9.QB) v(xcell10.Q) v(xcell10.QB) v(xcell11.Q) v(xcell11.QB) v(xcell12.Q) v(xcell12.QB) v(xcell13.Q) v(xcell13.QB) v(xcell14.Q) v(xcell14.QB)
 run
 let half = vsupply/2
@@ -121,6 +124,9 @@ meas tran out0 find v(QOUT) at=63n
 meas tran rbl1_min min v(RBL) from=90n to=100n
 meas tran dout1_min min v(DOUT) from=90n to=100n
 meas tran out1 find v(QOUT) at=103n
+
+* find the lowest VDDP behind the header
+meas tran vddp_low min v(VDDP) from=5n to=144n
 
 * time the BL restore after the write of 0
 meas tran t_restore trig v(PCHB) val=half fall=1 td=35n targ v(BL) val={0.9*vsupply} rise=1 td=35n
@@ -251,6 +257,7 @@ end
 let rbl1_min_v = rbl1_min
 let dout1_min_v = dout1_min
 let precharge_ns = t_restore*1e9
+let vddp_min_v = vddp_low
 print read0_ns
 print rbl_to_dout_ns
 print write0_ns
@@ -259,6 +266,7 @@ print write_ns
 print rbl1_min_v
 print dout1_min_v
 print precharge_ns
+print vddp_min_v
 print errors
 print we_re_errors
 .endc

@@ -23,12 +23,13 @@ vre re_source 0 PWL(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0 65n 0 65.1n {vdd} 85
 rre re_source re 300
 
 * place the clock generator and the decoder
-* awake (SLEEP low), the gates' supply and n-wells both on vdd
-xclock clk we re pchbf vss pchb wclk rclk vdd vdd vss clock_gen
+* feed their gates from VDDP through the macro's sleep header, awake, with the n-wells on vdd
+xheader vss vdd vddp vss sleep_header
+xclock clk we re pchbf vss pchb wclk rclk vddp vdd vss clock_gen
 xdecoder a0 a1 a2 a3 wclk rclk vss
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd vdd vss ciestor_decoder
++ vddp vdd vss ciestor_decoder
 
 * carry PCHB across 16 columns to column 15
 * Four segments of about 50 ohm and 30 fF of precharge gates and metal each.
@@ -81,7 +82,7 @@ crwl13 rwl13 0 30f
 crwl14 rwl14 0 30f
 crwl15 rwl15 0 30f
 
-.save v(vdd) v(clk) v(pchbf) v(wclk) v(rclk)
+.save v(vdd) v(vddp) v(clk) v(pchbf) v(wclk) v(rclk)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7)
@@ -208,7 +209,10 @@ while k < 6
   let k = k + 1
 end
 
-print clk_wl_ns clk_rwl_ns margin_rise_ns margin_fall_ns wrong_rows
+* find the lowest VDDP behind the header
+meas tran vddp_min_v min v(vddp) from=5n to=125n > /dev/null
+
+print clk_wl_ns clk_rwl_ns margin_rise_ns margin_fall_ns wrong_rows vddp_min_v
 .endc
 
 .end
