@@ -16,7 +16,9 @@ Each column has four leaf cells, joined in the ciestor_column subcircuit: bl_pre
 | rbl_keeper | M2 | pfet_01v8 | 0.42/1.0 | half keeper, a fifth of one read stack at fs and 0 °C |
 | sense | M1 | pfet_01v8_hvt | 6.0/0.15 | strong pull-up of the skewed inverter, hvt because it is off while RBL is precharged (release 0.5) |
 | sense | M2 to M7 | nfet_01v8 | 0.42/0.15, six stacked | weak pull-down that lifts the trip point (release 0.5; two of 0.42/0.5 before) |
-| sense | M8, M9 | pfet_01v8, nfet_01v8 | 0.84/0.15 | DOUT inverter into the flip-flop D pin and wire |
+| sense | M10, M8 | pfet_01v8 | 1.68/0.15, in series | DOUT pull-up of the NOR2 of SO and SLEEP, each twice the old 0.84 um inverter pull-up, so that the pair rises as it did (release 0.6) |
+| sense | M9 | nfet_01v8 | 0.84/0.15 | DOUT pull-down from SO, into the flip-flop D pin and wire |
+| sense | M11 | nfet_01v8 | 0.42/1.0 | holds DOUT at 0 in sleep, long so that it adds little leakage while awake (release 0.6) |
 
 ## Keeper and sense margins
 
@@ -36,7 +38,7 @@ A pfet_01v8_lvt pull-up (2/0.35) would lift the trip to about 0.62 VDD, but it l
 
 ## Testbench results
 
-The column testbench drives PCHB, WCLK, WL, RWL and DIN through kit buffers, loads the bitlines with 16 bitcells and 8 fF of wire each, and captures DOUT in a sky130_fd_sc_hd__dfxtp_1 on the falling clock edge. It runs write 0, read 0, write 1 and read 1 at 50 MHz. Figures are from the schematic, with the sense stage of release 0.4.
+The column testbench drives PCHB, WCLK, WL, RWL and DIN through kit buffers (since release 0.6 the first four and the column's gates from VDDP, behind the sleep header), loads the bitlines with 16 bitcells and 8 fF of wire each, and captures DOUT in a sky130_fd_sc_hd__dfxtp_1 on the falling clock edge. It runs write 0, read 0, write 1 and read 1 at 50 MHz. Figures are from the schematic, with the sense stage of release 0.4. The note "Active rows behind the sleep header" gives those of release 0.6.
 
 | Corner | read0_ns | rbl_to_dout_ns | write_ns | rbl1_min_v | dout1_min_v | precharge_ns | errors |
 |---|---|---|---|---|---|---|---|
