@@ -2,7 +2,7 @@
 
 The periphery runs from VDDP behind sleep_header, so every access draws its charge through the header and VDDP droops at each edge. The droop lowers the word lines' high level, slows the sense stage and leaves the precharge PMOS, whose sources are on VDD, slightly on while PCHB sits at VDDP. The header is a pfet_01v8 at L = 0.35, eight fingers of 4.5 um, for the reasons given in the Retention mode section of the architecture (a 10 ns wake at ss with far less leakage than an hvt header of the same wake). The reservoir was then sized for the droop that read access can afford.
 
-Each candidate ran the access testbench at ss (1.62 V, 0 °C) with `signoff sim`, so on the schematic array without wire loads, with VDDP written out. The droop is the lowest VDDP in each cycle below the 1.62 V supply, and is the same within 7 mV in every cycle of the write and the reads.
+Each candidate ran the access testbench at ss (1.62 V, 0 °C) with `signoff sim`, on the extracted array (the access script reports which array it ran), with VDDP written out. The droop is the lowest VDDP in each cycle below the 1.62 V supply, and is the same within 7 mV in every cycle of the write and the reads.
 
 | Header | Reservoir (MOS capacitors, nfet_01v8 8 x 8 um) | VDDP droop (mV) | Read access (ns) | Write time (ns) |
 |---|---|---|---|---|
