@@ -102,6 +102,24 @@ def standby_plot():
     save(figure, "standby_temperature.png")
 
 
+def sleep_plot():
+    folders = simulate("sleep_current", "tt", at="temp=" + ",".join(str(temp) for temp in TEMPERATURES))
+    points = sorted((setting(folder, "temp"), *logged(folder, ["array_na", "periphery_na"])) for folder in folders)
+    for temp, array, periphery in points:
+        print(f"sleep current at tt 1.8 V, {temp:g} C: array {array:.3f} nA, periphery {periphery:.3f} nA")
+    temps = [point[0] for point in points]
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.semilogy(temps, [point[1] for point in points], "o-", label="array")
+    axes.semilogy(temps, [point[2] for point in points], "s-", label="periphery and header")
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("sleep current (nA)")
+    axes.set_title("Whole macro in sleep, VDDP at VSS, tt 1.8 V, extracted array", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    save(figure, "sleep_temperature.png")
+
+
 def butterfly_plot():
     folders = simulate("snm", "tt", samples=0)
     sweep, q_out, qb_out = snm.read_curves(folders[0] / snm.DATA_FILE)
@@ -120,7 +138,7 @@ def butterfly_plot():
 
 def main():
     DOC.mkdir(exist_ok=True)
-    plots = {"access": read_access_plot, "standby": standby_plot, "butterfly": butterfly_plot}
+    plots = {"access": read_access_plot, "standby": standby_plot, "sleep": sleep_plot, "butterfly": butterfly_plot}
     chosen = sys.argv[1:] or list(plots)
     unknown = [name for name in chosen if name not in plots]
     if unknown:
