@@ -20,13 +20,13 @@ def read(path):
         raise WaveError(f"{path} holds fewer than two points")
     names = [bare(name) for name in lines[0]]
 
-    # Drop the scale's second copy, which 'wrdata all' writes as a vector of its own
-    repeated = len(names) > 1 and names[1] == names[0]
-    if repeated:
-        if any(len(words) > 1 and words[1] != words[0] for words in lines[1:]):
+    # Drop the scale's second copy, which 'wrdata all' writes as a vector of its own in name order
+    if names.count(names[0]) == 2:
+        copy = names.index(names[0], 1)
+        if any(len(words) > copy and words[copy] != words[0] for words in lines[1:]):
             raise WaveError(f"{path} has two columns named {names[0]} with different values")
-        names = names[:1] + names[2:]
-        lines = [words[:1] + words[2:] for words in lines]
+        names = names[:copy] + names[copy + 1:]
+        lines = [words[:copy] + words[copy + 1:] for words in lines]
     if len(set(names)) != len(names):
         raise WaveError(f"{path} names a column twice: {' '.join(names)}")
     rows = []

@@ -23,7 +23,14 @@ def test_scale_written_twice_is_read_once():
     assert columns["a"][1] == 1.5
 
 
-@pytest.mark.parametrize("name", ["garbled_number.txt", "short_line.txt", "absent.txt", "scale_twice_differs.txt"])
+def test_scale_written_again_among_the_vectors_is_read_once():
+    columns = waves.read(CASES / "scale_later.txt")
+    assert list(columns) == ["time", "a", "b"]
+    assert columns["b"][1] == 0.4
+
+
+@pytest.mark.parametrize("name", ["garbled_number.txt", "short_line.txt", "absent.txt", "scale_twice_differs.txt",
+                                  "scale_later_differs.txt"])
 def test_bad_files_fail(name):
     with pytest.raises(waves.WaveError):
         waves.read(CASES / name)
