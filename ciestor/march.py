@@ -106,11 +106,18 @@ def model():
 PROGRAMS = {"function": march, "unique": unique, "access": access, "power": power, "model": model}
 
 # Cells set before the run: the access bench leaves every other cell of column 15 at 0, which
-# leaks most onto RBL in a read of 1; the standby bench holds a checkerboard.
+# leaks most onto RBL in a read of 1; the standby, power, idle and sleep benches hold a checkerboard.
 PRESETS = {"access": ("xdut.xarray", lambda row, column: 0),
            "standby": ("xarray", lambda row, column: (row + column) & 1),
            "power": ("xdut.xarray", lambda row, column: (row + column) & 1),
-           "leakage": ("xarray", lambda row, column: (row + column) & 1)}
+           "leakage": ("xarray", lambda row, column: (row + column) & 1),
+           "sleep": ("xdut.xarray", lambda row, column: (row + column) & 1),
+           "sleep_current": ("xarray", lambda row, column: (row + column) & 1)}
+
+
+# Benches that set Q alone and let the latch settle QB. In every iteration of the operating point
+# ngspice spends time on each .ic node that grows with the circuit, so the sleep benches halve it.
+Q_ONLY = ("sleep", "sleep_current")
 
 
 def preset(name):
@@ -120,14 +127,17 @@ def preset(name):
     for row in range(ROWS):
         for column in range(COLUMNS):
             high, low = ("q", "qb") if bit(row, column) else ("qb", "q")
-            lines.append(f".ic v({storage_node(name, row, column, high)})={{vdd}} v({storage_node(name, row, column, low)})=0")
+            if name in Q_ONLY:
+                lines.append(f".ic v({storage_node(name, row, column, 'q')})={'{vdd}' if bit(row, column) else 0}")
+            else:
+                lines.append(f".ic v({storage_node(name, row, column, high)})={{vdd}} v({storage_node(name, row, column, low)})=0")
     return "\n".join(lines) + "\n"
 
 
 # The macro benches run the extracted array, which is one flat subcircuit inside the macro.
 # The sign-off renames probes only below a listed cell placed in the deck itself, and not at all in
 # a command bench's decks, so these benches name the flat nodes (xdut.xarray.xr0c0_q) themselves.
-FLAT_BELOW_ARRAY = ("access", "power", "leakage")
+FLAT_BELOW_ARRAY = ("access", "power", "leakage", "sleep", "sleep_current")
 
 
 def storage_node(name, row, column, node):
@@ -143,7 +153,9 @@ def preset_nodes(name):
 
 # Currents that each bench with saved storage nodes also keeps
 SAVED_CURRENTS = {"standby": ".save vsupply#branch",
-                  "leakage": ".save i(varray) i(vperiphery) i(vground_array) v(vdd_array)"}
+                  "leakage": ".save i(varray) i(vperiphery) i(vground_array) v(vdd_array)",
+                  "sleep": ".save i(vmacro) v(vdd)",
+                  "sleep_current": ".save i(varray) i(vperiphery) i(vground_array) v(xperiphery.vddp)"}
 
 
 def saves(name):
