@@ -75,7 +75,8 @@ def test_decoder_edges_that_may_fail_are_listed():
 
 
 # Fault targets
-@pytest.mark.parametrize("fault, row", [("decoder_a3_as_a2", "decoder_rows"), ("sense_widths_swapped", "model_sense")])
+@pytest.mark.parametrize("fault, row", [("decoder_a3_as_a2", "decoder_rows"), ("sense_widths_swapped", "model_sense"),
+                                        ("sleep_dout_pmos_on_vss", "sleep_entry_dout")])
 def test_faults_aim_at_short_rows(fault, row):
     entry = next(entry for entry in config()["fault"] if entry["name"] == fault)
     assert entry["fails"] == f"spec:{row}"
@@ -103,3 +104,17 @@ def test_datasheet_rows_run_at_every_corner():
     for name in ("datasheet_read", "datasheet_standby", "model_sense"):
         assert "corners" not in rows[name], name
     assert rows["cell_standby"]["corners"] == ["ff"] and rows["cell_standby"]["max"] == 15
+
+
+def test_sleep_current_runs_only_at_its_two_corners():
+    rows = [row for row in config()["spec"] if row["figure"].startswith("sleep_current.")]
+    print(f"rows on the sleep current bench: {[row['name'] for row in rows]}")
+    assert {tuple(row["corners"]) for row in rows} == {("ff",), ("tt",)}
+    for row in rows:
+        assert row.get("at") == ({"temp": [37]} if row["corners"] == ["tt"] else None), row["name"]
+
+
+def test_sleep_fault_reruns_the_short_entry_bench():
+    rows = {row["name"]: row for row in config()["spec"]}
+    assert rows["sleep_entry_dout"]["figure"].startswith("sleep_entry.")
+    assert "corners" not in rows["sleep_entry_dout"]
