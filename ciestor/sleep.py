@@ -237,6 +237,7 @@ def measure_wake(columns, plan, vdd):
     rise = edges.crossing(time, clock, vdd / 2, 1, fall)
     figures["t_wake_ns"] = (edges.crossing(time, waves.column(columns, "xdut.xperiphery.vddp"), AWAKE * vdd, 1, fall) - fall) * 1e9
     figures["wake_gap_ns"] = (rise - fall) * 1e9
+    figures["wake_edge_vddp_share"] = edges.level_at(time, waves.column(columns, "xdut.xperiphery.vddp"), rise) / vdd
 
     # Watch every word line from the start of the run to the first rising edge
     level, _ = highest(columns, line_names(), time[0], rise)

@@ -187,6 +187,7 @@ def test_wake_known_answers():
     assert wrong == set() and figures["cells_wrong"] == 0
     assert figures["t_wake_ns"] == pytest.approx(4.75, abs=0.01)
     assert figures["wake_gap_ns"] == pytest.approx(T_WAKE - 0.05, abs=0.01)
+    assert figures["wake_edge_vddp_share"] == pytest.approx(1.0, abs=1e-6)
     assert figures["wordline_max_share"] == pytest.approx(0.05, abs=1e-3)
     assert figures["wake_read_ns"] == pytest.approx(2.0, abs=0.01)
     assert figures["wake_peak_ma"] == pytest.approx(2.0, rel=1e-3)
@@ -234,6 +235,11 @@ def test_cell_flipped_before_the_first_access_is_found_even_if_later_written():
                                                VDD * (plan.cycles[2].word & 1), columns["xdut.xarray.xr15c0_q"])
     columns["xdut.xarray.xr15c0_qb"] = VDD - columns["xdut.xarray.xr15c0_q"]
     assert (15, 0) in sleep.measure_wake(columns, plan, VDD)[1]
+
+
+def test_vddp_at_the_first_edge():
+    columns, plan = wake_columns(vddp_top=0.97 * VDD)
+    assert sleep.measure_wake(columns, plan, VDD)[0]["wake_edge_vddp_share"] == pytest.approx(0.97, abs=1e-6)
 
 
 def test_vddp_that_never_wakes_fails():

@@ -20,11 +20,12 @@ The deck starts with SLEEP high, CLK low, RE high and A at 15, VDDP at 0 V by `.
 | wordline_max_share | highest of the 16 WL and 16 RWL from the start to CLK at 50 % rising, as a share of VDD |
 | wake_read_ns | CLK at 50 % to the slowest DOUT at 50 % among the eight columns that read 0 in the first read |
 | cells_wrong | cells off their state at 0.9 VDD 0.5 ns before the first edge or 5 ns after the last falling edge, or read wrong on DOUT before a capture or on the flip-flops after it, each cell counted once |
+| wake_edge_vddp_share | VDDP at CLK at 50 % rising, as a share of VDD |
 | wake_peak_ma | highest current from VDD between 2.5 ns and CLK at 10 % rising |
 | wake_charge_pc, wake_energy_pj | charge from VDD over the same window less the current before SLEEP falls, and that charge times VDD |
 | droop_read_mv, droop_write_mv | largest VDD less VDDP from the rising edge of the first read, and of the write, to 15 ns later |
 
-The current before SLEEP falls is mostly the deck's raised gmin (below), about 30 to 45 nA, and is only subtracted.
+The current before SLEEP falls is mostly the deck's raised gmin (below), about 30 to 45 nA, and is only subtracted. The charge window ends at the first rising edge, so it holds the whole wake only when that edge comes well after t_wake. With the edge at t_wake, the last 5 % of VDDP's recharge falls into the first cycle, and wake_charge_pc is about 7 % low.
 
 ## Entry
 
@@ -48,12 +49,35 @@ The wake deck runs `.tran 100p T 0 1n` with breakpoints every 50 ps for 1.5 ns a
 | tmax 1 ns, no breakpoints | 74 | 6.144 | 1.277 | 5.703 | 0.0008 | 2.137 |
 | tmax 1 ns and the breakpoints above | 615 | 6.068 | 1.191 | 5.704 | 0.0028 | 2.073 |
 
+## Figures
+
+Each corner ran once with `signoff sim` on the extracted array and the schematic periphery, with T_WAKE_NS set to 12 ns for these runs, so VDDP was fully up at the first edge (wake_edge_vddp_share 1.000 to 1.001) and the wake charge is the whole wake's.
+
+| Corner | t_wake_ns | wake_read_ns | wake_peak_ma | wake_charge_pc | wake_energy_pj | droop_read_mv | droop_write_mv | dout_sleep_max_share |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.22 | 1.224 | 2.15 | 6.67 | 12.0 | 61 | 77 | 0.0017 |
+| ss | 6.04 | 2.073 | 1.19 | 5.69 | 9.2 | 50 | 62 | 0.0072 |
+| ff | 3.37 | 0.929 | 3.31 | 7.69 | 15.2 | 75 | 83 | 0.0025 |
+| sf | 5.99 | 1.415 | 1.31 | 5.98 | 9.7 | 60 | 70 | 0.0034 |
+| fs | 4.85 | 1.772 | 1.56 | 5.77 | 9.3 | 53 | 68 | 0.0058 |
+
+No cell was wrong in any run. With the first edge at t_wake instead, VDDP is at 95 % of VDD as the first read starts, and that read is slower and droops further: at ss with T_WAKE_NS at 6.0 ns, wake_read_ns was 2.235 and droop_read_mv 102 (6.3 % of VDD), and at tt with T_WAKE_NS at 4.43 ns, 1.288 and 96 mV.
+
+| Sleep current (sleep_current) | array_na | periphery_na | macro_na |
+|---|---|---|---|
+| ff, 1.98 V, 70 °C | 2.416 | 0.381 | 2.796 |
+| tt, 1.8 V, 37 °C | 0.197 | 0.051 | 0.248 |
+
 ## Cost
 
 Measured with GNU time around `signoff sim` on this machine, with up to four other macro runs beside it:
 
 | Run | CPU time (user) | Peak memory |
 |---|---|---|
-| sleep_wake, each corner | 95 to 104 s | 3.0 GB |
-| sleep_entry, each corner | 39 to 48 s | 3.0 GB |
+| sleep_wake, each corner | 94 to 104 s | 3.0 GB |
+| sleep_entry, each corner | 38 to 50 s | 3.0 GB |
+| sleep_entry with the planted fault, each corner | 39 to 48 s | 3.0 GB |
 | sleep_current at ff | 69 s | 2.7 GB |
+| sleep_current at tt, 37 °C | 81 s | 2.7 GB |
+
+A CI run takes the five wake and five entry runs, two sleep-current runs and five fault runs: about 1,080 s of user and 45 s of system time, 19 CPU minutes in all.
