@@ -8,7 +8,7 @@ The retention mode is checked by three testbenches on the macro with the extract
 | sleep_entry | command, `python3 -m ciestor.sleep entry` | read at row 15, then entry tOH after its falling edge | sleep_entry_retention, sleep_entry_lines, sleep_entry_dout |
 | sleep_current | plain deck, benches/sleep_current.sp | the macro in sleep with VDDP at VSS, gmin 1e-16 | sleep_macro, sleep_macro_body |
 
-The two cases are command benches because their stimulus depends on the corner: the wake clocks its first rising edge T_WAKE_NS after SLEEP falls, and the entry raises SLEEP T_OH_NS after the last falling edge, both read from model/params/CORNER.svh. ciestor.sleep writes one deck a case and corner from benches/sleep.sp and the stimulus, runs it through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and fails with a plain message when the parameter file gives no T_WAKE_NS. The cells are preset by the extracted array's flat names, so the benches refuse a schematic array.
+The two cases are command benches because their stimulus depends on the corner. The wake clocks its first rising edge T_WAKE_NS after SLEEP falls, and the entry raises SLEEP T_OH_NS after the last falling edge, both read from model/params/CORNER.svh. ciestor.sleep writes one deck a case and corner from benches/sleep.sp and the stimulus, runs it through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and fails with a plain message when the parameter file gives no T_WAKE_NS. The cells are preset by the extracted array's flat names, so the benches refuse a schematic array.
 
 ## Wake
 
@@ -25,7 +25,7 @@ The deck starts with SLEEP high, CLK low, RE high and A at 15, VDDP at 0 V by `.
 | wake_charge_pc, wake_energy_pj | charge from VDD over the same window less the current before SLEEP falls, and that charge times VDD |
 | droop_read_mv, droop_write_mv | largest VDD less VDDP from the rising edge of the first read, and of the write, to 15 ns later |
 
-The current before SLEEP falls is mostly the deck's raised gmin (below), about 30 to 45 nA, and is only subtracted. The charge window ends at the first rising edge, so it holds the whole wake only when that edge comes well after t_wake. With the edge at t_wake, the last 5 % of VDDP's recharge falls into the first cycle, and wake_charge_pc is about 7 % low.
+The current before SLEEP falls is mostly the deck's raised gmin (below), about 30 to 45 nA, and is only subtracted. The charge window ends at the first rising edge, so it holds the whole wake only when that edge comes well after t_wake. With the edge at t_wake, the last 5 % of VDDP's recharge falls into the first cycle, and wake_charge_pc is 5 to 7 % low.
 
 ## Entry
 
@@ -33,7 +33,7 @@ The deck starts awake with the cells on the checkerboard, reads row 15 at 2 ns a
 
 ## Sleep current
 
-The deck feeds the array and the periphery from separate supplies, as the idle testbench does, holds SLEEP high and every other input low, starts with VDDP at 0 V by `.ic` and the cells on the checkerboard, and averages from 20 to 40 ns. ciestor.sleep checks every cell at both ends of the window before it prints. The figure is an upper bound of the settled sleep current: the headers' leakage falls as VDDP rises, and the periphery then draws from VDDP, not from VDD.
+The deck feeds the array and the periphery from separate supplies, as the idle testbench does, holds SLEEP high and every other input low, starts with VDDP at 0 V by `.ic` and the cells on the checkerboard, and averages from 20 to 40 ns. ciestor.sleep checks every cell at both ends of the window before it prints. The figure is an upper bound of the settled sleep current, because the headers' leakage falls as VDDP rises and the periphery then draws from VDDP, not from VDD.
 
 ## Operating point
 
@@ -61,7 +61,7 @@ Each corner ran once with `signoff sim` on the extracted array and the schematic
 | sf | 5.99 | 1.415 | 1.31 | 5.98 | 9.7 | 60 | 70 | 0.0034 |
 | fs | 4.85 | 1.772 | 1.56 | 5.77 | 9.3 | 53 | 68 | 0.0058 |
 
-No cell was wrong in any run. With the first edge at t_wake instead, VDDP is at 95 % of VDD as the first read starts, and that read is slower and droops further: at ss with T_WAKE_NS at 6.0 ns, wake_read_ns was 2.235 and droop_read_mv 102 (6.3 % of VDD), and at tt with T_WAKE_NS at 4.43 ns, 1.288 and 96 mV.
+No cell was wrong in any run. With the first edge at t_wake instead, VDDP is at 95 % of VDD as the first read starts, and that read is slower and droops further. At ss with T_WAKE_NS at 6.0 ns, wake_read_ns was 2.235 and droop_read_mv 102 (6.3 % of VDD), and at tt with T_WAKE_NS at 4.43 ns they were 1.288 and 96 mV.
 
 | Sleep current (sleep_current) | array_na | periphery_na | macro_na |
 |---|---|---|---|
@@ -80,4 +80,4 @@ Measured with GNU time around `signoff sim` on this machine, with up to four oth
 | sleep_current at ff | 69 s | 2.7 GB |
 | sleep_current at tt, 37 °C | 81 s | 2.7 GB |
 
-A CI run takes the five wake and five entry runs, two sleep-current runs and five fault runs: about 1,080 s of user and 45 s of system time, 19 CPU minutes in all.
+A CI run takes the five wake and five entry runs, two sleep-current runs and five fault runs, about 1,080 s of user and 45 s of system time, or 19 CPU minutes in all.
