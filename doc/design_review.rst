@@ -316,8 +316,14 @@ Cases and their cover
    * - DR-33
      - risks a row
      - The retention plan clamped DOUT to VSS against the DOUT inverter that drives it high.
-     - The DOUT stage becomes a NOR2 of the sense output and SLEEP.
-     - Open until release 0.6.
+     - The DOUT stage is a NOR2 of the sense output and SLEEP on VDDP (sense M8 and M10 in
+       series, M9 and M11 in parallel), so in sleep its series PMOS is off and M11 holds DOUT at 0
+       with nothing fighting. Only WL, RWL and PCHB are clamped, each to the level that its driver
+       gives in the low phase.
+     - Own rows sleep_wake (t_wake), sleep_wake_read (first read after wake), sleep_entry_dout
+       (DOUT at most 0.1 VDD after entry) and sleep_entry_lines at every corner, on the extracted
+       array. The planted fault sleep_dout_pmos_on_vss, the series PMOS's gate on VSS, must fail
+       sleep_entry_dout. Rows output_hold and capture_margin recheck DOUT's rise through two PMOS.
    * - DR-34
      - risks CI
      - Moving the idle macro run into a command bench loses signoff's renaming, so it could not
@@ -345,5 +351,10 @@ Cases and their cover
    * - DR-37
      - minor
      - An hvt header sized for a 10 ns wake leaks 2.9 nA at ff, and each wake costs about 21 pJ.
-     - A pfet_01v8 header at L = 0.35, and the energy of a sleep cycle in the datasheet.
-     - Open until release 0.6.
+     - The header is a pfet_01v8 at L = 0.35, eight fingers of 4.5 um, with 4.0 pF of MOS
+       capacitors on VDDP, sized for a droop inside 5 % of VDD in the access testbench at ss (note
+       on the sleep header's size). The datasheet gives the wake's charge and energy and the
+       shortest gap for which sleep saves energy at tt 37 °C and at ff.
+     - Own rows sleep_macro (at most 10 nA at ff) and sleep_macro_body (at most 1 nA at tt
+       37 °C) on the sleep_current testbench, sleep_wake (at most 20 ns) at every corner, and the
+       datasheet's Retention mode section.
