@@ -8,7 +8,8 @@ access on BL and BLB, and a three-NMOS read stack onto a precharged RBL. The per
 static CMOS with no control logic, so the clock alone sequences precharge and access. Every
 periphery device that holds the full supply while the macro idles is a high-threshold PMOS, so the
 whole idle macro draws 0.29 nA at 1.8 V and 37 °C and 4.4 nA at 1.98 V and 70 °C, more than half
-of it in the cells.
+of it in the cells. A retention mode (SLEEP) cuts the periphery's supply behind header switches
+while the array keeps its data, and brings the macro down to 0.25 nA and 2.8 nA.
 
 Leaf cells are xschem schematics in cells/, the levels above them are hand-written SPICE in
 spice/, the testbenches are ngspice decks in benches/, and the measurement code is Python in
@@ -218,7 +219,7 @@ failed is listed in signoff/pending.
 | `make function` | builds the netlists and runs the function testbench at tt |
 | `make crossings` | runs each block's shortest testbench at the six crossings and writes the Crossings record (outside CI, about 15 minutes) |
 | `make model-params` | runs the model bench at every corner and writes model/params/ (about 15 minutes with five runs side by side) |
-| `make datasheet` | runs the datasheet's curves and writes doc/read_access_vdd.png, doc/standby_temperature.png and doc/butterfly.png (about 15 minutes) |
+| `make datasheet` | runs the datasheet's curves and writes doc/read_access_vdd.png, doc/standby_temperature.png, doc/sleep_temperature.png and doc/butterfly.png (about 20 minutes) |
 | `make test` | builds the netlists and the layout, runs the pytest tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `make test` fails on SIGNOFF FAIL or ERROR. CI runs .ci/run, which installs the packages and
@@ -228,7 +229,7 @@ it chose. `make jobs` prints that count alone, and JOBS on the make command line
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power, model) or the schematic copy (function, unique); the model bench also runs the timing and leakage block runs on the schematic blocks |
+| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power, model, idle and the sleep testbenches) or the schematic copy (function, unique); the model bench also runs the timing, leakage and wake block runs on the schematic blocks |
 | signoff/ciestor_array.toml | analog | the drawn array alone: DRC, LVS, extraction, its standby row at ff and the layout fault |
 
 ## Simulation cost
@@ -316,5 +317,5 @@ by side, 123 CPU minutes would take about 62 minutes, inside CI's 120.
 signoff/pending lists every row that is not met yet with its best figure, and every part of the
 specification that is not built yet. CI prints it at the end of each run. Every row of the
 specification is built and met, so it holds no row of signoff's. It lists the findings of the
-design review that later releases cover (DR-33 and DR-37 in release 0.6, DR-32 in the 64-word
-organisation), under keys of the project's own, so that they stay in sight until they are built.
+design review that a later release covers (DR-32, in the 64-word organisation), under a key of the
+project's own, so that it stays in sight until it is built.
