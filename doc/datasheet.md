@@ -218,28 +218,41 @@ other words keep their data.
 
 | Corner | t_wake (ns) | First read after wake (ns) | Peak current from VDD on wake (mA) | Wake charge (pC) | Wake energy (pJ) | VDDP droop, read and write (mV) |
 |---|---|---|---|---|---|---|
-WAKE_TABLE
+| tt, 1.8 V, 27 °C | 4.22 | 1.288 | 2.15 | 6.67 | 12.0 | 96 and 77 |
+| ss, 1.62 V, 0 °C | 6.04 | 2.196 | 1.19 | 5.69 | 9.2 | 80 and 62 |
+| ff, 1.98 V, 70 °C | 3.37 | 0.968 | 3.31 | 7.69 | 15.2 | 108 and 83 |
+| sf, 1.62 V, 70 °C | 5.99 | 1.495 | 1.31 | 5.98 | 9.7 | 87 and 70 |
+| fs, 1.62 V, 0 °C | 4.84 | 1.874 | 1.56 | 5.77 | 9.3 | 82 and 68 |
 
 t_wake is SLEEP at 50 % falling to VDDP at 95 % of VDD, from VDDP at VSS. The first read after
 wake is CLK at 50 % to the slowest DOUT at 50 %, at row 15, with CLK rising t_wake after SLEEP
-falls, where t_wake is the model's figure of the corner. That read starts while VDDP is still at
-95 % of VDD, so it droops further than a read in steady operation. The figures of t_wake, the first
-read and the droop come from the sleep_wake testbench of the CI run of release 0.6 (extracted
-array in the schematic periphery). The wake charge and energy are taken from VDD over the whole
-wake, less the current before SLEEP falls, in runs of the same testbench with the first edge 12 ns
-after SLEEP (`signoff sim`, note on the sleep testbenches). During a write or a read in steady
-operation VDDP droops by 50 to 83 mV in the same runs, at most 5.1 % of VDD at ss.
+falls, where t_wake is the model's figure of the corner (3.54 to 6.33 ns, a little longer than
+the macro's own). That read starts while VDDP is still at 96 % of VDD, so it droops further than a
+read in steady operation and takes up to 4.6 % longer than tACC. The droop is the largest VDD
+less VDDP in that first read and in the write two cycles later. The figures of t_wake, the first
+read, the peak current and the droop come from the sleep_wake testbench of the CI run of release
+0.6 (extracted array in the schematic periphery). The wake charge and energy are taken from VDD
+over the whole wake, less the current before SLEEP falls, in runs of the same testbench with the
+first edge 12 ns after SLEEP (`signoff sim`, note on the sleep testbenches). A read in steady
+operation droops VDDP by 50 to 75 mV in those runs, 3.1 % of VDD at ss.
 
 ### Sleep current
 
-SLEEP_TABLE
+| Corner | Array (nA) | Periphery and header (nA) | Whole macro in sleep (nA) | Model I_sleep (nA) | Whole idle macro (nA) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 37 °C | 0.197 | 0.051 | 0.248 | 0.253 | 0.289 |
+| ff, 1.98 V, 70 °C | 2.416 | 0.381 | 2.796 | 2.860 | 4.446 |
 
 The sleep current is taken with VDDP at VSS, the state after a long sleep, from the sleep_current
 testbench (whole macro, every cell on a checkerboard and checked at both ends of the window, gmin
-at 1e-16 S). It is an upper bound of the settled current, because the headers leak less as VDDP
-rises and the periphery then draws from VDDP, not from VDD. Nearly all of it is the array's own
-leakage, which does not change in sleep. The periphery's share is the header and the write stacks
-and NOR2 hold devices on the precharged bitlines, and the n-wells of the switched blocks.
+at 1e-16 S), in the CI run of release 0.6. It is an upper bound of the settled current, because
+the headers leak less as VDDP rises and the periphery then draws from VDDP, not from VDD. Nearly
+all of it is the array's own leakage, which does not change in sleep. The periphery's share is
+mostly the n-wells of the switched blocks, which stay on VDD, with the header and the write stacks
+on the precharged bitlines. The model's I_sleep comes from the block runs of the model bench at ff
+and of the idle testbench at tt 37 °C, and the idle macro from the model bench at ff and the idle
+testbench at tt 37 °C, all in the same CI run. The specification's rows of the project's own hold
+the macro in sleep to 10 nA at ff and 1 nA at tt 37 °C.
 
 ![Sleep current against temperature](sleep_temperature.png)
 
@@ -252,13 +265,18 @@ the wake energy in the table above. Sleep saves the difference between the idle 
 current for as long as it lasts, so it saves energy once the gap is longer than the wake energy
 divided by VDD times that difference.
 
-BREAK_TABLE
+| Corner | Wake energy (pJ) | Idle less sleep current (nA) | Shortest gap for which sleep saves energy |
+|---|---|---|---|
+| tt, 1.8 V, 37 °C | 12.0 | 0.041 | 0.16 s |
+| ff, 1.98 V, 70 °C | 15.2 | 1.65 | 4.7 ms |
 
 Both inputs to this gap are upper bounds: the wake energy is that of a VDDP collapsed to VSS, and
 the sleep current that with VDDP at VSS. After a shorter sleep VDDP has fallen less and the wake
-recharges only what the periphery leaked. At body temperature the low-leakage periphery already
-leaves the idle macro within a fifth of its array, so sleep pays back only over gaps of a fraction
-of a second. At the hot corner it pays back within milliseconds. The energy that your own logic
+recharges only what the periphery leaked. The wake energy at tt was taken at 27 °C, where it is a
+charge of capacitors and hardly moves with temperature. At body temperature the low-leakage
+periphery draws only about a third of the idle macro, so sleep saves 14 % of the idle current and
+pays back only over gaps of a fraction of a second. At the hot corner it saves 37 % and pays back
+within milliseconds. The energy that your own logic
 spends to drive SLEEP (the headers' gates, 33 clamps and 16 DOUT stages) is not included.
 
 ## Cell stability
