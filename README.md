@@ -62,8 +62,8 @@ falls, the first rising edge of CLK must wait t_wake, while the headers recharge
 ## Results
 
 Every figure below comes from the final run of .ci/run on a clean clone on 2026-12-26 (commit
-07da2e1), which ran `signoff run` on each configuration in signoff/. The access, standby, power
-and model testbenches simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
+f661a12), which ran `signoff run` on each configuration in signoff/. The access, standby, power,
+model, idle and sleep testbenches simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
 function and unique testbenches simulate the schematic copy of the array with wire loads taken
 from the extraction (marked schematic). The periphery is the schematic in every run, and so are the blocks of the
 model bench's timing search. signoff's own table labels every row of this models configuration
@@ -76,34 +76,43 @@ found the extraction at every corner. The worst corner is given where a row runs
 |---|---|---|---|---|
 | function_tt: both patterns, 256 bits each, read back at 50 MHz | 0 errors | 0 errors, 512 bits | tt | schematic |
 | function: the same at every corner | 0 errors | 0 errors at all five corners | all equal | schematic |
-| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, slower of columns 15 and 8 | at most 6.0 ns (stretch 3.5) | 1.892 ns (tt 1.126, ff 0.866, sf 1.302, fs 1.608) | ss | extracted |
-| write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | 0.167 ns | ss | extracted |
+| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, slower of columns 15 and 8 | at most 6.0 ns (stretch 3.5) | 2.099 ns (tt 1.240, ff 0.946, sf 1.433, fs 1.795) | ss | extracted |
+| write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | 0.189 ns | ss | extracted |
 | hold_snm: hold SNM, worst of 30 mismatch samples at each corner | at least 150 mV | 469.4 mV | sf, sample 2 | schematic |
 | write_margin: VDD minus the WL flip voltage, worst of 30 samples at each corner | at least 300 mV | 495.9 mV | fs, sample 15 | schematic |
 | standby: array current, word lines low, bitlines precharged, gmin 1e-16 | at most 2.0 uA (stretch 1.0) | 0.00242 uA | ff (the row's corner) | extracted |
-| idle_macro: whole idle macro, CLK low, cells preset and checked, gmin 1e-16 | at most 100 nA (goal 30) | 4.42 nA, of which the array 2.42 nA | ff (the row's corner) | extracted array, schematic periphery |
-| idle_macro_body: the same at tt, 1.8 V, 37 °C | at most 5 nA (goal 1) | 0.286 nA, of which the array 0.197 nA | tt 37 °C (the row's corner) | extracted array, schematic periphery |
-| supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 79.6 uA | tt (the row's corner) | extracted array, schematic periphery |
-| model_read: model read access against the extracted macro at the same corner | at most 15 % | 2.17 % (tt 1.67, ss 2.02, ff 1.88, sf 1.82) | fs | model against extracted |
+| idle_macro: whole idle macro, CLK low, cells preset and checked, gmin 1e-16 | at most 100 nA (goal 30) | 4.45 nA, of which the array 2.42 nA | ff (the row's corner) | extracted array, schematic periphery |
+| idle_macro_body: the same at tt, 1.8 V, 37 °C | at most 5 nA (goal 1) | 0.289 nA, of which the array 0.197 nA | tt 37 °C (the row's corner) | extracted array, schematic periphery |
+| supply: macro current, alternating write and read at 50 MHz | at most 120 uA | 80.4 uA | tt (the row's corner) | extracted array, schematic periphery |
+| model_read: model read access against the extracted macro at the same corner | at most 15 % | 8.55 % (tt 7.12, ss 7.70, ff 6.53, sf 6.78) | fs | model against extracted |
 | unique: sixteen address-unique words written and read back | 0 errors | 0 errors, 256 bits | tt | schematic |
-| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.650 V | fs | extracted |
-| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.9993 | ff | extracted |
-| write_neighbour_rbl: lowest RBL above the sense trip of a column beside one written to 0 | at least 0.15 V | 0.535 V | fs | extracted |
-| write_neighbour_dout: lowest DOUT as a share of VDD in the same writes | at least 0.85 | 0.9948 | ff | extracted |
-| precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.128 ns | ff | extracted |
+| sleep_retention: cells wrong after a wake from VDDP at VSS, all 256 storage nodes, reads of rows 15 and 0, a write and readback | 0 cells | 0 at all five corners | all equal | extracted |
+| sleep_wake: t_wake, SLEEP at 50 % falling to VDDP at 95 % of VDD | at most 20 ns (goal 10) | 6.04 ns (tt 4.22, ff 3.37, sf 5.99, fs 4.84) | ss | extracted |
+| sleep_wake_lines: highest WL and RWL from sleep to the first rising edge | at most 0.1 VDD (goal 0.05) | 0.0037 VDD | ff | extracted |
+| sleep_wake_read: first read after wake, CLK rising t_wake after SLEEP | at most 6 ns | 2.196 ns (tt 1.288, ff 0.968, sf 1.495, fs 1.874) | ss | extracted |
+| sleep_entry_retention: cells wrong after entry, a read and all 256 storage nodes | 0 cells | 0 at all five corners | all equal | extracted |
+| sleep_entry_lines: highest WL and RWL through the entry | at most 0.1 VDD (goal 0.05) | 0.0011 VDD | ff | extracted |
+| sleep_entry_dout: highest DOUT from 2 ns after SLEEP rises | at most 0.1 VDD | 0.0068 VDD | ss | extracted |
+| sleep_macro: whole macro in sleep, VDDP at VSS, cells preset and checked, gmin 1e-16 | at most 10 nA (goal 4) | 2.80 nA, of which the array 2.42 nA | ff (the row's corner) | extracted array, schematic periphery |
+| sleep_macro_body: the same at tt, 1.8 V, 37 °C | at most 1 nA (goal 0.3) | 0.248 nA, of which the array 0.197 nA | tt 37 °C (the row's corner) | extracted array, schematic periphery |
+| read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.647 V | fs | extracted |
+| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.954 | ff | extracted |
+| write_neighbour_rbl: lowest RBL above the sense trip of a column beside one written to 0 | at least 0.15 V | 0.531 V | fs | extracted |
+| write_neighbour_dout: lowest DOUT as a share of VDD in the same writes | at least 0.85 | 0.958 | tt | extracted |
+| precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.129 ns | ff | extracted |
 | ciestor_array standby (own row of the array alone, bitlines held through resistors) | at most 2.0 uA | 0.00242 uA | ff (the row's corner) | extracted |
 | decoder_rows: word lines that rise unselected or stay low when selected (decoder testbench) | 0 | 0 at all five corners | all equal | schematic |
-| decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.090 ns | ff | schematic |
-| decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.136 ns | ff | schematic |
+| decoder_rise_margin: PCHBF at 90 % before WCLK or RCLK at 10 % | at least 0 ns | 0.086 ns | ff | schematic |
+| decoder_fall_margin: last word line at 10 % before PCHBF at 90 % falling | at least 0 ns | 0.135 ns | ff | schematic |
 | column_errors: one column with 16 bitcells, both writes and reads | 0 | 0 at all five corners | all equal | schematic |
 | column_we_re: WE and RE high together, the addressed cell written and the other 15 unchanged | 0 | 0 at all five corners | all equal | schematic |
-| setup_address: 5 ns less the signed setup of A, WE and RE | at least 0 ns | 5.077 ns (setup -0.077 ns, A) | ff | schematic |
+| setup_address: 5 ns less the signed setup of A, WE and RE | at least 0 ns | 5.021 ns (setup -0.021 ns, A) | ss | schematic |
 | hold_address: 5 ns less the signed hold of A, WE and RE | at least 0 ns | 5.116 ns (hold -0.116 ns, WE and RE) | ff | schematic |
-| setup_data: 5 ns less the signed setup of DIN and WE, one column | at least 0 ns | 5.223 ns (setup -0.223 ns, WE) | ff | schematic |
+| setup_data: 5 ns less the signed setup of DIN and WE, one column | at least 0 ns | 5.246 ns (setup -0.246 ns, WE) | ff | schematic |
 | hold_data: 5 ns less the signed hold of DIN and WE, one column | at least 0 ns | 4.832 ns (hold +0.168 ns, DIN) | sf | schematic |
-| output_hold: CLK falling to DOUT leaving its low level | at least 0 ns | 0.975 ns | ff | schematic |
-| capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.963 ns | ff | schematic |
-| standby_model: model I_standby against the whole idle macro | at most 15 % | 0.93 % | ff (the row's corner) | model against extracted array, schematic periphery |
+| output_hold: CLK falling to DOUT leaving its low level | at least 0 ns | 0.986 ns | ff | schematic |
+| capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.974 ns | ff | schematic |
+| standby_model: model I_standby against the whole idle macro | at most 15 % | 0.92 % | ff (the row's corner) | model against extracted array, schematic periphery |
 | cell_standby: 256 I_cell against the idle macro's array ground current | at most 15 % | 1.69 % | ff (the row's corner) | model against extracted array |
 | datasheet_read: model read access against the model on the committed parameters | at most 10 % | 0.00 % at all five corners | all equal | model |
 | datasheet_standby: model I_standby against the model on the committed parameters | at most 10 % | 0.00 % at all five corners | all equal | model |
@@ -112,9 +121,11 @@ found the extraction at every corner. The worst corner is given where a row runs
 The planted layout fault (in a patched copy of the layout script, the word line stubs of the
 mirrored rows are drawn unmirrored) is caught by LVS in that run. The two circuit faults aim at
 short rows. The decoder fault (the upper predecoder takes A2 on both inputs) fails decoder_rows
-with 4 wrong lines at every corner, and the read-path fault (the widths of the sense stage's first
-inverter swapped) fails model_sense with 30.9 to 49.7 % against its 5 % at every corner, both in
-the same CI run.
+with 4 wrong lines at every corner, the read-path fault (the widths of the sense stage's first
+inverter swapped) fails model_sense with 30.1 to 53.6 % against its 5 % at every corner, and the
+retention fault (the gate of the DOUT stage's series PMOS on VSS in place of SLEEP, so that the
+NOR2 fights its own hold device in sleep) fails sleep_entry_dout with DOUT at 0.52 to 0.65 VDD
+after entry against its 0.1 VDD at every corner, all in the same CI run.
 The same layout fault also fails DRC, with eight m1.1 errors in the KLayout deck and eight met1.1
 errors in Magic (`signoff run signoff/ciestor_array.toml --only drc` on a patched copy of the
 layout with the swapped RBL track), because the misplaced stubs break the width rule of metal 1.
@@ -133,7 +144,8 @@ time, these nets draw the same charge on the schematic copy as on the extracted 
 
 doc/datasheet.md is the user guide to the macro: its pins and timing diagram, the timing at each
 corner, the behavioural model, the supply and standby current with the leakage budget by block,
-the cell's stability, the area and its main curves. The behavioural model, model/ciestor.sv, has
+the retention mode with its sequence, wake time, sleep current and energy, the cell's stability,
+the area and its main curves. The behavioural model, model/ciestor.sv, has
 the macro's pins and a 16 x 16 memory. Its read access is t_wordline + t_bitline + t_sense and its
 standby current 256 I_cell + 16 I_column + 16 I_row + I_clock. In sleep its current is
 256 I_cell + 16 I_column,sleep + 16 I_row,sleep + I_clock,sleep + I_header, and an access is good
@@ -281,25 +293,37 @@ their CPU time by 40 to 49 % and still reads every bit back with DOUT settled mo
 (note on integration and step). The access testbench holds its fine step through DOUT's return
 after the read, which ends the trapezoidal rule's ringing there for 4 % more CPU time.
 
-The final clean-clone CI run of release 0.5 on 2026-12-26 (commit 07da2e1, with an empty HOME)
-took 19 minutes of wall time and 110 CPU minutes (107.1 user, 2.7 system, from `times` at the end
-of .ci/run) on this machine's eight cores, with 7 jobs chosen from 24.1 GB of available memory.
-signoff's spec check took 1037 s, its faults 22 s, and signoff/ciestor_array.toml about a minute.
-The final run of release 0.4 (commit 977d089) took 18 minutes and 95 CPU minutes. The run time of
-each testbench, taken from its run folders and near its CPU time, because every run has one
-ngspice thread, is given for both:
+The final clean-clone CI run of release 0.6 on 2026-12-26 (commit f661a12, with an empty HOME)
+took 23 minutes of wall time and 135 CPU minutes (131.9 user, 3.3 system, from `times` at the end
+of .ci/run; GNU time around .ci/run gave 1374.7 s wall, 7912.8 s user and 197.3 s system, with a
+peak of 3.0 GB) on this machine's eight cores, with 7 jobs chosen from 24.1 GB of available memory.
+signoff's spec check took 1173 s, its faults 121 s, and signoff/ciestor_array.toml about a minute.
+Both configurations ended SIGNOFF PASS. On two cores with two macro runs side by side, 135 CPU
+minutes would take about 68 minutes, inside CI's 120. The final run of release 0.5 (commit 07da2e1)
+took 19 minutes and 110 CPU minutes, and that of release 0.4 (commit 977d089) 18 minutes and 95
+CPU minutes. The run time of each testbench, taken from its run folders and near its CPU time,
+because every run has one ngspice thread, is given for each:
 
-| Testbench | Runs | Release 0.4 (s) | Release 0.5 (s) | Peak memory (GB) |
-|---|---|---|---|---|
-| model (timing search, block runs, the model and the macro's read; the idle macro at ff) | 5 | 2757 | 3031 | 2.91 |
-| function | 5 | 1105 | 1331 | 2.92 |
-| access | 5 | 1227 | 1172 | 2.91 |
-| idle (leakage blocks and the idle macro at tt 37 °C) | 1 | not in CI | 265 | 2.62 |
-| power | 1 | 156 | 168 | 2.91 |
-| unique | 1 | 117 | 137 | 2.92 |
-| wmargin, snm | 150 each | 82 and 66 | 98 and 70 | 0.10 |
-| standby | 1 | 45 | 45 | 2.18 |
-| model_sense, decoder, column | 5 each | 32, 23 and 17 | 36, 22 and 17 | 0.34, 0.31 and 0.21 |
+| Testbench | Runs | Release 0.4 (s) | Release 0.5 (s) | Release 0.6 (s) | Peak memory (GB) |
+|---|---|---|---|---|---|
+| model (timing search, block runs, the model and the macro's read; the idle macro at ff) | 5 | 2757 | 3031 | 3324 | 2.98 |
+| function | 5 | 1105 | 1331 | 1443 | 2.97 |
+| access | 5 | 1227 | 1172 | 1347 | 2.99 |
+| sleep_wake (wake from a collapsed VDDP, reads, a write and its readback) | 5 | not built | not built | 465 | 3.0 |
+| sleep_entry (a read and the entry into sleep) | 5, and 5 with the retention fault | not built | not built | 222, and about 220 | 3.0 |
+| sleep_current (the macro in sleep at ff and at tt 37 °C) | 2 | not built | not built | 162 | 2.7 |
+| idle (leakage blocks and the idle macro at tt 37 °C) | 1 | not in CI | 265 | 152 | 2.67 |
+| power | 1 | 156 | 168 | 168 | 2.98 |
+| unique | 1 | 117 | 137 | 140 | 2.97 |
+| wmargin, snm | 150 each | 82 and 66 | 98 and 70 | 92 and 81 | 0.10 |
+| standby | 1 | 45 | 45 | 46 | 2.18 |
+| model_sense, decoder, column | 5 each | 32, 23 and 17 | 36, 22 and 17 | 34, 25 and 18 | 0.35, 0.32 and 0.21 |
+
+Release 0.6 takes 25 CPU minutes more than release 0.5. The three sleep testbenches and the
+retention fault take about 18 of them. The rest is the header in the supply path of every run, and
+a timing search that simulates about 4 % more cycles at about 11 % more CPU time each (note on the
+sleep header and the active rows). The total stays inside the 150 CPU minutes that release 0.4 set
+aside for releases 0.5 and 0.6.
 
 The release 0.4 figures are from its run at commit 455fbe1, which gave the same totals as its final
 run. Release 0.5 takes 15 CPU minutes more. Most of it is the idle testbench at body temperature

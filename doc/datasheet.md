@@ -4,7 +4,7 @@ Ciestor is a 16-word by 16-bit single-port SRAM macro on SKY130 1.8 V devices, f
 buffers whose data must survive long idle periods on very little current. It works from 1.62 to
 1.98 V and 0 to 70 °C at clock rates up to 50 MHz. The bitcell is the data-aware read-write assist
 (DARWA) 11T cell, so the array itself leaks about 0.2 nA at 1.8 V and 37 °C, and the whole idle
-macro about 0.3 nA. The periphery is
+macro about 0.3 nA, or 0.25 nA in its retention mode. The periphery is
 static CMOS with no control logic and no input latches. The clock alone sequences precharge and
 access, so you drive the address, enables and data directly and capture DOUT on the falling edge.
 
@@ -47,7 +47,7 @@ Because there are no input latches, A, WE, RE and DIN must be stable from tSU be
 edge until tH after the falling edge. Change them in the middle of the low phase. tSU and tH are
 signed. A negative tSU means that an input may still change that long after the rising edge, and a
 negative tH that it may change that long before the falling edge. Over every corner the worst tSU
-is -0.077 ns (A at ff) and the worst tH is +0.168 ns (DIN at sf), so an input may change at the
+is -0.021 ns (A at ss) and the worst tH is +0.168 ns (DIN at sf), so an input may change at the
 rising edge itself, but DIN must be held at least 0.17 ns past the falling edge, because DIN
 drives the write stacks directly while the word line is still falling.
 
@@ -64,16 +64,18 @@ word and DOUT unknown.
 
 | Corner | VDD, temperature | tACC (ns) | Write time (ns) | tSU (ns) | tH (ns) | tOH (ns) | Capture margin (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.8 V, 27 °C | 1.126 | 0.108 | -0.099 | +0.121 | 1.299 | 1.249 |
-| ss | 1.62 V, 0 °C | 1.892 | 0.167 | -0.126 | +0.137 | 2.000 | 1.922 |
-| ff | 1.98 V, 70 °C | 0.866 | 0.094 | -0.077 | +0.121 | 0.975 | 0.963 |
-| sf | 1.62 V, 70 °C | 1.302 | 0.115 | -0.095 | +0.168 | 1.566 | 1.505 |
-| fs | 1.62 V, 0 °C | 1.608 | 0.152 | -0.151 | +0.090 | 1.584 | 1.526 |
+| tt | 1.8 V, 27 °C | 1.240 | 0.118 | -0.074 | +0.121 | 1.315 | 1.266 |
+| ss | 1.62 V, 0 °C | 2.099 | 0.189 | -0.021 | +0.137 | 2.038 | 1.960 |
+| ff | 1.98 V, 70 °C | 0.946 | 0.101 | -0.048 | +0.121 | 0.986 | 0.974 |
+| sf | 1.62 V, 70 °C | 1.433 | 0.126 | -0.027 | +0.168 | 1.588 | 1.527 |
+| fs | 1.62 V, 0 °C | 1.795 | 0.173 | -0.097 | +0.090 | 1.616 | 1.557 |
 
 tACC is CLK at 50 % rising to DOUT at 50 % falling, for a read of 0 at row 15, the row farthest
 from the sense stages, timed at column 15, the column farthest from the decoder, and at the inner
-column 8, and the table gives the slower of the two (column 8, by 4 to 10 ps). The write time is WL at 50 % to the crossing of Q and QB at row 15, column 15.
-Both come from the access testbench on the extracted array inside the schematic periphery.
+column 8, and the table gives the slower of the two (column 8, by 4 to 11 ps). The write time is WL at 50 % to the crossing of Q and QB at row 15, column 15.
+Both come from the access testbench on the extracted array inside the schematic periphery. The
+periphery runs from VDDP behind the sleep header, whose droop makes read access 9 to 12 % longer
+than in release 0.5 (note on the sleep header and the active rows).
 
 tSU and tH are found as a memory characteriser finds them, on the schematic blocks: clock_gen, the
 decoder and a column of 16 cells with its flip-flop for A, WE and RE, and one column for DIN and
@@ -85,7 +87,7 @@ is bracketed by a passing and a failing point at most 20 ps apart and given sign
 gives the worst input of each corner (A for tSU, DIN for tH at every corner). tOH is CLK at 50 %
 falling to DOUT at 10 % rising after a read of 0, and the capture margin is the time that DOUT
 stays low after the flip-flop's clock edge, less the flip-flop's own hold. Every figure in the
-table comes from the clean-clone CI run of release 0.5 on 2026-12-26 (access testbench and model
+table comes from the clean-clone CI run of release 0.6 on 2026-12-26 (access testbench and model
 bench at every corner).
 
 ![Read access against VDD](read_access_vdd.png)
@@ -125,11 +127,11 @@ makes DOUT unknown.
 
 | Corner | t_wordline (ns) | t_bitline (ns) | t_sense (ns) | Model tACC (ns) | Extracted macro tACC (ns) | Model error |
 |---|---|---|---|---|---|---|
-| tt | 0.485 | 0.420 | 0.196 | 1.101 | 1.120 | 1.67 % |
-| ss | 0.732 | 0.700 | 0.413 | 1.843 | 1.881 | 2.02 % |
-| ff | 0.413 | 0.300 | 0.132 | 0.845 | 0.861 | 1.88 % |
-| sf | 0.612 | 0.442 | 0.218 | 1.272 | 1.296 | 1.82 % |
-| fs | 0.596 | 0.606 | 0.362 | 1.563 | 1.598 | 2.17 % |
+| tt | 0.503 | 0.426 | 0.215 | 1.144 | 1.232 | 7.12 % |
+| ss | 0.770 | 0.713 | 0.440 | 1.923 | 2.084 | 7.70 % |
+| ff | 0.427 | 0.302 | 0.148 | 0.878 | 0.939 | 6.53 % |
+| sf | 0.638 | 0.449 | 0.240 | 1.327 | 1.423 | 6.78 % |
+| fs | 0.622 | 0.618 | 0.389 | 1.629 | 1.781 | 8.55 % |
 
 t_wordline is CLK at 50 % to RWL15 at 50 %, t_bitline is RWL15 at 50 % to RBL15 at the sense
 stage's trip point, and t_sense is that trip to DOUT15 at 50 %, with the flip-flop on DOUT. The
@@ -137,17 +139,19 @@ trip point is taken from a DC sweep of the sense stage. The word-line and column
 extracted array as their load, and the sense run carries the extracted capacitance of RBL15 and
 RWL15. The last two columns compare the model's read, timed by its Icarus testbench, with the read
 of 0 at row 15, column 15 of the extracted macro at the same corner, a write followed by the read.
-They come from the model bench (`make model-params`, run on 2026-12-25), which signoff also runs at
-every corner, where the specification allows the model 15 %. The model reads 1.7 to 2.2 % fast,
-because the sense run's t_sense is 11 to 34 ps shorter than the same stage inside the extracted
-column.
+They come from the model bench in the CI run of release 0.6, whose block runs gave the same
+parameters as `make model-params` on 2026-12-26, and the specification allows the model 15 %. The
+model reads 6.5 to 8.6 % fast. Each block run feeds its gates through the same sleep header as the
+macro, but carries only its own block, so VDDP droops less in the block runs than in the macro,
+where every block draws from VDDP in the same edge. Before the header the model read 1.7 to 2.2 %
+fast.
 
 ## Supply current and energy
 
-At tt, 1.8 V and 27 °C, with writes and reads alternating at 50 MHz, the macro draws 79.6 µA, so
-a cycle takes about 2.87 pJ (power testbench, extracted array inside the schematic periphery, from
-the CI run of release 0.5 on 2026-12-26). The wider high-threshold drivers of the low-leakage
-periphery add about 6 µA to the 73.6 µA of release 0.4.
+At tt, 1.8 V and 27 °C, with writes and reads alternating at 50 MHz, the macro draws 80.4 µA, so
+a cycle takes about 2.89 pJ (power testbench, extracted array inside the schematic periphery, from
+the CI run of release 0.6 on 2026-12-26). The wider high-threshold drivers of the low-leakage
+periphery added about 6 µA to the 73.6 µA of release 0.4, and the sleep header 0.8 µA more.
 
 ## Standby current
 
@@ -159,12 +163,12 @@ the whole idle macro draws little more than its 256 cells.
 | Block | Count | tt, 1.8 V, 37 °C (nA) | ff, 1.98 V, 70 °C (nA) | Release 0.4, tt 37 °C (nA) | Release 0.4, ff (nA) |
 |---|---|---|---|---|---|
 | bitcell | 256 | 0.198 | 2.457 | 0.198 | 2.457 |
-| column periphery (precharge, write driver, keeper, sense) | 16 | 0.028 | 1.005 | 9.34 | 471.2 |
+| column periphery (precharge, write driver, keeper, sense) | 16 | 0.031 | 1.036 | 9.34 | 471.2 |
 | row driver | 16 | 0.033 | 0.462 | 32.98 | 2460.9 |
 | predecoder | 2 | 0.015 | 0.265 | 6.54 | 405.6 |
 | clock_gen | 1 | 0.012 | 0.267 | 9.19 | 930.4 |
-| Model I_standby, the sum | | 0.286 | 4.457 | 58.25 | 4270.5 |
-| Whole idle macro | | 0.286 | 4.415 | 58.25 | 4270.4 |
+| Model I_standby, the sum | | 0.289 | 4.487 | 58.25 | 4270.5 |
+| Whole idle macro | | 0.289 | 4.446 | 58.25 | 4270.4 |
 | of which the array | | 0.197 | 2.416 | 0.197 | 2.42 |
 
 Each block's figure is its count times the idle current of one block, taken from a transient with
@@ -173,12 +177,12 @@ its inputs held as an idle clock leaves them, its cell states set and checked, a
 the address and the data low, and every cell on a checkerboard, checked at both ends of the window.
 Its array share is the current out of the array's own ground, so it includes the bitline leakage
 that reaches the cells through the precharge devices. The figures of this release come from the
-idle testbench (`signoff sim signoff/ciestor.toml idle --corner tt --at temp=37` and `--corner ff
---at temp=70`, run on 2026-12-25), and those of release 0.4 from the same testbench and the CI run
+CI run of release 0.6 (the idle testbench at tt 37 °C and the model bench at ff, which run the same
+leakage blocks and idle macro), and those of release 0.4 from the same testbench and the CI run
 of release 0.4, when every off PMOS of the periphery was a pfet_01v8 at L = 0.15. The idle macro is
 held to at most 100 nA at ff and 5 nA at tt 37 °C by rows of the project's own (idle_macro and
 idle_macro_body). The specification's array standby at ff is 2 µA at most, and the array alone,
-with its bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.5.
+with its bitlines held, drew 0.00242 µA in the standby testbench of the CI run of release 0.6.
 
 ![Idle current against temperature](standby_temperature.png)
 
@@ -286,7 +290,7 @@ spends to drive SLEEP (the headers' gates, 33 clamps and 16 DOUT stages) is not 
 | Hold SNM | at least 150 mV | 469.4 mV | sf |
 | Write margin, VDD minus the WL flip voltage | at least 300 mV | 495.9 mV | fs |
 
-Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.5 on
+Both come from the schematic bitcell (snm and wmargin testbenches, CI run of release 0.6 on
 2026-12-26). The hold SNM of the nominal cell at tt is 694 mV.
 
 ![Hold butterfly curve](butterfly.png)
