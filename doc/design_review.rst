@@ -331,6 +331,10 @@ Cases and their cover
      - The idle macro run presets its cells and checks them at both ends of its window by their
        flat names in the extracted array.
      - Own rows standby_model and cell_standby at ff, and the pytest cases of the cell check.
+       In release 0.6 the sleep current is a plain deck (sleep_current). The wake and entry runs
+       are command benches, because their stimulus takes the corner's t_wake and tOH from the
+       committed parameters, and each presets its cells and checks all 256 by their flat names
+       in the extracted array (rows sleep_retention and sleep_entry_retention).
    * - DR-35
      - blocks the specification
      - A short bench that reruns the sense stage against the committed t_sense would move a

@@ -26,7 +26,7 @@ The word lines stay low through the wake, so the array does not move t_wake at a
 
 ## Results
 
-`signoff sim signoff/ciestor.toml model --corner tt` (schematic blocks, 1.8 V, 27 C) gave the figures below, from which model/params/tt.svh was written. A second run on the written file met every row of the bench at tt. The idle bench, `signoff sim signoff/ciestor.toml idle --corner tt --at temp=37`, runs the same leakage blocks and prints the sleep terms at body temperature (196 s of CPU time, 2.67 GB with its idle macro). The other four corners were not run with the sleep terms.
+`signoff sim signoff/ciestor.toml model --corner tt` (schematic blocks, 1.8 V, 27 C) gave the figures below, from which model/params/tt.svh was written. A second run on the written file met every row of the bench at tt. The idle bench, `signoff sim signoff/ciestor.toml idle --corner tt --at temp=37`, runs the same leakage blocks and prints the sleep terms at body temperature (196 s of CPU time, 2.67 GB with its idle macro). `make model-params` then wrote ss, ff, sf and fs from the model bench at those corners, and the CI run of release 0.6 met every row of the model bench at every corner on the committed files (datasheet_read and datasheet_standby 0 % at every corner). Its t_wake is 3.54 ns at ff, 6.33 ns at ss, 6.28 ns at sf and 5.09 ns at fs, 5 to 6 % longer than the sleep_wake testbench's macro in the same run, and its I_sleep at ff is 2.86 nA against the 2.80 nA of the whole macro in sleep (sleep_current testbench).
 
 | Figure | tt, 27 C (model bench) | tt, 37 C (idle bench) |
 |---|---|---|

@@ -126,5 +126,6 @@ bench runs the same search at every corner, CI should take about 5 CPU minutes m
 
 ## Not run
 
-The model bench, the idle and sleep testbenches, snm and wmargin were not run here. The crossings
-were not run again.
+The model bench, the idle and sleep testbenches, snm and wmargin were not run here. The CI run of
+release 0.6 ran every testbench at every corner of its rows on the merged circuit and met every
+row, with the figures recorded in the README, and `make crossings` was run again on it.
