@@ -546,6 +546,11 @@ module ciestor_tb;
         #(HALF_NS - PROBE_NS);
         check("at the falling edge in sleep", UNKNOWN);
         clk = 1'b0;
+        finish_in_sleep();
+    endtask
+
+    // Hold DOUT unknown for the output hold after a falling edge in sleep, then low, and wake
+    task automatic finish_in_sleep();
         #(T_OH_NS - MARGIN_NS);
         check("before the output hold time in sleep", UNKNOWN);
         #(2 * MARGIN_NS);
@@ -592,12 +597,7 @@ module ciestor_tb;
         #(HALF_NS - delay - PROBE_NS);
         check("at the falling edge", UNKNOWN);
         clk = 1'b0;
-        #(T_OH_NS - MARGIN_NS);
-        check("before the output hold time in sleep", UNKNOWN);
-        #(2 * MARGIN_NS);
-        check("after the output hold time in sleep", LOW);
-        #(HALF_NS / 2 - T_OH_NS - MARGIN_NS);
-        leave_sleep();
+        finish_in_sleep();
     endtask
 
     // Drop SLEEP in the high phase of a cycle that started asleep
@@ -701,27 +701,21 @@ module ciestor_tb;
             end_case();
         end
 
-        begin_case("sleep_rise_high_read");
-        row = random_row();
-        sleep_rise_in_high_phase(1'b0, 1'b1, row, random_word());
-        reference[row] = UNKNOWN;
-        end_case();
+        sleep_edge_case("sleep_rise_high_read", 1'b1, 1'b0, 1'b1);
+        sleep_edge_case("sleep_rise_high_write", 1'b1, 1'b1, 1'b0);
+        sleep_edge_case("sleep_fall_high_read", 1'b0, 1'b0, 1'b1);
+        sleep_edge_case("sleep_fall_high_idle", 1'b0, 1'b0, 1'b0);
+    endtask
 
-        begin_case("sleep_rise_high_write");
+    // Move SLEEP while CLK is high; only the addressed word turns unknown
+    task automatic sleep_edge_case(input string name, input bit rising, input logic write, input logic read);
+        logic [3:0] row;
+        begin_case(name);
         row = random_row();
-        sleep_rise_in_high_phase(1'b1, 1'b0, row, random_word());
-        reference[row] = UNKNOWN;
-        end_case();
-
-        begin_case("sleep_fall_high_read");
-        row = random_row();
-        sleep_fall_in_high_phase(1'b0, 1'b1, row, random_word());
-        reference[row] = UNKNOWN;
-        end_case();
-
-        begin_case("sleep_fall_high_idle");
-        row = random_row();
-        sleep_fall_in_high_phase(1'b0, 1'b0, row, random_word());
+        if (rising)
+            sleep_rise_in_high_phase(write, read, row, random_word());
+        else
+            sleep_fall_in_high_phase(write, read, row, random_word());
         reference[row] = UNKNOWN;
         end_case();
     endtask

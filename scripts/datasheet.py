@@ -84,40 +84,33 @@ def read_access_plot():
     save(figure, "read_access_vdd.png")
 
 
-def standby_plot():
-    folders = simulate("idle", "tt", at="temp=" + ",".join(str(temp) for temp in TEMPERATURES))
+def temperature_plot(bench, labels, ylabel, title, name):
+    """Array and periphery current of one bench against temperature at tt, on a log scale."""
+    folders = simulate(bench, "tt", at="temp=" + ",".join(str(temp) for temp in TEMPERATURES))
     points = sorted((setting(folder, "temp"), *logged(folder, ["array_na", "periphery_na"])) for folder in folders)
     for temp, array, periphery in points:
-        print(f"idle current at tt 1.8 V, {temp:g} C: array {array:.3f} nA, periphery {periphery:.3f} nA")
+        print(f"{bench} at tt 1.8 V, {temp:g} C: array {array:.3f} nA, periphery {periphery:.3f} nA")
     temps = [point[0] for point in points]
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.semilogy(temps, [point[1] for point in points], "o-", label="array")
-    axes.semilogy(temps, [point[2] for point in points], "s-", label="periphery")
+    axes.semilogy(temps, [point[1] for point in points], "o-", label=labels[0])
+    axes.semilogy(temps, [point[2] for point in points], "s-", label=labels[1])
     axes.set_xlabel("temperature (°C)")
-    axes.set_ylabel("idle current (nA)")
-    axes.set_title("Whole macro idle, CLK low, tt 1.8 V, extracted array", fontsize=9)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()
-    save(figure, "standby_temperature.png")
+    save(figure, name)
+
+
+def standby_plot():
+    temperature_plot("idle", ("array", "periphery"), "idle current (nA)",
+                     "Whole macro idle, CLK low, tt 1.8 V, extracted array", "standby_temperature.png")
 
 
 def sleep_plot():
-    folders = simulate("sleep_current", "tt", at="temp=" + ",".join(str(temp) for temp in TEMPERATURES))
-    points = sorted((setting(folder, "temp"), *logged(folder, ["array_na", "periphery_na"])) for folder in folders)
-    for temp, array, periphery in points:
-        print(f"sleep current at tt 1.8 V, {temp:g} C: array {array:.3f} nA, periphery {periphery:.3f} nA")
-    temps = [point[0] for point in points]
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.semilogy(temps, [point[1] for point in points], "o-", label="array")
-    axes.semilogy(temps, [point[2] for point in points], "s-", label="periphery and header")
-    axes.set_xlabel("temperature (°C)")
-    axes.set_ylabel("sleep current (nA)")
-    axes.set_title("Whole macro in sleep, VDDP at VSS, tt 1.8 V, extracted array", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    save(figure, "sleep_temperature.png")
+    temperature_plot("sleep_current", ("array", "periphery and header"), "sleep current (nA)",
+                     "Whole macro in sleep, VDDP at VSS, tt 1.8 V, extracted array", "sleep_temperature.png")
 
 
 def butterfly_plot():

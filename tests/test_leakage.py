@@ -7,6 +7,8 @@ import pytest
 
 from ciestor import blockrun, leakage, march, waves
 
+import storage_waves
+
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.98
 
@@ -24,20 +26,8 @@ def macro_file(path, flipped=(), drop=None, when_flipped=40e-9):
     time = np.linspace(0.0, 40e-9, 9)
     names = ["time", "time", "i(varray)", "v(vdd_array)"]
     columns = [time, time, np.full_like(time, -1e-9), np.full_like(time, VDD)]
-    for row in range(16):
-        for column in range(16):
-            bit = march.PRESETS["leakage"][1](row, column)
-            q = np.full_like(time, VDD * bit)
-            if (row, column) in flipped:
-                q = np.where(time >= when_flipped, VDD * (1 - bit), q)
-            for node, value in (("q", q), ("qb", VDD - q)):
-                name = march.storage_node("leakage", row, column, node)
-                if name != drop:
-                    names.append(f"v({name})")
-                    columns.append(value)
-    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return storage_waves.write_with_cells(path, names, columns, "leakage", march.PRESETS["leakage"][1], VDD,
+                                          flipped, when_flipped, drop)
 
 
 def test_checkerboard_holds(tmp_path):

@@ -121,10 +121,11 @@ def test_read_fails_on_a_missing_parameter(tmp_path, name):
         icarus.run_read(without(PARAMS, name, tmp_path), tmp_path / "run")
 
 
-def test_read_fails_on_a_zero_timing_parameter(tmp_path):
-    text = PARAMS.read_text().replace("T_SENSE_NS = 0.287", "T_SENSE_NS = 0")
-    assert "T_SENSE_NS = 0;" in text
-    params = tmp_path / "zero_sense.svh"
+@pytest.mark.parametrize("committed, name", [("T_SENSE_NS = 0.287", "T_SENSE_NS"), ("T_WAKE_NS = 6.93", "T_WAKE_NS")])
+def test_read_fails_on_a_zero_timing_parameter(tmp_path, committed, name):
+    text = PARAMS.read_text().replace(committed, f"{name} = 0")
+    assert f"{name} = 0;" in text
+    params = tmp_path / "zero.svh"
     params.write_text(text)
     with pytest.raises(icarus.IcarusError, match="vvp failed"):
         icarus.run_read(params, tmp_path / "run")
@@ -178,15 +179,6 @@ def test_bench_catches_a_model_without_hold_check(tmp_path):
     assert failed and all(name.startswith("hold_") and name.endswith("_inside") for name in failed)
 
 
-def test_read_fails_on_a_zero_wake_time(tmp_path):
-    text = PARAMS.read_text().replace("T_WAKE_NS = 6.93", "T_WAKE_NS = 0")
-    assert "T_WAKE_NS = 0;" in text
-    params = tmp_path / "zero_wake.svh"
-    params.write_text(text)
-    with pytest.raises(icarus.IcarusError, match="vvp failed"):
-        icarus.run_read(params, tmp_path / "run")
-
-
 def planted_model(folder, planted, replacement, what):
     """A copy of the model with one line changed, marked as a deliberate test bug."""
     source = icarus.MODEL.read_text()
@@ -204,29 +196,30 @@ def failed_cases(folder, model, params=PARAMS):
     return sorted(name for name, result in results.items() if result != "ok")
 
 
-def test_bench_catches_a_model_without_the_wake_time(tmp_path):
-    print("checking that a model which is awake as soon as SLEEP falls fails the bench")
-    model = planted_model(tmp_path, "sleep_fault = SLEEP !== 1'b0 || waking;", "sleep_fault = SLEEP !== 1'b0;",
-                          "this copy of the model takes an access inside the wake time as a good one.")
+PLANTED_SLEEP_BUGS = [
+    ("sleep_fault = SLEEP !== 1'b0 || waking;", "sleep_fault = SLEEP !== 1'b0;",
+     "this copy of the model takes an access inside the wake time as a good one.",
+     ["wake_read_inside", "wake_write_inside"], True),
+    ("sleep_fault = SLEEP !== 1'b0 || waking;", "sleep_fault = waking;",
+     "this copy of the model reads and writes while SLEEP is high.",
+     ["sleep_read", "sleep_write"], True),
+    ("wire [15:0] asleep_out = out === '1 ? '0 : 'x;", "wire [15:0] asleep_out = out;",
+     "this copy of the model leaves DOUT high in sleep.",
+     ["sleep_data_kept", "sleep_dout_low", "sleep_read"], False),
+]
+
+
+# Each bug fails exactly its cases, except DOUT left high, which fails those and possibly more
+@pytest.mark.parametrize("planted, replacement, what, caught, exact", PLANTED_SLEEP_BUGS)
+def test_bench_catches_a_planted_sleep_bug(tmp_path, planted, replacement, what, caught, exact):
+    print(f"checking that the bench fails a model in which {what}")
+    model = planted_model(tmp_path, planted, replacement, what)
     failed = failed_cases(tmp_path, model)
     print(f"failed: {failed}")
-    assert failed == ["wake_read_inside", "wake_write_inside"]
-
-
-def test_bench_catches_a_model_that_takes_an_access_in_sleep(tmp_path):
-    model = planted_model(tmp_path, "sleep_fault = SLEEP !== 1'b0 || waking;", "sleep_fault = waking;",
-                          "this copy of the model reads and writes while SLEEP is high.")
-    failed = failed_cases(tmp_path, model)
-    print(f"failed: {failed}")
-    assert failed == ["sleep_read", "sleep_write"]
-
-
-def test_bench_catches_a_model_that_drives_dout_high_in_sleep(tmp_path):
-    model = planted_model(tmp_path, "wire [15:0] asleep_out = out === '1 ? '0 : 'x;", "wire [15:0] asleep_out = out;",
-                          "this copy of the model leaves DOUT high in sleep.")
-    failed = failed_cases(tmp_path, model)
-    print(f"failed: {failed}")
-    assert {"sleep_data_kept", "sleep_dout_low", "sleep_read"} <= set(failed)
+    if exact:
+        assert failed == caught
+    else:
+        assert set(caught) <= set(failed)
 
 
 @pytest.mark.parametrize("setup, hold", [(0.352, 0.418), (-0.243, -0.317)])

@@ -7,6 +7,8 @@ import pytest
 
 from ciestor import edges, march, sleep, waves
 
+import storage_waves
+
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
 T_WAKE, T_OH = 8.0, 1.5
@@ -286,20 +288,8 @@ def current_file(path, flipped=(), drop=None):
     time = np.linspace(0.0, 40e-9, 9)
     names = ["time", "time", "i(varray)", "i(vperiphery)", "i(vground_array)", "v(xperiphery.vddp)"]
     values = [time, time, np.full(9, -2e-9), np.full(9, -1e-9), np.full(9, 2.5e-9), np.linspace(0, 0.002, 9)]
-    for row in range(16):
-        for column in range(16):
-            bit = (row + column) & 1
-            q = np.full(9, VDD * bit)
-            if (row, column) in flipped:
-                q = np.where(time >= 40e-9, VDD * (1 - bit), q)
-            for node, level in (("q", q), ("qb", VDD - q)):
-                name = march.storage_node("sleep_current", row, column, node)
-                if name != drop:
-                    names.append(f"v({name})")
-                    values.append(level)
-    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in zip(*values)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return storage_waves.write_with_cells(path, names, values, "sleep_current", lambda row, column: (row + column) & 1,
+                                          VDD, flipped, 40e-9, drop)
 
 
 def test_sleep_current_known_answers(tmp_path):
