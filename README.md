@@ -131,7 +131,7 @@ errors in Magic (`signoff run signoff/ciestor_array.toml --only drc` on a patche
 layout with the swapped RBL track), because the misplaced stubs break the width rule of metal 1.
 Each block's shortest testbench was also run at the
 six crossings of the supply, temperature and passive corners, outside CI, and signoff found every
-row met at every crossing (Crossings record, made by `make crossings` on 2026-12-25). The passive
+row met at every crossing (Crossings record, made by `make crossings` on 2026-12-26 on the circuit of release 0.6). The passive
 crossings gave the same figures as the ff and ss corners to four digits, because the periphery's
 wire resistors are too small to move an edge and the kit has no model for a wire's capacitance.
 The schematic copy of the array carries wire loads summed from Magic's extraction of the drawn

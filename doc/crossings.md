@@ -15,37 +15,37 @@ signoff found every row met at every crossing.
 
 `signoff sim signoff/ciestor.toml access --corner ss --at temp=70 -j 1 --out build/crossings/ss_1v62_70c/access`
 
-Exit 0, 274 s.
+Exit 0, 302 s.
 
 ```
-access ss temp=70.0: write_ns=0.1749, precharge_gap_ns=0.3662, read_far_ns=1.9004, read_inner_ns=1.9103, read_ns=1.9103, sense_trip_v=0.9315, rbl1_min_v=1.6193, dout1_min_v=1.6194, rbl1_inner_min_v=1.6194, dout1_inner_min_v=1.6194, rbl1_margin_v=0.6878, dout1_min_share=0.9997, neighbour_rbl_min_v=1.5027, neighbour_dout_min_v=1.6177, neighbour_rbl_margin_v=0.5711, neighbour_dout_min_share=0.9986
-row read_access, met on the schematic: 1.9103 ns (at most 6) at ss temp=70.0
-row read_access_stretch, met on the schematic: 1.9103 ns (at most 3.5) at ss temp=70.0
-row write_time, met on the schematic: 0.1749 ns (at most 4) at ss temp=70.0
-row read1_margin, met on the schematic: 0.6878 V (at least 0.15) at ss temp=70.0
-row read1_dout, met on the schematic: 0.9997 share of VDD (at least 0.85) at ss temp=70.0
-row write_neighbour_rbl, met on the schematic: 0.5711 V (at least 0.15) at ss temp=70.0
-row write_neighbour_dout, met on the schematic: 0.9986 share of VDD (at least 0.85) at ss temp=70.0
-row precharge_after_write, met on the schematic: 0.3662 ns (at least 0) at ss temp=70.0
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/ss_1v62_70c/access/spec
+access ss temp=70.0: write_ns=0.1947, precharge_gap_ns=0.3718, read_far_ns=2.1024, read_inner_ns=2.1147, read_ns=2.1147, sense_trip_v=0.9339, rbl1_min_v=1.6189, dout1_min_v=1.5624, rbl1_inner_min_v=1.619, dout1_inner_min_v=1.5624, rbl1_margin_v=0.685, dout1_min_share=0.9644, neighbour_rbl_min_v=1.5034, neighbour_dout_min_v=1.5562, neighbour_rbl_margin_v=0.5695, neighbour_dout_min_share=0.9606
+row read_access, met on the schematic: 2.1147 ns (at most 6) at ss temp=70.0
+row read_access_stretch, met on the schematic: 2.1147 ns (at most 3.5) at ss temp=70.0
+row write_time, met on the schematic: 0.1947 ns (at most 4) at ss temp=70.0
+row read1_margin, met on the schematic: 0.685 V (at least 0.15) at ss temp=70.0
+row read1_dout, met on the schematic: 0.9644 share of VDD (at least 0.85) at ss temp=70.0
+row write_neighbour_rbl, met on the schematic: 0.5695 V (at least 0.15) at ss temp=70.0
+row write_neighbour_dout, met on the schematic: 0.9606 share of VDD (at least 0.85) at ss temp=70.0
+row precharge_after_write, met on the schematic: 0.3718 ns (at least 0) at ss temp=70.0
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, sleep_header and 6 more; runs in build/crossings/ss_1v62_70c/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.9103 | ns | ss temp=70.0 | 1.9103 | 1.9103 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.9103 | ns | ss temp=70.0 | 1.9103 | 1.9103 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1749 | ns | ss temp=70.0 | 0.1749 | 0.1749 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.6878 | V | ss temp=70.0 | 0.6878 | 0.6878 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9997 | share of VDD | ss temp=70.0 | 0.9997 | 0.9997 | met on the schematic |
-| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5711 | V | ss temp=70.0 | 0.5711 | 0.5711 | met on the schematic |
-| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9986 | share of VDD | ss temp=70.0 | 0.9986 | 0.9986 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.3662 | ns | ss temp=70.0 | 0.3662 | 0.3662 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 2.1147 | ns | ss temp=70.0 | 2.1147 | 2.1147 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 2.1147 | ns | ss temp=70.0 | 2.1147 | 2.1147 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1947 | ns | ss temp=70.0 | 0.1947 | 0.1947 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.685 | V | ss temp=70.0 | 0.685 | 0.685 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9644 | share of VDD | ss temp=70.0 | 0.9644 | 0.9644 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5695 | V | ss temp=70.0 | 0.5695 | 0.5695 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9606 | share of VDD | ss temp=70.0 | 0.9606 | 0.9606 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.3718 | ns | ss temp=70.0 | 0.3718 | 0.3718 | met on the schematic |
 
 ### standby
 
 `signoff sim signoff/ciestor.toml standby --corner ss --at temp=70 -j 1 --out build/crossings/ss_1v62_70c/standby`
 
-Exit 0, 54 s.
+Exit 0, 58 s.
 
 ```
 standby ss temp=70.0: array_ua=0.00013998
@@ -63,33 +63,33 @@ Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/s
 
 `signoff sim signoff/ciestor.toml decoder --corner ss --at temp=70 -j 1 --out build/crossings/ss_1v62_70c/decoder`
 
-Exit 0, 6 s.
+Exit 0, 8 s.
 
 ```
-decoder ss temp=70.0: clk_wl_ns=0.83523, clk_rwl_ns=0.83536, margin_rise_ns=0.223, margin_fall_ns=0.3608, wrong_rows=0
+decoder ss temp=70.0: clk_wl_ns=0.89687, clk_rwl_ns=0.89678, margin_rise_ns=0.21841, margin_fall_ns=0.35416, wrong_rows=0, vddp_min_v=1.5437
 row decoder_rows, met on the schematic: 0 lines (at most 0) at ss temp=70.0
-row decoder_rise_margin, met on the schematic: 0.223 ns (at least 0) at ss temp=70.0
-row decoder_fall_margin, met on the schematic: 0.3608 ns (at least 0) at ss temp=70.0
-Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/ss_1v62_70c/decoder/spec
+row decoder_rise_margin, met on the schematic: 0.21841 ns (at least 0) at ss temp=70.0
+row decoder_fall_margin, met on the schematic: 0.35416 ns (at least 0) at ss temp=70.0
+Not a sign-off. Schematic of sleep_header, clock_gen, predecoder, row_driver; runs in build/crossings/ss_1v62_70c/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | ss temp=70.0 | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.223 | ns | ss temp=70.0 | 0.223 | 0.223 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.3608 | ns | ss temp=70.0 | 0.3608 | 0.3608 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.21841 | ns | ss temp=70.0 | 0.21841 | 0.21841 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.35416 | ns | ss temp=70.0 | 0.35416 | 0.35416 | met on the schematic |
 
 ### column
 
 `signoff sim signoff/ciestor.toml column --corner ss --at temp=70 -j 1 --out build/crossings/ss_1v62_70c/column`
 
-Exit 0, 4 s.
+Exit 0, 8 s.
 
 ```
-column ss temp=70.0: q_start=1.62, qb_start=1.1781e-08, q_other=1.1781e-08, qb_other=1.62, t_write0=1.7611e-10, t_write1=1.8268e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.7826e-09, t_rwl_dout=8.9678e-10, out0=-1.2715e-05, rbl1_min=1.6071, dout1_min=1.6195, out1=1.62, t_restore=3.6298e-10, q_we_re0=-1.62, q_we_re1=1.62, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62, kept6_0=1.62 and 27 more
+column ss temp=70.0: q_start=1.62, qb_start=1.1781e-08, q_other=1.1781e-08, qb_other=1.62, t_write0=1.9606e-10, t_write1=2.0002e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.883e-09, t_rwl_dout=9.8978e-10, out0=1.5529e-05, rbl1_min=1.609, dout1_min=1.5842, out1=1.62, vddp_low=1.5532, t_restore=3.6468e-10, q_we_re0=-1.62, q_we_re1=1.62, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62 and 29 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at ss temp=70.0
 row column_we_re, met on the schematic: 0 cells (at most 0) at ss temp=70.0
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/ss_1v62_70c/column/spec
+Not a sign-off. Schematic of sleep_header, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1 and 5 more; runs in build/crossings/ss_1v62_70c/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -101,7 +101,7 @@ Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bit
 
 `signoff sim signoff/ciestor.toml snm --corner ss --at temp=70 --samples 30 -j 1 --out build/crossings/ss_1v62_70c/snm`
 
-Exit 0, 14 s.
+Exit 0, 16 s.
 
 ```
 snm ss temp=70.0 mismatch: hold_mv=589.9..683.2(sigma 23.7)
@@ -117,7 +117,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/ss_1v62_70c/snm
 
 `signoff sim signoff/ciestor.toml wmargin --corner ss --at temp=70 --samples 30 -j 1 --out build/crossings/ss_1v62_70c/wmargin`
 
-Exit 0, 20 s.
+Exit 0, 26 s.
 
 ```
 wmargin ss temp=70.0 mismatch: margin_mv=589.5..796.8(sigma 44.4)
@@ -135,37 +135,37 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/ss_1v62_70c/wmargi
 
 `signoff sim signoff/ciestor.toml access --corner ff --at vdd=1.62 -j 1 --out build/crossings/ff_1v62_70c/access`
 
-Exit 0, 196 s.
+Exit 0, 284 s.
 
 ```
-access ff vdd=1.62: write_ns=0.1345, precharge_gap_ns=0.1718, read_far_ns=1.243, read_inner_ns=1.2483, read_ns=1.2483, sense_trip_v=0.9376, rbl1_min_v=1.6196, dout1_min_v=1.6192, rbl1_inner_min_v=1.6196, dout1_inner_min_v=1.6193, rbl1_margin_v=0.682, dout1_min_share=0.9995, neighbour_rbl_min_v=1.4957, neighbour_dout_min_v=1.6119, neighbour_rbl_margin_v=0.5581, neighbour_dout_min_share=0.995
-row read_access, met on the schematic: 1.2483 ns (at most 6) at ff vdd=1.62
-row read_access_stretch, met on the schematic: 1.2483 ns (at most 3.5) at ff vdd=1.62
-row write_time, met on the schematic: 0.1345 ns (at most 4) at ff vdd=1.62
-row read1_margin, met on the schematic: 0.682 V (at least 0.15) at ff vdd=1.62
-row read1_dout, met on the schematic: 0.9995 share of VDD (at least 0.85) at ff vdd=1.62
-row write_neighbour_rbl, met on the schematic: 0.5581 V (at least 0.15) at ff vdd=1.62
-row write_neighbour_dout, met on the schematic: 0.995 share of VDD (at least 0.85) at ff vdd=1.62
-row precharge_after_write, met on the schematic: 0.1718 ns (at least 0) at ff vdd=1.62
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/ff_1v62_70c/access/spec
+access ff vdd=1.62: write_ns=0.1477, precharge_gap_ns=0.1734, read_far_ns=1.3659, read_inner_ns=1.3722, read_ns=1.3722, sense_trip_v=0.9383, rbl1_min_v=1.6197, dout1_min_v=1.545, rbl1_inner_min_v=1.6197, dout1_inner_min_v=1.545, rbl1_margin_v=0.6814, dout1_min_share=0.9537, neighbour_rbl_min_v=1.4978, neighbour_dout_min_v=1.5541, neighbour_rbl_margin_v=0.5595, neighbour_dout_min_share=0.9593
+row read_access, met on the schematic: 1.3722 ns (at most 6) at ff vdd=1.62
+row read_access_stretch, met on the schematic: 1.3722 ns (at most 3.5) at ff vdd=1.62
+row write_time, met on the schematic: 0.1477 ns (at most 4) at ff vdd=1.62
+row read1_margin, met on the schematic: 0.6814 V (at least 0.15) at ff vdd=1.62
+row read1_dout, met on the schematic: 0.9537 share of VDD (at least 0.85) at ff vdd=1.62
+row write_neighbour_rbl, met on the schematic: 0.5595 V (at least 0.15) at ff vdd=1.62
+row write_neighbour_dout, met on the schematic: 0.9593 share of VDD (at least 0.85) at ff vdd=1.62
+row precharge_after_write, met on the schematic: 0.1734 ns (at least 0) at ff vdd=1.62
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, sleep_header and 6 more; runs in build/crossings/ff_1v62_70c/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.2483 | ns | ff vdd=1.62 | 1.2483 | 1.2483 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.2483 | ns | ff vdd=1.62 | 1.2483 | 1.2483 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1345 | ns | ff vdd=1.62 | 0.1345 | 0.1345 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.682 | V | ff vdd=1.62 | 0.682 | 0.682 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9995 | share of VDD | ff vdd=1.62 | 0.9995 | 0.9995 | met on the schematic |
-| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5581 | V | ff vdd=1.62 | 0.5581 | 0.5581 | met on the schematic |
-| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.995 | share of VDD | ff vdd=1.62 | 0.995 | 0.995 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1718 | ns | ff vdd=1.62 | 0.1718 | 0.1718 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.3722 | ns | ff vdd=1.62 | 1.3722 | 1.3722 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.3722 | ns | ff vdd=1.62 | 1.3722 | 1.3722 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1477 | ns | ff vdd=1.62 | 0.1477 | 0.1477 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.6814 | V | ff vdd=1.62 | 0.6814 | 0.6814 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9537 | share of VDD | ff vdd=1.62 | 0.9537 | 0.9537 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5595 | V | ff vdd=1.62 | 0.5595 | 0.5595 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9593 | share of VDD | ff vdd=1.62 | 0.9593 | 0.9593 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1734 | ns | ff vdd=1.62 | 0.1734 | 0.1734 | met on the schematic |
 
 ### standby
 
 `signoff sim signoff/ciestor.toml standby --corner ff --at vdd=1.62 -j 1 --out build/crossings/ff_1v62_70c/standby`
 
-Exit 0, 50 s.
+Exit 0, 54 s.
 
 ```
 standby ff vdd=1.62: array_ua=0.0014968
@@ -186,30 +186,30 @@ Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/f
 Exit 0, 6 s.
 
 ```
-decoder ff vdd=1.62: clk_wl_ns=0.66293, clk_rwl_ns=0.66294, margin_rise_ns=0.14015, margin_fall_ns=0.18198, wrong_rows=0
+decoder ff vdd=1.62: clk_wl_ns=0.70669, clk_rwl_ns=0.70664, margin_rise_ns=0.1375, margin_fall_ns=0.17968, wrong_rows=0, vddp_min_v=1.5418
 row decoder_rows, met on the schematic: 0 lines (at most 0) at ff vdd=1.62
-row decoder_rise_margin, met on the schematic: 0.14015 ns (at least 0) at ff vdd=1.62
-row decoder_fall_margin, met on the schematic: 0.18198 ns (at least 0) at ff vdd=1.62
-Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/ff_1v62_70c/decoder/spec
+row decoder_rise_margin, met on the schematic: 0.1375 ns (at least 0) at ff vdd=1.62
+row decoder_fall_margin, met on the schematic: 0.17968 ns (at least 0) at ff vdd=1.62
+Not a sign-off. Schematic of sleep_header, clock_gen, predecoder, row_driver; runs in build/crossings/ff_1v62_70c/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | ff vdd=1.62 | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.14015 | ns | ff vdd=1.62 | 0.14015 | 0.14015 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.18198 | ns | ff vdd=1.62 | 0.18198 | 0.18198 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.1375 | ns | ff vdd=1.62 | 0.1375 | 0.1375 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.17968 | ns | ff vdd=1.62 | 0.17968 | 0.17968 | met on the schematic |
 
 ### column
 
 `signoff sim signoff/ciestor.toml column --corner ff --at vdd=1.62 -j 1 --out build/crossings/ff_1v62_70c/column`
 
-Exit 0, 4 s.
+Exit 0, 6 s.
 
 ```
-column ff vdd=1.62: q_start=1.62, qb_start=2.4585e-08, q_other=2.4585e-08, qb_other=1.62, t_write0=9.2739e-11, t_write1=9.5285e-11, q_after0=-1.6199, q_after1=1.6199, t_read0=1.3252e-09, t_rwl_dout=4.8878e-10, out0=-3.6187e-05, rbl1_min=1.6087, dout1_min=1.6193, out1=1.62, t_restore=2.3518e-10, q_we_re0=-1.6199, q_we_re1=1.6199, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62, kept6_0=1.62 and 27 more
+column ff vdd=1.62: q_start=1.62, qb_start=2.4585e-08, q_other=2.4585e-08, qb_other=1.62, t_write0=1.0539e-10, t_write1=1.0774e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.3366e-09, t_rwl_dout=4.9737e-10, out0=-3.4677e-05, rbl1_min=1.6097, dout1_min=1.5853, out1=1.62, vddp_low=1.555, t_restore=2.3584e-10, q_we_re0=-1.62, q_we_re1=1.6199, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62 and 29 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at ff vdd=1.62
 row column_we_re, met on the schematic: 0 cells (at most 0) at ff vdd=1.62
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/ff_1v62_70c/column/spec
+Not a sign-off. Schematic of sleep_header, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1 and 5 more; runs in build/crossings/ff_1v62_70c/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -221,7 +221,7 @@ Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bit
 
 `signoff sim signoff/ciestor.toml snm --corner ff --at vdd=1.62 --samples 30 -j 1 --out build/crossings/ff_1v62_70c/snm`
 
-Exit 0, 14 s.
+Exit 0, 18 s.
 
 ```
 snm ff vdd=1.62 mismatch: hold_mv=537.8..637.8(sigma 25.4)
@@ -237,7 +237,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/ff_1v62_70c/snm
 
 `signoff sim signoff/ciestor.toml wmargin --corner ff --at vdd=1.62 --samples 30 -j 1 --out build/crossings/ff_1v62_70c/wmargin`
 
-Exit 0, 20 s.
+Exit 0, 24 s.
 
 ```
 wmargin ff vdd=1.62 mismatch: margin_mv=707.3..914.2(sigma 44.2)
@@ -255,37 +255,37 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/ff_1v62_70c/wmargi
 
 `signoff sim signoff/ciestor.toml access --corner sf --at vdd=1.98 -j 1 --out build/crossings/sf_1v98_70c/access`
 
-Exit 0, 244 s.
+Exit 0, 282 s.
 
 ```
-access sf vdd=1.98: write_ns=0.0868, precharge_gap_ns=0.1878, read_far_ns=0.895, read_inner_ns=0.8987, read_ns=0.8987, sense_trip_v=1.0967, rbl1_min_v=1.9796, dout1_min_v=1.9788, rbl1_inner_min_v=1.9796, dout1_inner_min_v=1.9788, rbl1_margin_v=0.8829, dout1_min_share=0.9994, neighbour_rbl_min_v=1.8311, neighbour_dout_min_v=1.9681, neighbour_rbl_margin_v=0.7344, neighbour_dout_min_share=0.994
-row read_access, met on the schematic: 0.8987 ns (at most 6) at sf vdd=1.98
-row read_access_stretch, met on the schematic: 0.8987 ns (at most 3.5) at sf vdd=1.98
-row write_time, met on the schematic: 0.0868 ns (at most 4) at sf vdd=1.98
-row read1_margin, met on the schematic: 0.8829 V (at least 0.15) at sf vdd=1.98
-row read1_dout, met on the schematic: 0.9994 share of VDD (at least 0.85) at sf vdd=1.98
-row write_neighbour_rbl, met on the schematic: 0.7344 V (at least 0.15) at sf vdd=1.98
-row write_neighbour_dout, met on the schematic: 0.994 share of VDD (at least 0.85) at sf vdd=1.98
-row precharge_after_write, met on the schematic: 0.1878 ns (at least 0) at sf vdd=1.98
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/sf_1v98_70c/access/spec
+access sf vdd=1.98: write_ns=0.0921, precharge_gap_ns=0.1896, read_far_ns=0.9773, read_inner_ns=0.982, read_ns=0.982, sense_trip_v=1.0971, rbl1_min_v=1.9797, dout1_min_v=1.8847, rbl1_inner_min_v=1.9797, dout1_inner_min_v=1.8847, rbl1_margin_v=0.8826, dout1_min_share=0.9519, neighbour_rbl_min_v=1.8332, neighbour_dout_min_v=1.8942, neighbour_rbl_margin_v=0.7361, neighbour_dout_min_share=0.9567
+row read_access, met on the schematic: 0.982 ns (at most 6) at sf vdd=1.98
+row read_access_stretch, met on the schematic: 0.982 ns (at most 3.5) at sf vdd=1.98
+row write_time, met on the schematic: 0.0921 ns (at most 4) at sf vdd=1.98
+row read1_margin, met on the schematic: 0.8826 V (at least 0.15) at sf vdd=1.98
+row read1_dout, met on the schematic: 0.9519 share of VDD (at least 0.85) at sf vdd=1.98
+row write_neighbour_rbl, met on the schematic: 0.7361 V (at least 0.15) at sf vdd=1.98
+row write_neighbour_dout, met on the schematic: 0.9567 share of VDD (at least 0.85) at sf vdd=1.98
+row precharge_after_write, met on the schematic: 0.1896 ns (at least 0) at sf vdd=1.98
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, sleep_header and 6 more; runs in build/crossings/sf_1v98_70c/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.8987 | ns | sf vdd=1.98 | 0.8987 | 0.8987 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.8987 | ns | sf vdd=1.98 | 0.8987 | 0.8987 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.0868 | ns | sf vdd=1.98 | 0.0868 | 0.0868 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.8829 | V | sf vdd=1.98 | 0.8829 | 0.8829 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9994 | share of VDD | sf vdd=1.98 | 0.9994 | 0.9994 | met on the schematic |
-| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.7344 | V | sf vdd=1.98 | 0.7344 | 0.7344 | met on the schematic |
-| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.994 | share of VDD | sf vdd=1.98 | 0.994 | 0.994 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1878 | ns | sf vdd=1.98 | 0.1878 | 0.1878 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.982 | ns | sf vdd=1.98 | 0.982 | 0.982 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.982 | ns | sf vdd=1.98 | 0.982 | 0.982 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.0921 | ns | sf vdd=1.98 | 0.0921 | 0.0921 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.8826 | V | sf vdd=1.98 | 0.8826 | 0.8826 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9519 | share of VDD | sf vdd=1.98 | 0.9519 | 0.9519 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.7361 | V | sf vdd=1.98 | 0.7361 | 0.7361 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9567 | share of VDD | sf vdd=1.98 | 0.9567 | 0.9567 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1896 | ns | sf vdd=1.98 | 0.1896 | 0.1896 | met on the schematic |
 
 ### standby
 
 `signoff sim signoff/ciestor.toml standby --corner sf --at vdd=1.98 -j 1 --out build/crossings/sf_1v98_70c/standby`
 
-Exit 0, 50 s.
+Exit 0, 56 s.
 
 ```
 standby sf vdd=1.98: array_ua=0.0036446
@@ -303,21 +303,21 @@ Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/s
 
 `signoff sim signoff/ciestor.toml decoder --corner sf --at vdd=1.98 -j 1 --out build/crossings/sf_1v98_70c/decoder`
 
-Exit 0, 6 s.
+Exit 0, 8 s.
 
 ```
-decoder sf vdd=1.98: clk_wl_ns=0.50358, clk_rwl_ns=0.50538, margin_rise_ns=0.10179, margin_fall_ns=0.18899, wrong_rows=0
+decoder sf vdd=1.98: clk_wl_ns=0.52825, clk_rwl_ns=0.52795, margin_rise_ns=0.10013, margin_fall_ns=0.18897, wrong_rows=0, vddp_min_v=1.8779
 row decoder_rows, met on the schematic: 0 lines (at most 0) at sf vdd=1.98
-row decoder_rise_margin, met on the schematic: 0.10179 ns (at least 0) at sf vdd=1.98
-row decoder_fall_margin, met on the schematic: 0.18899 ns (at least 0) at sf vdd=1.98
-Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/sf_1v98_70c/decoder/spec
+row decoder_rise_margin, met on the schematic: 0.10013 ns (at least 0) at sf vdd=1.98
+row decoder_fall_margin, met on the schematic: 0.18897 ns (at least 0) at sf vdd=1.98
+Not a sign-off. Schematic of sleep_header, clock_gen, predecoder, row_driver; runs in build/crossings/sf_1v98_70c/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | sf vdd=1.98 | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.10179 | ns | sf vdd=1.98 | 0.10179 | 0.10179 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.18899 | ns | sf vdd=1.98 | 0.18899 | 0.18899 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.10013 | ns | sf vdd=1.98 | 0.10013 | 0.10013 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.18897 | ns | sf vdd=1.98 | 0.18897 | 0.18897 | met on the schematic |
 
 ### column
 
@@ -326,10 +326,10 @@ Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/cr
 Exit 0, 6 s.
 
 ```
-column sf vdd=1.98: q_start=1.98, qb_start=4.9614e-08, q_other=4.9614e-08, qb_other=1.98, t_write0=8.0658e-11, t_write1=8.6036e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.1957e-09, t_rwl_dout=3.7661e-10, out0=3.8145e-05, rbl1_min=1.9721, dout1_min=1.9793, out1=1.98, t_restore=2.2485e-10, q_we_re0=-1.98, q_we_re1=1.98, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98, kept6_0=1.98 and 27 more
+column sf vdd=1.98: q_start=1.98, qb_start=4.9614e-08, q_other=4.9614e-08, qb_other=1.98, t_write0=7.8685e-11, t_write1=8.1429e-11, q_after0=-1.9799, q_after1=1.9799, t_read0=1.2083e-09, t_rwl_dout=3.8664e-10, out0=3.7117e-05, rbl1_min=1.968, dout1_min=1.9421, out1=1.98, vddp_low=1.9065, t_restore=2.2518e-10, q_we_re0=-1.9799, q_we_re1=1.9799, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98 and 29 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at sf vdd=1.98
 row column_we_re, met on the schematic: 0 cells (at most 0) at sf vdd=1.98
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/sf_1v98_70c/column/spec
+Not a sign-off. Schematic of sleep_header, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1 and 5 more; runs in build/crossings/sf_1v98_70c/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -341,7 +341,7 @@ Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bit
 
 `signoff sim signoff/ciestor.toml snm --corner sf --at vdd=1.98 --samples 30 -j 1 --out build/crossings/sf_1v98_70c/snm`
 
-Exit 0, 14 s.
+Exit 0, 16 s.
 
 ```
 snm sf vdd=1.98 mismatch: hold_mv=573.3..680.8(sigma 27.6)
@@ -375,37 +375,37 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/sf_1v98_70c/wmargi
 
 `signoff sim signoff/ciestor.toml access --corner fs --at vdd=1.98 -j 1 --out build/crossings/fs_1v98_0c/access`
 
-Exit 0, 242 s.
+Exit 0, 278 s.
 
 ```
-access fs vdd=1.98: write_ns=0.1053, precharge_gap_ns=0.1927, read_far_ns=0.9962, read_inner_ns=1.0008, read_ns=1.0008, sense_trip_v=1.1738, rbl1_min_v=1.9796, dout1_min_v=1.979, rbl1_inner_min_v=1.9796, dout1_inner_min_v=1.979, rbl1_margin_v=0.8057, dout1_min_share=0.9995, neighbour_rbl_min_v=1.8415, neighbour_dout_min_v=1.9745, neighbour_rbl_margin_v=0.6677, neighbour_dout_min_share=0.9972
-row read_access, met on the schematic: 1.0008 ns (at most 6) at fs vdd=1.98
-row read_access_stretch, met on the schematic: 1.0008 ns (at most 3.5) at fs vdd=1.98
-row write_time, met on the schematic: 0.1053 ns (at most 4) at fs vdd=1.98
-row read1_margin, met on the schematic: 0.8057 V (at least 0.15) at fs vdd=1.98
-row read1_dout, met on the schematic: 0.9995 share of VDD (at least 0.85) at fs vdd=1.98
-row write_neighbour_rbl, met on the schematic: 0.6677 V (at least 0.15) at fs vdd=1.98
-row write_neighbour_dout, met on the schematic: 0.9972 share of VDD (at least 0.85) at fs vdd=1.98
-row precharge_after_write, met on the schematic: 0.1927 ns (at least 0) at fs vdd=1.98
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/fs_1v98_0c/access/spec
+access fs vdd=1.98: write_ns=0.1149, precharge_gap_ns=0.1946, read_far_ns=1.1007, read_inner_ns=1.1071, read_ns=1.1071, sense_trip_v=1.1747, rbl1_min_v=1.9797, dout1_min_v=1.9001, rbl1_inner_min_v=1.9797, dout1_inner_min_v=1.9001, rbl1_margin_v=0.8049, dout1_min_share=0.9596, neighbour_rbl_min_v=1.841, neighbour_dout_min_v=1.8962, neighbour_rbl_margin_v=0.6663, neighbour_dout_min_share=0.9577
+row read_access, met on the schematic: 1.1071 ns (at most 6) at fs vdd=1.98
+row read_access_stretch, met on the schematic: 1.1071 ns (at most 3.5) at fs vdd=1.98
+row write_time, met on the schematic: 0.1149 ns (at most 4) at fs vdd=1.98
+row read1_margin, met on the schematic: 0.8049 V (at least 0.15) at fs vdd=1.98
+row read1_dout, met on the schematic: 0.9596 share of VDD (at least 0.85) at fs vdd=1.98
+row write_neighbour_rbl, met on the schematic: 0.6663 V (at least 0.15) at fs vdd=1.98
+row write_neighbour_dout, met on the schematic: 0.9577 share of VDD (at least 0.85) at fs vdd=1.98
+row precharge_after_write, met on the schematic: 0.1946 ns (at least 0) at fs vdd=1.98
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, sleep_header and 6 more; runs in build/crossings/fs_1v98_0c/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.0008 | ns | fs vdd=1.98 | 1.0008 | 1.0008 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.0008 | ns | fs vdd=1.98 | 1.0008 | 1.0008 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1053 | ns | fs vdd=1.98 | 0.1053 | 0.1053 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.8057 | V | fs vdd=1.98 | 0.8057 | 0.8057 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9995 | share of VDD | fs vdd=1.98 | 0.9995 | 0.9995 | met on the schematic |
-| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.6677 | V | fs vdd=1.98 | 0.6677 | 0.6677 | met on the schematic |
-| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9972 | share of VDD | fs vdd=1.98 | 0.9972 | 0.9972 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1927 | ns | fs vdd=1.98 | 0.1927 | 0.1927 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.1071 | ns | fs vdd=1.98 | 1.1071 | 1.1071 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.1071 | ns | fs vdd=1.98 | 1.1071 | 1.1071 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1149 | ns | fs vdd=1.98 | 0.1149 | 0.1149 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.8049 | V | fs vdd=1.98 | 0.8049 | 0.8049 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9596 | share of VDD | fs vdd=1.98 | 0.9596 | 0.9596 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.6663 | V | fs vdd=1.98 | 0.6663 | 0.6663 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9577 | share of VDD | fs vdd=1.98 | 0.9577 | 0.9577 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1946 | ns | fs vdd=1.98 | 0.1946 | 0.1946 | met on the schematic |
 
 ### standby
 
 `signoff sim signoff/ciestor.toml standby --corner fs --at vdd=1.98 -j 1 --out build/crossings/fs_1v98_0c/standby`
 
-Exit 0, 54 s.
+Exit 0, 58 s.
 
 ```
 standby fs vdd=1.98: array_ua=0.00051629
@@ -423,21 +423,21 @@ Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/f
 
 `signoff sim signoff/ciestor.toml decoder --corner fs --at vdd=1.98 -j 1 --out build/crossings/fs_1v98_0c/decoder`
 
-Exit 0, 6 s.
+Exit 0, 8 s.
 
 ```
-decoder fs vdd=1.98: clk_wl_ns=0.46541, clk_rwl_ns=0.4654, margin_rise_ns=0.1076, margin_fall_ns=0.20088, wrong_rows=0
+decoder fs vdd=1.98: clk_wl_ns=0.49105, clk_rwl_ns=0.49095, margin_rise_ns=0.10502, margin_fall_ns=0.1991, wrong_rows=0, vddp_min_v=1.881
 row decoder_rows, met on the schematic: 0 lines (at most 0) at fs vdd=1.98
-row decoder_rise_margin, met on the schematic: 0.1076 ns (at least 0) at fs vdd=1.98
-row decoder_fall_margin, met on the schematic: 0.20088 ns (at least 0) at fs vdd=1.98
-Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/fs_1v98_0c/decoder/spec
+row decoder_rise_margin, met on the schematic: 0.10502 ns (at least 0) at fs vdd=1.98
+row decoder_fall_margin, met on the schematic: 0.1991 ns (at least 0) at fs vdd=1.98
+Not a sign-off. Schematic of sleep_header, clock_gen, predecoder, row_driver; runs in build/crossings/fs_1v98_0c/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | fs vdd=1.98 | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.1076 | ns | fs vdd=1.98 | 0.1076 | 0.1076 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.20088 | ns | fs vdd=1.98 | 0.20088 | 0.20088 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.10502 | ns | fs vdd=1.98 | 0.10502 | 0.10502 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.1991 | ns | fs vdd=1.98 | 0.1991 | 0.1991 | met on the schematic |
 
 ### column
 
@@ -446,10 +446,10 @@ Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/cr
 Exit 0, 6 s.
 
 ```
-column fs vdd=1.98: q_start=1.98, qb_start=1.4265e-08, q_other=1.4265e-08, qb_other=1.98, t_write0=9.097e-11, t_write1=9.3824e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.2301e-09, t_rwl_dout=4.1883e-10, out0=4.6681e-05, rbl1_min=1.9538, dout1_min=1.9793, out1=1.98, t_restore=2.0206e-10, q_we_re0=-1.98, q_we_re1=1.98, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98, kept6_0=1.98 and 27 more
+column fs vdd=1.98: q_start=1.98, qb_start=1.4265e-08, q_other=1.4265e-08, qb_other=1.98, t_write0=9.4533e-11, t_write1=9.7069e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.2927e-09, t_rwl_dout=4.8015e-10, out0=4.5171e-05, rbl1_min=1.9529, dout1_min=1.9448, out1=1.98, vddp_low=1.9131, t_restore=2.0152e-10, q_we_re0=-1.98, q_we_re1=1.98, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98 and 29 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at fs vdd=1.98
 row column_we_re, met on the schematic: 0 cells (at most 0) at fs vdd=1.98
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/fs_1v98_0c/column/spec
+Not a sign-off. Schematic of sleep_header, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1 and 5 more; runs in build/crossings/fs_1v98_0c/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -461,7 +461,7 @@ Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bit
 
 `signoff sim signoff/ciestor.toml snm --corner fs --at vdd=1.98 --samples 30 -j 1 --out build/crossings/fs_1v98_0c/snm`
 
-Exit 0, 14 s.
+Exit 0, 16 s.
 
 ```
 snm fs vdd=1.98 mismatch: hold_mv=776.8..876.5(sigma 25.5)
@@ -477,7 +477,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/fs_1v98_0c/snm/
 
 `signoff sim signoff/ciestor.toml wmargin --corner fs --at vdd=1.98 --samples 30 -j 1 --out build/crossings/fs_1v98_0c/wmargin`
 
-Exit 0, 20 s.
+Exit 0, 22 s.
 
 ```
 wmargin fs vdd=1.98 mismatch: margin_mv=773.7..983.6(sigma 45)
@@ -495,31 +495,31 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/fs_1v98_0c/wmargin
 
 `signoff sim scripts/crossings.toml access --corner ff_rc_high -j 1 --out build/crossings/ff_rc_high/access`
 
-Exit 0, 250 s.
+Exit 0, 244 s.
 
 ```
-access ff_rc_high: write_ns=0.094, precharge_gap_ns=0.1277, read_far_ns=0.8624, read_inner_ns=0.866, read_ns=0.866, sense_trip_v=1.1978, rbl1_min_v=1.9796, dout1_min_v=1.9787, rbl1_inner_min_v=1.9796, dout1_inner_min_v=1.9787, rbl1_margin_v=0.7819, dout1_min_share=0.9993, neighbour_rbl_min_v=1.8299, neighbour_dout_min_v=1.9697, neighbour_rbl_margin_v=0.6322, neighbour_dout_min_share=0.9948
-row read_access, met on the schematic: 0.866 ns (at most 6) at ff_rc_high
-row read_access_stretch, met on the schematic: 0.866 ns (at most 3.5) at ff_rc_high
-row write_time, met on the schematic: 0.094 ns (at most 4) at ff_rc_high
-row read1_margin, met on the schematic: 0.7819 V (at least 0.15) at ff_rc_high
-row read1_dout, met on the schematic: 0.9993 share of VDD (at least 0.85) at ff_rc_high
-row write_neighbour_rbl, met on the schematic: 0.6322 V (at least 0.15) at ff_rc_high
-row write_neighbour_dout, met on the schematic: 0.9948 share of VDD (at least 0.85) at ff_rc_high
-row precharge_after_write, met on the schematic: 0.1277 ns (at least 0) at ff_rc_high
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/ff_rc_high/access/spec
+access ff_rc_high: write_ns=0.1005, precharge_gap_ns=0.1291, read_far_ns=0.9412, read_inner_ns=0.9455, read_ns=0.9455, sense_trip_v=1.1981, rbl1_min_v=1.9796, dout1_min_v=1.8888, rbl1_inner_min_v=1.9796, dout1_inner_min_v=1.8888, rbl1_margin_v=0.7815, dout1_min_share=0.954, neighbour_rbl_min_v=1.8312, neighbour_dout_min_v=1.8971, neighbour_rbl_margin_v=0.633, neighbour_dout_min_share=0.9582
+row read_access, met on the schematic: 0.9455 ns (at most 6) at ff_rc_high
+row read_access_stretch, met on the schematic: 0.9455 ns (at most 3.5) at ff_rc_high
+row write_time, met on the schematic: 0.1005 ns (at most 4) at ff_rc_high
+row read1_margin, met on the schematic: 0.7815 V (at least 0.15) at ff_rc_high
+row read1_dout, met on the schematic: 0.954 share of VDD (at least 0.85) at ff_rc_high
+row write_neighbour_rbl, met on the schematic: 0.633 V (at least 0.15) at ff_rc_high
+row write_neighbour_dout, met on the schematic: 0.9582 share of VDD (at least 0.85) at ff_rc_high
+row precharge_after_write, met on the schematic: 0.1291 ns (at least 0) at ff_rc_high
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, sleep_header and 6 more; runs in build/crossings/ff_rc_high/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.866 | ns | ff_rc_high | 0.866 | 0.866 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.866 | ns | ff_rc_high | 0.866 | 0.866 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.094 | ns | ff_rc_high | 0.094 | 0.094 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7819 | V | ff_rc_high | 0.7819 | 0.7819 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9993 | share of VDD | ff_rc_high | 0.9993 | 0.9993 | met on the schematic |
-| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.6322 | V | ff_rc_high | 0.6322 | 0.6322 | met on the schematic |
-| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9948 | share of VDD | ff_rc_high | 0.9948 | 0.9948 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1277 | ns | ff_rc_high | 0.1277 | 0.1277 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 0.9455 | ns | ff_rc_high | 0.9455 | 0.9455 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 0.9455 | ns | ff_rc_high | 0.9455 | 0.9455 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1005 | ns | ff_rc_high | 0.1005 | 0.1005 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7815 | V | ff_rc_high | 0.7815 | 0.7815 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.954 | share of VDD | ff_rc_high | 0.954 | 0.954 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.633 | V | ff_rc_high | 0.633 | 0.633 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9582 | share of VDD | ff_rc_high | 0.9582 | 0.9582 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.1291 | ns | ff_rc_high | 0.1291 | 0.1291 | met on the schematic |
 
 ### standby
 
@@ -543,21 +543,21 @@ Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/f
 
 `signoff sim scripts/crossings.toml decoder --corner ff_rc_high -j 1 --out build/crossings/ff_rc_high/decoder`
 
-Exit 0, 6 s.
+Exit 0, 8 s.
 
 ```
-decoder ff_rc_high: clk_wl_ns=0.47504, clk_rwl_ns=0.47485, margin_rise_ns=0.0895, margin_fall_ns=0.1357, wrong_rows=0
+decoder ff_rc_high: clk_wl_ns=0.50071, clk_rwl_ns=0.50051, margin_rise_ns=0.08579, margin_fall_ns=0.1349, wrong_rows=0, vddp_min_v=1.8814
 row decoder_rows, met on the schematic: 0 lines (at most 0) at ff_rc_high
-row decoder_rise_margin, met on the schematic: 0.0895 ns (at least 0) at ff_rc_high
-row decoder_fall_margin, met on the schematic: 0.1357 ns (at least 0) at ff_rc_high
-Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/ff_rc_high/decoder/spec
+row decoder_rise_margin, met on the schematic: 0.08579 ns (at least 0) at ff_rc_high
+row decoder_fall_margin, met on the schematic: 0.1349 ns (at least 0) at ff_rc_high
+Not a sign-off. Schematic of sleep_header, clock_gen, predecoder, row_driver; runs in build/crossings/ff_rc_high/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | ff_rc_high | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.0895 | ns | ff_rc_high | 0.0895 | 0.0895 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.1357 | ns | ff_rc_high | 0.1357 | 0.1357 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.08579 | ns | ff_rc_high | 0.08579 | 0.08579 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.1349 | ns | ff_rc_high | 0.1349 | 0.1349 | met on the schematic |
 
 ### column
 
@@ -566,10 +566,10 @@ Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/cr
 Exit 0, 6 s.
 
 ```
-column ff_rc_high: q_start=1.98, qb_start=3.3275e-08, q_other=3.3275e-08, qb_other=1.98, t_write0=7.4097e-11, t_write1=7.8079e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.1436e-09, t_rwl_dout=3.3693e-10, out0=-6.3164e-06, rbl1_min=1.9679, dout1_min=1.9791, out1=1.98, t_restore=1.7594e-10, q_we_re0=-1.98, q_we_re1=1.98, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98, kept6_0=1.98 and 27 more
+column ff_rc_high: q_start=1.98, qb_start=3.3275e-08, q_other=3.3275e-08, qb_other=1.98, t_write0=7.8052e-11, t_write1=7.8053e-11, q_after0=-1.98, q_after1=1.98, t_read0=1.1534e-09, t_rwl_dout=3.4527e-10, out0=-3.2139e-06, rbl1_min=1.9695, dout1_min=1.9444, out1=1.98, vddp_low=1.9094, t_restore=1.7614e-10, q_we_re0=-1.98, q_we_re1=1.98, kept0_0=1.98, kept0_1=1.98, kept1_0=1.98, kept1_1=1.98, kept2_0=1.98, kept2_1=1.98, kept3_0=1.98, kept3_1=1.98, kept4_0=1.98, kept4_1=1.98, kept5_0=1.98, kept5_1=1.98 and 29 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at ff_rc_high
 row column_we_re, met on the schematic: 0 cells (at most 0) at ff_rc_high
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/ff_rc_high/column/spec
+Not a sign-off. Schematic of sleep_header, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1 and 5 more; runs in build/crossings/ff_rc_high/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -615,31 +615,31 @@ Not a sign-off. Schematic of bitcell; runs in build/crossings/ff_rc_high/wmargin
 
 `signoff sim scripts/crossings.toml access --corner ss_rc_low -j 1 --out build/crossings/ss_rc_low/access`
 
-Exit 0, 302 s.
+Exit 0, 264 s.
 
 ```
-access ss_rc_low: write_ns=0.1671, precharge_gap_ns=0.3752, read_far_ns=1.8825, read_inner_ns=1.8924, read_ns=1.8924, sense_trip_v=0.8991, rbl1_min_v=1.6193, dout1_min_v=1.6193, rbl1_inner_min_v=1.6193, dout1_inner_min_v=1.6193, rbl1_margin_v=0.7202, dout1_min_share=0.9996, neighbour_rbl_min_v=1.4985, neighbour_dout_min_v=1.617, neighbour_rbl_margin_v=0.5993, neighbour_dout_min_share=0.9981
-row read_access, met on the schematic: 1.8924 ns (at most 6) at ss_rc_low
-row read_access_stretch, met on the schematic: 1.8924 ns (at most 3.5) at ss_rc_low
-row write_time, met on the schematic: 0.1671 ns (at most 4) at ss_rc_low
-row read1_margin, met on the schematic: 0.7202 V (at least 0.15) at ss_rc_low
-row read1_dout, met on the schematic: 0.9996 share of VDD (at least 0.85) at ss_rc_low
-row write_neighbour_rbl, met on the schematic: 0.5993 V (at least 0.15) at ss_rc_low
-row write_neighbour_dout, met on the schematic: 0.9981 share of VDD (at least 0.85) at ss_rc_low
-row precharge_after_write, met on the schematic: 0.3752 ns (at least 0) at ss_rc_low
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, clock_gen and 5 more; runs in build/crossings/ss_rc_low/access/spec
+access ss_rc_low: write_ns=0.1888, precharge_gap_ns=0.3819, read_far_ns=2.0868, read_inner_ns=2.0992, read_ns=2.0992, sense_trip_v=0.9029, rbl1_min_v=1.6196, dout1_min_v=1.5638, rbl1_inner_min_v=1.6197, dout1_inner_min_v=1.5638, rbl1_margin_v=0.7167, dout1_min_share=0.9653, neighbour_rbl_min_v=1.502, neighbour_dout_min_v=1.5584, neighbour_rbl_margin_v=0.5991, neighbour_dout_min_share=0.962
+row read_access, met on the schematic: 2.0992 ns (at most 6) at ss_rc_low
+row read_access_stretch, met on the schematic: 2.0992 ns (at most 3.5) at ss_rc_low
+row write_time, met on the schematic: 0.1888 ns (at most 4) at ss_rc_low
+row read1_margin, met on the schematic: 0.7167 V (at least 0.15) at ss_rc_low
+row read1_dout, met on the schematic: 0.9653 share of VDD (at least 0.85) at ss_rc_low
+row write_neighbour_rbl, met on the schematic: 0.5991 V (at least 0.15) at ss_rc_low
+row write_neighbour_dout, met on the schematic: 0.962 share of VDD (at least 0.85) at ss_rc_low
+row precharge_after_write, met on the schematic: 0.3819 ns (at least 0) at ss_rc_low
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__dfxtp_1, sense, sleep_header and 6 more; runs in build/crossings/ss_rc_low/access/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 1.8924 | ns | ss_rc_low | 1.8924 | 1.8924 | met on the schematic |
-| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 1.8924 | ns | ss_rc_low | 1.8924 | 1.8924 | met on the schematic (stretch) |
-| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1671 | ns | ss_rc_low | 0.1671 | 0.1671 | met on the schematic |
-| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7202 | V | ss_rc_low | 0.7202 | 0.7202 | met on the schematic |
-| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9996 | share of VDD | ss_rc_low | 0.9996 | 0.9996 | met on the schematic |
-| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5993 | V | ss_rc_low | 0.5993 | 0.5993 | met on the schematic |
-| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.9981 | share of VDD | ss_rc_low | 0.9981 | 0.9981 | met on the schematic |
-| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.3752 | ns | ss_rc_low | 0.3752 | 0.3752 | met on the schematic |
+| clock edge to DOUT at 50%, worst corner (extracted array) | at most 6 | 2.0992 | ns | ss_rc_low | 2.0992 | 2.0992 | met on the schematic |
+| stretch: clock edge to DOUT at 50% (extracted array) | at most 3.5 | 2.0992 | ns | ss_rc_low | 2.0992 | 2.0992 | met on the schematic (stretch) |
+| WL at 50% to the Q and QB crossing, worst corner (extracted array) | at most 4 | 0.1888 | ns | ss_rc_low | 0.1888 | 0.1888 | met on the schematic |
+| lowest RBL of a read of 1 above the sense trip, worse of column 15 and inner column 8 with both neighbours reading 0 (transistors, extracted array in the macro) | at least 0.15 | 0.7167 | V | ss_rc_low | 0.7167 | 0.7167 | met on the schematic |
+| lowest DOUT of a read of 1 as a share of VDD, worse of column 15 and inner column 8 (transistors, extracted array in the macro) | at least 0.85 | 0.9653 | share of VDD | ss_rc_low | 0.9653 | 0.9653 | met on the schematic |
+| lowest RBL above the sense trip of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.15 | 0.5991 | V | ss_rc_low | 0.5991 | 0.5991 | met on the schematic |
+| lowest DOUT as a share of VDD of a column beside one written to 0, high phase of the writes at row 15 (transistors, extracted array in the macro) | at least 0.85 | 0.962 | share of VDD | ss_rc_low | 0.962 | 0.962 | met on the schematic |
+| at the end of a write at row 15, column 15: PCHB at 90 % of VDD falling, less the later of WL15 and the column's WCLK at 10 % (transistors, extracted array in the macro) | at least 0 | 0.3819 | ns | ss_rc_low | 0.3819 | 0.3819 | met on the schematic |
 
 ### standby
 
@@ -666,30 +666,30 @@ Not a sign-off. Schematic of bl_precharge, rbl_keeper; runs in build/crossings/s
 Exit 0, 6 s.
 
 ```
-decoder ss_rc_low: clk_wl_ns=0.83762, clk_rwl_ns=0.8376, margin_rise_ns=0.2028, margin_fall_ns=0.3555, wrong_rows=0
+decoder ss_rc_low: clk_wl_ns=0.91828, clk_rwl_ns=0.91804, margin_rise_ns=0.211, margin_fall_ns=0.36478, wrong_rows=0, vddp_min_v=1.5462
 row decoder_rows, met on the schematic: 0 lines (at most 0) at ss_rc_low
-row decoder_rise_margin, met on the schematic: 0.2028 ns (at least 0) at ss_rc_low
-row decoder_fall_margin, met on the schematic: 0.3555 ns (at least 0) at ss_rc_low
-Not a sign-off. Schematic of clock_gen, predecoder, row_driver; runs in build/crossings/ss_rc_low/decoder/spec
+row decoder_rise_margin, met on the schematic: 0.211 ns (at least 0) at ss_rc_low
+row decoder_fall_margin, met on the schematic: 0.36478 ns (at least 0) at ss_rc_low
+Not a sign-off. Schematic of sleep_header, clock_gen, predecoder, row_driver; runs in build/crossings/ss_rc_low/decoder/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | word lines that rise unselected or stay low when selected, six cycles of clock_gen and ciestor_decoder (transistors, schematic) | at most 0 | 0 | lines | ss_rc_low | 0 | 0 | met on the schematic |
-| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.2028 | ns | ss_rc_low | 0.2028 | 0.2028 | met on the schematic |
-| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.3555 | ns | ss_rc_low | 0.3555 | 0.3555 | met on the schematic |
+| PCHBF at 90 % before WCLK or RCLK at 10 %, so no word line or write driver turns on under the precharge (transistors, schematic) | at least 0 | 0.211 | ns | ss_rc_low | 0.211 | 0.211 | met on the schematic |
+| last word line at 10 % before PCHBF at 90 % falling, so the precharge waits for every word line (transistors, schematic) | at least 0 | 0.36478 | ns | ss_rc_low | 0.36478 | 0.36478 | met on the schematic |
 
 ### column
 
 `signoff sim scripts/crossings.toml column --corner ss_rc_low -j 1 --out build/crossings/ss_rc_low/column`
 
-Exit 0, 4 s.
+Exit 0, 6 s.
 
 ```
-column ss_rc_low: q_start=1.62, qb_start=8.9951e-09, q_other=8.9951e-09, qb_other=1.62, t_write0=1.7685e-10, t_write1=1.8259e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.7806e-09, t_rwl_dout=8.8621e-10, out0=-2.7897e-06, rbl1_min=1.6121, dout1_min=1.6195, out1=1.62, t_restore=3.7715e-10, q_we_re0=-1.62, q_we_re1=1.62, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62, kept6_0=1.62 and 27 more
+column ss_rc_low: q_start=1.62, qb_start=8.9951e-09, q_other=8.9951e-09, qb_other=1.62, t_write0=1.8113e-10, t_write1=1.9162e-10, q_after0=-1.62, q_after1=1.62, t_read0=1.8709e-09, t_rwl_dout=9.6671e-10, out0=-1.1937e-05, rbl1_min=1.6062, dout1_min=1.5847, out1=1.62, vddp_low=1.5549, t_restore=3.847e-10, q_we_re0=-1.62, q_we_re1=1.62, kept0_0=1.62, kept0_1=1.62, kept1_0=1.62, kept1_1=1.62, kept2_0=1.62, kept2_1=1.62, kept3_0=1.62, kept3_1=1.62, kept4_0=1.62, kept4_1=1.62, kept5_0=1.62, kept5_1=1.62 and 29 more
 row column_errors, met on the schematic: 0 cycles (at most 0) at ss_rc_low
 row column_we_re, met on the schematic: 0 cells (at most 0) at ss_rc_low
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfxtp_1 and 4 more; runs in build/crossings/ss_rc_low/column/spec
+Not a sign-off. Schematic of sleep_header, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bitcell, sky130_fd_sc_hd__inv_1 and 5 more; runs in build/crossings/ss_rc_low/column/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -701,7 +701,7 @@ Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_1, bit
 
 `signoff sim scripts/crossings.toml snm --corner ss_rc_low --samples 30 -j 1 --out build/crossings/ss_rc_low/snm`
 
-Exit 0, 14 s.
+Exit 0, 16 s.
 
 ```
 snm ss_rc_low mismatch: hold_mv=586..679.4(sigma 23.7)
@@ -717,7 +717,7 @@ Not a sign-off. Schematic of latch_half; runs in build/crossings/ss_rc_low/snm/s
 
 `signoff sim scripts/crossings.toml wmargin --corner ss_rc_low --samples 30 -j 1 --out build/crossings/ss_rc_low/wmargin`
 
-Exit 0, 22 s.
+Exit 0, 20 s.
 
 ```
 wmargin ss_rc_low mismatch: margin_mv=558.3..764.1(sigma 44.1)

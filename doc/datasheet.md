@@ -92,8 +92,8 @@ bench at every corner).
 
 ![Read access against VDD](read_access_vdd.png)
 
-Read access falls from 1.42 ns at 1.62 V to 0.94 ns at 1.98 V at tt and 27 °C (access testbench,
-extracted array, `make datasheet` on 2026-12-25).
+Read access falls from 1.58 ns at 1.62 V to 1.03 ns at 1.98 V at tt and 27 °C (access testbench,
+extracted array, `make datasheet` on 2026-12-26).
 
 ## Behavioural model
 
