@@ -19,6 +19,9 @@ OUT = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
 SUPPLIES = (1.62, 1.71, 1.8, 1.89, 1.98)
 TEMPERATURES = (0, 27, 37, 50, 70)
+# The sleep current's operating point at tt and 50 C, with VDDP at 0 V and gmin at 1e-16, stayed in
+# true gmin stepping for over 15 minutes, so that curve leaves 50 C out
+SLEEP_TEMPERATURES = (0, 27, 37, 70)
 
 # At most two runs at once, each an extracted macro run of about 3 GB
 JOBS = 2
@@ -84,9 +87,9 @@ def read_access_plot():
     save(figure, "read_access_vdd.png")
 
 
-def temperature_plot(bench, labels, ylabel, title, name):
+def temperature_plot(bench, labels, ylabel, title, name, temperatures=TEMPERATURES):
     """Array and periphery current of one bench against temperature at tt, on a log scale."""
-    folders = simulate(bench, "tt", at="temp=" + ",".join(str(temp) for temp in TEMPERATURES))
+    folders = simulate(bench, "tt", at="temp=" + ",".join(str(temp) for temp in temperatures))
     points = sorted((setting(folder, "temp"), *logged(folder, ["array_na", "periphery_na"])) for folder in folders)
     for temp, array, periphery in points:
         print(f"{bench} at tt 1.8 V, {temp:g} C: array {array:.3f} nA, periphery {periphery:.3f} nA")
@@ -110,7 +113,8 @@ def standby_plot():
 
 def sleep_plot():
     temperature_plot("sleep_current", ("array", "periphery and header"), "sleep current (nA)",
-                     "Whole macro in sleep, VDDP at VSS, tt 1.8 V, extracted array", "sleep_temperature.png")
+                     "Whole macro in sleep, VDDP at VSS, tt 1.8 V, extracted array", "sleep_temperature.png",
+                     SLEEP_TEMPERATURES)
 
 
 def butterfly_plot():

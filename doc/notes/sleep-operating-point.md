@@ -20,3 +20,7 @@ Neither the default solver, nor a spice3 gmin ladder of 20 steps, nor `.option r
 The sleep_wake and sleep_entry decks therefore set `.option gmin=1e-11`, which leaves VDDP's initial condition at exactly 0 V. The wake at fs then finds its operating point in 22 s. The added conductance puts about 18 pA across each junction at 1.8 V, which shows only in the current before SLEEP falls (about 30 to 45 nA, which the wake charge subtracts) and is far below the milliamperes of the wake and the microamperes of an access. The sleep_current deck keeps gmin at 1e-16, because its figure is leakage. It runs at ff and at tt 37 °C, where its operating point converged without stepping at ff.
 
 Note that a transient operating point does not hold a node at its `.ic`, so a run whose log shows "Transient op started" has not started from the state that the deck sets.
+
+## The sleep current away from its rows' corners
+
+The datasheet's curve runs the sleep_current deck at tt from 0 to 70 °C. At 0, 27, 37 and 70 °C its operating point converged. At 50 °C the plain Newton iterations and dynamic gmin stepping failed on a singular matrix at the floating WCLK net of the decoder (xperiphery.wclkrows), and true gmin stepping was still searching after 17 minutes, with `.option noopiter` as well as without. The run was stopped, and the curve leaves 50 °C out. The rows of the deck (ff and tt at 37 °C) are not affected, but a new corner or temperature of the sleep current must check that its log shows no "Transient op started" and no stepping left unfinished, and a deck that collapses VDDP with the precise gmin could hold the floating clock nets by a weak tie in the bench, which is not built.
