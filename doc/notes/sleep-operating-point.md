@@ -23,4 +23,4 @@ Note that a transient operating point does not hold a node at its `.ic`, so a ru
 
 ## The sleep current away from its rows' corners
 
-The datasheet's curve runs the sleep_current deck at tt from 0 to 70 °C. At 0, 27, 37 and 70 °C its operating point converged. At 50 °C the plain Newton iterations and dynamic gmin stepping failed on a singular matrix at the floating WCLK net of the decoder (xperiphery.wclkrows), and true gmin stepping was still searching after 17 minutes, with `.option noopiter` as well as without. The run was stopped, and the curve leaves 50 °C out. The rows of the deck (ff and tt at 37 °C) are not affected, but a new corner or temperature of the sleep current must check that its log shows no "Transient op started" and no stepping left unfinished, and a deck that collapses VDDP with the precise gmin could hold the floating clock nets by a weak tie in the bench, which is not built.
+The datasheet's curve runs the sleep_current deck at tt from 0 to 70 °C. At 0, 27, 37 and 70 °C its operating point converged. At 50 °C the plain Newton iterations and dynamic gmin stepping failed on a singular matrix at the floating WCLK net of the decoder (xperiphery.wclkrows), and true gmin stepping was still searching after 17 minutes, with `.option noopiter` as well as without. The run was stopped, and the curve leaves 50 °C out. The rows of the deck (ff and tt at 37 °C) are not affected, but a new corner or temperature of the sleep current must check that its log shows no "Transient op started" and no stepping left unfinished. A weak tie from the floating clock nets to VSS in the deck might let the operating point converge; it was not tried.
