@@ -187,8 +187,8 @@ with its bitlines held, drew 0.00242 µA in the standby testbench of the CI run 
 ![Idle current against temperature](standby_temperature.png)
 
 At tt and 1.8 V the array's share grows from 0.17 to 0.46 nA from 0 to 70 °C, and the periphery's
-from 0.063 to 0.34 nA, so the array draws more than the periphery across the whole range (idle
-testbench, `make datasheet` on 2026-12-25, extracted array inside the schematic periphery). In
+from 0.063 to 0.36 nA, so the array draws more than the periphery across the whole range (idle
+testbench, `make datasheet` on 2026-12-26, extracted array inside the schematic periphery). In
 release 0.4 the periphery drew 4.2 to 350 nA over the same range.
 
 ## Retention mode
@@ -260,7 +260,11 @@ the macro in sleep to 10 nA at ff and 1 nA at tt 37 °C.
 
 ![Sleep current against temperature](sleep_temperature.png)
 
-SLEEP_PLOT_TEXT
+At tt and 1.8 V the whole macro in sleep draws 0.22 nA at 0 °C and 0.62 nA at 70 °C, and the
+periphery's share grows from 0.044 to 0.16 nA, against 0.063 to 0.36 nA while idle (sleep_current
+testbench, `make datasheet` on 2026-12-26, extracted array inside the schematic periphery). The
+curve has no point at 50 °C, where the deck's operating point did not converge (note on the
+operating point of the collapsed macro).
 
 ### Energy of a sleep and wake
 
