@@ -319,6 +319,13 @@ because every run has one ngspice thread, is given for each:
 | standby | 1 | 45 | 45 | 46 | 2.18 |
 | model_sense, decoder, column | 5 each | 32, 23 and 17 | 36, 22 and 17 | 34, 25 and 18 | 0.35, 0.32 and 0.21 |
 
+A second clean-clone run on the final commit (fa26085), after changes to the tests, the model's
+testbench, the datasheet script and the documents only, gave the same verdicts with every row met,
+in 25 minutes and 153 CPU minutes (149.3 user, 3.5 system; GNU time 1528.7 s wall, 8955.7 s user,
+212.3 s system), so the CPU time of release 0.6 varies between 135 and 153 minutes on this machine
+and sits at the ceiling of 150. On two cores that is 68 to 77 minutes, inside CI's 120. The CPU
+budget stays on the pending list until a release cuts it back.
+
 Release 0.6 takes 25 CPU minutes more than release 0.5. The three sleep testbenches and the
 retention fault take about 18 of them. The rest is the header in the supply path of every run, and
 a timing search that simulates about 4 % more cycles at about 11 % more CPU time each (note on the
