@@ -63,22 +63,14 @@ class SleepError(RuntimeError):
 
 def corner_timing(path):
     """(t_wake_ns, t_oh_ns) of one corner's committed model parameters."""
-    path = Path(path)
-    if not path.is_file():
-        raise SleepError(f"no parameter file {path}")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = modelparams.LINE.match(line.strip())
-        if match and match.group(1) in ("T_WAKE_NS", "T_OH_NS"):
-            if match.group(1) in found:
-                raise SleepError(f"{path} gives {match.group(1)} twice")
-            found[match.group(1)] = float(match.group(2))
-    for name in ("T_WAKE_NS", "T_OH_NS"):
-        if name not in found:
-            raise SleepError(f"{path} gives no {name}, so the sleep bench has no timing for this corner")
-        if not 0 < found[name] < march.PERIOD_NS:
-            raise SleepError(f"{path} gives {name} = {found[name]:g} ns, outside 0 to {march.PERIOD_NS:g} ns")
-    return found["T_WAKE_NS"], found["T_OH_NS"]
+    try:
+        values = modelparams.read(path)
+    except modelparams.ParameterError as error:
+        raise SleepError(f"{error}, so the sleep bench has no timing for this corner") from error
+    for name in ("t_wake_ns", "t_oh_ns"):
+        if not 0 < values[name] < march.PERIOD_NS:
+            raise SleepError(f"{path} gives {name} = {values[name]:g} ns, outside 0 to {march.PERIOD_NS:g} ns")
+    return values["t_wake_ns"], values["t_oh_ns"]
 
 
 # Stimulus

@@ -129,18 +129,35 @@ def entry_columns(stuck=None, bumps=(("xdut.wl3", 15.0, 0.08),)):
 
 
 # Timing from the committed parameters
+PARAMS = CASES / "model_params.svh"
+
+
 def test_corner_timing_reads_both_figures():
-    assert sleep.corner_timing(CASES / "sleep_params.svh") == (9.5, 1.25)
+    assert sleep.corner_timing(PARAMS) == (6.93, 0.561)
 
 
-@pytest.mark.parametrize("name, message", [("sleep_params_no_wake.svh", "no T_WAKE_NS"),
-                                           ("sleep_params_twice.svh", "twice"),
-                                           ("sleep_params_zero.svh", "outside"),
-                                           ("sleep_params_absent.svh", "no parameter file")])
-def test_missing_or_bad_timing_fails(name, message):
-    print(f"checking that {name} fails")
+def edited_params(folder, old, new):
+    text = PARAMS.read_text()
+    assert old in text
+    path = folder / "params.svh"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("localparam real T_WAKE_NS = 6.93;", "// no wake time", "has no t_wake_ns"),
+    ("localparam real T_WAKE_NS = 6.93;", "localparam real T_WAKE_NS = 6.93;\nlocalparam real T_WAKE_NS = 7.0;", "twice"),
+    ("localparam real T_WAKE_NS = 6.93;", "localparam real T_WAKE_NS = 0;", "outside"),
+])
+def test_missing_or_bad_timing_fails(tmp_path, old, new, message):
+    print(f"checking that a parameter file with {new!r} fails")
     with pytest.raises(sleep.SleepError, match=message):
-        sleep.corner_timing(CASES / name)
+        sleep.corner_timing(edited_params(tmp_path, old, new))
+
+
+def test_absent_parameter_file_fails(tmp_path):
+    with pytest.raises(sleep.SleepError, match="no parameter file"):
+        sleep.corner_timing(tmp_path / "absent.svh")
 
 
 # Stimulus
