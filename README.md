@@ -322,9 +322,12 @@ because every run has one ngspice thread, is given for each:
 A second clean-clone run on the final commit (fa26085), after changes to the tests, the model's
 testbench, the datasheet script and the documents only, gave the same verdicts with every row met,
 in 25 minutes and 153 CPU minutes (149.3 user, 3.5 system; GNU time 1528.7 s wall, 8955.7 s user,
-212.3 s system), so the CPU time of release 0.6 varies between 135 and 153 minutes on this machine
-and sits at the ceiling of 150. On two cores that is 68 to 77 minutes, inside CI's 120. The CPU
-budget stays on the pending list until a release cuts it back.
+212.3 s system), and a third on commit 64ce568, after the sleep testbenches were made to read their timing through
+the model's parameter reader, gave them again in 25 minutes and 140 CPU minutes (136.4 user, 3.2
+system; GNU time 1498.2 s wall, 8183.1 s user, 189.0 s system), with the same figures as the
+first. So the CPU time of release 0.6 varies between 135 and 153 minutes on this machine and sits
+at the ceiling of 150. On two cores that is 68 to 77 minutes, inside CI's 120. The CPU budget stays
+on the pending list until a release cuts it back.
 
 Release 0.6 takes 25 CPU minutes more than release 0.5. The three sleep testbenches and the
 retention fault take about 18 of them. The rest is the header in the supply path of every run, and
