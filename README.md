@@ -319,7 +319,7 @@ because every run has one ngspice thread, is given for each:
 | standby | 1 | 45 | 45 | 46 | 2.18 |
 | model_sense, decoder, column | 5 each | 32, 23 and 17 | 36, 22 and 17 | 34, 25 and 18 | 0.35, 0.32 and 0.21 |
 
-A second clean-clone run on the final commit (fa26085), after changes to the tests, the model's
+A second clean-clone run on commit fa26085, after changes to the tests, the model's
 testbench, the datasheet script and the documents only, gave the same verdicts with every row met,
 in 25 minutes and 153 CPU minutes (149.3 user, 3.5 system; GNU time 1528.7 s wall, 8955.7 s user,
 212.3 s system), and a third on commit 64ce568, after the sleep testbenches were made to read their timing through
