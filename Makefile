@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists generated function crossings test pytest signoff jobs clean layout layout-png model-params datasheet
+.PHONY: all netlists generated function crossings test pytest signoff jobs clean layout layout-png model-params datasheet x4-march-full
 
 all: netlists
 
@@ -47,6 +47,11 @@ function: netlists
 # Run each block's shortest bench at the crossings, outside CI, and write doc/crossings.md
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py
+
+# Run the march of all 64 words of the 64 x 4 organisation, both patterns, outside CI
+X4_CORNER ?= tt
+x4-march-full: netlists layout
+	signoff sim signoff/ciestor.toml x4_march_full --corner $(X4_CORNER) --out build/x4-march-full/$(X4_CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
