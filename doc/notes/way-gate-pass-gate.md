@@ -20,7 +20,7 @@ Wider pass devices load clock_gen's WCLK with more diffusion, which delays the w
 
 ## Results
 
-Figures from `signoff sim signoff/ciestor.toml x4_blocks --corner C` (schematic leaf cells, estimated wire loads). Write times are the worst of the four ways and of the four reference writes.
+Figures from `signoff sim signoff/ciestor.toml x4_blocks --corner C` (schematic leaf cells, estimated wire loads), with tt at 1.8 V and 27 C, ss at 1.62 V and 0 C, and ff at 1.98 V and 70 C. Write times are the worst of the four ways and of the four reference writes.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
