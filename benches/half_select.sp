@@ -54,32 +54,18 @@ xcolumnb1 blb1 0 vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=1 ad=1.8 as=1.8 p
 
 .ic v(xhold0.q)=0 v(xhold0.qb)={vdd} v(xhold1.q)={vdd} v(xhold1.qb)=0
 
-* Cap the step at 300 ps, with breakpoints every 10 ps for 2 ns from the source of WCLK, where the
-* low node peaks. A 300 ps cap alone read the split up to 25 mV high at ff.
+* Cap the step at 300 ps, with breakpoints every 25 ps for 1.5 ns from the source of WCLK, where
+* the low node peaks. A 300 ps cap alone read the split up to 25 mV high at ff.
 .tran 10p 22n 0 300p
 vfine fine 0 pwl(
 + 0n 0
-+ 2.50n 0 2.51n 0 2.52n 0 2.53n 0 2.54n 0 2.55n 0 2.56n 0 2.57n 0 2.58n 0 2.59n 0
-+ 2.60n 0 2.61n 0 2.62n 0 2.63n 0 2.64n 0 2.65n 0 2.66n 0 2.67n 0 2.68n 0 2.69n 0
-+ 2.70n 0 2.71n 0 2.72n 0 2.73n 0 2.74n 0 2.75n 0 2.76n 0 2.77n 0 2.78n 0 2.79n 0
-+ 2.80n 0 2.81n 0 2.82n 0 2.83n 0 2.84n 0 2.85n 0 2.86n 0 2.87n 0 2.88n 0 2.89n 0
-+ 2.90n 0 2.91n 0 2.92n 0 2.93n 0 2.94n 0 2.95n 0 2.96n 0 2.97n 0 2.98n 0 2.99n 0
-+ 3.00n 0 3.01n 0 3.02n 0 3.03n 0 3.04n 0 3.05n 0 3.06n 0 3.07n 0 3.08n 0 3.09n 0
-+ 3.10n 0 3.11n 0 3.12n 0 3.13n 0 3.14n 0 3.15n 0 3.16n 0 3.17n 0 3.18n 0 3.19n 0
-+ 3.20n 0 3.21n 0 3.22n 0 3.23n 0 3.24n 0 3.25n 0 3.26n 0 3.27n 0 3.28n 0 3.29n 0
-+ 3.30n 0 3.31n 0 3.32n 0 3.33n 0 3.34n 0 3.35n 0 3.36n 0 3.37n 0 3.38n 0 3.39n 0
-+ 3.40n 0 3.41n 0 3.42n 0 3.43n 0 3.44n 0 3.45n 0 3.46n 0 3.47n 0 3.48n 0 3.49n 0
-+ 3.50n 0 3.51n 0 3.52n 0 3.53n 0 3.54n 0 3.55n 0 3.56n 0 3.57n 0 3.58n 0 3.59n 0
-+ 3.60n 0 3.61n 0 3.62n 0 3.63n 0 3.64n 0 3.65n 0 3.66n 0 3.67n 0 3.68n 0 3.69n 0
-+ 3.70n 0 3.71n 0 3.72n 0 3.73n 0 3.74n 0 3.75n 0 3.76n 0 3.77n 0 3.78n 0 3.79n 0
-+ 3.80n 0 3.81n 0 3.82n 0 3.83n 0 3.84n 0 3.85n 0 3.86n 0 3.87n 0 3.88n 0 3.89n 0
-+ 3.90n 0 3.91n 0 3.92n 0 3.93n 0 3.94n 0 3.95n 0 3.96n 0 3.97n 0 3.98n 0 3.99n 0
-+ 4.00n 0 4.01n 0 4.02n 0 4.03n 0 4.04n 0 4.05n 0 4.06n 0 4.07n 0 4.08n 0 4.09n 0
-+ 4.10n 0 4.11n 0 4.12n 0 4.13n 0 4.14n 0 4.15n 0 4.16n 0 4.17n 0 4.18n 0 4.19n 0
-+ 4.20n 0 4.21n 0 4.22n 0 4.23n 0 4.24n 0 4.25n 0 4.26n 0 4.27n 0 4.28n 0 4.29n 0
-+ 4.30n 0 4.31n 0 4.32n 0 4.33n 0 4.34n 0 4.35n 0 4.36n 0 4.37n 0 4.38n 0 4.39n 0
-+ 4.40n 0 4.41n 0 4.42n 0 4.43n 0 4.44n 0 4.45n 0 4.46n 0 4.47n 0 4.48n 0 4.49n 0
-+ 4.50n 0)
++ 2.500n 0 2.525n 0 2.550n 0 2.575n 0 2.600n 0 2.625n 0 2.650n 0 2.675n 0 2.700n 0 2.725n 0
++ 2.750n 0 2.775n 0 2.800n 0 2.825n 0 2.850n 0 2.875n 0 2.900n 0 2.925n 0 2.950n 0 2.975n 0
++ 3.000n 0 3.025n 0 3.050n 0 3.075n 0 3.100n 0 3.125n 0 3.150n 0 3.175n 0 3.200n 0 3.225n 0
++ 3.250n 0 3.275n 0 3.300n 0 3.325n 0 3.350n 0 3.375n 0 3.400n 0 3.425n 0 3.450n 0 3.475n 0
++ 3.500n 0 3.525n 0 3.550n 0 3.575n 0 3.600n 0 3.625n 0 3.650n 0 3.675n 0 3.700n 0 3.725n 0
++ 3.750n 0 3.775n 0 3.800n 0 3.825n 0 3.850n 0 3.875n 0 3.900n 0 3.925n 0 3.950n 0 3.975n 0
++ 4.000n 0)
 rfine fine 0 1k
 
 .save v(vdd) v(pchb) v(wl) v(bl0) v(blb0) v(bl1) v(blb1) v(xhold0.q) v(xhold0.qb) v(xhold1.q) v(xhold1.qb)
