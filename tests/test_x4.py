@@ -169,13 +169,16 @@ def test_leakage_figures_sum_the_supplies(tmp_path):
             columns[f"xarray.xr{row}c{col}_qb"] = np.full(81, VDD * (1 - bit))
     figures, problems = x4.leakage_figures(columns, "x4_sleep", VDD)
     assert problems == []
+    assert figures["cells_wrong"] == 0
     assert figures["macro_na"] == pytest.approx(5.0)
     assert figures["array_na"] == pytest.approx(1.5)
     assert figures["periphery_na"] == pytest.approx(3.5)
     assert figures["vddp_max_mv"] == pytest.approx(10.0)
     columns["xarray.xr3c5_q"] = np.full(81, VDD)
     columns["xarray.xr3c5_qb"] = np.zeros(81)
-    assert x4.leakage_figures(columns, "x4_idle", VDD)[1]
+    figures, problems = x4.leakage_figures(columns, "x4_idle", VDD)
+    assert figures == {"cells_wrong": 2}
+    assert len(problems) == 2
 
 
 def test_missing_storage_node_is_an_error():
