@@ -252,13 +252,17 @@ def generated():
 # Figures
 
 def read_words(columns, cycles, vdd, prefix="q"):
-    """(cycle index, expected word, bits read as 0 or 1, or None where undecided) for every read."""
+    """(cycle index, expected word, bits read as 0 or 1, or None where undecided) for every read.
+
+    The flip-flops' outputs (q) are read in the low phase after their capture, and DOUT itself at
+    the falling edge that captures it.
+    """
     time = waves.column(columns, "time")
     found = []
     for index, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
-        when = march.sample_ns(index) * 1e-9
+        when = (march.sample_ns(index) if prefix == "q" else march.capture_ns(index)) * 1e-9
         bits = []
         for bit in range(BITS):
             level = edges.level_at(time, waves.column(columns, f"{prefix}{bit}"), when)
@@ -297,7 +301,7 @@ def wrong_cells(columns, name, cycles, vdd):
 def march_figures(columns, vdd, cycles=None):
     """Readback errors, wrong cells, and the timed write and read of a march."""
     cycles = march_short() if cycles is None else cycles
-    errors, bits = readback.count(read_words(columns, cycles, vdd))
+    errors, bits = readback.count(read_words(columns, cycles, vdd, prefix="dout"))
     wrong = wrong_cells(columns, "x4_march", cycles, vdd)
     figures = {"errors": errors, "bits": bits, "cells_wrong": len(wrong)}
     time = waves.column(columns, "time")
