@@ -200,7 +200,10 @@ def board(row, col):
 
 PRESETS = {"x4_march": ("xdut.xarray", march_start), "x4_power": ("xdut.xarray", board),
            "x4_idle": ("xarray", board), "x4_sleep": ("xarray", board)}
-Q_ONLY = ("x4_sleep",)
+
+# The idle and sleep decks need their operating point, so they set Q alone and let each latch
+# settle QB, which halves the .ic nodes that every iteration of it visits
+Q_ONLY = ("x4_idle", "x4_sleep")
 
 
 def storage_node(name, row, col, node):
