@@ -49,6 +49,10 @@ xarray
 
 * Start from a long sleep: VDDP collapsed, every cell on the checkerboard
 .ic v(xperiphery.vddp)=0
+
+* Start the way selects at VSS too: with VDDP collapsed nothing drives them, and at tt 37 C the
+* operating point stalled in gmin stepping on their singular nodes
+.ic v(xperiphery.cs0)=0 v(xperiphery.cs1)=0 v(xperiphery.cs2)=0 v(xperiphery.cs3)=0
 .include x4_sleep_state.sp
 .include x4_sleep_saves.sp
 .tran 100p 40n 0 1n
