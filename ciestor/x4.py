@@ -201,9 +201,10 @@ def board(row, col):
 PRESETS = {"x4_march": ("xdut.xarray", march_start), "x4_power": ("xdut.xarray", board),
            "x4_idle": ("xarray", board), "x4_sleep": ("xarray", board)}
 
-# The idle and sleep decks need their operating point, so they set Q alone and let each latch
-# settle QB, which halves the .ic nodes that every iteration of it visits
-Q_ONLY = ("x4_idle", "x4_sleep")
+# The sleep deck needs its operating point, so it sets Q alone and lets each latch
+# settle QB, which halves the .ic nodes that every iteration of it visits. The idle deck sets both,
+# because with VDDP up that operating point took longer with Q alone.
+Q_ONLY = ("x4_sleep",)
 
 
 def storage_node(name, row, col, node):
