@@ -12,7 +12,8 @@ checked by simulation where a part exists. DR-14 to DR-22 come from the review o
 drawn array, the model and the datasheet, and from reading the release 0.1 netlists and runs.
 DR-23 to DR-37 come from the review of the plan for release 0.4 onward and of the built macro
 (its drawn array, DRC, LVS and extraction, and its benches and the claims made from them).
-Findings that a later release covers say which release, and stay open until it is built.
+DR-32 (revised) and DR-38 to DR-43 come from the review of the plan for the 64-word
+organisation of release 0.7 and of the release 0.4 testbenches. Findings that a later release covers say which release, and stay open until it is built.
 
 Cases and their cover
 ---------------------
@@ -311,8 +312,9 @@ Cases and their cover
    * - DR-32
      - risks the 64-word organisation
      - With a 4:1 column mux every write half-selects three quarters of the row.
-     - A half-select bench with 30 mismatch samples at ff and sf before the mux is built.
-     - Open until the 64-word organisation.
+     - First planned as a half-select bench with the unselected columns held by their precharge;
+       replaced by the revised case below.
+     - Closed by DR-32 (revised).
    * - DR-33
      - risks a row
      - The retention plan clamped DOUT to VSS against the DOUT inverter that drives it high.
@@ -362,3 +364,65 @@ Cases and their cover
      - Own rows sleep_macro (at most 10 nA at ff) and sleep_macro_body (at most 1 nA at tt
        37 °C) on the sleep_current testbench, sleep_wake (at most 20 ns) at every corner, and the
        datasheet's Retention mode section.
+   * - DR-32 (revised)
+     - risks the 64-word organisation
+     - Holding the half-selected bitlines at VDD by their precharge leaves a read-like disturb with
+       nothing to limit it: the half-select butterfly with BL and BLB at VDD is only 18.8 mV worst
+       of 30 samples at sf and 26.5 mV at ff (half_select testbench, printed as snm_mv).
+     - The half-selected bitlines float. No keeper holds BL or BLB, the precharge is off in every
+       column before WL rises and on only after it falls, and the way gates turn on only the write
+       drivers of the selected way. Each half-selected cell pulls one bitline down as in a read.
+     - Own rows half_select (at least 0.5 VDD, worst of 30 samples at every corner),
+       half_select_recovery (at least 0.9 VDD after the precharge is back) and x4_march_cells
+       (every cell of rows 0 and 15 checked after each write of the short march, extracted
+       array). FIGURES_DR32
+   * - DR-38
+     - risks CI
+     - The 64 x 4 testbenches cost about 60 CPU minutes as first planned, the 256-cycle march
+       alone about 15, which takes CI past release 0.4's ceiling.
+     - The full march is a make target (`make x4-march-full`), run once and recorded. CI runs
+       the 128-cycle unique run at tt and the 32-cycle short march at every corner. The timing
+       search starts from each input's committed boundary in model/params, so an unchanged
+       circuit closes every bracket in its first run. The 64 x 4 macro runs on the extracted
+       array start from their preset cells without an operating point.
+     - The CI record in the README, with the clean-clone run on two cores under taskset.
+       FIGURES_DR38
+   * - DR-39
+     - risks a row
+     - A half-select margin taken as the other half's trip less the low node's peak needs the
+       loop open, and an open copy draws other mismatch.
+     - The figure is the lowest split (QB - Q for a 0, Q - QB for a 1) of the closed cell while
+       WL is high, from its own transient, worse of a cell holding 0 and one holding 1, and the
+       cell must be back at 0.9 VDD after WL falls.
+     - Own rows half_select and half_select_recovery on the half_select testbench.
+   * - DR-40
+     - risks a row
+     - A[1:0] drive nothing on the 16 x 16 address deck, and their paths (CS through way_gate
+       against WCLK, CS through column_mux against the capture edge) are on no deck.
+     - A 64 x 4 timing deck with the column predecoder, the way gates, two ways' columns on one
+       word line, column_mux and the flip-flop.
+     - Open until release 0.8 (x4_timing on signoff/pending).
+   * - DR-41
+     - risks a row
+     - A physical checkerboard makes every 64 x 4 word 0000 or 1111, so a write driver on
+       DIN[c mod 4] in place of DIN[c div 4] reads back clean.
+     - A tt run of 64 words, each of which differs from every word one address bit away and
+       which together tell every pair of data bits apart.
+     - Own rows x4_unique and x4_unique_bits. The planted fault x4_din_by_way must fail
+       x4_unique. FIGURES_DR41
+   * - DR-42
+     - risks a row
+     - The new leaves hold VDD in idle devices of their own, and no 64 x 4 run measured idle or
+       sleep current.
+     - The way gate is a pass gate, whose only device holding VDD in idle is the hvt PMOS of its
+       CS inverter; the mux's NAND4 pull-ups are hvt. The 64 x 4 macro has the idle, sleep and
+       retention rows of releases 0.5 and 0.6. The model's terms for the new leaves come with
+       release 0.8.
+     - Own rows x4_idle, x4_idle_body, x4_sleep, x4_sleep_body and x4_sleep_retention.
+       FIGURES_DR42 The model terms stay on signoff/pending (x4_model).
+   * - DR-43
+     - minor
+     - In the access testbench's read of 1 the other DOUTs, which read 0, zigzag above VDD for
+       about 3 ns after they return high, outside the fine step.
+     - FIX_DR43
+     - FIGURES_DR43
