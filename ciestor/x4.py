@@ -285,7 +285,8 @@ def expected_states(name, cycles):
             continue
         row, way = place(cycle.address)
         for data_bit in range(BITS):
-            state[(row, column(data_bit, way))] = cycle.word >> data_bit & 1
+            if (row, column(data_bit, way)) in state:
+                state[(row, column(data_bit, way))] = cycle.word >> data_bit & 1
         after[index] = dict(state)
     return after
 

@@ -84,6 +84,11 @@ def test_expected_states_track_each_write():
     assert after[(0, 0)] == x4.march_start(0, 0)
 
 
+def test_expected_states_keep_to_the_watched_rows():
+    after = x4.expected_states("x4_march", [x4.Cycle("write", x4.address(1, 0), 0b1111)])[0]
+    assert set(after) == set(x4.watched_cells("x4_march"))
+
+
 def march_waves(cycles, read_delay_ns=1.5, write_delay_ns=0.2, flip=None, misread=None):
     """The short march as a perfect macro would run it, with known delays and an optional fault."""
     stop = march.stop_ns(cycles)
