@@ -1,16 +1,13 @@
 """Model bench: block runs, the model's read and the extracted macro's"""
 
-import os
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import blockrun, edges, march, modelparams, netlist, waves
-
-BENCHES = blockrun.ROOT / "benches"
-COMMITTED = blockrun.ROOT / "model" / "params"
+from . import blockrun, edges, march, model_common, modelparams, netlist, waves
+from .model_common import BEFORE_CAPTURE_NS, BENCHES, COMMITTED, ModelBenchError, corner, error_pct, level_bit, report
 
 # Block decks, each with the waveform file it writes
 DECKS = {"wordline": "model_wordline.sp", "column": "model_column.sp", "sense": "model_sense.sp",
@@ -33,20 +30,6 @@ WAKE_EDGE_NS = 2.0
 # VDDP counts as back at this share of VDD, and as collapsed under the lower one when SLEEP falls
 AWAKE = 0.95
 COLLAPSED = 0.1
-
-# DOUT is judged this long before the falling edge that captures it
-BEFORE_CAPTURE_NS = 0.2
-
-# A level within this share of VDD around VDD/2 counts as undecided
-UNDECIDED = 0.2
-
-class ModelBenchError(RuntimeError):
-    pass
-
-
-def level_bit(level, vdd):
-    """0 or 1 for a settled logic level, None within the undecided band."""
-    return None if abs(level - vdd / 2) < UNDECIDED * vdd else int(level > vdd / 2)
 
 
 def wordline_time(columns, vdd):
@@ -120,12 +103,6 @@ def macro_read(columns, vdd):
                        vdd / 2, vdd / 2, 1, -1, start - 1e-9, stop) * 1e9
 
 
-def error_pct(value, reference, unit="ns"):
-    if not reference > 0:
-        raise ModelBenchError(f"a reference of {reference:g} {unit} cannot be compared with")
-    return 100 * abs(value - reference) / reference
-
-
 def row_preset(source, word=march.MODEL_WORD, row=march.ACCESS_ROW):
     """.ic lines that set one row of the column run's array to a word, by the array's own node names.
 
@@ -150,19 +127,6 @@ def block_run(name, header, netlist, folder, extra=()):
     peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
     print(f"largest run so far {peak:.2f} GB", flush=True)
     return waves.read(place / WAVES[name])
-
-
-def corner():
-    """The corner's name, process, VDD and temperature from the sign-off."""
-    try:
-        return (os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
-                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except KeyError as error:
-        raise ModelBenchError(f"not run by the sign-off: {error.args[0]} not set") from None
-
-
-def report(name, value, digits=".4f"):
-    print(f"{name} = {value:{digits}}", flush=True)
 
 
 def report_all(figures, source, digits=".4f"):
@@ -193,7 +157,7 @@ def bench():
 
     # Take the timing parameters, which the timing runs print themselves
     print("running the timing parameters", flush=True)
-    values.update(timing.model_parameters(header, cells, folder))
+    values.update(timing.model_parameters(header, cells, folder, timing.committed_start(name)))
 
     # Take the leakage parameters from the block runs
     print("running the leakage blocks", flush=True)
@@ -236,10 +200,8 @@ def bench():
                     "cell_standby_error_pct": leakage.cell_error_pct(blocks["i_cell_na"], idle["array_na"])}, source)
 
     # Run the model on the committed parameters of this corner
-    committed = COMMITTED / f"{name}.svh"
-    if not committed.is_file():
-        raise ModelBenchError(f"no committed parameter file {committed.relative_to(blockrun.ROOT)}")
-    modelparams.read(committed)
+    model_common.committed(name)
+    committed = model_common.committed_path(name)
     print(f"running the model on {committed.relative_to(blockrun.ROOT)}", flush=True)
     datasheet = icarus.run_read(committed, folder / "datasheet")
     report("datasheet_read_ns", datasheet["read_ns"])

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import access, blockrun, edges, model_bench, modelparams, netlist, waves
+from . import access, blockrun, edges, model_common, modelparams, netlist, waves
 
 DECK = "model_sense.sp"
 WAVES = "model_sense.txt"
@@ -80,11 +80,11 @@ def sense_times(columns, trip, vdd):
 
     # Check the read of 0 on DOUT15 and on the flip-flop
     stop = CAPTURE_NS * 1e-9
-    dout = edges.level_at(time, waves.column(columns, "dout15"), stop - model_bench.BEFORE_CAPTURE_NS * 1e-9)
-    if model_bench.level_bit(dout, vdd) != 0:
+    dout = edges.level_at(time, waves.column(columns, "dout15"), stop - model_common.BEFORE_CAPTURE_NS * 1e-9)
+    if model_common.level_bit(dout, vdd) != 0:
         raise SenseError(f"the sense run read {dout:.3f} V on DOUT15 before the capture, not 0")
     captured = edges.level_at(time, waves.column(columns, "q15"), SAMPLE_NS * 1e-9)
-    if model_bench.level_bit(captured, vdd) != 0:
+    if model_common.level_bit(captured, vdd) != 0:
         raise SenseError(f"the sense run's flip-flop holds {captured:.3f} V, not 0")
 
     # Time RBL15 at the trip to DOUT15 at 50 %
@@ -101,7 +101,7 @@ def run(header, cells, folder, vdd):
     for name, value in loads.items():
         print(f"{WIRES[name]} wire load {value * 1e15:.2f} fF", flush=True)
     extra = [f".param {name}={value:.6g}" for name, value in loads.items()]
-    deck = blockrun.compose(model_bench.BENCHES / DECK, header, cells, place / DECK, extra)
+    deck = blockrun.compose(model_common.BENCHES / DECK, header, cells, place / DECK, extra)
     blockrun.run(deck, place, "model_sense")
     trip = static_trip(waves.read(place / TRIP_WAVES), vdd)
     return sense_times(waves.read(place / WAVES), trip, vdd), trip
@@ -109,7 +109,7 @@ def run(header, cells, folder, vdd):
 
 def bench():
     header, cells, folder = blockrun.signoff_files()
-    name, process, vdd, temp = model_bench.corner()
+    name, process, vdd, temp = model_common.corner()
     source = netlist.array_source(cells)
     print(f"sense bench at {name}: {process}, {vdd:g} V, {temp:g} C, {source} array", flush=True)
 
@@ -118,13 +118,13 @@ def bench():
 
     # Time the sense stage
     sense, trip = run(header, cells, folder, vdd)
-    model_bench.report("sense_trip_v", trip)
-    model_bench.report("t_sense_ns", sense)
+    model_common.report("sense_trip_v", trip)
+    model_common.report("t_sense_ns", sense)
 
     # Put it into a copy of the committed parameters
-    committed = model_bench.COMMITTED / f"{name}.svh"
-    values = modelparams.read(committed)
-    model_bench.report("datasheet_t_sense_ns", values["t_sense_ns"])
+    values = model_common.committed(name)
+    committed = model_common.committed_path(name)
+    model_common.report("datasheet_t_sense_ns", values["t_sense_ns"])
     values["t_sense_ns"] = sense
     origin = f"{committed.relative_to(blockrun.ROOT)} with t_sense from the sense run (ciestor.model_sense) at {name}"
     params = modelparams.write(Path(folder) / "params.svh", name, values, origin)
@@ -133,9 +133,9 @@ def bench():
     read = icarus.run_read(params, Path(folder) / "model")["read_ns"]
     datasheet = icarus.run_read(committed, Path(folder) / "datasheet")["read_ns"]
     figures = {"sense_read_ns": read, "datasheet_read_ns": datasheet,
-               "sense_error_pct": model_bench.error_pct(read, datasheet)}
+               "sense_error_pct": model_common.error_pct(read, datasheet)}
     for figure, value in netlist.extracted_names(figures, EXTRACTED, source).items():
-        model_bench.report(figure, value)
+        model_common.report(figure, value)
 
 
 # The sense run carries the extracted array's RBL15 and RWL15
@@ -146,7 +146,7 @@ def main():
     try:
         bench()
     except (SenseError, blockrun.BlockRunError, modelparams.ParameterError, edges.EdgeError, waves.WaveError,
-            model_bench.ModelBenchError, ImportError, KeyError, OSError, ValueError, RuntimeError) as error:
+            model_common.ModelBenchError, ImportError, KeyError, OSError, ValueError, RuntimeError) as error:
         print(f"ERROR: sense bench failed: {error}", flush=True)
         return 1
     return 0

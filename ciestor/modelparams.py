@@ -21,13 +21,22 @@ PARAMETERS = (
     ("i_clock_sleep_na", "nA", "sleep current of the n-wells of clock_gen and the two predecoders, VDDP at 0 V"),
     ("i_header_na", "nA", "leakage of the sleep header from VDD, VDDP at 0 V"),
 )
-NAMES = tuple(name for name, _, _ in PARAMETERS)
+
+# Boundaries of the timing search, in planned ns from the reference edge of each sweep: the middle of
+# its last 20 ps bracket. The search starts from them, and the model does not read them.
+EDGES = {"setup": "before the rising edge", "hold": "after the falling edge"}
+BOUNDARIES = tuple(
+    (f"boundary_{bench}_{pin}_{kind}_ns", "ns",
+     f"middle of the last bracket of {pin.upper()} {kind} on the {bench} bench, planned {EDGES[kind]}")
+    for bench, pins in (("address", ("a", "we", "re")), ("data", ("din", "we")))
+    for pin in pins for kind in EDGES)
+NAMES = tuple(name for name, _, _ in PARAMETERS + BOUNDARIES)
 
 # Setup and hold are signed: below 0 an input may change after the rising edge, or before the
 # falling edge, by that much. They must still leave a window inside the 10 ns high phase at 50 MHz.
-SIGNED = ("t_su_ns", "t_h_ns")
+SIGNED = ("t_su_ns", "t_h_ns", *(name for name, _, _ in BOUNDARIES))
 HIGH_PHASE_NS = 10.0
-LINE = re.compile(r"^\s*localparam\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*;\s*(//.*)?$")
+LINE = re.compile(r"^\s*localparam\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*;\s*(//.*)?$")
 
 
 class ParameterError(ValueError):
@@ -40,7 +49,7 @@ def write(path, corner, values, origin):
     if missing:
         raise ParameterError(f"no value for {', '.join(missing)}")
     lines = [f"// Ciestor model parameters, corner {corner}", f"// {origin}"]
-    for name, unit, meaning in PARAMETERS:
+    for name, unit, meaning in PARAMETERS + BOUNDARIES:
         value = float(values[name])
         if name in SIGNED and not -HIGH_PHASE_NS < value < HIGH_PHASE_NS:
             raise ParameterError(f"{name} = {value:g} {unit} reaches across the {HIGH_PHASE_NS:g} ns high phase")

@@ -1,5 +1,6 @@
 """Setup, hold and output hold of the pins"""
 
+import os
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -8,7 +9,7 @@ from time import monotonic
 
 import numpy as np
 
-from . import blockrun, edges, waves
+from . import blockrun, edges, model_common, modelparams, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -38,6 +39,13 @@ LADDER_NS = (0.25, 0.5, 1.0, 2.0)
 OUTRIGHT = -0.5
 ACTIVE = 0.08
 MOST_RUNS = 12
+
+# The first run of a search from the committed boundaries straddles each one by this much either side,
+# so an unchanged circuit closes every bracket to the resolution in that run
+STRADDLE_NS = RESOLUTION_NS / 2
+
+# Set to coarse, this starts the search from the coarse offsets, for a corner with no committed boundaries
+START = "CIESTOR_TIMING_START"
 
 # Levels of the pass rule, as shares of VDD
 WRITTEN = 0.9
@@ -366,6 +374,32 @@ def stimulus_text(bench, cycles, title):
 
 def coarse_requests(bench):
     return {sweep.name: [MIDDLE_NS, *COARSE_OFFSETS[bench]] for sweep in SWEEPS[bench]}
+
+
+def straddle(boundary, reference=MIDDLE_NS):
+    """The points 10 ps inside and 10 ps outside a committed boundary, the inside one first."""
+    if not FURTHER_OFFSETS[-1] + STRADDLE_NS <= boundary <= reference - 2 * STRADDLE_NS:
+        raise TimingError(f"the committed boundary {boundary:+.4f} ns is outside the search's range, "
+                          f"{FURTHER_OFFSETS[-1]:g} to {reference:g} ns")
+    return [round(boundary + STRADDLE_NS, 4), round(boundary - STRADDLE_NS, 4)]
+
+
+def committed_requests(bench, start):
+    """The first run from committed boundaries: the reference point and each sweep's straddle."""
+    requests = {}
+    for sweep in SWEEPS[bench]:
+        if sweep.name not in start:
+            raise TimingError(f"no committed boundary for {sweep.name} on the {bench} bench")
+        try:
+            requests[sweep.name] = [MIDDLE_NS, *straddle(start[sweep.name])]
+        except TimingError as problem:
+            raise TimingError(f"{bench} {sweep.name}: {problem}") from None
+    return requests
+
+
+def further_offsets(bench):
+    """Offsets past a bracket that did not close: the coarse ones first, then the further ones."""
+    return tuple(sorted({*COARSE_OFFSETS[bench], *FURTHER_OFFSETS}, reverse=True))
 
 
 def output_plan():
@@ -743,19 +777,29 @@ def simulate(bench, cycles, title, header, netlist, place):
     return waves.read(place / f"timing_{bench}.txt")
 
 
-def search(bench, header, netlist, folder, runner=simulate):
-    """Run a bench until every sweep's boundary is bracketed to the resolution; return each sweep's points."""
+def search(bench, header, netlist, folder, runner=simulate, start=None):
+    """Run a bench until every sweep's boundary is bracketed to the resolution; return each sweep's points.
+
+    start holds each sweep's committed boundary, and without it the search starts from the coarse run.
+    A bracket that the first run does not close goes on as a search from the coarse run would.
+    """
     points = {sweep.name: [] for sweep in SWEEPS[bench]}
     references = {}
-    requests = coarse_requests(bench)
+    committed = BENCHES / f"timing_{bench}_stimulus.sp"
+    if not committed.is_file() or committed.read_text() != committed_stimulus(bench):
+        raise TimingError(f"{committed.relative_to(ROOT)} is not the generator's coarse run; "
+                          "run python3 -m ciestor.timing stimulus")
+    if start is None:
+        requests, first = coarse_requests(bench), f"coarse run, {GENERATED}"
+    else:
+        requests, first = committed_requests(bench, start), "first run, from the committed boundaries, written by ciestor.timing"
+        for name, offsets in requests.items():
+            print(f"  {bench} {name} starts from {start[name]:+.4f} ns: points at {offsets[1]:+.4f} and "
+                  f"{offsets[2]:+.4f} ns", flush=True)
+    further = further_offsets(bench)
     for stage in range(MOST_RUNS):
         cycles = plan_run(bench, requests)
-        if stage == 0:
-            committed = BENCHES / f"timing_{bench}_stimulus.sp"
-            if not committed.is_file() or committed.read_text() != committed_stimulus(bench):
-                raise TimingError(f"{committed.relative_to(ROOT)} is not the generator's coarse run; "
-                                  "run python3 -m ciestor.timing stimulus")
-        title = f"coarse run, {GENERATED}" if stage == 0 else f"run {stage}, written by ciestor.timing"
+        title = first if stage == 0 else f"run {stage}, written by ciestor.timing"
         columns = runner(bench, cycles, title, header, netlist, run_folder(folder, bench, stage))
         found = judge(bench, columns, cycles, references)
         for name, new in found.items():
@@ -767,14 +811,44 @@ def search(bench, header, netlist, folder, runner=simulate):
         requests = {}
         for name in points:
             try:
-                offsets = next_offsets(points[name])
+                offsets = next_offsets(points[name], further=further)
             except TimingError as problem:
                 raise TimingError(f"{bench} {name}: {problem}") from None
             if offsets:
                 requests[name] = offsets
+            elif name in found:
+                print(f"  {bench} {name} is resolved after {stage + 1} run{'s' if stage else ''}", flush=True)
         if not requests:
             return points
     raise TimingError(f"the {bench} bench is not resolved after {MOST_RUNS} runs: {', '.join(requests)}")
+
+
+def boundary_name(bench, name):
+    return f"boundary_{bench}_{name}_ns"
+
+
+def boundaries(bench, points):
+    """The middle of each sweep's last bracket, by its parameter name, for the next search to start from."""
+    found = {}
+    for sweep in SWEEPS[bench]:
+        passing, failing = boundary(points[sweep.name])
+        found[boundary_name(bench, sweep.name)] = round((passing.planned + failing.planned) / 2, 4)
+    return found
+
+
+def committed_start(corner):
+    """Each bench's committed boundaries at the corner by sweep, or None where a coarse start is asked for."""
+    asked = os.environ.get(START, "committed")
+    if asked == "coarse":
+        print(f"timing search at {corner} starts from the coarse run, as {START}=coarse asks", flush=True)
+        return None
+    if asked != "committed":
+        raise TimingError(f"{START}={asked} is neither committed nor coarse")
+    values = model_common.committed(corner)
+    print(f"timing search at {corner} starts from the committed boundaries in "
+          f"{model_common.shown(model_common.committed_path(corner))}", flush=True)
+    return {bench: {sweep.name: values[boundary_name(bench, sweep.name)] for sweep in SWEEPS[bench]}
+            for bench in SWEEPS}
 
 
 def bench_figures(bench, points):
@@ -883,12 +957,15 @@ def report(name, value):
     print(f"{name} = {value:.4f}", flush=True)
 
 
-def model_parameters(header, netlist, folder):
-    """Run the timing benches through the sign-off's files, print every figure and return the model's timing."""
+def model_parameters(header, netlist, folder, start=None):
+    """Run the timing benches through the sign-off's files, print every figure and return the model's
+    timing and the boundaries for the next search to start from."""
     folder = Path(folder)
-    figures = {}
+    figures, found = {}, {}
     for bench in ("address", "data"):
-        figures.update(bench_figures(bench, search(bench, header, netlist, folder)))
+        points = search(bench, header, netlist, folder, start=None if start is None else start[bench])
+        figures.update(bench_figures(bench, points))
+        found.update(boundaries(bench, points))
     figures.update(output_figures(header, netlist, folder))
     for name, value in figures.items():
         report(name, value)
@@ -896,6 +973,7 @@ def model_parameters(header, netlist, folder):
         "t_su_ns": float(max(figures["address_tsu_ns"], figures["data_tsu_ns"])),
         "t_h_ns": float(max(figures["address_th_ns"], figures["data_th_ns"])),
         "t_oh_ns": float(figures["toh_ns"]),
+        **found,
     }
 
 
@@ -915,12 +993,14 @@ def main(arguments):
         return 2
     try:
         header, netlist, folder = blockrun.signoff_files()
-        parameters = model_parameters(header, netlist, folder)
-    except (TimingError, blockrun.BlockRunError, waves.WaveError, edges.EdgeError, OSError) as problem:
+        corner = model_common.corner()[0]
+        parameters = model_parameters(header, netlist, folder, committed_start(corner))
+    except (TimingError, blockrun.BlockRunError, waves.WaveError, edges.EdgeError, model_common.ModelBenchError,
+            modelparams.ParameterError, OSError) as problem:
         print(f"ERROR: timing bench failed: {problem}", flush=True)
         return 1
     for name, value in parameters.items():
-        print(f"model parameter {name}: {value:.4f} ns", flush=True)
+        print(f"parameter {name}: {value:.4f} ns", flush=True)
     return 0
 
 

@@ -1,5 +1,6 @@
 """Model parameters of every corner"""
 
+import os
 import subprocess
 import sys
 import tomllib
@@ -7,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ciestor import blockrun, modelparams  # noqa: E402
+from ciestor import blockrun, modelparams, timing  # noqa: E402
 
 CONFIG = "signoff/ciestor.toml"
 LIMITS = ROOT / "signoff" / "ciestor.limits.toml"
@@ -54,10 +55,14 @@ def checked(folder, status, name):
 def main():
     """Run the model bench at the corners named (every corner by default) and copy their parameters.
 
-    --from DIR copies them from a finished run of the model bench whose --out was DIR.
+    --from DIR copies them from a finished run of the model bench whose --out was DIR. --coarse starts
+    the timing search from its coarse run, for corners whose committed files have no boundaries yet.
     """
     arguments = sys.argv[1:]
     finished = None
+    environment = dict(os.environ)
+    if arguments[:1] == ["--coarse"]:
+        environment[timing.START], arguments = "coarse", arguments[1:]
     if arguments[:1] == ["--from"]:
         if len(arguments) < 2:
             raise SystemExit("--from needs the --out folder of a finished model bench run")
@@ -76,7 +81,7 @@ def main():
         out = OUT
         command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(chosen), "-j", str(JOBS), "--out", str(out)]
         print("running", " ".join(command), flush=True)
-        status = subprocess.run(command, cwd=ROOT).returncode
+        status = subprocess.run(command, cwd=ROOT, env=environment).returncode
 
     # Copy each corner's parameters, saying where they came from
     for name in chosen:

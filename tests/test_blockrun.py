@@ -52,7 +52,10 @@ def test_signoff_files_fail_outside_the_signoff(monkeypatch):
 
 
 def values(scale=1.0):
-    return {name: scale * (index + 1) for index, name in enumerate(modelparams.NAMES)}
+    """Distinct made-up values: the model's above 0, the search's boundaries a little below it."""
+    found = {name: scale * (index + 1) for index, (name, _, _) in enumerate(modelparams.PARAMETERS)}
+    found.update({name: -0.01 * scale * (index + 1) for index, (name, _, _) in enumerate(modelparams.BOUNDARIES)})
+    return found
 
 
 def test_parameters_round_trip(tmp_path):
@@ -76,6 +79,10 @@ def test_parameters_refuse_a_missing_or_negative_value(tmp_path):
     (lambda text: text.replace("= 2;", "= 2x;"), "not a parameter line"),
     (lambda text: text + "localparam real T_SU_NS = 1;\n", "given twice"),
     (lambda text: "\n".join(line for line in text.splitlines() if "I_CLOCK_NA" not in line), "i_clock_na"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "BOUNDARY_DATA_WE_HOLD_NS" not in line),
+     "boundary_data_we_hold_ns"),
+    (lambda text: text.replace("BOUNDARY_ADDRESS_A_SETUP_NS = -0.01;", "BOUNDARY_ADDRESS_A_SETUP_NS = -0.0.1;"),
+     "not a parameter line"),
 ])
 def test_parameters_garbled_file_fails(tmp_path, change, message):
     path = modelparams.write(tmp_path / "tt.svh", "tt", values(), "test")

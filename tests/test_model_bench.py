@@ -442,7 +442,9 @@ def stand_ins(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "macro_read", lambda columns, vdd: 1.0)
     monkeypatch.setattr(model_bench, "wake_time", lambda columns, vdd: (5.0, 2.2))
     monkeypatch.setattr(model_sense, "run", lambda header, cells, folder, vdd: (0.2, 1.0))
-    monkeypatch.setattr(timing, "model_parameters", lambda header, cells, folder: {"t_su_ns": 0.0, "t_h_ns": 0.0, "t_oh_ns": 1.0})
+    monkeypatch.setattr(timing, "model_parameters", lambda header, cells, folder, start: {
+        "t_su_ns": 0.0, "t_h_ns": 0.0, "t_oh_ns": 1.0,
+        **{timing.boundary_name(bench, name): value for bench in start for name, value in start[bench].items()}})
     monkeypatch.setattr(leakage, "run_blocks", lambda header, cells, folder: dict(BLOCKS))
     monkeypatch.setattr(leakage, "run_macro", lambda header, cells, folder: {
         "array_na": 1.05 * 256 * BLOCKS["i_cell_na"], "periphery_na": 50.0, "macro_na": 52.688})

@@ -391,6 +391,154 @@ def test_search_runs_until_resolved(tmp_path):
         assert passing.planned - failing.planned <= timing.RESOLUTION_NS + 1e-9
 
 
+# Search from the committed boundaries
+
+DATA_BOUNDARIES = {"din_setup": 0.05, "din_hold": 0.137, "we_setup": -0.3, "we_hold": -1.7}
+
+
+def data_runner(boundaries, titles):
+    """The ideal data bench, whose writes are weak below each sweep's boundary; it keeps each run's title."""
+    def runner(bench, cycles, title, header, netlist, place):
+        titles.append(title)
+        weak = {index: 0.3 for index, cycle in enumerate(cycles)
+                if cycle.judged and cycle.judged[1] < boundaries[cycle.judged[0]]}
+        return ideal(bench, cycles, weak=weak)
+    return runner
+
+
+def start_from(found, bench="data"):
+    return {sweep.name: found[timing.boundary_name(bench, sweep.name)] for sweep in timing.SWEEPS[bench]}
+
+
+def test_unchanged_circuit_closes_every_bracket_in_one_run(tmp_path):
+    print("searching the ideal data bench from the coarse run, then again from the boundaries it found")
+    coarse_titles, titles = [], []
+    coarse = timing.search("data", "header", "netlist", tmp_path / "coarse", data_runner(DATA_BOUNDARIES, coarse_titles))
+    committed = timing.boundaries("data", coarse)
+    points = timing.search("data", "header", "netlist", tmp_path / "warm", data_runner(DATA_BOUNDARIES, titles),
+                           start_from(committed))
+    print(f"  {len(coarse_titles)} runs from the coarse run, {len(titles)} from the committed boundaries")
+    assert len(titles) == 1 and "committed boundaries" in titles[0]
+    assert timing.boundaries("data", points) == committed
+    before, after = timing.bench_figures("data", coarse), timing.bench_figures("data", points)
+    for name, value in before.items():
+        assert after[name] == pytest.approx(value, abs=timing.RESOLUTION_NS), name
+    for name in DATA_BOUNDARIES:
+        assert points[name][0].planned == 5.0 and len(points[name]) == 3
+
+
+def test_moved_boundaries_are_searched_on(tmp_path):
+    print("searching the ideal data bench from boundaries that two sweeps no longer have")
+    titles = []
+    committed = {name: round(edge - 0.0049, 4) for name, edge in DATA_BOUNDARIES.items()}
+    moved = {**DATA_BOUNDARIES, "din_setup": 0.35, "we_hold": -2.2}
+    points = timing.search("data", "header", "netlist", tmp_path, data_runner(moved, titles), committed)
+    print(f"  resolved in {len(titles)} runs")
+    assert len(titles) > 1
+    for name, edge in moved.items():
+        passing, failing = timing.boundary(points[name])
+        print(f"  {name}: {passing.planned} to {failing.planned} in {len(points[name])} points")
+        assert failing.planned < edge <= passing.planned
+        assert passing.planned - failing.planned <= timing.RESOLUTION_NS + 1e-9
+    assert len(points["din_hold"]) == len(points["we_setup"]) == 3
+
+
+def straddled_search(boundary, start):
+    """Run the search on a step at boundary from a committed one at start; return the bracket and the run count."""
+    points = [timing.Point(offset, offset, offset >= boundary, []) for offset in (5.0, *timing.straddle(start))]
+    for run in range(1, timing.MOST_RUNS + 1):
+        offsets = timing.next_offsets(points, further=timing.further_offsets("address"))
+        if not offsets:
+            return timing.boundary(points), run
+        points += [timing.Point(offset, offset, offset >= boundary, []) for offset in offsets]
+    raise AssertionError("the search did not end")
+
+
+@pytest.mark.parametrize("boundary, start, most", [
+    (-0.0884, -0.0884, 1), (-0.0801, -0.0884, 1), (-0.0966, -0.0884, 1),
+    (-0.35, -0.0884, 8), (0.42, -0.0884, 8), (-2.2, -0.2, 8), (-9.36, -9.0, 8), (-8.9, -9.3, 8)])
+def test_straddle_closes_or_searches_on(boundary, start, most):
+    print(f"searching a step at {boundary} ns from a committed boundary at {start} ns")
+    (passing, failing), runs = straddled_search(boundary, start)
+    print(f"  bracketed by {passing.planned} and {failing.planned} in {runs} runs")
+    assert failing.planned < boundary <= passing.planned
+    assert passing.planned - failing.planned <= timing.RESOLUTION_NS + 1e-9
+    assert runs <= most
+
+
+def test_straddle_is_ten_ps_either_side():
+    assert timing.straddle(-0.0884) == [-0.0784, -0.0984]
+    assert timing.committed_requests("data", {name: 0.1 for name in DATA_BOUNDARIES})["we_hold"] == [5.0, 0.11, 0.09]
+
+
+@pytest.mark.parametrize("start", [4.995, 6.0, -9.85])
+def test_committed_boundary_outside_the_search_fails(start):
+    with pytest.raises(timing.TimingError, match="outside the search's range"):
+        timing.committed_requests("data", {**DATA_BOUNDARIES, "din_hold": start})
+
+
+def test_committed_boundary_of_a_sweep_missing_fails():
+    with pytest.raises(timing.TimingError, match="no committed boundary for we_hold"):
+        timing.committed_requests("data", {name: -0.1 for name in ("din_setup", "din_hold", "we_setup")})
+
+
+def test_coarse_offsets_come_first_past_an_open_bracket():
+    assert timing.further_offsets("address")[:3] == (0.0, -0.5, -1.0)
+    assert timing.further_offsets("data")[:3] == (0.5, 0.0, -0.5)
+
+
+def committed_files(tmp_path, monkeypatch, change=None):
+    """A committed tt file of made-up values in a folder of its own, changed by change."""
+    from ciestor import model_common, modelparams
+    values = {name: 0.5 for name, _, _ in modelparams.PARAMETERS}
+    values.update({name: -0.1 for name, _, _ in modelparams.BOUNDARIES})
+    path = modelparams.write(tmp_path / "tt.svh", "tt", values, "made up by a test")
+    if change:
+        path.write_text(change(path.read_text()))
+    monkeypatch.setattr(model_common, "COMMITTED", tmp_path)
+    return path
+
+
+def test_committed_start_reads_every_boundary(tmp_path, monkeypatch):
+    committed_files(tmp_path, monkeypatch)
+    monkeypatch.delenv(timing.START, raising=False)
+    start = timing.committed_start("tt")
+    assert set(start) == {"address", "data"} and start["data"]["we_hold"] == -0.1
+    assert set(start["address"]) == {sweep.name for sweep in timing.SWEEPS["address"]}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "\n".join(line for line in text.splitlines() if "BOUNDARY_ADDRESS_RE_HOLD" not in line),
+     "has no boundary_address_re_hold_ns"),
+    (lambda text: text.replace("BOUNDARY_DATA_DIN_SETUP_NS = -0.1;", "BOUNDARY_DATA_DIN_SETUP_NS = -0.1x;"),
+     "not a parameter line"),
+])
+def test_committed_start_refuses_a_missing_or_garbled_boundary(tmp_path, monkeypatch, change, message):
+    from ciestor import modelparams
+    committed_files(tmp_path, monkeypatch, change)
+    monkeypatch.delenv(timing.START, raising=False)
+    with pytest.raises(modelparams.ParameterError, match=message):
+        timing.committed_start("tt")
+
+
+def test_committed_start_refuses_a_missing_file(tmp_path, monkeypatch):
+    from ciestor import model_common
+    monkeypatch.setattr(model_common, "COMMITTED", tmp_path)
+    monkeypatch.delenv(timing.START, raising=False)
+    with pytest.raises(model_common.ModelBenchError, match="no committed parameter file"):
+        timing.committed_start("tt")
+
+
+def test_coarse_start_only_when_asked(tmp_path, monkeypatch):
+    from ciestor import model_common
+    monkeypatch.setattr(model_common, "COMMITTED", tmp_path)
+    monkeypatch.setenv(timing.START, "coarse")
+    assert timing.committed_start("tt") is None
+    monkeypatch.setenv(timing.START, "cold")
+    with pytest.raises(timing.TimingError, match="neither committed nor coarse"):
+        timing.committed_start("tt")
+
+
 # Output hold
 
 def output_columns(cycles, flop_hold, dout_delay):
