@@ -550,3 +550,24 @@ def test_idle_rows_run_where_the_bench_runs_the_idle_macro():
     print(f"rows on the model bench's idle macro: {idle}")
     assert set(idle) == {"standby_model", "cell_standby", "idle_macro", "idle_macro_goal"}
     assert all(corners == list(model_bench.IDLE_CORNERS) for corners in idle.values())
+
+
+def imported(module):
+    """The ciestor modules that a module's source imports, anywhere in it."""
+    import ast
+    tree = ast.parse((blockrun.ROOT / "ciestor" / f"{module}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            found |= {node.module} if node.module else {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("ciestor"):
+            found |= {node.module.removeprefix("ciestor.")} if "." in node.module else {alias.name for alias in node.names}
+    return found
+
+
+def test_model_benches_import_one_way():
+    print("checking that the model bench imports the sense bench and the shared module, and not the other way")
+    assert "model_sense" in imported("model_bench") and "model_common" in imported("model_bench")
+    assert "model_common" in imported("model_sense") and "model_bench" not in imported("model_sense")
+    assert not {"model_bench", "model_sense", "timing"} & imported("model_common")
+    assert not {"model_bench", "model_sense"} & imported("timing")

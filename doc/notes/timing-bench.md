@@ -1,6 +1,6 @@
 # Setup, hold and output hold
 
-Ciestor has no input latches, so A, WE, RE and DIN must be stable from tSU before the rising edge of CLK until tH after the falling edge. The timing command bench finds both figures for every input on block runs, and the output hold and capture margin on a third. You run it with `signoff sim signoff/ciestor.toml timing --corner C`, and the model bench calls the same code through `timing.model_parameters(header, netlist, folder)`. Each run is a plain deck in benches/ whose stimulus ciestor/timing.py writes into the run's own folder, composed with the sign-off's header and netlist. The inputs come from PWL sources with 100 ps edges through 300 ohm. Offsets are measured at the pins, each input's 50 % crossing against that of CLK.
+Ciestor has no input latches, so A, WE, RE and DIN must be stable from tSU before the rising edge of CLK until tH after the falling edge. The timing command bench finds both figures for every input on block runs, and the output hold and capture margin on a third. You run it with `signoff sim signoff/ciestor.toml timing --corner C`, and the model bench calls the same code through `timing.model_parameters(header, netlist, folder, start)`. Each run is a plain deck in benches/ whose stimulus ciestor/timing.py writes into the run's own folder, composed with the sign-off's header and netlist. The inputs come from PWL sources with 100 ps edges through 300 ohm. Offsets are measured at the pins, each input's 50 % crossing against that of CLK.
 
 ## Testbenches
 
@@ -42,10 +42,14 @@ A read of 1 beside a row that holds 0 shows a read line that rises early or fall
 
 ## Search
 
-The first run holds the reference point (offset 5 ns) and the coarse offsets of every sweep, 0 and -0.5 ns on the address testbench and 0.5, 0 and -0.5 ns on the data testbench. Its stimulus is committed as benches/timing_address_stimulus.sp and benches/timing_data_stimulus.sp, written by `python3 -m ciestor.timing stimulus`. Every later run adds points inside each open bracket until the last passing and the first failing point are at most 20 ps apart:
+The search starts from the committed boundaries of its corner. model/params/CORNER.svh holds, for every sweep, the middle of the last 20 ps bracket that the search found when the file was written (boundary_address_a_setup_ns and the nine others, in planned ns, which the model does not read). The first run holds the reference point (offset 5 ns) and, for every sweep, one point 10 ps inside and one 10 ps outside that boundary. On an unchanged circuit every bracket closes to 20 ps in that one run. A committed file that is missing, or lacks or garbles a boundary, stops the bench with an error.
+
+You can start from the coarse offsets instead, 0 and -0.5 ns on the address testbench and 0.5, 0 and -0.5 ns on the data testbench, by setting CIESTOR_TIMING_START=coarse. Use it only for a corner that has no committed boundaries yet, with `python3 scripts/model_params.py --coarse CORNER`, which runs the model bench and writes the corner's file. The coarse run's stimulus is committed as benches/timing_address_stimulus.sp and benches/timing_data_stimulus.sp, written by `python3 -m ciestor.timing stimulus`, and every search checks it against its generator.
+
+Every later run adds points inside each open bracket until the last passing and the first failing point are at most 20 ps apart. A bracket that the first run did not close (both straddling points pass, or the inside one fails) goes on by the same rules as a search from the coarse run:
 
 - A bracket is halved by one point a run. Each point also carries a margin, the smallest slack of its checks (a level as a share of VDD, or 1.1 less the ratio of a time to the reference's), below 0 where it fails. Where both ends of a bracket have margins in the range where the failing check acts (below 0.08 on the passing end and above -0.5 on the failing end), the next run puts two points 20 ps apart where the margins interpolate to 0, which usually closes the bracket. A failing end below -0.5 failed outright (a wrong row selected, a cell that never flips), and says nothing of the distance. A bracket that such a pair missed is halved next.
-- Where every offset passes, the next run tries four offsets further out, down to -9.8 ns, where the change comes before the word line's own edge. At ff, WE on the data testbench still passes at -9.5 ns.
+- Where every offset passes, the next run tries the next four of the coarse offsets and the further ones (-1, -1.5, -2.5, -4, -6, -8, -9, -9.5 and -9.8 ns) past the last point, down to -9.8 ns, where the change comes before the word line's own edge. At ff, WE on the data testbench still passes at -9.5 ns.
 - A bracket wider than 1 ns first gets points 0.25, 0.5, 1 and 2 ns from its failing end, because a boundary just past a coarse offset is the likely case.
 
 Later runs compare their times with the reference point of the first run. The search stops after 12 runs, and a sweep that is then unresolved fails the bench.
