@@ -15,9 +15,9 @@ FULL = (1 << COLUMNS) - 1
 # MAX_STEP_NS, and a source with a PWL corner every FINE_GRID_NS puts breakpoints over the edges that
 # the access bench times. ngspice restarts at a tenth of the interval after each breakpoint, so the
 # step stays under 10 ps there at about four points an interval. The window covers DOUT at ss, about
-# 1.7 ns after the edge. The access bench also holds the fine step after the falling edge that ends
-# its read of 0, because the trapezoidal rule leaves DOUT zigzagging above VDD for several ns when it
-# returns high inside a 1 ns step.
+# 1.7 ns after the edge. The access bench also holds the fine step over both edges of each read that
+# it judges, because the trapezoidal rule leaves a DOUT that falls or returns high inside a 1 ns step
+# zigzagging for several ns, above VDD after a return.
 STEP_NS = 0.1
 MAX_STEP_NS = 1.0
 FINE_GRID_NS = 0.025
@@ -207,11 +207,13 @@ def pin_levels(cycles):
 
 
 def timed_edges(name):
-    """Clock edges held at the fine step: the access bench's write of 0, the falling edge that ends
-    it, the read of 0, and the falling edge after that read, where DOUT returns high."""
+    """Clock edges held at the fine step: the access bench's write of 0 and the falling edge that ends
+    it, and both edges of the read of 0 and of the read of 1, where DOUT falls and returns high."""
     if name == "model":
         return [rising_ns(1)]
-    return [rising_ns(1), capture_ns(1), rising_ns(2), capture_ns(2)] if name == "access" else []
+    if name == "access":
+        return [rising_ns(1), capture_ns(1), rising_ns(2), capture_ns(2), rising_ns(4), capture_ns(4)]
+    return []
 
 
 def fine_grid(edges):

@@ -74,9 +74,13 @@ def test_readback_benches_alone_loosen_the_tolerance_and_integrate_by_gear(name,
     assert found == options
 
 
-def test_access_holds_the_fine_step_through_the_return_of_dout():
-    assert march.capture_ns(2) in march.timed_edges("access")
-    assert max(fine_times("access")) == pytest.approx(march.capture_ns(2) + march.FINE_WINDOW_NS)
+def test_access_holds_the_fine_step_through_the_fall_and_return_of_dout():
+    print("checking that both edges of every read of the access bench have a fine window")
+    reads = [index for index, cycle in enumerate(march.access()) if cycle.kind == "read"]
+    assert len(reads) == 2
+    for index in reads:
+        assert {march.rising_ns(index), march.capture_ns(index)} <= set(march.timed_edges("access"))
+    assert max(fine_times("access")) == pytest.approx(march.capture_ns(reads[-1]) + march.FINE_WINDOW_NS)
 
 
 def test_model_stimulus_keeps_its_setting():

@@ -9,7 +9,7 @@ kept. The values are in TRANSIENT, timed_edges and the step constants of ciestor
 
 | Testbench | Step cap | reltol | Fine windows | Judged on |
 |---|---|---|---|---|
-| access | 1 ns | 1e-3 (default) | 3 ns after 50, 60, 70 and 80 ns | timed edges and levels, against a fixed 5 ps run at ss |
+| access | 1 ns | 1e-3 (default) | 3 ns after 50, 60, 70, 80, 110 and 120 ns | timed edges and levels, against a fixed 5 ps run at ss |
 | function, unique | 5 ns | 1e-2 | none | readback at the flip-flops, with the DOUT slack, at tt and ss |
 | power | 1 ns | 1e-3 (default) | none | idd_ua against a fixed 20 ps run at tt |
 | model | 1 ns | 1e-3 (default) | 3 ns after 70 ns | unchanged |

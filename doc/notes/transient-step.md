@@ -22,21 +22,26 @@ a fixed 5 ps step, not with the old setting.
 
 Every macro testbench now runs `.tran 100p T 0 1n`, so ngspice steps by up to 1 ns between
 edges. The access testbench also contains a source, vfine, which drives only a 1 kΩ resistor and
-has a PWL corner every 25 ps for 3 ns after each clock edge that starts a timed figure:
+has a PWL corner every 25 ps for 3 ns after each clock edge that starts a timed figure or moves DOUT
+in a judged read:
 
 | Edge | Time | Figures timed after it |
 |---|---|---|
 | rising, write of 0 | 50 ns | write_ns |
 | falling, end of that write | 60 ns | precharge_gap_ns |
 | rising, read of 0 | 70 ns | read_ns |
+| falling, end of the read of 0 | 80 ns | none, DOUT returns high |
+| rising, read of 1 | 110 ns | none, the other DOUTs fall |
+| falling, end of the read of 1 | 120 ns | none, those DOUTs return high |
 
 Each corner is a breakpoint, and ngspice restarts at a tenth of the interval after each one, so
 the step stays under 10 ps in these windows at about four points an interval. The windows cover
 DOUT at ss, about 1.7 ns after its edge on the extracted array at the slowest crossing, with
 1.3 ns to spare. The measurements below were made with 2 ns windows on the schematic macro, and
 the windows were widened to 3 ns when the access testbench moved to the extracted array, where
-the read is about a fifth slower. The read of 1 and the sense trip are levels, not edges,
-and need no grid. The values are MAX_STEP_NS, FINE_GRID_NS, FINE_WINDOW_NS and timed_edges in
+the read is about a fifth slower. The sense trip is a level and needs no grid. The read of 1 is
+a level too, but the DOUTs that read 0 beside it ring when they fall or return inside a 1 ns step,
+so its edges have windows (note on DOUT ringing in the access testbench's read of 1). The values are MAX_STEP_NS, FINE_GRID_NS, FINE_WINDOW_NS and timed_edges in
 ciestor/march.py, and `make generated` writes them into the stimulus files. If a timed edge moves
 more than 3 ns past its clock edge, at a new corner or after a change of the array, widen
 FINE_WINDOW_NS, or that figure loses its fine step. You can see the windows in
