@@ -792,7 +792,8 @@ def search(bench, header, netlist, folder, runner=simulate, start=None):
     if start is None:
         requests, first = coarse_requests(bench), f"coarse run, {GENERATED}"
     else:
-        requests, first = committed_requests(bench, start), "first run, from the committed boundaries, written by ciestor.timing"
+        requests = committed_requests(bench, start)
+        first = "first run, from the committed boundaries, written by ciestor.timing"
         for name, offsets in requests.items():
             print(f"  {bench} {name} starts from {start[name]:+.4f} ns: points at {offsets[1]:+.4f} and "
                   f"{offsets[2]:+.4f} ns", flush=True)
@@ -957,9 +958,9 @@ def report(name, value):
     print(f"{name} = {value:.4f}", flush=True)
 
 
-def model_parameters(header, netlist, folder, start=None):
+def model_parameters(header, netlist, folder, start):
     """Run the timing benches through the sign-off's files, print every figure and return the model's
-    timing and the boundaries for the next search to start from."""
+    timing and the boundaries for the next search to start from. start is committed_start()'s answer."""
     folder = Path(folder)
     figures, found = {}, {}
     for bench in ("address", "data"):

@@ -558,10 +558,11 @@ def imported(module):
     tree = ast.parse((blockrun.ROOT / "ciestor" / f"{module}.py").read_text())
     found = set()
     for node in ast.walk(tree):
-        if isinstance(node, ast.ImportFrom) and node.level == 1:
-            found |= {node.module} if node.module else {alias.name for alias in node.names}
-        elif isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("ciestor"):
-            found |= {node.module.removeprefix("ciestor.")} if "." in node.module else {alias.name for alias in node.names}
+        if not isinstance(node, ast.ImportFrom):
+            continue
+        module = node.module if node.level == 1 else (node.module or "").removeprefix("ciestor").lstrip(".")
+        if node.level == 1 or (node.module or "").startswith("ciestor"):
+            found |= {module} if module else {alias.name for alias in node.names}
     return found
 
 

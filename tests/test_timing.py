@@ -413,7 +413,8 @@ def start_from(found, bench="data"):
 def test_unchanged_circuit_closes_every_bracket_in_one_run(tmp_path):
     print("searching the ideal data bench from the coarse run, then again from the boundaries it found")
     coarse_titles, titles = [], []
-    coarse = timing.search("data", "header", "netlist", tmp_path / "coarse", data_runner(DATA_BOUNDARIES, coarse_titles))
+    coarse = timing.search("data", "header", "netlist", tmp_path / "coarse",
+                           data_runner(DATA_BOUNDARIES, coarse_titles))
     committed = timing.boundaries("data", coarse)
     points = timing.search("data", "header", "netlist", tmp_path / "warm", data_runner(DATA_BOUNDARIES, titles),
                            start_from(committed))
