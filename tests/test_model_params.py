@@ -76,3 +76,22 @@ def test_from_reads_a_finished_run_without_running_signoff(tmp_path, monkeypatch
     monkeypatch.setattr(model_params.subprocess, "run", lambda *arguments, **options: pytest.fail("signoff was run"))
     with pytest.raises(SystemExit, match="no log"):
         model_params.main()
+
+
+@pytest.mark.parametrize("arguments, start", [(["tt"], None), (["--coarse", "tt"], "coarse")])
+def test_coarse_start_reaches_signoff_only_when_asked(tmp_path, monkeypatch, arguments, start):
+    print(f"checking the timing search's start that model_params.py {' '.join(arguments)} passes on")
+    seen = {}
+
+    def run(command, cwd, env):
+        seen.update(command=command, start=env.get(model_params.timing.START))
+        return model_params.subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.delenv(model_params.timing.START, raising=False)
+    monkeypatch.setattr(model_params, "OUT", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["model_params.py", *arguments])
+    monkeypatch.setattr(model_params.subprocess, "run", run)
+    with pytest.raises(SystemExit, match="no log"):
+        model_params.main()
+    assert seen["start"] == start
+    assert "--coarse" not in seen["command"] and seen["command"][:3] == ["signoff", "sim", model_params.CONFIG]
