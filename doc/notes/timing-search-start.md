@@ -6,7 +6,7 @@ The search now starts from the boundaries of the last search at the same corner.
 
 ## Measurements
 
-Each run is `signoff sim signoff/ciestor.toml model --corner C --out DIR` under GNU time, on the extracted array, on 8 cores shared with other jobs. The coarse runs had CIESTOR_TIMING_START=coarse and ran exactly the runs and points of the search before this change, which the logs of the last `make model-params` confirm point for point. Their parameter files were copied into model/params/ by `python3 scripts/model_params.py --from DIR CORNER`, and every value but the new boundaries came out as committed. The runs from the committed boundaries read those files.
+Each run is `signoff sim signoff/ciestor.toml model --corner C --out DIR` under GNU time, on the extracted array, on 8 cores shared with other jobs. The coarse runs had CIESTOR_TIMING_START=coarse and run the search as it was before this change. At tt and ss they made the same runs with the same cycle counts as the model bench runs from which the committed files were written. Their parameter files were copied into model/params/ by `python3 scripts/model_params.py --from DIR CORNER`, and every value but the new boundaries came out as committed. The runs from the committed boundaries read those files.
 
 | Corner | Start | Timing runs (address, data) | Timing CPU time (s) | Model bench CPU time, user and system (s) | Wall time (m:s) | Peak memory (GB) |
 |---|---|---|---|---|---|---|
