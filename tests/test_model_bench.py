@@ -442,7 +442,9 @@ def stand_ins(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "macro_read", lambda columns, vdd: 1.0)
     monkeypatch.setattr(model_bench, "wake_time", lambda columns, vdd: (5.0, 2.2))
     monkeypatch.setattr(model_sense, "run", lambda header, cells, folder, vdd: (0.2, 1.0))
-    monkeypatch.setattr(timing, "model_parameters", lambda header, cells, folder: {"t_su_ns": 0.0, "t_h_ns": 0.0, "t_oh_ns": 1.0})
+    monkeypatch.setattr(timing, "model_parameters", lambda header, cells, folder, start: {
+        "t_su_ns": 0.0, "t_h_ns": 0.0, "t_oh_ns": 1.0,
+        **{timing.boundary_name(bench, name): value for bench in start for name, value in start[bench].items()}})
     monkeypatch.setattr(leakage, "run_blocks", lambda header, cells, folder: dict(BLOCKS))
     monkeypatch.setattr(leakage, "run_macro", lambda header, cells, folder: {
         "array_na": 1.05 * 256 * BLOCKS["i_cell_na"], "periphery_na": 50.0, "macro_na": 52.688})
@@ -548,3 +550,25 @@ def test_idle_rows_run_where_the_bench_runs_the_idle_macro():
     print(f"rows on the model bench's idle macro: {idle}")
     assert set(idle) == {"standby_model", "cell_standby", "idle_macro", "idle_macro_goal"}
     assert all(corners == list(model_bench.IDLE_CORNERS) for corners in idle.values())
+
+
+def imported(module):
+    """The ciestor modules that a module's source imports, anywhere in it."""
+    import ast
+    tree = ast.parse((blockrun.ROOT / "ciestor" / f"{module}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if not isinstance(node, ast.ImportFrom):
+            continue
+        module = node.module if node.level == 1 else (node.module or "").removeprefix("ciestor").lstrip(".")
+        if node.level == 1 or (node.module or "").startswith("ciestor"):
+            found |= {module} if module else {alias.name for alias in node.names}
+    return found
+
+
+def test_model_benches_import_one_way():
+    print("checking that the model bench imports the sense bench and the shared module, and not the other way")
+    assert "model_sense" in imported("model_bench") and "model_common" in imported("model_bench")
+    assert "model_common" in imported("model_sense") and "model_bench" not in imported("model_sense")
+    assert not {"model_bench", "model_sense", "timing"} & imported("model_common")
+    assert not {"model_bench", "model_sense"} & imported("timing")
