@@ -424,5 +424,8 @@ Cases and their cover
      - minor
      - In the access testbench's read of 1 the other DOUTs, which read 0, zigzag above VDD for
        about 3 ns after they return high, outside the fine step.
-     - FIX_DR43
-     - FIGURES_DR43
+     - The access stimulus holds its fine step over both edges of the read of 1 as well (six
+       windows). A step study at ss against a fixed 5 ps run kept the windows: they follow the
+       reference within 0.7 ps and 0.7 mV on every DOUT, while trtol=1 cost as much and still
+       wobbled the low level by 9 mV (note on the access testbench's read of 1).
+     - Row read1_dout and every access row, on the access testbench at every corner.
