@@ -49,10 +49,7 @@ xarray
 * Start every cell on the checkerboard
 .include x4_idle_state.sp
 .include x4_idle_saves.sp
-
-* The operating point holds every node, so steps of up to 5 ns keep the 40 ns window; at 1 ns the
-* idle run spent about 220 s in its 60 steps
-.tran 100p 40n 0 5n
+.tran 100p 40n 0 1n
 
 .control
 set num_threads=1

@@ -55,10 +55,7 @@ xarray
 .ic v(xperiphery.cs0)=0 v(xperiphery.cs1)=0 v(xperiphery.cs2)=0 v(xperiphery.cs3)=0
 .include x4_sleep_state.sp
 .include x4_sleep_saves.sp
-
-* The operating point holds every node, so steps of up to 5 ns keep the 40 ns window; at 1 ns the
-* idle run spent about 220 s in its 60 steps
-.tran 100p 40n 0 5n
+.tran 100p 40n 0 1n
 
 .control
 set num_threads=1
