@@ -1,0 +1,23 @@
+# Operating point of the 64 x 4 macro in sleep
+
+The first sleep run of the 64 x 4 macro at tt 37 °C (`signoff sim signoff/ciestor.toml x4_sleep
+--corner tt --at temp=37`) did not finish. Its log warned of a singular matrix at the way select
+xperiphery.cs3 and went into dynamic gmin stepping, where it was still searching after 6 minutes of
+CPU time. The same deck at ff found its operating point in about 150 s, with one warning at
+xperiphery.cs1_0.
+
+With VDDP collapsed, the column predecoder that drives CS[3:0] has no supply, so the way selects
+and their wires across the mux strip are held only by leakage. It is the same kind of floating net
+as the decoder's WCLK, on which the 16 x 16 sleep deck failed at tt 50 °C (note on the operating
+point of the collapsed macro).
+
+The x4_sleep deck now starts CS0 to CS3 at 0 V by `.ic`, as it starts VDDP. A collapsed VDDP
+leaves them near VSS anyway, and the transient releases them. The run at tt 37 °C then found its
+operating point and took 105 s in all, with every cell on its checkerboard at both ends of the
+window and the sleep current 0.254 nA. The deck keeps gmin at 1e-16, because its figure is leakage.
+
+Two cuts of the idle deck's cost were tried at tt 37 °C and dropped. Setting Q alone in place of
+both storage nodes made the operating point slower (over 13 minutes against about 3.5), and steps of
+up to 5 ns in place of 1 ns made the 40 ns transient slower (over 8 minutes in all against 7.3),
+because each step took more Newton iterations at gmin 1e-16. The idle deck keeps both storage nodes
+and the 1 ns step of the 16 x 16 deck. A run at ff took about 245 s.
