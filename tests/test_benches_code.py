@@ -59,8 +59,14 @@ def fine_times(name):
 def test_every_macro_bench_lifts_the_step_cap():
     for name in march.PROGRAMS:
         line = next(line for line in march.stimulus(name).splitlines() if line.startswith(".tran"))
-        assert line == f".tran 100p {march.stop_ns(march.PROGRAMS[name]()):g}n 0 {march.TRANSIENT[name].max_step_ns:g}n"
+        start = " uic" if march.TRANSIENT[name].preset else ""
+        assert line == f".tran 100p {march.stop_ns(march.PROGRAMS[name]()):g}n 0 {march.TRANSIENT[name].max_step_ns:g}n{start}"
         assert march.TRANSIENT[name].max_step_ns >= march.MAX_STEP_NS
+
+
+def test_only_the_preset_extracted_benches_skip_the_operating_point():
+    assert {name for name in march.PROGRAMS if march.TRANSIENT[name].preset} == {"access", "power"}
+    assert set(march.PRESETS) >= {"access", "power"}
 
 
 READBACK_OPTIONS = [".option reltol=0.01", ".option method=gear maxord=2"]
