@@ -9,7 +9,8 @@ static CMOS with no control logic, so the clock alone sequences precharge and ac
 periphery device that holds the full supply while the macro idles is a high-threshold PMOS, so the
 whole idle macro draws 0.29 nA at 1.8 V and 37 °C and 4.4 nA at 1.98 V and 70 °C, more than half
 of it in the cells. A retention mode (SLEEP) cuts the periphery's supply behind header switches
-while the array keeps its data, and brings the macro down to 0.25 nA and 2.8 nA.
+while the array keeps its data, and brings the macro down to 0.25 nA and 2.8 nA. A second top
+level, ciestor_64x4, puts 64 words of 4 bits on the same array through a 4:1 column mux.
 
 Leaf cells are xschem schematics in cells/, the levels above them are hand-written SPICE in
 spice/, the testbenches are ngspice decks in benches/, and the measurement code is Python in
@@ -140,6 +141,61 @@ with RBL's couplings to its own BLB and to the next column's BL written out). Ra
 time, these nets draw the same charge on the schematic copy as on the extracted array within 1 %
 (note on the array's wire loads).
 
+## 64 x 4 organisation
+
+ciestor_64x4 (spice/ciestor_64x4.sp) is a second top level on the same drawn array, with the same
+leaf cells, clock_gen, row decoder and column periphery, and a 4:1 column mux, so it holds 64
+words of 4 bits. A[5:2] drive the row decoder and A[1:0] select the way. Column c holds bit c div 4
+of way c mod 4, so the four columns of each bit sit side by side under one mux, and row 15,
+column 15 (bit 3 of way 3) is still the critical cell. The 16 x 16 macro is unchanged, and both
+organisations are signed off in signoff/ciestor.toml.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK, WE, RE, SLEEP | input | as in the 16 x 16 macro |
+| A[5:0] | input | word address: A[5:2] the row, A[1:0] the way, same timing as WE |
+| DIN[3:0] | input | write data, same timing as WE |
+| DOUT[3:0] | output | read data, valid tACC after the rising edge until tOH after the falling edge, high otherwise, 0 in sleep |
+| VDD, VSS | supply | as in the 16 x 16 macro |
+
+```
+   A[1:0]      A[5:2]    CLK WE RE                         DIN[3:0]
+     |            |        |  |  |                             |
+ +---v------+ +---v----+ +-v--v--v---+  WCLK  +----------+     |
+ |predecoder| |decoder | | clock_gen |------->| way_gate |--WCLKS[3:0], across the row
+ +---+------+ +---+----+ +-----------+        |  x4      |     |
+     | CS[3:0]    | WL, RWL                   +----------+     |
+     |            v                                            v
+     |     +------------------------+   BL, BLB   +----------------------------+
+     |     | ciestor_array 16 x 16  |<----------->| column x16: write driver of |
+     |     +-----------+------------+             | column c on WCLKS[c mod 4]  |
+     |                 | RBL                      | and DIN[c div 4]            |
+     |          sense x16, SO[15:0]               +----------------------------+
+     |                 |
+     +---------> column_mux x4: DOUT[b] from SO[4b..4b+3] and CS
+                       |
+                   DOUT[3:0]
+```
+
+A write raises WL across the whole row, but only the way gate of the selected way passes WCLK to
+its four write drivers. The other 12 cells of the row are half-selected: WL is high while their
+bitlines float from VDD, because the precharge is off in the high phase and their write drivers
+are off. Each pulls one of its bitlines down as in a read, and the next low phase recharges it.
+Nothing may hold BL or BLB while WL is high. With the bitlines held at VDD, the half-selected
+cell's read butterfly is only 18.8 mV worst of 30 mismatch samples at sf, while with them
+floating the cell keeps a split of more than 0.8 VDD (half_select row). The way gate is a pass
+gate opened by CS, so that it adds no gate delay between WCLK and the write drivers (note on the
+way gate as a pass gate). A read raises RWL across the row, all 16 sense stages work as in the
+16 x 16 macro, and column_mux drives DOUT[b] low when the selected way's SO is high. Every SO is
+low while CLK is low, so DOUT is high in the low phase whatever CS does, and a change of A[1:0]
+there cannot glitch it. In sleep the mux's NOR2 stage holds DOUT at 0, as the 16 x 16 DOUT stage
+does.
+
+RESULTS_X4
+
+The 64 x 4 timing deck with its setup and hold rows (DR-40) and the model's 64 x 4 rows come with
+release 0.8, and stay on signoff/pending until then.
+
 ## Model and datasheet
 
 doc/datasheet.md is the user guide to the macro: its pins and timing diagram, the timing at each
@@ -157,7 +213,11 @@ word-line and column block runs on the extracted array, the sense-stage run, the
 the leakage blocks, writes the parameters into its run folder, times the model's read of 0 at row
 15, column 15 in Icarus, and compares it with the extracted macro's read (model_read) and with the
 model on the committed parameters (datasheet_read, and datasheet_standby for I_standby). It also
-runs the periphery's wake from a collapsed VDDP for t_wake. At ff it
+runs the periphery's wake from a collapsed VDDP for t_wake. Its timing search starts from the
+boundary of each input that the parameter file of its corner holds, so on an unchanged circuit
+every bracket closes in the first run of each timing deck, and a moved boundary is searched for
+as before (note on the timing search's start; `python3 scripts/model_params.py --coarse CORNER`
+starts a corner from the coarse offsets). At ff it
 also runs the whole idle macro for idle_macro, standby_model and cell_standby, and the idle
 testbench (ciestor/leakage.py) runs the same blocks and idle macro at tt and 37 °C for
 idle_macro_body. The model bench checks which
@@ -232,6 +292,7 @@ failed is listed in signoff/pending.
 | `make crossings` | runs each block's shortest testbench at the six crossings and writes the Crossings record (outside CI, about 15 minutes) |
 | `make model-params` | runs the model bench at every corner and writes model/params/ (about 15 minutes with five runs side by side) |
 | `make datasheet` | runs the datasheet's curves and writes doc/read_access_vdd.png, doc/standby_temperature.png, doc/sleep_temperature.png and doc/butterfly.png (about 20 minutes) |
+| `make x4-march-full` | runs the march of all 64 words of the 64 x 4 organisation, both patterns, at X4_CORNER (tt unless given), outside CI (about 27 CPU minutes at tt) |
 | `make test` | builds the netlists and the layout, runs the pytest tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `make test` fails on SIGNOFF FAIL or ERROR. CI runs .ci/run, which installs the packages and
@@ -241,7 +302,7 @@ it chose. `make jobs` prints that count alone, and JOBS on the make command line
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power, model, idle and the sleep testbenches) or the schematic copy (function, unique); the model bench also runs the timing, leakage and wake block runs on the schematic blocks |
+| signoff/ciestor.toml | models | every locked row and the project's own rows, on the macro with the extracted array (access, standby, power, model, idle and the sleep testbenches, and the 64 x 4 march, power, idle and sleep testbenches) or the schematic copy (function, unique, x4_unique); the model bench also runs the timing, leakage and wake block runs on the schematic blocks, and the half_select and x4_blocks testbenches run schematic leaves |
 | signoff/ciestor_array.toml | analog | the drawn array alone: DRC, LVS, extraction, its standby row at ff and the layout fault |
 
 ## Simulation cost
@@ -350,6 +411,7 @@ by side, 123 CPU minutes would take about 62 minutes, inside CI's 120.
 
 signoff/pending lists every row that is not met yet with its best figure, and every part of the
 specification that is not built yet. CI prints it at the end of each run. Every row of the
-specification is built and met, so it holds no row of signoff's. It lists the findings of the
-design review that a later release covers (DR-32, in the 64-word organisation), under a key of the
-project's own, so that it stays in sight until it is built.
+specification is built and met, so it holds no row of signoff's. Under keys of the project's own
+it lists the parts of the 64 x 4 organisation that release 0.8 brings (x4_timing, the timing deck
+with its setup and hold rows of DR-40, and x4_model, the model's 64 x 4 rows and the leakage terms
+of DR-42), so that they stay in sight until they are built.
