@@ -439,27 +439,27 @@ let splitref = v(xcellref.Q) - v(xcellref.QB)
 * write each way in turn: only its WCLKS rises, and its far cell takes DIN
 meas tran sel0 max v(WCLKS0_12) from=30n to=41n
 if sel0 < high
-  echo "ERROR: WCLKS0 did not rise in its write"
+  echo "check failed: WCLKS0 did not rise in its write"
   let errors = errors + 1
 end
 meas tran off0_1 max v(WCLKS1) from=23n to=41n
 if off0_1 > low
-  echo "ERROR: WCLKS1 rose in the write of way 0"
+  echo "check failed: WCLKS1 rose in the write of way 0"
   let errors = errors + 1
 end
 meas tran off0_2 max v(WCLKS2) from=23n to=41n
 if off0_2 > low
-  echo "ERROR: WCLKS2 rose in the write of way 0"
+  echo "check failed: WCLKS2 rose in the write of way 0"
   let errors = errors + 1
 end
 meas tran off0_3 max v(WCLKS3) from=23n to=41n
 if off0_3 > low
-  echo "ERROR: WCLKS3 rose in the write of way 0"
+  echo "check failed: WCLKS3 rose in the write of way 0"
   let errors = errors + 1
 end
 meas tran written0 find split0 at=39.5n
 if written0 > -high
-  echo "ERROR: way 0 cell not written"
+  echo "check failed: way 0 cell not written"
   let errors = errors + 1
 end
 meas tran twrite0 trig v(WL) val=half rise=1 td=25n targ split0 val=0 fall=1 td=25n
@@ -470,7 +470,7 @@ meas tran wloff0 when v(WL)=low fall=1 td=35n
 meas tran wclksoff0 when v(WCLKS0_12)=low fall=1 td=35n
 meas tran writeref1 find splitref at=39.5n
 if writeref1 > -high
-  echo "ERROR: reference cell not written in cycle 1"
+  echo "check failed: reference cell not written in cycle 1"
   let errors = errors + 1
 end
 meas tran twriteref1 trig v(WLREF) val=half rise=1 td=25n targ splitref val=0 fall=1 td=25n
@@ -483,27 +483,27 @@ meas tran wclkrefoff1 when v(WCLKREF15)=low fall=1 td=35n
 
 meas tran sel1 max v(WCLKS1_13) from=50n to=61n
 if sel1 < high
-  echo "ERROR: WCLKS1 did not rise in its write"
+  echo "check failed: WCLKS1 did not rise in its write"
   let errors = errors + 1
 end
 meas tran off1_0 max v(WCLKS0) from=43n to=61n
 if off1_0 > low
-  echo "ERROR: WCLKS0 rose in the write of way 1"
+  echo "check failed: WCLKS0 rose in the write of way 1"
   let errors = errors + 1
 end
 meas tran off1_2 max v(WCLKS2) from=43n to=61n
 if off1_2 > low
-  echo "ERROR: WCLKS2 rose in the write of way 1"
+  echo "check failed: WCLKS2 rose in the write of way 1"
   let errors = errors + 1
 end
 meas tran off1_3 max v(WCLKS3) from=43n to=61n
 if off1_3 > low
-  echo "ERROR: WCLKS3 rose in the write of way 1"
+  echo "check failed: WCLKS3 rose in the write of way 1"
   let errors = errors + 1
 end
 meas tran written1 find split1 at=59.5n
 if written1 < high
-  echo "ERROR: way 1 cell not written"
+  echo "check failed: way 1 cell not written"
   let errors = errors + 1
 end
 meas tran twrite1 trig v(WL) val=half rise=1 td=45n targ split1 val=0 rise=1 td=45n
@@ -514,7 +514,7 @@ meas tran wloff1 when v(WL)=low fall=1 td=55n
 meas tran wclksoff1 when v(WCLKS1_13)=low fall=1 td=55n
 meas tran writeref2 find splitref at=59.5n
 if writeref2 < high
-  echo "ERROR: reference cell not written in cycle 2"
+  echo "check failed: reference cell not written in cycle 2"
   let errors = errors + 1
 end
 meas tran twriteref2 trig v(WLREF) val=half rise=1 td=45n targ splitref val=0 rise=1 td=45n
@@ -527,27 +527,27 @@ meas tran wclkrefoff2 when v(WCLKREF15)=low fall=1 td=55n
 
 meas tran sel2 max v(WCLKS2_14) from=70n to=81n
 if sel2 < high
-  echo "ERROR: WCLKS2 did not rise in its write"
+  echo "check failed: WCLKS2 did not rise in its write"
   let errors = errors + 1
 end
 meas tran off2_0 max v(WCLKS0) from=63n to=81n
 if off2_0 > low
-  echo "ERROR: WCLKS0 rose in the write of way 2"
+  echo "check failed: WCLKS0 rose in the write of way 2"
   let errors = errors + 1
 end
 meas tran off2_1 max v(WCLKS1) from=63n to=81n
 if off2_1 > low
-  echo "ERROR: WCLKS1 rose in the write of way 2"
+  echo "check failed: WCLKS1 rose in the write of way 2"
   let errors = errors + 1
 end
 meas tran off2_3 max v(WCLKS3) from=63n to=81n
 if off2_3 > low
-  echo "ERROR: WCLKS3 rose in the write of way 2"
+  echo "check failed: WCLKS3 rose in the write of way 2"
   let errors = errors + 1
 end
 meas tran written2 find split2 at=79.5n
 if written2 > -high
-  echo "ERROR: way 2 cell not written"
+  echo "check failed: way 2 cell not written"
   let errors = errors + 1
 end
 meas tran twrite2 trig v(WL) val=half rise=1 td=65n targ split2 val=0 fall=1 td=65n
@@ -558,7 +558,7 @@ meas tran wloff2 when v(WL)=low fall=1 td=75n
 meas tran wclksoff2 when v(WCLKS2_14)=low fall=1 td=75n
 meas tran writeref3 find splitref at=79.5n
 if writeref3 > -high
-  echo "ERROR: reference cell not written in cycle 3"
+  echo "check failed: reference cell not written in cycle 3"
   let errors = errors + 1
 end
 meas tran twriteref3 trig v(WLREF) val=half rise=1 td=65n targ splitref val=0 fall=1 td=65n
@@ -571,27 +571,27 @@ meas tran wclkrefoff3 when v(WCLKREF15)=low fall=1 td=75n
 
 meas tran sel3 max v(WCLKS3_15) from=90n to=101n
 if sel3 < high
-  echo "ERROR: WCLKS3 did not rise in its write"
+  echo "check failed: WCLKS3 did not rise in its write"
   let errors = errors + 1
 end
 meas tran off3_0 max v(WCLKS0) from=83n to=101n
 if off3_0 > low
-  echo "ERROR: WCLKS0 rose in the write of way 3"
+  echo "check failed: WCLKS0 rose in the write of way 3"
   let errors = errors + 1
 end
 meas tran off3_1 max v(WCLKS1) from=83n to=101n
 if off3_1 > low
-  echo "ERROR: WCLKS1 rose in the write of way 3"
+  echo "check failed: WCLKS1 rose in the write of way 3"
   let errors = errors + 1
 end
 meas tran off3_2 max v(WCLKS2) from=83n to=101n
 if off3_2 > low
-  echo "ERROR: WCLKS2 rose in the write of way 3"
+  echo "check failed: WCLKS2 rose in the write of way 3"
   let errors = errors + 1
 end
 meas tran written3 find split3 at=99.5n
 if written3 < high
-  echo "ERROR: way 3 cell not written"
+  echo "check failed: way 3 cell not written"
   let errors = errors + 1
 end
 meas tran twrite3 trig v(WL) val=half rise=1 td=85n targ split3 val=0 rise=1 td=85n
@@ -602,7 +602,7 @@ meas tran wloff3 when v(WL)=low fall=1 td=95n
 meas tran wclksoff3 when v(WCLKS3_15)=low fall=1 td=95n
 meas tran writeref4 find splitref at=99.5n
 if writeref4 < high
-  echo "ERROR: reference cell not written in cycle 4"
+  echo "check failed: reference cell not written in cycle 4"
   let errors = errors + 1
 end
 meas tran twriteref4 trig v(WLREF) val=half rise=1 td=85n targ splitref val=0 rise=1 td=85n
@@ -616,64 +616,64 @@ meas tran wclkrefoff4 when v(WCLKREF15)=low fall=1 td=95n
 * keep every WCLKS low once WE is low
 meas tran idlewclks0 max v(WCLKS0) from=103n to=300n
 if idlewclks0 > low
-  echo "ERROR: WCLKS0 rose with WE low"
+  echo "check failed: WCLKS0 rose with WE low"
   let errors = errors + 1
 end
 meas tran idlewclks1 max v(WCLKS1) from=103n to=300n
 if idlewclks1 > low
-  echo "ERROR: WCLKS1 rose with WE low"
+  echo "check failed: WCLKS1 rose with WE low"
   let errors = errors + 1
 end
 meas tran idlewclks2 max v(WCLKS2) from=103n to=300n
 if idlewclks2 > low
-  echo "ERROR: WCLKS2 rose with WE low"
+  echo "check failed: WCLKS2 rose with WE low"
   let errors = errors + 1
 end
 meas tran idlewclks3 max v(WCLKS3) from=103n to=300n
 if idlewclks3 > low
-  echo "ERROR: WCLKS3 rose with WE low"
+  echo "check failed: WCLKS3 rose with WE low"
   let errors = errors + 1
 end
 
 * check that the half-selected cells kept their data through the other writes
 meas tran kept0_258 find split0 at=258n
 if kept0_258 > -high
-  echo "ERROR: way 0 cell lost its data by 258 ns"
+  echo "check failed: way 0 cell lost its data by 258 ns"
   let errors = errors + 1
 end
 meas tran kept0_299 find split0 at=299n
 if kept0_299 > -high
-  echo "ERROR: way 0 cell lost its data by 299 ns"
+  echo "check failed: way 0 cell lost its data by 299 ns"
   let errors = errors + 1
 end
 meas tran kept1_258 find split1 at=258n
 if kept1_258 < high
-  echo "ERROR: way 1 cell lost its data by 258 ns"
+  echo "check failed: way 1 cell lost its data by 258 ns"
   let errors = errors + 1
 end
 meas tran kept1_299 find split1 at=299n
 if kept1_299 < high
-  echo "ERROR: way 1 cell lost its data by 299 ns"
+  echo "check failed: way 1 cell lost its data by 299 ns"
   let errors = errors + 1
 end
 meas tran kept2_258 find split2 at=258n
 if kept2_258 > -high
-  echo "ERROR: way 2 cell lost its data by 258 ns"
+  echo "check failed: way 2 cell lost its data by 258 ns"
   let errors = errors + 1
 end
 meas tran kept2_299 find split2 at=299n
 if kept2_299 > -high
-  echo "ERROR: way 2 cell lost its data by 299 ns"
+  echo "check failed: way 2 cell lost its data by 299 ns"
   let errors = errors + 1
 end
 meas tran kept3_258 find split3 at=258n
 if kept3_258 < high
-  echo "ERROR: way 3 cell lost its data by 258 ns"
+  echo "check failed: way 3 cell lost its data by 258 ns"
   let errors = errors + 1
 end
 meas tran kept3_299 find split3 at=299n
 if kept3_299 < high
-  echo "ERROR: way 3 cell lost its data by 299 ns"
+  echo "check failed: way 3 cell lost its data by 299 ns"
   let errors = errors + 1
 end
 
@@ -681,107 +681,107 @@ end
 meas tran dout5 find v(DOUT) at=119.5n
 meas tran qout5 find v(QOUT) at=123n
 if dout5 > low | qout5 > half
-  echo "ERROR: read of 0 at way 0 gave the wrong DOUT"
+  echo "check failed: read of 0 at way 0 gave the wrong DOUT"
   let errors = errors + 1
 end
 meas tran tmux0 trig v(SO0) val=half rise=1 td=110n targ v(DOUT) val=half fall=1 td=110n
 meas tran dout6 find v(DOUT) at=139.5n
 meas tran qout6 find v(QOUT) at=143n
 if dout6 < high | qout6 < half
-  echo "ERROR: read of 1 at way 0 gave the wrong DOUT"
+  echo "check failed: read of 1 at way 0 gave the wrong DOUT"
   let errors = errors + 1
 end
 meas tran dout7 find v(DOUT) at=159.5n
 meas tran qout7 find v(QOUT) at=163n
 if dout7 > low | qout7 > half
-  echo "ERROR: read of 0 at way 1 gave the wrong DOUT"
+  echo "check failed: read of 0 at way 1 gave the wrong DOUT"
   let errors = errors + 1
 end
 meas tran tmux1 trig v(SO1) val=half rise=1 td=150n targ v(DOUT) val=half fall=1 td=150n
 meas tran dout8 find v(DOUT) at=179.5n
 meas tran qout8 find v(QOUT) at=183n
 if dout8 < high | qout8 < half
-  echo "ERROR: read of 1 at way 1 gave the wrong DOUT"
+  echo "check failed: read of 1 at way 1 gave the wrong DOUT"
   let errors = errors + 1
 end
 meas tran dout9 find v(DOUT) at=199.5n
 meas tran qout9 find v(QOUT) at=203n
 if dout9 > low | qout9 > half
-  echo "ERROR: read of 0 at way 2 gave the wrong DOUT"
+  echo "check failed: read of 0 at way 2 gave the wrong DOUT"
   let errors = errors + 1
 end
 meas tran tmux2 trig v(SO2) val=half rise=1 td=190n targ v(DOUT) val=half fall=1 td=190n
 meas tran dout10 find v(DOUT) at=219.5n
 meas tran qout10 find v(QOUT) at=223n
 if dout10 < high | qout10 < half
-  echo "ERROR: read of 1 at way 2 gave the wrong DOUT"
+  echo "check failed: read of 1 at way 2 gave the wrong DOUT"
   let errors = errors + 1
 end
 meas tran dout11 find v(DOUT) at=239.5n
 meas tran qout11 find v(QOUT) at=243n
 if dout11 > low | qout11 > half
-  echo "ERROR: read of 0 at way 3 gave the wrong DOUT"
+  echo "check failed: read of 0 at way 3 gave the wrong DOUT"
   let errors = errors + 1
 end
 meas tran tmux3 trig v(SO3) val=half rise=1 td=230n targ v(DOUT) val=half fall=1 td=230n
 meas tran dout12 find v(DOUT) at=259.5n
 meas tran qout12 find v(QOUT) at=263n
 if dout12 < high | qout12 < half
-  echo "ERROR: read of 1 at way 3 gave the wrong DOUT"
+  echo "check failed: read of 1 at way 3 gave the wrong DOUT"
   let errors = errors + 1
 end
 
 * hold DOUT high through each CS change in the low phase
 meas tran dip5 min v(DOUT) from=104n to=110n
 if dip5 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 5"
+  echo "check failed: DOUT dipped in the low phase of cycle 5"
   let errors = errors + 1
 end
 meas tran dip6 min v(DOUT) from=124n to=130n
 if dip6 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 6"
+  echo "check failed: DOUT dipped in the low phase of cycle 6"
   let errors = errors + 1
 end
 meas tran dip7 min v(DOUT) from=144n to=150n
 if dip7 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 7"
+  echo "check failed: DOUT dipped in the low phase of cycle 7"
   let errors = errors + 1
 end
 meas tran dip8 min v(DOUT) from=164n to=170n
 if dip8 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 8"
+  echo "check failed: DOUT dipped in the low phase of cycle 8"
   let errors = errors + 1
 end
 meas tran dip9 min v(DOUT) from=184n to=190n
 if dip9 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 9"
+  echo "check failed: DOUT dipped in the low phase of cycle 9"
   let errors = errors + 1
 end
 meas tran dip10 min v(DOUT) from=204n to=210n
 if dip10 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 10"
+  echo "check failed: DOUT dipped in the low phase of cycle 10"
   let errors = errors + 1
 end
 meas tran dip11 min v(DOUT) from=224n to=230n
 if dip11 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 11"
+  echo "check failed: DOUT dipped in the low phase of cycle 11"
   let errors = errors + 1
 end
 meas tran dip12 min v(DOUT) from=244n to=250n
 if dip12 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 12"
+  echo "check failed: DOUT dipped in the low phase of cycle 12"
   let errors = errors + 1
 end
 meas tran dip13 min v(DOUT) from=264n to=270n
 if dip13 < high
-  echo "ERROR: DOUT dipped in the low phase of cycle 13"
+  echo "check failed: DOUT dipped in the low phase of cycle 13"
   let errors = errors + 1
 end
 
 * check DOUT at 0 in sleep
 meas tran sleepdout max v(DOUT) from=302n to=320n
 if sleepdout > low
-  echo "ERROR: DOUT not at 0 in sleep"
+  echo "check failed: DOUT not at 0 in sleep"
   let errors = errors + 1
 end
 

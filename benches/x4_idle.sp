@@ -49,7 +49,10 @@ xarray
 * Start every cell on the checkerboard
 .include x4_idle_state.sp
 .include x4_idle_saves.sp
-.tran 100p 40n 0 1n
+
+* The window is 10 to 20 ns. At gmin 1e-16 each 1 ns step takes several Newton iterations, so the
+* run is half as long as the 16 x 16 idle and sleep runs.
+.tran 100p 20n 0 1n
 
 .control
 set num_threads=1

@@ -55,7 +55,10 @@ xarray
 .ic v(xperiphery.cs0)=0 v(xperiphery.cs1)=0 v(xperiphery.cs2)=0 v(xperiphery.cs3)=0
 .include x4_sleep_state.sp
 .include x4_sleep_saves.sp
-.tran 100p 40n 0 1n
+
+* The window is 10 to 20 ns. At gmin 1e-16 each 1 ns step takes several Newton iterations, so the
+* run is half as long as the 16 x 16 idle and sleep runs.
+.tran 100p 20n 0 1n
 
 .control
 set num_threads=1

@@ -290,8 +290,8 @@ def power_figures(columns, vdd):
     return {"idd_ua": current * 1e6}, problems
 
 
-# Leakage window, the second half of the 40 ns run, as in the 16 x 16 idle and sleep benches
-LEAKAGE_WINDOW_NS = (20.0, 40.0)
+# Leakage window, the second half of the 20 ns run
+LEAKAGE_WINDOW_NS = (10.0, 20.0)
 
 
 def leakage_figures(columns, name, vdd):

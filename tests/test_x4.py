@@ -164,7 +164,7 @@ def test_march_counts_a_wrong_read():
 
 
 def test_leakage_figures_sum_the_supplies(tmp_path):
-    time = np.linspace(0, 40e-9, 81)
+    time = np.linspace(0, 20e-9, 81)
     columns = {"time": time, "i(vperiphery)": np.full(81, -3e-9), "i(varray)": np.full(81, -2e-9),
                "i(vground_array)": np.full(81, 1.5e-9), "xperiphery.vddp": np.full(81, 0.01)}
     for row in range(16):
