@@ -20,4 +20,6 @@ Two cuts of the idle deck's cost were tried at tt 37 °C and dropped. Setting Q 
 both storage nodes made the operating point slower (over 13 minutes against about 3.5), and steps of
 up to 5 ns in place of 1 ns made the 40 ns transient slower (over 8 minutes in all against 7.3),
 because each step took more Newton iterations at gmin 1e-16. The idle deck keeps both storage nodes
-and the 1 ns step of the 16 x 16 deck. A run at ff took about 225 s.
+and the 1 ns step of the 16 x 16 deck. A run at ff took about 225 s. Both 64 x 4 decks now run
+20 ns and take their figures from 10 to 20 ns, half the 16 x 16 window, which cut the sleep runs at
+ff and at ff 37 °C from 311 to 211 s of CPU time with the same currents to three digits.
