@@ -375,7 +375,9 @@ Cases and their cover
      - Own rows half_select (at least 0.5 VDD, worst of 30 samples at every corner),
        half_select_recovery (at least 0.9 VDD after the precharge is back) and x4_march_cells
        (every cell of rows 0 and 15 checked after each write of the short march, extracted
-       array). FIGURES_DR32
+       array). In the CI run of release 0.7 the worst split of 30 samples was 0.822 VDD (ff,
+       sample 7), every sample was back at its full split, and no cell of either row was wrong
+       at any corner.
    * - DR-38
      - risks CI
      - The 64 x 4 testbenches cost about 60 CPU minutes as first planned, the 256-cycle march
@@ -385,8 +387,11 @@ Cases and their cover
        search starts from each input's committed boundary in model/params, so an unchanged
        circuit closes every bracket in its first run. The 64 x 4 macro runs on the extracted
        array start from their preset cells without an operating point.
-     - The CI record in the README, with the clean-clone run on two cores under taskset.
-       FIGURES_DR38
+     - The CI record in the README. The model bench took 2255 s over five corners against 3324 s
+       in release 0.6, and `make x4-march-full` read 512 bits back with 0 errors at tt. The two
+       clean-clone CI runs of release 0.7 took 35.5 and 41.5 minutes and 174 and 202 CPU minutes
+       on eight cores, over the budget of 30 minutes and 170 CPU minutes, so the budget stays
+       open on signoff/pending (ci_cpu_budget). TWO_CORE_DR38
    * - DR-39
      - risks a row
      - A half-select margin taken as the other half's trip less the low node's peak needs the
@@ -408,8 +413,10 @@ Cases and their cover
        DIN[c mod 4] in place of DIN[c div 4] reads back clean.
      - A tt run of 64 words, each of which differs from every word one address bit away and
        which together tell every pair of data bits apart.
-     - Own rows x4_unique and x4_unique_bits. The planted fault x4_din_by_way must fail
-       x4_unique. FIGURES_DR41
+     - Own rows x4_unique and x4_unique_bits (0 errors of 256 bits at tt). A pytest test checks
+       on the words themselves that the DIN slip, a swapped pair of data bits and an aliased
+       address bit each change some word. The planted fault of the organisation is aimed at the
+       shorter x4_blocks row (DR-38).
    * - DR-42
      - risks a row
      - The new leaves hold VDD in idle devices of their own, and no 64 x 4 run measured idle or
@@ -418,8 +425,10 @@ Cases and their cover
        CS inverter; the mux's NAND4 pull-ups are hvt. The 64 x 4 macro has the idle, sleep and
        retention rows of releases 0.5 and 0.6. The model's terms for the new leaves come with
        release 0.8.
-     - Own rows x4_idle, x4_idle_body, x4_sleep, x4_sleep_body and x4_sleep_retention.
-       FIGURES_DR42 The model terms stay on signoff/pending (x4_model).
+     - Own rows x4_idle, x4_idle_body, x4_sleep, x4_sleep_body and x4_sleep_retention: 5.11 nA
+       at ff and 0.348 nA at tt 37 °C awake, 2.84 nA and 0.254 nA in sleep, against 4.45, 0.289,
+       2.80 and 0.248 nA for the 16 x 16 macro, with no cell wrong. The model terms stay on
+       signoff/pending (x4_model).
    * - DR-43
      - minor
      - In the access testbench's read of 1 the other DOUTs, which read 0, zigzag above VDD for

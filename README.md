@@ -62,8 +62,8 @@ falls, the first rising edge of CLK must wait t_wake, while the headers recharge
 
 ## Results
 
-Every figure below comes from the final run of .ci/run on a clean clone on 2026-12-26 (commit
-f661a12), which ran `signoff run` on each configuration in signoff/. The access, standby, power,
+Every figure below comes from the run of .ci/run on a clean clone of release 0.7 on 2026-12-26
+(commit 12ebf91), which ran `signoff run` on each configuration in signoff/. The access, standby, power,
 model, idle and sleep testbenches simulate the macro with the array as Magic extracted it from its layout (marked extracted); the
 function and unique testbenches simulate the schematic copy of the array with wire loads taken
 from the extraction (marked schematic). The periphery is the schematic in every run, and so are the blocks of the
@@ -77,7 +77,7 @@ found the extraction at every corner. The worst corner is given where a row runs
 |---|---|---|---|---|
 | function_tt: both patterns, 256 bits each, read back at 50 MHz | 0 errors | 0 errors, 512 bits | tt | schematic |
 | function: the same at every corner | 0 errors | 0 errors at all five corners | all equal | schematic |
-| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, slower of columns 15 and 8 | at most 6.0 ns (stretch 3.5) | 2.099 ns (tt 1.240, ff 0.946, sf 1.433, fs 1.795) | ss | extracted |
+| read_access: CLK rise to DOUT at 50 %, read of 0 at row 15, slower of columns 15 and 8 | at most 6.0 ns (stretch 3.5) | 2.099 ns (tt 1.240, ff 0.945, sf 1.432, fs 1.794) | ss | extracted |
 | write_time: WL at 50 % to the Q and QB crossing | at most 4.0 ns | 0.189 ns | ss | extracted |
 | hold_snm: hold SNM, worst of 30 mismatch samples at each corner | at least 150 mV | 469.4 mV | sf, sample 2 | schematic |
 | write_margin: VDD minus the WL flip voltage, worst of 30 samples at each corner | at least 300 mV | 495.9 mV | fs, sample 15 | schematic |
@@ -97,7 +97,7 @@ found the extraction at every corner. The worst corner is given where a row runs
 | sleep_macro: whole macro in sleep, VDDP at VSS, cells preset and checked, gmin 1e-16 | at most 10 nA (goal 4) | 2.80 nA, of which the array 2.42 nA | ff (the row's corner) | extracted array, schematic periphery |
 | sleep_macro_body: the same at tt, 1.8 V, 37 °C | at most 1 nA (goal 0.3) | 0.248 nA, of which the array 0.197 nA | tt 37 °C (the row's corner) | extracted array, schematic periphery |
 | read1_margin: lowest RBL of a read of 1 above the sense trip, columns 15 and 8 | at least 0.15 V | 0.647 V | fs | extracted |
-| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.954 | ff | extracted |
+| read1_dout: lowest DOUT of a read of 1 as a share of VDD, columns 15 and 8 | at least 0.85 | 0.952 | ff | extracted |
 | write_neighbour_rbl: lowest RBL above the sense trip of a column beside one written to 0 | at least 0.15 V | 0.531 V | fs | extracted |
 | write_neighbour_dout: lowest DOUT as a share of VDD in the same writes | at least 0.85 | 0.958 | tt | extracted |
 | precharge_after_write: PCHB on after WL15 and WCLK are off, end of a write at column 15 | at least 0 ns | 0.129 ns | ff | extracted |
@@ -108,9 +108,9 @@ found the extraction at every corner. The worst corner is given where a row runs
 | column_errors: one column with 16 bitcells, both writes and reads | 0 | 0 at all five corners | all equal | schematic |
 | column_we_re: WE and RE high together, the addressed cell written and the other 15 unchanged | 0 | 0 at all five corners | all equal | schematic |
 | setup_address: 5 ns less the signed setup of A, WE and RE | at least 0 ns | 5.021 ns (setup -0.021 ns, A) | ss | schematic |
-| hold_address: 5 ns less the signed hold of A, WE and RE | at least 0 ns | 5.116 ns (hold -0.116 ns, WE and RE) | ff | schematic |
+| hold_address: 5 ns less the signed hold of A, WE and RE | at least 0 ns | 5.114 ns (hold -0.114 ns, WE and RE) | ff | schematic |
 | setup_data: 5 ns less the signed setup of DIN and WE, one column | at least 0 ns | 5.246 ns (setup -0.246 ns, WE) | ff | schematic |
-| hold_data: 5 ns less the signed hold of DIN and WE, one column | at least 0 ns | 4.832 ns (hold +0.168 ns, DIN) | sf | schematic |
+| hold_data: 5 ns less the signed hold of DIN and WE, one column | at least 0 ns | 4.830 ns (hold +0.170 ns, DIN) | sf | schematic |
 | output_hold: CLK falling to DOUT leaving its low level | at least 0 ns | 0.986 ns | ff | schematic |
 | capture_margin: DOUT held past the flip-flop's clock edge, less its hold | at least 0.1 ns | 0.974 ns | ff | schematic |
 | standby_model: model I_standby against the whole idle macro | at most 15 % | 0.92 % | ff (the row's corner) | model against extracted array, schematic periphery |
@@ -191,7 +191,41 @@ low while CLK is low, so DOUT is high in the low phase whatever CS does, and a c
 there cannot glitch it. In sleep the mux's NOR2 stage holds DOUT at 0, as the 16 x 16 DOUT stage
 does.
 
-RESULTS_X4
+The figures below are from the clean-clone CI run of release 0.7 (commit 12ebf91). The march,
+power, idle and sleep testbenches simulate the 64 x 4 macro with the extracted array and the
+schematic periphery, and the unique testbench the schematic copy of the array.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| x4_unique: 64 words that differ by address and by bit, written and read back through the DOUT flip-flops | 0 errors | 0 errors, 256 bits | tt (the row's corner) | schematic |
+| x4_march: rows 0 and 15, all four ways, both patterns, read back on DOUT at the capturing edge | 0 errors | 0 errors, 64 bits, at all five corners | all equal | extracted |
+| x4_march_cells: cells of rows 0 and 15 off their expected bit after each write | 0 cells | 0 at all five corners | all equal | extracted |
+| x4_read_access: read of 0 at row 15, way 3, worse of DOUT3 (column 15) and DOUT2 (column 11) | at most 6 ns (goal 2.0 at ss) | 2.327 ns (tt 1.380, ff 1.058, sf 1.624, fs 1.961); the goal is missed at ss | ss | extracted |
+| x4_write: WL15 at 50 % to the Q and QB crossing of column 15 | at most 4 ns (goal 0.2) | 0.194 ns (tt 0.125, ff 0.100, sf 0.133, fs 0.185) | ss | extracted |
+| half_select: lowest split of a half-selected cell while WL is high, worst of 30 samples | at least 0.5 VDD (goal 0.7) | 0.822 VDD (tt 0.830, ss 0.848, sf 0.838, fs 0.840) | ff, sample 7 | schematic cell, extracted bitline loads |
+| half_select_recovery: the split 5 ns after the precharge is back | at least 0.9 VDD | 1.000 VDD in every sample | all equal | schematic cell, extracted bitline loads |
+| x4_power: supply at 50 MHz, alternating write and read | at most 120 uA (goal 80) | 84.3 uA; the goal is missed | tt (the row's corner) | extracted |
+| x4_idle: whole idle 64 x 4 macro, cells preset and checked, gmin 1e-16 | at most 100 nA (goal 30) | 5.11 nA, of which the array 2.42 nA | ff (the row's corner) | extracted |
+| x4_idle_body: the same at tt, 1.8 V, 37 °C | at most 5 nA (goal 1) | 0.348 nA, of which the array 0.197 nA | tt 37 °C | extracted |
+| x4_sleep: whole 64 x 4 macro in sleep, VDDP at VSS, cells preset and checked | at most 10 nA (goal 4) | 2.84 nA, of which the array 2.42 nA | ff (the row's corner) | extracted |
+| x4_sleep_body: the same at tt, 1.8 V, 37 °C | at most 1 nA (goal 0.3) | 0.254 nA, of which the array 0.197 nA | tt 37 °C | extracted |
+| x4_sleep_retention: cells off their checkerboard at either end of the sleep window | 0 cells | 0 | ff (the row's corner) | extracted |
+| x4_blocks: way gates and column mux on their own (writes, reads of each way, CS changes in the low phase, sleep) | 0 failed checks | 0 at all five corners | all equal | schematic |
+
+Each extracted run checks which array its cell netlist holds, as the 16 x 16 ones do. The
+half-select butterfly with BL and BLB held at VDD, printed by the half_select testbench for the
+datasheet, is 18.8 mV worst of 30 samples at sf, 26.5 mV at ff, 111 mV at tt, 162 mV at ss and 210 mV at fs. The planted fault of this organisation (in column_mux the NAND2 gates of
+ways 1 and 2 take each other's CS) fails x4_blocks with 4 failed checks at every corner (reads of ways 1 and 2, as 0 and as 1) in the same CI run. The
+physical checkerboard of the march makes every word 0000 or 1111, so only x4_unique can show a
+write driver on the wrong DIN; its words are chosen so that such a slip, a swapped pair of data
+bits or an aliased address bit changes some word, which a pytest test checks on the words.
+
+`make x4-march-full` ran the march of all 64 words, both patterns (256 cycles), once at tt on
+commit b956e83: 0 of 512 bits read back wrong, and every cell of rows 0 and 15 held its
+expected bit after each of the 128 writes. It took 1600 s of CPU time at a peak of 2.9 GB. Its
+post script stopped on a missing storage node the first time, because it tracked the cells of
+every written row while the deck keeps only rows 0 and 15; it was mended and rerun by hand on the
+same waveforms.
 
 The 64 x 4 timing deck with its setup and hold rows (DR-40) and the model's 64 x 4 rows come with
 release 0.8, and stay on signoff/pending until then.
@@ -353,6 +387,44 @@ The function and unique testbenches also step by up to 5 ns with a reltol of 1e-
 their CPU time by 40 to 49 % and still reads every bit back with DOUT settled more than 8 ns before each capture
 (note on integration and step). The access testbench holds its fine step through DOUT's return
 after the read, which ends the trapezoidal rule's ringing there for 4 % more CPU time.
+
+Release 0.7 adds the 64 x 4 testbenches, about 60 CPU minutes a run, and cuts elsewhere: the
+timing search starts from the committed boundaries (note on the timing search's start), which
+took the model bench from 3324 s to 2255 s over five corners; the access and power testbenches
+and the 64 x 4 march and power testbenches start from their preset cells without an operating
+point (note on the macro testbench's simulation time); the march of all 64 words is a make
+target; and the 64 x 4 fault is aimed at the short x4_blocks row. Two clean-clone CI runs of
+release 0.7 on 2026-12-26, with an empty HOME on this machine's eight cores and 7 jobs, ended
+SIGNOFF PASS in both configurations with every row met. Commit 555e8e8 took 35.5 minutes of wall
+time and 174 CPU minutes (GNU time 2132.9 s wall, 10187.3 s user, 246.5 s system), with the 64 x 4
+fault then on x4_unique (481 s). Commit 12ebf91, with the fault on x4_blocks and the 64 x 4 idle
+and sleep runs halved, took 41.5 minutes and 202 CPU minutes (2491.7 s wall, 11881.5 s user,
+257.1 s system, peak 3.0 GB). The second run was slower in nearly every testbench, by 1 to 36 % in
+the 16 x 16 testbenches whose decks had not changed (sleep_current was 11 % faster), and its 64 x 4
+idle run at tt 37 °C took about
+16 minutes against 7 in a run on its own, whose operating point at gmin 1e-16 is the slowest step
+of the 64 x 4 testbenches. Both runs miss release 0.7's budget of 30 minutes of wall time and 170
+CPU minutes, so ci_cpu_budget stays on signoff/pending with these figures. TWO_CORE_RUN
+
+| Testbench, release 0.7 | Runs | Commit 555e8e8 (s) | Commit 12ebf91 (s) |
+|---|---|---|---|
+| model (timing search from the committed boundaries) | 5 | 2255 | 2598 |
+| function | 5 | 1300 | 1440 |
+| access (six fine windows, preset start) | 5 | 1207 | 1280 |
+| x4_march (short march, extracted array, preset start) | 5 | 1191 | 1322 |
+| x4_idle (idle 64 x 4 macro at ff and at tt 37 °C) | 2 | 603 | 1155 |
+| x4_unique (128 cycles, schematic array) | 1 | 524 | 644 |
+| sleep_wake | 5 | 493 | 556 |
+| sleep_entry, and the retention fault | 5 and 5 | 220 and 222 | 260 and 343 |
+| 64 x 4 fault | 1 or 5 | 481 (x4_unique) | 296 (x4_blocks, with its netlist build) |
+| idle | 1 | 235 | 320 |
+| x4_sleep (64 x 4 macro in sleep at ff and at tt 37 °C) | 2 | 196 | 319 |
+| sleep_current | 2 | 245 | 218 |
+| x4_blocks | 5 | 239 | 226 |
+| half_select (30 samples) | 150 | 184 | 216 |
+| unique, power, x4_power | 1 each | 140, 96 and 104 | 165, 105 and 121 |
+| wmargin, snm | 150 each | 98 and 75 | 102 and 76 |
+| standby, model_sense, decoder, column | 1, 5, 5 and 5 | 48, 33, 24 and 19 | 52, 36, 28 and 22 |
 
 The final clean-clone CI run of release 0.6 on 2026-12-26 (commit f661a12, with an empty HOME)
 took 23 minutes of wall time and 135 CPU minutes (131.9 user, 3.3 system, from `times` at the end
