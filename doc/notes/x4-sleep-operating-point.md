@@ -23,3 +23,13 @@ because each step took more Newton iterations at gmin 1e-16. The idle deck keeps
 and the 1 ns step of the 16 x 16 deck. A run at ff took about 225 s. Both 64 x 4 decks now run
 20 ns and take their figures from 10 to 20 ns, half the 16 x 16 window, which cut the sleep runs at
 ff and at ff 37 °C from 311 to 211 s of CPU time with the same currents to three digits.
+
+The idle run's cost was traced with `rusage all` at tt 37 °C, each deck run alone with the
+sign-off's ngspice settings. The 16 x 16 idle macro (the idle testbench's leakage_macro deck) took
+346 s: 326 s for its operating point and 9 s for its 40 ns transient, whose 101 iterations
+factored the matrix in 5 s. The 64 x 4 idle deck, then still 40 ns long, took 437 s: about 208 s
+for its operating point and 219 s for the transient, whose 503 iterations spent 193 s factoring,
+about 0.38 s a factorization against 0.05 s. The 64 x 4 matrix is about eight times dearer to
+factor at gmin 1e-16 and needs five times the iterations a step; the cause was not found, and KLU,
+which might factor it faster, went into gmin stepping on the operating point and was stopped
+after 6 minutes. In CI this run varied from about 6 to about 16 minutes.
