@@ -189,7 +189,8 @@ way gate as a pass gate). A read raises RWL across the row, all 16 sense stages 
 16 x 16 macro, and column_mux drives DOUT[b] low when the selected way's SO is high. Every SO is
 low while CLK is low, so DOUT is high in the low phase whatever CS does, and a change of A[1:0]
 there cannot glitch it. In sleep the mux's NOR2 stage holds DOUT at 0, as the 16 x 16 DOUT stage
-does.
+does. Each column's sense leaf keeps its own DOUT stage, which drives nothing in this organisation,
+so that the columns are exactly those of the 16 x 16 macro.
 
 The figures below are from the clean-clone CI run of release 0.7 (commit 12ebf91). The march,
 power, idle and sleep testbenches simulate the 64 x 4 macro with the extracted array and the
