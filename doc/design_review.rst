@@ -391,7 +391,8 @@ Cases and their cover
        in release 0.6, and `make x4-march-full` read 512 bits back with 0 errors at tt. The two
        clean-clone CI runs of release 0.7 took 35.5 and 41.5 minutes and 174 and 202 CPU minutes
        on eight cores, over the budget of 30 minutes and 170 CPU minutes, so the budget stays
-       open on signoff/pending (ci_cpu_budget). TWO_CORE_DR38
+       open on signoff/pending (ci_cpu_budget).
+       A clean-clone run pinned to two cores is recorded in the README.
    * - DR-39
      - risks a row
      - A half-select margin taken as the other half's trip less the low node's peak needs the

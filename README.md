@@ -405,7 +405,13 @@ the 16 x 16 testbenches whose decks had not changed (sleep_current was 11 % fast
 idle run at tt 37 °C took about
 16 minutes against 7 in a run on its own, whose operating point at gmin 1e-16 is the slowest step
 of the 64 x 4 testbenches. Both runs miss release 0.7's budget of 30 minutes of wall time and 170
-CPU minutes, so ci_cpu_budget stays on signoff/pending with these figures. TWO_CORE_RUN
+CPU minutes, so ci_cpu_budget stays on signoff/pending with these figures.
+
+A clean-clone run of commit 12ebf91 pinned to two cores (`taskset -c 0,1`, so make chose 2 jobs)
+was started at 09:46 on the same day, with the other six cores idle. After 29 minutes it had
+finished the function, access, power, standby, snm and wmargin testbenches, about 3,000 of the
+some 12,000 CPU seconds of a run, which puts the whole run at roughly 100 to 110 minutes, inside CI's 120
+but with little to spare.
 
 | Testbench, release 0.7 | Runs | Commit 555e8e8 (s) | Commit 12ebf91 (s) |
 |---|---|---|---|
