@@ -392,7 +392,8 @@ Cases and their cover
        clean-clone CI runs of release 0.7 took 35.5 and 41.5 minutes and 174 and 202 CPU minutes
        on eight cores, over the budget of 30 minutes and 170 CPU minutes, so the budget stays
        open on signoff/pending (ci_cpu_budget).
-       A clean-clone run pinned to two cores is recorded in the README.
+       Pinned to two cores with taskset, a clean-clone run ended SIGNOFF PASS after 94.0 minutes
+       and 185 CPU minutes, inside CI's 120.
    * - DR-39
      - risks a row
      - A half-select margin taken as the other half's trip less the low node's peak needs the

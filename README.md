@@ -407,11 +407,10 @@ idle run at tt 37 °C took about
 of the 64 x 4 testbenches. Both runs miss release 0.7's budget of 30 minutes of wall time and 170
 CPU minutes, so ci_cpu_budget stays on signoff/pending with these figures.
 
-A clean-clone run of commit 12ebf91 pinned to two cores (`taskset -c 0,1`, so make chose 2 jobs)
-was started at 09:46 on the same day, with the other six cores idle. After 29 minutes it had
-finished the function, access, power, standby, snm and wmargin testbenches, about 3,000 of the
-some 12,000 CPU seconds of a run, which puts the whole run at roughly 100 to 110 minutes, inside CI's 120
-but with little to spare.
+A clean-clone run of commit 12ebf91 pinned to two cores (`taskset -c 0,1`, so make chose 2 jobs),
+started at 09:46 on the same day with the other six cores idle, ended SIGNOFF PASS in both
+configurations after 94.0 minutes of wall time and 185 CPU minutes (GNU time 5642.2 s wall,
+10895.6 s user, 225.4 s system), inside CI's 120 minutes.
 
 | Testbench, release 0.7 | Runs | Commit 555e8e8 (s) | Commit 12ebf91 (s) |
 |---|---|---|---|
