@@ -9,16 +9,20 @@ from . import edges, march, waves
 UNDECIDED = 0.2   # a level within this share of VDD around VDD/2 counts as wrong
 
 
-def read_words(columns, cycles, vdd, prefix="q"):
-    """(cycle index, expected word, bits read as 0 or 1, or None where undecided) for every read cycle."""
+def read_words(columns, cycles, vdd, prefix="q", width=march.COLUMNS):
+    """(cycle index, expected word, bits read as 0 or 1, or None where undecided) for every read cycle.
+
+    The flip-flops' outputs (q) are read in the low phase after their capture, and DOUT itself at
+    the falling edge that captures it.
+    """
     time = waves.column(columns, "time")
     found = []
     for index, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
-        when = march.sample_ns(index) * 1e-9
+        when = (march.sample_ns(index) if prefix == "q" else march.capture_ns(index)) * 1e-9
         bits = []
-        for bit in range(march.COLUMNS):
+        for bit in range(width):
             level = edges.level_at(time, waves.column(columns, f"{prefix}{bit}"), when)
             bits.append(None if abs(level - vdd / 2) < UNDECIDED * vdd else int(level > vdd / 2))
         found.append((index, cycle.word, bits))

@@ -203,23 +203,8 @@ def generated():
 # Figures
 
 def read_words(columns, cycles, vdd, prefix="q"):
-    """(cycle index, expected word, bits read as 0 or 1, or None where undecided) for every read.
-
-    The flip-flops' outputs (q) are read in the low phase after their capture, and DOUT itself at
-    the falling edge that captures it.
-    """
-    time = waves.column(columns, "time")
-    found = []
-    for index, cycle in enumerate(cycles):
-        if cycle.kind != "read":
-            continue
-        when = (march.sample_ns(index) if prefix == "q" else march.capture_ns(index)) * 1e-9
-        bits = []
-        for bit in range(BITS):
-            level = edges.level_at(time, waves.column(columns, f"{prefix}{bit}"), when)
-            bits.append(None if abs(level - vdd / 2) < readback.UNDECIDED * vdd else int(level > vdd / 2))
-        found.append((index, cycle.word, bits))
-    return found
+    """Each read's bits, as readback.read_words gives them for a word of 4 bits."""
+    return readback.read_words(columns, cycles, vdd, prefix, BITS)
 
 
 def expected_states(name, cycles):
