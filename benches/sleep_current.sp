@@ -61,7 +61,7 @@ xarray
 * Leave KLU out: at this gmin its operating point failed both kinds of gmin stepping on the
 * macro, where the default solver converges
 
-* Start from a long sleep: VDDP collapsed, every cell on the checkerboard
+* Start with VDDP collapsed to VSS, every cell on the checkerboard
 * ciestor.sleep checks the cells at both ends of the window in sleep_current.txt.
 .ic v(xperiphery.vddp)=0
 .include sleep_current_state.sp

@@ -47,7 +47,7 @@ xarray
 * Leave KLU out: at this gmin its operating point failed both kinds of gmin stepping on the
 * 16x16 macro, where the default solver converges
 
-* Start from a long sleep: VDDP collapsed, every cell on the checkerboard
+* Start with VDDP collapsed to VSS, every cell on the checkerboard
 .ic v(xperiphery.vddp)=0
 
 * Start the way selects at VSS too: with VDDP collapsed nothing drives them, and at tt 37 C the

@@ -118,7 +118,7 @@ class Plan:
         lines = [f"* {self.case} case: written by ciestor.sleep for this run",
                  f".tran {march.STEP_NS * 1000:g}p {self.stop:.6g}n 0 {march.MAX_STEP_NS:g}n"]
         if self.case == "wake":
-            lines += ["* Start from a long sleep, VDDP collapsed", ".ic v(xdut.xperiphery.vddp)=0"]
+            lines += ["* Start from a VDDP collapsed to VSS", ".ic v(xdut.xperiphery.vddp)=0"]
         if self.fine:
             points = ["0n 0"] + [f"{time:.6g}n 0" for time in self.grid() if time > 0]
             lines.append("vfine fine 0 pwl(")

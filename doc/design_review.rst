@@ -440,3 +440,9 @@ Cases and their cover
        reference within 0.7 ps and 0.7 mV on every DOUT, while trtol=1 cost as much and still
        wobbled the low level by 9 mV (note on the access testbench's read of 1).
      - Row read1_dout and every access row, on the access testbench at every corner.
+   * - DR-44
+     - minor
+     - At ff VDDP settles above VSS in sleep; DINB follows and opens the write stacks under
+       precharged bitlines, so the macro draws more than with VDDP at VSS.
+     - No text calls that figure a bound.
+     - Datasheet, Sleep current.

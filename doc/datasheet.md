@@ -248,11 +248,12 @@ operation droops VDDP by 50 to 75 mV in those runs, 3.1 % of VDD at ss.
 | tt, 1.8 V, 37 °C | 0.197 | 0.051 | 0.248 | 0.253 | 0.289 |
 | ff, 1.98 V, 70 °C | 2.416 | 0.381 | 2.796 | 2.860 | 4.446 |
 
-The sleep current is taken with VDDP at VSS, the state after a long sleep, from the sleep_current
+The sleep current is taken with VDDP at VSS, where the testbench starts it, from the sleep_current
 testbench (whole macro, every cell on a checkerboard and checked at both ends of the window, gmin
-at 1e-16 S), in the CI run of release 0.6. It is an upper bound of the settled current, because
-the headers leak less as VDDP rises and the periphery then draws from VDDP, not from VDD. Nearly
-all of it is the array's own leakage, which does not change in sleep. The periphery's share is
+at 1e-16 S), in the CI run of release 0.6. It is not an upper bound. In a long sleep VDDP
+settles above VSS, where DINB of each write driver follows it and opens the write stack below
+each precharged bitline, so at ff the settled current is higher than this figure. Nearly all of
+it is the array's own leakage, which does not change in sleep. The periphery's share is
 mostly the n-wells of the switched blocks, which stay on VDD, with the header and the write stacks
 on the precharged bitlines. The model's I_sleep comes from the block runs of the model bench at ff
 and of the idle testbench at tt 37 °C, and the idle macro from the model bench at ff and the idle
@@ -279,9 +280,9 @@ divided by VDD times that difference.
 | tt, 1.8 V, 37 °C | 12.0 | 0.041 | 0.16 s |
 | ff, 1.98 V, 70 °C | 15.2 | 1.65 | 4.7 ms |
 
-Both inputs to this gap are upper bounds: the wake energy is that of a VDDP collapsed to VSS, and
-the sleep current that with VDDP at VSS. After a shorter sleep VDDP has fallen less and the wake
-recharges only what the periphery leaked. The wake energy at tt was taken at 27 °C, where it is a
+The wake energy is an upper bound, because it is that of a VDDP collapsed to VSS. The sleep
+current is not (see Sleep current), so the gap at ff is an estimate, not a bound. After a shorter
+sleep VDDP has fallen less and the wake recharges only what the periphery leaked. The wake energy at tt was taken at 27 °C, where it is a
 charge of capacitors and hardly moves with temperature. At body temperature the low-leakage
 periphery draws only about a third of the idle macro, so sleep saves 14 % of the idle current and
 pays back only over gaps of a fraction of a second. At the hot corner it saves 37 % and pays back

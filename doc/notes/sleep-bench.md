@@ -33,7 +33,7 @@ The deck starts awake with the cells on the checkerboard, reads row 15 at 2 ns a
 
 ## Sleep current
 
-The deck feeds the array and the periphery from separate supplies, as the idle testbench does, holds SLEEP high and every other input low, starts with VDDP at 0 V by `.ic` and the cells on the checkerboard, and averages from 20 to 40 ns. ciestor.sleep checks every cell at both ends of the window before it prints. The figure is an upper bound of the settled sleep current, because the headers' leakage falls as VDDP rises and the periphery then draws from VDDP, not from VDD.
+The deck feeds the array and the periphery from separate supplies, as the idle testbench does, holds SLEEP high and every other input low, starts with VDDP at 0 V by `.ic` and the cells on the checkerboard, and averages from 20 to 40 ns. ciestor.sleep checks every cell at both ends of the window before it prints.
 
 ## Operating point
 
