@@ -79,7 +79,7 @@ cwclk clock_wclk 0 80f
 crclk clock_rclk 0 80f
 
 * feed each sleeping block's VDD and n-wells from its own supply, with VDDP at 0 V and SLEEP high
-* VDDP is held at 0 V, where the sleep testbenches start it; this is not a bound of the settled current.
+* VDDP is held at 0 V, where the sleep testbenches start it.
 vsleepvddp vddp_sleep 0 0
 vcolumnsleep vdd_column_sleep 0 {vdd}
 vrowsleep vdd_row_sleep 0 {vdd}

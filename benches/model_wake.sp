@@ -34,7 +34,7 @@ xff13 clkb dout13 0 0 vbench vbench q13 sky130_fd_sc_hd__dfxtp_1
 xff14 clkb dout14 0 0 vbench vbench q14 sky130_fd_sc_hd__dfxtp_1
 xff15 clkb dout15 0 0 vbench vbench q15 sky130_fd_sc_hd__dfxtp_1
 
-* Start from a VDDP collapsed to VSS, the wake that recharges most
+* Start from a VDDP collapsed to VSS
 xheader sleep vdd vddp 0 sleep_header
 .ic v(vddp)=0
 

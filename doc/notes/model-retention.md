@@ -8,7 +8,7 @@ where I_cell is the idle term, which does not change in sleep, and I_clock,sleep
 
 ## Sleep blocks
 
-benches/leakage_blocks.sp holds, beside the idle blocks, one column, one row driver, one predecoder, clock_gen and sleep_header in the sleep state. SLEEP is high through 300 ohm, one source holds VDDP at 0 V, and each block's VDD (its n-wells, and for the column its precharge devices and keeper) is on a source of its own. VDDP is held at 0 V, where the sleep testbenches start it, so the sum is of the same state as theirs and not a bound of the settled current. The column's PCHB is held low, as the clamp holds it, so the precharge is on and the write stacks and the NOR2's hold device see the bitlines at VDD. DIN, the addresses and the clocks are held low. The deck fails unless the column's bitlines are above 0.9 VDD and its DOUT, the row driver's word lines and clock_gen's PCHB are below 0.1 VDD at the end of the window. Each current is the mean from 20 to 40 ns with gmin at 1e-16 S, as for the idle blocks.
+benches/leakage_blocks.sp holds, beside the idle blocks, one column, one row driver, one predecoder, clock_gen and sleep_header in the sleep state. SLEEP is high through 300 ohm, one source holds VDDP at 0 V, and each block's VDD (its n-wells, and for the column its precharge devices and keeper) is on a source of its own. VDDP is held at 0 V, where the sleep testbenches start it. The column's PCHB is held low, as the clamp holds it, so the precharge is on and the write stacks and the NOR2's hold device see the bitlines at VDD. DIN, the addresses and the clocks are held low. The deck fails unless the column's bitlines are above 0.9 VDD and its DOUT, the row driver's word lines and clock_gen's PCHB are below 0.1 VDD at the end of the window. Each current is the mean from 20 to 40 ns with gmin at 1e-16 S, as for the idle blocks.
 
 ## Wake run
 
